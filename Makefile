@@ -1,0 +1,49 @@
+# =============================================================================
+# Makefile
+# Tables, benches and sign-off for the Jasrez modulator
+# =============================================================================
+
+B      ?= int1
+SPEED  ?= fast
+CORNER ?= tt
+CONFIG := signoff/jasrez.toml
+
+speed_fast := 1
+speed_slow := 0
+SPEED_PIN  := $(speed_$(SPEED))
+
+# input in full-scale units for the benches that take one
+vin_dc       := 0.3
+vin_overload := 1.2
+VIN          ?= $(vin_$(B))
+AT           := --at speed=$(SPEED_PIN) $(if $(VIN),--at vin=$(VIN))
+
+.PHONY: tables bench test signoff model layout datasheet check-speed
+
+# -----------------------------------------------------------------------------
+# Design
+# -----------------------------------------------------------------------------
+tables:
+	python3 tools/gmid_tables.py --out build/tables
+
+bench: check-speed
+	signoff sim $(CONFIG) $(B) --corner $(CORNER) $(AT)
+
+check-speed:
+	@test -n "$(SPEED_PIN)" || { echo "SPEED must be fast or slow"; exit 2; }
+
+# -----------------------------------------------------------------------------
+# Verification
+# -----------------------------------------------------------------------------
+test:
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
+# Not built yet
+# -----------------------------------------------------------------------------
+model layout datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,169 @@
+clockgen testbench
+*******************************************************************************
+* clockgen.sp
+* Clock generator gaps, offsets, duty, skew, edges and current
+*******************************************************************************
+
+*------------------------------------------------------------------------------
+* Timing and stimulus
+*------------------------------------------------------------------------------
+.param period = {100n + 300n*(1-speed)}
+.param edge   = 1n
+.param delay  = {period/4}
+.param load   = 150f
+
+*------------------------------------------------------------------------------
+* Supplies
+*------------------------------------------------------------------------------
+vcell   supply 0 {vdd}
+vperiod span   0 {period}
+vspeed  rate   0 {speed}
+
+*------------------------------------------------------------------------------
+* Clock through 50 ohm
+*------------------------------------------------------------------------------
+* The high time is set between the mid-supply crossings, so CLK is exactly
+* 50 % duty at the pin.
+vclock  source 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2 - edge} {period})
+rclock  source clk 50
+
+*------------------------------------------------------------------------------
+* Device under test
+*------------------------------------------------------------------------------
+xdut    clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb supply 0 clockgen
+
+* switch gates in both integrators, CMFB and comparator (estimate), plus wire
+cphi1   phi1   0 {load}
+cphi1b  phi1b  0 {load}
+cphi1e  phi1e  0 {load}
+cphi1eb phi1eb 0 {load}
+cphi2   phi2   0 {load}
+cphi2b  phi2b  0 {load}
+cphi2e  phi2e  0 {load}
+cphi2eb phi2eb 0 {load}
+
+.tran 10p {3.2*period} 0 20p
+
+*------------------------------------------------------------------------------
+* Measurements
+*------------------------------------------------------------------------------
+* Every event is the first crossing after one full period, when CLK has been
+* low for a quarter period. From there, phi2 falls and phi1 rises first,
+* then phi1 falls and phi2 rises. Each time is preset to -1, because a failed
+* meas keeps the old value, and a figure is printed only if all its events
+* were found.
+.control
+set num_threads=1
+save v(supply) v(span) i(vcell) v(phi1) v(phi1b) v(phi1e) v(phi1eb)
++    v(phi2) v(phi2b) v(phi2e) v(phi2eb)
+run
+
+let supply = v(supply)[0]
+let half   = supply/2
+let low    = 0.1*supply
+let high   = 0.9*supply
+let start  = v(span)[0]
+let finish = 3*start
+
+* mid-supply crossings
+foreach name phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
+  let up_$name = -1
+  let down_$name = -1
+  meas tran up_$name when v($name)=$&half rise=1 from=$&start
+  meas tran down_$name when v($name)=$&half fall=1 from=$&start
+end
+let down2_phi2 = -1
+let down2_phi2e = -1
+meas tran down2_phi2 when v(phi2)=$&half fall=2 from=$&start
+meas tran down2_phi2e when v(phi2e)=$&half fall=2 from=$&start
+
+* 10-90 % edges
+let edge_ok = 1
+let slowest = 0
+foreach name phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
+  let rise10 = -1
+  let rise90 = -1
+  let fall90 = -1
+  let fall10 = -1
+  meas tran rise10 when v($name)=$&low rise=1 from=$&start
+  meas tran rise90 when v($name)=$&high rise=1 from=$&rise10
+  meas tran fall90 when v($name)=$&high fall=1 from=$&start
+  meas tran fall10 when v($name)=$&low fall=1 from=$&fall90
+  let edge_ok = edge_ok * (rise10 gt 0) * (rise90 gt 0) * (fall90 gt 0) * (fall10 gt 0)
+  let slowest = (slowest + (rise90 - rise10) + abs(slowest - (rise90 - rise10)))/2
+  let slowest = (slowest + (fall10 - fall90) + abs(slowest - (fall10 - fall90)))/2
+end
+
+* average supply current over two whole periods
+let current = 1
+meas tran current avg i(vcell) from=$&start to=$&finish
+
+* phi2 family off to phi1 family on
+let off2 = (down_phi2 + down_phi2e + abs(down_phi2 - down_phi2e))/2
+let off2 = (off2 + up_phi2b + abs(off2 - up_phi2b))/2
+let off2 = (off2 + up_phi2eb + abs(off2 - up_phi2eb))/2
+let on1 = (up_phi1 + up_phi1e - abs(up_phi1 - up_phi1e))/2
+let on1 = (on1 + down_phi1b - abs(on1 - down_phi1b))/2
+let on1 = (on1 + down_phi1eb - abs(on1 - down_phi1eb))/2
+
+* phi1 family off to phi2 family on
+let off1 = (down_phi1 + down_phi1e + abs(down_phi1 - down_phi1e))/2
+let off1 = (off1 + up_phi1b + abs(off1 - up_phi1b))/2
+let off1 = (off1 + up_phi1eb + abs(off1 - up_phi1eb))/2
+let on2 = (up_phi2 + up_phi2e - abs(up_phi2 - up_phi2e))/2
+let on2 = (on2 + down_phi2b - abs(on2 - down_phi2b))/2
+let on2 = (on2 + down_phi2eb - abs(on2 - down_phi2eb))/2
+
+let gap = (on1 - off2 + on2 - off1 - abs(on1 - off2 - on2 + off1))/2
+
+* early-to-late offsets at the falling edges
+let early1 = down_phi1 - down_phi1e
+let early2 = down2_phi2 - down2_phi2e
+let early = (early1 + early2 - abs(early1 - early2))/2
+
+* high time of each phase
+let duty = (down_phi1 - up_phi1)/start
+let width = (down_phi1e - up_phi1e)/start
+let duty = (duty + width - abs(duty - width))/2
+let width = (down2_phi2 - up_phi2)/start
+let duty = (duty + width - abs(duty - width))/2
+let width = (down2_phi2e - up_phi2e)/start
+let duty = (duty + width - abs(duty - width))/2
+
+* complement skew at both edges of every pair
+let skew = 0
+foreach name phi1 phi1e phi2 phi2e
+  let error = abs(up_$name - down_{$name}b)
+  let skew = (skew + error + abs(skew - error))/2
+  let error = abs(down_$name - up_{$name}b)
+  let skew = (skew + error + abs(skew - error))/2
+end
+
+* Every first crossing must fall within the period after start-up, or the
+* phases are out of order and no figure from them means anything.
+let crossings_ok = (down2_phi2 gt 0) * (down2_phi2e gt 0)
+foreach name phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
+  let crossings_ok = crossings_ok * (up_$name gt 0) * (down_$name gt 0)
+  let crossings_ok = crossings_ok * (up_$name lt 2*start) * (down_$name lt 2*start)
+end
+
+let gap_ns   = gap*1e9
+let early_ns = early*1e9
+let skew_ns  = skew*1e9
+let edge_ns  = slowest*1e9
+let idd_ua   = -current*1e6
+if crossings_ok
+  echo "gap_ns = $&gap_ns"
+  echo "early_ns = $&early_ns"
+  echo "duty_min = $&duty"
+  echo "skew_ns = $&skew_ns"
+end
+if edge_ok
+  echo "edge_ns = $&edge_ns"
+end
+if current lt 0
+  echo "idd_ua = $&idd_ua"
+end
+.endc
+
+.end

@@ -1,0 +1,63 @@
+Jasrez DC accuracy, swing and power bench
+*******************************************************************************
+* dc.sp
+* DC input held for 320 cycles, whole modulator on transistors
+*******************************************************************************
+
+.include $ROOT/cells/jasrez.spice
+
+.include $ROOT/benches/pins.spice
+
+.param tper  = {100n + 300n*(1 - speed)}
+
+*------------------------------------------------------------------------------
+* Sources
+*------------------------------------------------------------------------------
+Vdd    vsup  0 {vdd}
+Vrp    srp   0 1.15
+Vrn    srn   0 0.65
+Vcm    scm   0 0.9
+Vip    sip   0 {0.9 + 0.5*vin}
+Vin    sin   0 {0.9 - 0.5*vin}
+Vclk   sclk  0 pulse(0 {vdd} {tper/4} 1n 1n {tper/2 - 1n} {tper})
+Vspd   sspd  0 {speed*vdd}
+Ibias  0     ibias 10u
+
+*------------------------------------------------------------------------------
+* Bench parameters, recorded for the post script
+*------------------------------------------------------------------------------
+Vptper ptper 0 {tper}
+Vpvin  pvin  0 {vin}
+Vpvdd  pvdd  0 {vdd}
+
+*------------------------------------------------------------------------------
+* Run, power over the averaging window, waveforms for the post script
+*------------------------------------------------------------------------------
+.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
++ v(ibias) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
+.tran {tper/40} {320*tper + tper/4}
+
+.control
+set num_threads=1
+run
+
+* cycles 64 to 320
+let start = 64*v(ptper)[0]
+let stop = 320*v(ptper)[0]
+meas tran i_vdd  avg i(Vdd)   from=$&start to=$&stop
+meas tran i_vrp  avg i(Vrp)   from=$&start to=$&stop
+meas tran i_vrn  avg i(Vrn)   from=$&start to=$&stop
+meas tran i_vcm  avg i(Vcm)   from=$&start to=$&stop
+meas tran v_bias avg v(ibias) from=$&start to=$&stop
+
+* Each source delivers -v*i; the bias input takes its pin voltage times 10 uA.
+let power_mw = -1e3*(v(pvdd)[0]*i_vdd + 1.15*i_vrp + 0.65*i_vrn + 0.9*i_vcm) + 1e3*v_bias*10u
+echo "power_mw = $&power_mw"
+
+linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
+.endc
+
+.end

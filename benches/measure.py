@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+# =============================================================================
+# measure.py
+# Figures from sampled modulator waveforms
+# =============================================================================
+"""Post-processing for the dc, overload, startup and int1 benches.
+
+Each bench writes waves.txt in its run folder (ngspice wrdata, one time column
+and named vectors). The functions below take plain arrays so that they can be
+tested on signals with known answers; main() reads the file and prints figures
+as `name = number`.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def read_waves(path):
+    """Return {name: array} from an ngspice wrdata file with vector names."""
+    if not os.path.exists(path):
+        raise WaveError(f"{path}: missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if len(header) < 2 or not rows:
+        raise WaveError(f"{path}: no header or no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WaveError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise WaveError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveError(f"{path}: time does not increase")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def column(waves, name):
+    for key in (name, f"v({name})"):
+        if key in waves:
+            return waves[key]
+    raise WaveError(f"no vector {name}")
+
+
+def parameter(waves, name):
+    # The last sample: a run without an operating point starts every node at 0.
+    values = column(waves, name)
+    return float(values[-1])
+
+
+def require_span(time, stop):
+    if time[-1] < stop * (1 - 1e-6):
+        raise WaveError(f"waveform ends at {time[-1]:.4g} s, before {stop:.4g} s")
+
+
+# -----------------------------------------------------------------------------
+# Cycle helpers
+# -----------------------------------------------------------------------------
+
+def sample(time, values, instants):
+    instants = np.asarray(instants, dtype=float)
+    require_span(time, instants.max())
+    return np.interp(instants, time, values)
+
+
+def cycle_peaks(time, values, period, first, last, start=0.0):
+    """Largest |value| in each cycle first..last-1 (cycle k spans start + k*period)."""
+    require_span(time, start + last * period)
+    peaks = []
+    for k in range(first, last):
+        inside = (time >= start + k * period) & (time < start + (k + 1) * period)
+        if not np.any(inside):
+            raise WaveError(f"no points in cycle {k}")
+        peaks.append(np.max(np.abs(values[inside])))
+    return np.array(peaks)
+
+
+def settled_from(within):
+    """Index of the first entry from which every later entry is True, or None."""
+    within = np.asarray(within, dtype=bool)
+    if within.size == 0 or not within[-1]:
+        return None
+    failing = np.nonzero(~within)[0]
+    return 0 if failing.size == 0 else int(failing[-1]) + 1
+
+
+# -----------------------------------------------------------------------------
+# DC reading and swing
+# -----------------------------------------------------------------------------
+
+def dc_reading(bits):
+    """Mean of the bitstream mapped to +-1 full scale."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size == 0:
+        raise WaveError("no bits")
+    return float(np.mean(2 * bits - 1))
+
+
+def dc_figures(time, dout, y1, y2, period, vin, vdd, lead=64, cycles=320):
+    # DOUT changes just after phi2 falls; the middle of phi2 (3/4 of the cycle
+    # after the rising clock edge at period/4) sees the bit used in that cycle.
+    instants = period / 4 + (np.arange(lead, cycles) + 0.75) * period
+    bits = sample(time, dout, instants) > vdd / 2
+    reading = dc_reading(bits)
+    window = (time >= lead * period) & (time <= cycles * period)
+    return {
+        "reading_fs": reading,
+        "error_fs": abs(reading - vin),
+        "int1_peak_v": float(np.max(np.abs(y1[window]))),
+        "int2_peak_v": float(np.max(np.abs(y2[window]))),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Overload recovery and start-up
+# -----------------------------------------------------------------------------
+
+def recovery_cycles(peaks1, peaks2, limit=0.6):
+    """Cycles until both integrators stay within +-limit; len+1 if never."""
+    within = (np.asarray(peaks1) <= limit) & (np.asarray(peaks2) <= limit)
+    index = settled_from(within)
+    return len(within) + 1 if index is None else index
+
+
+def startup_cycles(peaks1, peaks2, cm1_error, cm2_error, limit=0.6, cm_limit=0.05):
+    within = ((np.asarray(peaks1) <= limit) & (np.asarray(peaks2) <= limit)
+              & (np.abs(cm1_error) <= cm_limit) & (np.abs(cm2_error) <= cm_limit))
+    index = settled_from(within)
+    return len(within) + 1 if index is None else index
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def final_value(time, values, stop, spacing):
+    """Value at stop, extrapolated when the tail still converges geometrically."""
+    y0, y1, y2 = np.interp([stop - 2 * spacing, stop - spacing, stop], time, values)
+    d1, d2 = y1 - y0, y2 - y1
+    if d1 == 0 or not 0 < d2 / d1 < 1:
+        return float(y2)
+    ratio = d2 / d1
+    return float(y2 + d2 * ratio / (1 - ratio))
+
+
+def settle_time(time, values, start, stop, tolerance, spacing=None):
+    """Time after start of the last excursion beyond tolerance of the final value.
+
+    A step still converging at stop would read short against the value at stop,
+    so the final value is extrapolated from three tail samples.
+    """
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise WaveError("too few points in the settling window")
+    if spacing is None:
+        spacing = (stop - start) / 20
+    final = final_value(time, values, stop, spacing)
+    outside = np.nonzero(inside & (np.abs(values - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] > stop:
+        raise WaveError("not settled within the window")
+    return float(time[last + 1] - start), final
+
+
+# -----------------------------------------------------------------------------
+# Bench entry points
+# -----------------------------------------------------------------------------
+
+def differential(waves, prefix):
+    return column(waves, prefix + "p") - column(waves, prefix + "n")
+
+
+def run_dc(waves):
+    return dc_figures(
+        column(waves, "time"),
+        column(waves, "dout"),
+        differential(waves, "xdut.y1"),
+        differential(waves, "xdut.y2"),
+        parameter(waves, "ptper"), parameter(waves, "pvin"), parameter(waves, "pvdd"))
+
+
+def run_overload(waves):
+    # cycle k starts at the rising clock edge, period/4 + k*period
+    time = column(waves, "time")
+    period = parameter(waves, "ptper")
+    y1 = differential(waves, "xdut.y1")
+    y2 = differential(waves, "xdut.y2")
+    start = period / 4
+    after1 = cycle_peaks(time, y1, period, 70, 120, start)
+    after2 = cycle_peaks(time, y2, period, 70, 120, start)
+    during1 = cycle_peaks(time, y1, period, 20, 70, start)
+    during2 = cycle_peaks(time, y2, period, 20, 70, start)
+    return {
+        "recovery_cycles": recovery_cycles(after1, after2),
+        "int1_overload_peak_v": float(during1.max()),
+        "int2_overload_peak_v": float(during2.max()),
+    }
+
+
+def run_startup(waves):
+    time = column(waves, "time")
+    period = parameter(waves, "ptper")
+    ramp = parameter(waves, "pramp")
+    vcm = column(waves, "vcm")
+    first = int(np.ceil((ramp - period / 4) / period - 1e-9))
+    last = first + 100
+    start = period / 4
+    y1 = differential(waves, "xdut.y1")
+    y2 = differential(waves, "xdut.y2")
+    cm1 = (column(waves, "xdut.y1p") + column(waves, "xdut.y1n")) / 2 - vcm
+    cm2 = (column(waves, "xdut.y2p") + column(waves, "xdut.y2n")) / 2 - vcm
+    return {
+        "settle_cycles": startup_cycles(
+            cycle_peaks(time, y1, period, first, last, start),
+            cycle_peaks(time, y2, period, first, last, start),
+            cycle_peaks(time, cm1, period, first, last, start),
+            cycle_peaks(time, cm2, period, first, last, start)),
+    }
+
+
+def crossing(time, values, level, after, rising):
+    """First time after `after` at which values cross level in one direction."""
+    above = values > level
+    edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising)
+                       & (time[1:] > after))[0]
+    if edges.size == 0:
+        raise WaveError(f"no {'rising' if rising else 'falling'} crossing after {after:.4g} s")
+    k = edges[0]
+    return float(np.interp(level, [values[k], values[k + 1]], [time[k], time[k + 1]])
+                 if rising else
+                 np.interp(-level, [-values[k], -values[k + 1]], [time[k], time[k + 1]]))
+
+
+def run_int1(waves, step=0.5, step_tolerance=0.01, accuracy=1e-3):
+    # Integration of the step cycle, from the first of phi2 and phi2e to rise until
+    # phi2e falls and the top plates open. The final value is taken 0.5 ns
+    # before that fall, clear of the switch edge.
+    time = column(waves, "time")
+    period = parameter(waves, "ptper")
+    half = parameter(waves, "pvdd") / 2
+    y1 = differential(waves, "y1")
+    cycle = period / 4 + round(parameter(waves, "pstep")) * period
+    begin = min(crossing(time, column(waves, "phi2"), half, cycle, True),
+                crossing(time, column(waves, "phi2e"), half, cycle, True))
+    end = crossing(time, column(waves, "phi2e"), half, begin, False) - 0.5e-9
+    if end - begin > period / 2 or end <= begin:
+        raise WaveError("phi2 of the step cycle not found")
+    settle, final = settle_time(time, y1, begin, end, accuracy * step)
+    step_v = final - float(np.interp(begin, time, y1))
+    if abs(step_v - step) > step_tolerance:
+        raise WaveError(f"output step {step_v:.4f} V, not {step} V")
+    return {"settle_ns": settle * 1e9, "step_v": step_v}
+
+
+BENCHES = {"dc": run_dc, "overload": run_overload, "startup": run_startup, "int1": run_int1}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](read_waves(os.path.join(folder, "waves.txt")))
+    except WaveError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,169 @@
+===========================
+Jasrez design notes
+===========================
+
+Each note below records a failure met while designing, its cause and its fix.
+Figures come from schematic runs of the named bench unless a note says
+otherwise.
+
+1. Comparator
+=============
+
+1.1 Hysteresis from the SR latch
+--------------------------------
+
+A NAND latch driven straight from the StrongARM outputs loaded them unequally
+by its state and gave 2.9 mV of hysteresis in the comparator bench.
+Inverters now buffer both StrongARM outputs before the latch.
+
+2. OTAs
+=======
+
+2.1 Zero-current state of the OTA bias
+--------------------------------------
+
+After a 5 us supply ramp both OTAs stayed without current: the cascode bias
+vbpc sat high, every PMOS cascode was off, the ibias pins were pulled to 0 V
+by the bias bank and the modulator never toggled (startup bench, tt, fast:
+settle_cycles 101, the bench's limit of counting). The cascode bias branch
+took its current from vbn, which itself flows through a cascode gated by
+vbpc. The branch is now fed from an uncascoded PMOS unit on the ibias pin,
+which conducts hardest when the pin is low, and the same bench settles in 3
+cycles.
+
+2.2 Mirror ratios off by 20 to 50 %
+-----------------------------------
+
+Mirror devices that fell in different width bins of the device model, or
+above 100 um where no bin exists, gave ratios 20 to 50 % off. Every mirror
+now uses devices of 7 to 100 um at L = 1 um, with wider devices split.
+
+2.3 Cascode bias headroom
+-------------------------
+
+A diode-connected cascode bias with a large overdrive left only 0.12 V on the
+top current sources at slow speed (7 dB of gain lost) and too much when hot.
+A triode-referenced bias now sets the cascode voltages and tracks the
+overdrive at both speeds.
+
+2.4 Fold nodes collapsing in slew
+---------------------------------
+
+With the top sources equal to the tail current, a fully steered pair
+starved one fold node during slewing. The top sources now carry 15 % more
+than the tail.
+
+2.5 CMFB refresh switches at ss
+-------------------------------
+
+Regular NMOS refresh switches do not conduct at 0.9 V at ss and -40 C, and
+the switched-capacitor CMFB did not converge there. The switches now use lvt
+NMOS halves, and the refresh capacitors are half the sense capacitors so the
+common mode settles in about 10 cycles.
+
+2.6 Phase margin in the holding phase
+-------------------------------------
+
+A longer PMOS cascode (0.7 um) lowered the fold pole and cut the phi1 margin
+of OTA1 to 50 degrees at ss and -40 C. The phi1 configuration, with Ci1
+alone in feedback, is the lower margin, as the review predicted. The cascode
+went back to 0.5 um, and capacitors across the outputs set the phi1
+crossover.
+
+2.7 Output limit
+----------------
+
+No diode clamp limits the output near +-1.0 V differential without leaking
+at +-0.6 V at 85 C more than the stage's own output conductance. The clamps
+are sized for gain, and the outputs limit at +-1.3 to +-1.5 V (OTA1) and
++-1.2 to +-1.4 V (OTA2), open loop. Overload recovery then takes 22 to 23
+cycles at tt against 20 (overload bench). The limit is open and listed.
+
+3. Clock generator
+==================
+
+3.1 Gap out of range at one end or the other
+--------------------------------------------
+
+With 0.5 um delay stages the non-overlap gap was 0.99 ns at ff, under the
+1 ns floor. At 0.8 um it reached 2.97 ns at ss against the 3 ns ceiling. The
+delay chain now uses 1 um stages followed by a short-channel inverter, and the
+gap runs from 1.42 ns (ff) to 2.36 ns (ss) in the clockgen bench.
+
+3.2 Complement skew from slow edges
+-----------------------------------
+
+A long-channel stage that drove the inverter and pass gate of a complement
+split directly gave 0.16 ns of skew at ss, because the two paths respond
+differently to a slow edge. A short-channel inverter now sharpens the edge in
+front of every split.
+
+3.3 Unbalanced drivers at ss
+----------------------------
+
+With 2u/4u drivers the rising edges were slower than the falling ones at ss
+and -40 C, so true and complement crossings moved apart and skew reached
+0.10 ns. The drivers now use 5.5 um PMOS (1.3 um in the split inverter), and
+skew is 0.036 ns at ss.
+
+4. Integrators
+==============
+
+4.1 Transmission gates at mid-supply at ss and -40 C
+----------------------------------------------------
+
+At ss, 1.62 V and -40 C the 8 um nfet_01v8_lvt that passes 0.9 V in the
+top-plate switch of INT1 has 17.7 kohm of on-resistance, and its 8 um PMOS
+half 330 kohm, against 0.38 kohm for the NMOS at tt (operating point of one
+device, 1 mV across it). With Cs1 and Cd1 on it the time constant is about
+22 ns, the integrators do not settle within phi2, and the dc bench reads
+0.081 FS of error at ss, fast (limit 0.02), while ss at slow speed reads
+0.0047 FS. Widening alone would take switches near 80 um on each summing
+node. A boosted gate drive or a lower summing-node common mode are the
+alternatives. The row is open and listed.
+
+5. Benches
+==========
+
+5.1 Power measurement lost with saved vectors
+---------------------------------------------
+
+The dc bench first measured power with ``.meas`` on ``par()`` expressions.
+Saving only named vectors dropped the hidden vectors that ``par()`` creates,
+so the measurement failed and no power was printed. The bench now averages
+each source current in the control block and multiplies by the source voltage.
+
+5.2 Settling read short near the end of the phase
+-------------------------------------------------
+
+Settling was first measured against the output at the end of phi2. A step
+with a 6 ns time constant, which needs 41.4 ns to reach 0.1 %, read 38.6 ns
+because the reference value itself had not settled (test_measure.py). The
+final value is now extrapolated from three samples of the tail when they
+still converge geometrically, and a step that never comes within 0.1 % of it
+inside the phase fails the bench.
+
+5.3 A 0.37 V step at ss
+-----------------------
+
+Rail references alone move INT1 by 2 x VDD x Cd1/Ci1, which is 0.37 V at
+1.62 V. The int1 bench also samples an input in the same direction in the
+step cycle, sized from VDD to complete 0.5 V, and fails unless the measured
+step is 0.5 V within 10 mV.
+
+5.4 Bit edge inside phi2 in the int1 bench
+------------------------------------------
+
+The int1 bench first drove the bit from a source 1 ns after the clock edge.
+The clock generator lets phi2e fall 2.7 ns after that edge at tt, so the bit
+changed the DAC references while the top plates were still connected and
+threw 0.6 V onto the output at the end of the step cycle. The bench now
+drives the real comparator, clocked by phi2, from an alternating input, so
+the bit keeps the timing it has in the modulator.
+
+5.5 Common mode not settled before the step
+-------------------------------------------
+
+Six cycles after the operating point the output common mode of INT1 was
+still 0.2 V low and the summing nodes 0.3 V high, which cost gain during the
+step. The step now comes after 20 cycles.

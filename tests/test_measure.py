@@ -1,0 +1,206 @@
+# =============================================================================
+# test_measure.py
+# Known answers and bad inputs for the bench post script
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = 100e-9
+
+
+# -----------------------------------------------------------------------------
+# Synthetic waveforms
+# -----------------------------------------------------------------------------
+
+def bitstream_waves(bits, period=PERIOD, points=40):
+    """DOUT that holds bits[k] through cycle k, from its rising clock edge."""
+    cycles = len(bits)
+    time = np.arange(cycles * points + points // 4 + 1) * period / points
+    edges = period / 4 + np.arange(cycles) * period
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, cycles - 1)
+    dout = 1.8 * np.asarray(bits, dtype=float)[index]
+    return time, dout
+
+
+def step_waves(step, tau, period=PERIOD, points=4000):
+    """Eight cycles; y1 makes an exponential step from the rise of phi2 in cycle 6."""
+    time = np.linspace(0, period / 4 + 8 * period, 8 * points + 1)
+    phase = (time - period / 4) % period
+    phi2 = np.where((phase > 0.52 * period) & (phase < 0.98 * period), 1.8, 0.0)
+    phi2e = np.where((phase > 0.52 * period) & (phase < 0.97 * period), 1.8, 0.0)
+    begin = period / 4 + 6 * period + 0.52 * period
+    rise = np.where(time > begin, 1 - np.exp(-(time - begin) / tau), 0.0)
+    y1 = 0.05 + step * rise
+    return {
+        "time": time, "v(y1p)": 0.9 + y1 / 2, "v(y1n)": 0.9 - y1 / 2,
+        "v(phi2)": phi2, "v(phi2e)": phi2e,
+        "v(ptper)": np.full_like(time, period), "v(pvdd)": np.full_like(time, 1.8),
+        "v(pstep)": np.full_like(time, 6.0),
+    }
+
+
+# -----------------------------------------------------------------------------
+# DC reading and swing
+# -----------------------------------------------------------------------------
+
+def test_dc_reading_known_answer():
+    bits = [1] * 166 + [0] * 90
+    assert measure.dc_reading(bits) == pytest.approx(2 * 166 / 256 - 1)
+    assert measure.dc_reading([0] * 10) == -1.0
+
+
+def test_dc_figures_window_and_signs():
+    rng = np.random.default_rng(7)
+    window = [1] * 166 + [0] * 90
+    rng.shuffle(window)
+    bits = [0] * 64 + window
+    time, dout = bitstream_waves(bits)
+    y1 = 0.25 * np.sin(2 * np.pi * time / (7 * PERIOD))
+    y1[time < 60 * PERIOD] = 0.7
+    y2 = -0.4 * np.abs(np.sin(2 * np.pi * time / (5 * PERIOD)))
+    figures = measure.dc_figures(time, dout, y1, y2, PERIOD, 0.3, 1.8)
+    assert figures["reading_fs"] == pytest.approx(2 * 166 / 256 - 1)
+    assert figures["error_fs"] == pytest.approx(abs(2 * 166 / 256 - 1 - 0.3))
+    assert figures["int1_peak_v"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["int2_peak_v"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_dc_figures_negative_input():
+    bits = [0] * 64 + [1] * 90 + [0] * 166
+    time, dout = bitstream_waves(bits)
+    flat = np.zeros_like(time)
+    figures = measure.dc_figures(time, dout, flat, flat, PERIOD, -0.3, 1.8)
+    assert figures["reading_fs"] == pytest.approx(2 * 90 / 256 - 1)
+    assert figures["error_fs"] == pytest.approx(abs(2 * 90 / 256 - 1 + 0.3))
+
+
+def test_dc_figures_short_record_fails():
+    time, dout = bitstream_waves([1, 0] * 100)
+    flat = np.zeros_like(time)
+    with pytest.raises(measure.WaveError):
+        measure.dc_figures(time, dout, flat, flat, PERIOD, 0.0, 1.8)
+
+
+# -----------------------------------------------------------------------------
+# Recovery and start-up
+# -----------------------------------------------------------------------------
+
+def test_recovery_picks_the_later_integrator_in_both_orders():
+    early = [0.9, 0.8, 0.7, 0.5, 0.4, 0.3, 0.3, 0.3, 0.3, 0.3]
+    late = [1.0, 1.0, 0.9, 0.9, 0.8, 0.7, 0.5, 0.4, 0.3, 0.3]
+    assert measure.recovery_cycles(early, late) == 6
+    assert measure.recovery_cycles(late, early) == 6
+
+
+def test_recovery_counts_a_late_excursion():
+    peaks = [0.9, 0.5, 0.5, 0.65, 0.5, 0.5]
+    assert measure.recovery_cycles(peaks, [0.1] * 6) == 4
+
+
+def test_recovery_never_within_limit():
+    assert measure.recovery_cycles([0.9] * 5, [0.1] * 5) == 6
+    assert measure.recovery_cycles([0.1] * 5, [0.1] * 4 + [0.7]) == 6
+
+
+def test_startup_needs_common_mode_too():
+    swing = [0.2] * 8
+    cm_early = [0.5, 0.2, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01]
+    cm_late = [0.5, 0.3, 0.2, 0.1, 0.06, -0.04, 0.01, 0.0]
+    assert measure.startup_cycles(swing, swing, cm_early, cm_late) == 5
+    assert measure.startup_cycles(swing, swing, cm_late, cm_early) == 5
+    assert measure.startup_cycles(swing, swing, [-0.2] * 8, cm_early) == 9
+
+
+def test_cycle_peaks_known_answer():
+    time = np.linspace(0, 4e-6, 4001)
+    values = -np.linspace(0, 4, 4001)
+    peaks = measure.cycle_peaks(time, values, 1e-6, 1, 3)
+    assert peaks == pytest.approx([1.999, 2.999], abs=2e-3)
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 100e-9, 100001)
+    values = 0.5 * (1 - np.exp(-time / 5e-9))
+    settle, final = measure.settle_time(time, values, 0.0, 100e-9, 0.5e-3)
+    assert settle == pytest.approx(5e-9 * np.log(1000), rel=0.02)
+    assert final == pytest.approx(0.5, abs=1e-6)
+
+
+def test_int1_figures_known_answer():
+    figures = measure.run_int1(step_waves(0.5, 4e-9))
+    assert figures["step_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(4 * np.log(1000), rel=0.02)
+
+
+def test_int1_slow_step_reads_longer():
+    fast = measure.run_int1(step_waves(0.5, 3e-9))["settle_ns"]
+    slow = measure.run_int1(step_waves(0.5, 6e-9))["settle_ns"]
+    assert slow == pytest.approx(2 * fast, rel=0.05)
+
+
+def test_int1_rejects_a_short_step():
+    with pytest.raises(measure.WaveError):
+        measure.run_int1(step_waves(0.373, 4e-9))
+
+
+def test_int1_rejects_a_step_of_the_wrong_sign():
+    with pytest.raises(measure.WaveError):
+        measure.run_int1(step_waves(-0.5, 4e-9))
+
+
+def test_crossing_directions():
+    time = np.linspace(0, 4, 401)
+    values = np.sin(np.pi * time / 2)
+    assert measure.crossing(time, values, 0.0, 0.5, False) == pytest.approx(2.0, abs=1e-3)
+    assert measure.crossing(time, values, 0.5, 0.0, True) == pytest.approx(1 / 3, abs=1e-2)
+
+
+# -----------------------------------------------------------------------------
+# Reading files
+# -----------------------------------------------------------------------------
+
+def test_read_known_file():
+    waves = measure.read_waves(os.path.join(CASES, "waves_good.txt"))
+    assert list(waves) == ["time", "v(dout)", "v(ptper)"]
+    assert waves["v(dout)"][2] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("name", ["waves_garbled.txt", "waves_truncated.txt",
+                                  "waves_backwards.txt", "waves_empty.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.WaveError):
+        measure.read_waves(os.path.join(CASES, name))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.WaveError):
+        measure.read_waves(str(tmp_path / "waves.txt"))
+
+
+def test_main_fails_without_waves(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "dc"]) == 1
+    assert measure.main(["measure.py", "nobench"]) == 2
+
+
+def test_missing_vector_fails():
+    waves = measure.read_waves(os.path.join(CASES, "waves_good.txt"))
+    with pytest.raises(measure.WaveError):
+        measure.run_dc(waves)
+
+
+def test_int1_unsettled_step_fails():
+    with pytest.raises(measure.WaveError):
+        measure.run_int1(step_waves(0.5, 15e-9))
