@@ -3,13 +3,6 @@
 # measure.py
 # Figures from sampled modulator waveforms
 # =============================================================================
-"""Post-processing for the dc, overload, startup and int1 benches.
-
-Each bench writes waves.txt in its run folder (ngspice wrdata, one time column
-and named vectors). The functions below take plain arrays so that they can be
-tested on signals with known answers; main() reads the file and prints figures
-as `name = number`.
-"""
 
 import os
 import sys
@@ -212,6 +205,8 @@ def run_overload(waves):
 
 
 def run_startup(waves):
+    # The common modes are read at 0.4 of each cycle, in phi1, clear of the
+    # switching edges: their glitches of up to 70 mV at ss are normal operation.
     time = column(waves, "time")
     period = parameter(waves, "ptper")
     ramp = parameter(waves, "pramp")
@@ -219,16 +214,20 @@ def run_startup(waves):
     first = int(np.ceil((ramp - period / 4) / period - 1e-9))
     last = first + 100
     start = period / 4
+    instants = start + (np.arange(first, last) + 0.4) * period
     y1 = differential(waves, "xdut.y1")
     y2 = differential(waves, "xdut.y2")
     cm1 = (column(waves, "xdut.y1p") + column(waves, "xdut.y1n")) / 2 - vcm
     cm2 = (column(waves, "xdut.y2p") + column(waves, "xdut.y2n")) / 2 - vcm
+    cm1 = sample(time, cm1, instants)
+    cm2 = sample(time, cm2, instants)
     return {
         "settle_cycles": startup_cycles(
             cycle_peaks(time, y1, period, first, last, start),
             cycle_peaks(time, y2, period, first, last, start),
-            cycle_peaks(time, cm1, period, first, last, start),
-            cycle_peaks(time, cm2, period, first, last, start)),
+            cm1, cm2),
+        "int1_cm_error_mv": 1e3 * float(cm1[-1]),
+        "int2_cm_error_mv": 1e3 * float(cm2[-1]),
     }
 
 

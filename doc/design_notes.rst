@@ -28,7 +28,7 @@ by the bias bank and the modulator never toggled (startup bench, tt, fast:
 settle_cycles 101, the bench's limit of counting). The cascode bias branch
 took its current from vbn, which itself flows through a cascode gated by
 vbpc. The branch is now fed from an uncascoded PMOS unit on the ibias pin,
-which conducts hardest when the pin is low, and the same bench settles in 3
+which conducts hardest when the pin is low. The same bench then settles in 3
 cycles.
 
 2.2 Mirror ratios off by 20 to 50 %
@@ -76,8 +76,10 @@ crossover.
 No diode clamp limits the output near +-1.0 V differential without leaking
 at +-0.6 V at 85 C more than the stage's own output conductance. The clamps
 are sized for gain, and the outputs limit at +-1.3 to +-1.5 V (OTA1) and
-+-1.2 to +-1.4 V (OTA2), open loop. Overload recovery then takes 22 to 23
-cycles at tt against 20 (overload bench). The limit is open and listed.
++-1.2 to +-1.4 V (OTA2), open loop. Overload recovery then takes 22 and 23
+cycles at tt, 32 and 16 at ss and 23 at ff, against 20 (overload bench,
+sign-off run). This first attempt stands as the row's best figure, and the
+row is listed.
 
 3. Clock generator
 ==================
@@ -167,3 +169,13 @@ the bit keeps the timing it has in the modulator.
 Six cycles after the operating point the output common mode of INT1 was
 still 0.2 V low and the summing nodes 0.3 V high, which cost gain during the
 step. The step now comes after 20 cycles.
+
+5.6 Common-mode glitches read as start-up
+-----------------------------------------
+
+The startup bench first took the largest common-mode error of each cycle.
+The output common modes jump by up to 70 mV at the phase edges at ss in
+normal operation, so the bench read 101 cycles (never settled) at ss while
+the states had settled within a few cycles. The common modes are now read at
+0.4 of each cycle, in phi1, and the bench prints the last readings as
+int1_cm_error_mv and int2_cm_error_mv.

@@ -204,3 +204,22 @@ def test_missing_vector_fails():
 def test_int1_unsettled_step_fails():
     with pytest.raises(measure.WaveError):
         measure.run_int1(step_waves(0.5, 15e-9))
+
+
+def test_startup_ignores_switching_glitches():
+    period, ramp, points = 100e-9, 1e-6, 40
+    time = np.arange(int((ramp + 101 * period) / period * points) + 1) * period / points
+    cycle = (time - period / 4) / period
+    settle = 10 + 3
+    cm = np.where(cycle < settle, 0.3, 0.0)
+    glitch = np.where(((cycle % 1) > 0.5) & ((cycle % 1) < 0.52), 0.07, 0.0)
+    waves = {
+        "time": time,
+        "v(xdut.y1p)": 0.9 + cm + glitch + 0.05, "v(xdut.y1n)": 0.9 + cm + glitch - 0.05,
+        "v(xdut.y2p)": 0.9 + glitch + 0.1, "v(xdut.y2n)": 0.9 + glitch - 0.1,
+        "v(vcm)": np.full_like(time, 0.9),
+        "v(ptper)": np.full_like(time, period), "v(pramp)": np.full_like(time, ramp),
+    }
+    figures = measure.run_startup(waves)
+    assert figures["settle_cycles"] == 3
+    assert figures["int1_cm_error_mv"] == pytest.approx(0.0, abs=1e-6)

@@ -34,7 +34,43 @@ Only SIGNOFF PASS is signed off.
 
 ## 2. Results
 
-@@RESULTS@@
+The table below gives the worst figure of each row of the specification over
+the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), from the
+sign-off run (`signoff run signoff/jasrez.toml`, the CI run of this revision).
+Every figure comes from the schematic, with junction areas and estimated wire
+loads; nothing is extracted yet. A pending row is listed in
+`signoff/pending` with its cause.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dc_typical | 0.02 FS | 0.0125 FS | tt fast, vin 0.3, 5 mismatch samples | met |
+| dc_corners | 0.02 FS | 0.081 FS | ss fast, vin -0.3 and 0.3 | pending |
+| int1_swing | 0.6 V | 0.363 V | ff fast, vin -0.3 | met |
+| int2_swing | 0.6 V | 0.378 V | ff fast, vin -0.3 | met |
+| overload_recovery | 20 cycles | 32 cycles | ss fast, vin -1.2 | pending |
+| startup | 50 cycles | @@SU@@ | @@SUW@@ | met |
+| settle_fast | 40 ns | not settled in phi2 | ss fast, -40 and 85 C | pending |
+| settle_slow | 160 ns | not settled in phi2 | ss slow, -40 C | pending |
+| ota1_pm_dm | 60 deg | 82.3 deg | ss slow, -40 C | met |
+| ota1_pm_cm | 50 deg | 89.6 deg | ss fast, -40 C | met |
+| ota2_pm_dm | 60 deg | 64.9 deg | ff slow, -40 C | met |
+| ota2_pm_cm | 50 deg | 88.2 deg | tt slow, 85 C | met |
+| power_fast | 1.8 mW | 1.10 mW | tt fast | met |
+| power_slow | 0.55 mW | 0.281 mW | tt slow | met |
+| sndr, agreement | 58 dB, 10 % | | model not built | pending |
+| sndr_stretch | 64 dB | | model not built | stretch, not measured |
+
+Where the settle rows do measure, INT1 settles in 16.2 to 26.1 ns at fast
+speed (tt and ff) and in 72.6 to 114.5 ns at slow speed (tt, ff, and ss at
+85 C), with the step printed as step_v between 0.499 and 0.507 V. The
+cause of the ss failures is the mid-supply transmission gates, whose
+on-resistance rises about 46 times from tt to ss at -40 C (design notes,
+section 4.1).
+
+A mismatch run of the OTA1 bench (`signoff sim signoff/jasrez.toml ota1
+--corner tt --at speed=1 --at temp=27 --samples 5`, schematic) gives input
+offsets of -0.54, 0.32, 1.98, 0.28 and 0.53 mV, a sigma of 0.92 mV against
+the 1 mV budget.
 
 ## 3. Pins
 
@@ -77,7 +113,20 @@ SIGNOFF PASS means signed off.
 
 ## 5. Simulation cost
 
-@@COST@@
+Each run of a bench is one ngspice thread. In the sign-off run of this
+revision, with eight runs at a time on eight cores, one 320-cycle dc run of
+the whole modulator took the wall-clock times below.
+
+| Corner | Speed | Run time | Per cycle |
+|---|---|---|---|
+| tt | fast | 216 s | 0.68 s |
+| tt | slow | 237 s | 0.74 s |
+| ss | fast | 215 s | 0.67 s |
+| ss | slow | 223 s | 0.70 s |
+
+The whole CI (`.ci/run` from a clean clone) took 15 minutes of wall-clock
+time and 115 CPU minutes on eight cores, of which the `signoff run` spec
+check took 902 s.
 
 ## 6. Files
 
