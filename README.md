@@ -41,24 +41,28 @@ Every figure comes from the schematic, with junction areas and estimated wire
 loads; nothing is extracted yet. A pending row is listed in
 `signoff/pending` with its cause.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| dc_typical | 0.02 FS | 0.0125 FS | tt fast, vin 0.3, 5 mismatch samples | met |
-| dc_corners | 0.02 FS | 0.081 FS | ss fast, vin -0.3 and 0.3 | pending |
-| int1_swing | 0.6 V | 0.363 V | ff fast, vin -0.3 | met |
-| int2_swing | 0.6 V | 0.378 V | ff fast, vin -0.3 | met |
-| overload_recovery | 20 cycles | 32 cycles | ss fast, vin -1.2 | pending |
-| startup | 50 cycles | @@SU@@ | @@SUW@@ | met |
-| settle_fast | 40 ns | not settled in phi2 | ss fast, -40 and 85 C | pending |
-| settle_slow | 160 ns | not settled in phi2 | ss slow, -40 C | pending |
-| ota1_pm_dm | 60 deg | 82.3 deg | ss slow, -40 C | met |
-| ota1_pm_cm | 50 deg | 89.6 deg | ss fast, -40 C | met |
-| ota2_pm_dm | 60 deg | 64.9 deg | ff slow, -40 C | met |
-| ota2_pm_cm | 50 deg | 88.2 deg | tt slow, 85 C | met |
-| power_fast | 1.8 mW | 1.10 mW | tt fast | met |
-| power_slow | 0.55 mW | 0.281 mW | tt slow | met |
-| sndr, agreement | 58 dB, 10 % | | model not built | pending |
-| sndr_stretch | 64 dB | | model not built | stretch, not measured |
+| Row | Limit | tt fast | tt slow | Worst | Where | Status |
+|---|---|---|---|---|---|---|
+| dc_typical | 0.02 FS | 0.0125 FS | | 0.0125 FS | tt fast, vin 0.3, 5 mismatch samples | met |
+| dc_corners | 0.02 FS | 0.0125 FS | 0.0047 FS | 0.081 FS | ss fast, vin -0.3 and 0.3 | pending |
+| int1_swing | 0.6 V | 0.297 V | 0.339 V | 0.363 V | ff fast, vin -0.3 | met |
+| int2_swing | 0.6 V | 0.371 V | 0.351 V | 0.378 V | ff fast, vin -0.3 | met |
+| overload_recovery | 20 cycles | 23 cycles | | 32 cycles | ss fast, vin -1.2 | pending |
+| startup | 50 cycles | 0 cycles | 0 cycles | 3 cycles | ss slow | met |
+| settle_fast | 40 ns | 26.1 ns | | not settled in phi2 | ss fast, -40 and 85 C | pending |
+| settle_slow | 160 ns | | 85.9 ns | not settled in phi2 | ss slow, -40 C | pending |
+| ota1_pm_dm | 60 deg | 97.2 deg | 88.4 deg | 82.3 deg | ss slow, -40 C | met |
+| ota1_pm_cm | 50 deg | 97.9 deg | 95.6 deg | 89.6 deg | ss fast, -40 C | met |
+| ota2_pm_dm | 60 deg | 71.1 deg | 66.1 deg | 64.9 deg | ff slow, -40 C | met |
+| ota2_pm_cm | 50 deg | 88.6 deg | 88.2 deg | 88.2 deg | tt slow, 85 C | met |
+| power_fast | 1.8 mW | 1.10 mW | | 1.10 mW | tt fast | met |
+| power_slow | 0.55 mW | | 0.281 mW | 0.281 mW | tt slow | met |
+| sndr, agreement | 58 dB, 10 % | | | | model not built | pending |
+| sndr_stretch | 64 dB | | | | model not built | stretch, not measured |
+
+The tt columns give the worse of the two inputs or the two temperatures. A
+startup figure of 0 cycles means that both integrators and both common modes
+were settled in the first cycle after the 5 us ramp.
 
 Where the settle rows do measure, INT1 settles in 16.2 to 26.1 ns at fast
 speed (tt and ff) and in 72.6 to 114.5 ns at slow speed (tt, ff, and ss at
@@ -119,14 +123,14 @@ the whole modulator took the wall-clock times below.
 
 | Corner | Speed | Run time | Per cycle |
 |---|---|---|---|
-| tt | fast | 216 s | 0.68 s |
-| tt | slow | 237 s | 0.74 s |
-| ss | fast | 215 s | 0.67 s |
-| ss | slow | 223 s | 0.70 s |
+| tt | fast | 217 s | 0.68 s |
+| tt | slow | 235 s | 0.73 s |
+| ss | fast | 219 s | 0.68 s |
+| ss | slow | 249 s | 0.78 s |
 
-The whole CI (`.ci/run` from a clean clone) took 15 minutes of wall-clock
-time and 115 CPU minutes on eight cores, of which the `signoff run` spec
-check took 902 s.
+The whole CI (`.ci/run` from a clean clone) took 15 minutes 17 seconds of
+wall-clock time and 117 CPU minutes on eight cores, of which the spec check
+of `signoff run` took 914 s. It ends SIGNOFF OPEN.
 
 ## 6. Files
 
