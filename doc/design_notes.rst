@@ -28,8 +28,9 @@ by the bias bank and the modulator never toggled (startup bench, tt, fast:
 settle_cycles 101, the bench's limit of counting). The cascode bias branch
 took its current from vbn, which itself flows through a cascode gated by
 vbpc. The branch is now fed from an uncascoded PMOS unit on the ibias pin,
-which conducts hardest when the pin is low. The same bench then settles in 3
-cycles.
+which conducts hardest when the pin is low. The same bench then read 3
+cycles with its first common-mode reading (5.6), and the sign-off run reads
+0 to 3 cycles at every corner with the present one.
 
 2.2 Mirror ratios off by 20 to 50 %
 -----------------------------------

@@ -86,9 +86,9 @@ The table below lists every finding and where it stands.
      - The budget reads: bit at the DAC switch gates 10 ns or more before
        phi1e falls, held until phi2 falls.
      - comparator bench (delay_ns) and clockgen bench (gap_ns, duty_min),
-       run at ss, fast while designing. phi2 falls at 129.2 ns and phi1e at
-       178.5 ns of the clockgen period, and the bit follows phi2 by 1.3 ns,
-       so the margin is about 48 ns. Neither bench is a row, so CI does not
+       run on the schematic at ss, fast while designing. phi2 falls at
+       129.2 ns and phi1e at 178.5 ns of the clockgen period, and the bit
+       follows phi2 by 1.3 ns, so the margin is about 48 ns. Neither bench is a row, so CI does not
        run them, and no bench prints the margin itself yet.
    * - R8
      - The first CI-time fallback cut the mismatch samples that dc_typical
