@@ -88,8 +88,9 @@ The table below lists every finding and where it stands.
      - comparator bench (delay_ns) and clockgen bench (gap_ns, duty_min),
        run on the schematic at ss, fast while designing. phi2 falls at
        129.2 ns and phi1e at 178.5 ns of the clockgen period, and the bit
-       follows phi2 by 1.3 ns, so the margin is about 48 ns. Neither bench is a row, so CI does not
-       run them, and no bench prints the margin itself yet.
+       follows phi2 by 1.3 ns, so the margin is about 48 ns. Neither bench
+       is a row, so CI does not run them, and no bench prints the margin
+       itself yet.
    * - R8
      - The first CI-time fallback cut the mismatch samples that dc_typical
        locks at five, and the CPU table left out the fault reruns.
