@@ -10,7 +10,7 @@ clockgen testbench
 .param period = {100n + 300n*(1-speed)}
 .param edge   = 1n
 .param delay  = {period/4}
-.param load   = 150f
+.param load   = 60f
 
 *------------------------------------------------------------------------------
 * Supplies
@@ -32,7 +32,34 @@ rclock  source clk 50
 *------------------------------------------------------------------------------
 xdut    clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb supply 0 clockgen
 
-* switch gates in both integrators, CMFB and comparator (estimate), plus wire
+*------------------------------------------------------------------------------
+* Loads: both integrator networks, comparator and detector
+*------------------------------------------------------------------------------
+* The networks load every phase with their own switches and carry the DAC
+* gating whose timing sets the bit margin. Their summing nodes, outputs and
+* inputs sit at vcm.
+* The loads have a supply of their own, so idd_ua stays the clock generator's.
+vrail   rail   0 {vdd}
+vcm     cm     0 0.9
+vrp     refp   0 1.15
+vrn     refn   0 0.65
+xn1     cm cm cm cm bit bitb cm cm cm cm refp refn cm
++       phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb low high rail 0 int1_network
+xn2     cm cm bit bitb cm cm cm cm refp refn cm
++       phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb low high rail 0 int2_network
+xdet    y2p y2n refp refn cm phi1 phi1b phi2 phi2b rst rstb rail 0 detector
+xcmp    y2p y2n phi2 bit bitb dout rail 0 comparator
+cdout   dout   0 20f
+* The reset gates take rst held low, as when the detector stays quiet.
+vlow    low    0 0
+vhigh   high   rail 0
+
+* y2 alternates +-1 mV about vcm at each rise of phi2, so every decision is
+* the slowest one the budget names and the bit toggles every cycle.
+vy2p    y2p    0 pulse({0.9 + 0.5m} {0.9 - 0.5m} {delay + period/2} {edge} {edge} {period - edge} {2*period})
+vy2n    y2n    0 pulse({0.9 - 0.5m} {0.9 + 0.5m} {delay + period/2} {edge} {edge} {period - edge} {2*period})
+
+* wire (estimate, as at the top level) and CMFB switch gates of both OTAs
 cphi1   phi1   0 {load}
 cphi1b  phi1b  0 {load}
 cphi1e  phi1e  0 {load}
@@ -55,7 +82,8 @@ cphi2eb phi2eb 0 {load}
 .control
 set num_threads=1
 save v(supply) v(span) i(vcell) v(phi1) v(phi1b) v(phi1e) v(phi1eb)
-+    v(phi2) v(phi2b) v(phi2e) v(phi2eb)
++    v(phi2) v(phi2b) v(phi2e) v(phi2eb) v(xn1.low) v(xn1.lowb) v(xn1.high)
++    v(xn1.highb) v(xn2.low) v(xn2.lowb) v(xn2.high) v(xn2.highb)
 run
 
 let supply = v(supply)[0]
@@ -147,6 +175,38 @@ foreach name phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
   let crossings_ok = crossings_ok * (up_$name lt 2*start) * (down_$name lt 2*start)
 end
 
+* Bit margin: from the last edge of any DAC switch gate to the fall of phi1e,
+* in the cycle after start and the next, one of each bit direction. A gate
+* that holds its level through a cycle has no edge there (may_fail), but
+* each cycle must show one.
+let margin = 1
+foreach cycle 1 2
+  let t_from = -1
+  let t_to = -1
+  meas tran t_from when v(phi2)=$&half fall=$cycle from=$&start
+  meas tran t_to when v(phi1e)=$&half fall=$cycle from=$&start
+  let margin_ok = (t_from gt 0) * (t_to gt t_from)
+  let t_last = t_from
+  let found = 0
+  foreach gate xn1.low xn1.lowb xn1.high xn1.highb xn2.low xn2.lowb xn2.high xn2.highb
+    let t_edge = -1
+    meas tran t_edge when v($gate)=$&half cross=LAST from=$&t_from to=$&t_to
+    let t_last = (t_last + t_edge + abs(t_last - t_edge))/2
+    let found = found + (t_edge gt 0)
+  end
+  let margin_cycle = t_to - t_last
+  let margin_ok = margin_ok * (found gt 0)
+  if margin_ok
+    if margin eq 1
+      let margin = margin_cycle
+    else
+      let margin = (margin + margin_cycle - abs(margin - margin_cycle))/2
+    end
+  else
+    let margin = 1
+  end
+end
+
 let gap_ns   = gap*1e9
 let early_ns = early*1e9
 let skew_ns  = skew*1e9
@@ -163,6 +223,10 @@ if edge_ok
 end
 if current lt 0
   echo "idd_ua = $&idd_ua"
+end
+if margin lt 1
+  let bit_margin_ns = margin*1e9
+  echo "bit_margin_ns = $&bit_margin_ns"
 end
 .endc
 

@@ -33,7 +33,7 @@ Vpvdd  pvdd  0 {vdd}
 *------------------------------------------------------------------------------
 * Run, power over the averaging window, waveforms for the post script
 *------------------------------------------------------------------------------
-.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
+.save v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
 + v(ibias) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
 .tran {tper/40} {320*tper + tper/4}
 
@@ -54,10 +54,10 @@ meas tran v_bias avg v(ibias) from=$&start to=$&stop
 let power_mw = -1e3*(v(pvdd)[0]*i_vdd + 1.15*i_vrp + 0.65*i_vrn + 0.9*i_vcm) + 1e3*v_bias*10u
 echo "power_mw = $&power_mw"
 
-linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
+linearize v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
+wrdata waves.txt v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
 .endc
 
 .end

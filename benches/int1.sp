@@ -79,9 +79,10 @@ Cdout  dout  0     20f
 Xclk   clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vsup 0 clockgen
 Xbias  ibias speed ib1 ib2 vsup 0 bias
 Xint1  vinp vinn y2p y2n bit bitb y1p y1n vrefp vrefn vcm ib1
-+      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vsup 0 int1
++      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vsup 0 int1
 Xint2  y1p y1n bit bitb y2p y2n vrefp vrefn vcm ib2
-+      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vsup 0 int2
++      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vsup 0 int2
+Xdet   y2p y2n vrefp vrefn vcm phi1 phi1b phi2 phi2b rst rstb vsup 0 detector
 
 * wire estimates, as at the top level
 Cwy1p  y1p   0 30f
@@ -98,6 +99,8 @@ Cwp2   phi2  0 50f
 Cwp2b  phi2b 0 50f
 Cwp2e  phi2e 0 50f
 Cwp2eb phi2eb 0 50f
+Cwrst  rst   0 30f
+Cwrstb rstb  0 30f
 
 * comparator input pair in place of the comparator (estimate)
 Ccmpp  y2p   0 15f

@@ -101,11 +101,13 @@ def dc_reading(bits):
     return float(np.mean(2 * bits - 1))
 
 
-def dc_figures(time, dout, y1, y2, period, vin, vdd, lead=64, cycles=320):
+def dc_figures(time, dout, rst, y1, y2, period, vin, vdd, lead=64, cycles=320):
     # DOUT changes just after phi2 falls; the middle of phi2 (3/4 of the cycle
-    # after the rising clock edge at period/4) sees the bit used in that cycle.
+    # after the rising clock edge at period/4) sees the bit used in that cycle,
+    # and the reset of the integrators, which is gated by phi2.
     instants = period / 4 + (np.arange(lead, cycles) + 0.75) * period
     bits = sample(time, dout, instants) > vdd / 2
+    resets = sample(time, rst, instants) > vdd / 2
     reading = dc_reading(bits)
     window = (time >= lead * period) & (time <= cycles * period)
     return {
@@ -113,6 +115,7 @@ def dc_figures(time, dout, y1, y2, period, vin, vdd, lead=64, cycles=320):
         "error_fs": abs(reading - vin),
         "int1_peak_v": float(np.max(np.abs(y1[window]))),
         "int2_peak_v": float(np.max(np.abs(y2[window]))),
+        "resets": int(np.count_nonzero(resets)),
     }
 
 
@@ -181,6 +184,7 @@ def run_dc(waves):
     return dc_figures(
         column(waves, "time"),
         column(waves, "dout"),
+        column(waves, "xdut.rst"),
         differential(waves, "xdut.y1"),
         differential(waves, "xdut.y2"),
         parameter(waves, "ptper"), parameter(waves, "pvin"), parameter(waves, "pvdd"))

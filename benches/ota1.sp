@@ -30,74 +30,55 @@ vphi2b phi2b  0      {vdd}
 *------------------------------------------------------------------------------
 * Integrator networks
 *------------------------------------------------------------------------------
-* Both use the INT1 capacitors, with each switch a kit device held on or off.
-* Integrating (phi2): Cs1, Cd1 and Cg hang on the summing node through the
-* top-plate gate, and the outputs carry wire only.
+* The switched-capacitor networks come from the cells, with every phase held
+* at a static level, so a change to a switch or capacitor reaches this bench.
+* The huge resistors from each output to its summing node set the DC point.
+* Integrating (phi2): Cs1, Cd1 and Cg on the summing node through the top-plate
+* gate; INT2's input gates are open.
 .subckt integrating sump sumn outp outn vcm vdd
-XCip   sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
-XCin   sump   outn   sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
-Cwsp   sump   0      20f
-Cwsn   sumn   0      20f
-Cwop   outp   0      30f
-Cwon   outn   0      30f
+Vrp    vrefp  0      1.15
+Vrn    vrefn  0      0.65
+Xnet   vcm vcm vcm vcm vdd 0 sump sumn outp outn vrefp vrefn vcm
++      0 vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 int1_network
+Xload  outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
++      0 vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 int2_network
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
-XSp    topp   sumn   vcm    vdd    branch
-XSn    topn   sump   vcm    vdd    branch
+* wire estimates, as at the top level
+Cwop   outp   0      30f
+Cwon   outn   0      30f
 .ends integrating
 
-* Holding (phi1): Ci1 alone on the summing node, INT2 sampling on the outputs
-.subckt holding sump sumn outp outn vcm vdd
-XCip   sumn   outp   sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
-XCin   sump   outn   sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
-Cwsp   sump   0      20f
-Cwsn   sumn   0      20f
-Cwop   outp   0      30f
-Cwon   outn   0      30f
+* Resetting (phi2 with rst): the integrating network with Ci shorted by the
+* reset gate, unity feedback
+.subckt resetting sump sumn outp outn vcm vdd
+Vrp    vrefp  0      1.15
+Vrn    vrefn  0      0.65
+Xnet   vcm vcm vcm vcm vdd 0 sump sumn outp outn vrefp vrefn vcm
++      0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 int1_network
+Xload  outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
++      0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 int2_network
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
-XHp    topp   sumn   vcm    vdd    parked
-XHn    topn   sump   vcm    vdd    parked
-XQp    outp   vcm    vdd    sampler
-XQn    outn   vcm    vdd    sampler
+* wire estimates, as at the top level
+Cwop   outp   0      30f
+Cwon   outn   0      30f
+.ends resetting
+
+* Holding (phi1): Ci1 alone on the summing node, INT2 sampling the outputs
+.subckt holding sump sumn outp outn vcm vdd
+Vrp    vrefp  0      1.15
+Vrn    vrefn  0      0.65
+Xnet   vcm vcm vcm vcm vdd 0 sump sumn outp outn vrefp vrefn vcm
++      vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 int1_network
+Xload  outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
++      vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 int2_network
+Rfp    outp   sumn   {huge}
+Rfn    outn   sump   {huge}
+* wire estimates, as at the top level
+Cwop   outp   0      30f
+Cwon   outn   0      30f
 .ends holding
-
-* Cs1, Cd1 and Cg with the top plate switched to the summing node
-.subckt branch top sum vcm vdd
-XMsn   top    vdd    sum    0    sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsp   top    0      sum    vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMvn   top    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvp   top    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCs    top    bs     sky130_fd_pr__cap_mim_m3_1 w=17.49 l=17.49
-XCd    top    bd     sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XCg    top    bg     sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-XMsbn  bs     vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsbp  bs     0      vcm    vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdbn  bd     vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdbp  bd     0      vcm    vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMgbn  bg     vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgbp  bg     0      vcm    vdd  sky130_fd_pr__pfet_01v8     w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends branch
-
-* The same branch with its top plate parked at vcm
-.subckt parked top sum vcm vdd
-XMsn   top    0      sum    0    sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsp   top    vdd    sum    vdd  sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMvn   top    vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMvp   top    0      vcm    vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCs    top    vcm    sky130_fd_pr__cap_mim_m3_1 w=17.49 l=17.49
-XCd    top    vcm    sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XCg    top    vcm    sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-.ends parked
-
-* INT2 input branch: Cs2 through its gate, top plate at vcm
-.subckt sampler out vcm vdd
-XMin   out    vdd    bot    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMip   out    0      bot    vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCs    bot    top    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XMtn   top    vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtp   top    0      vcm    vdd  sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends sampler
 
 *------------------------------------------------------------------------------
 * Bias and servo
@@ -133,6 +114,13 @@ XRb    xb.ctrl xb.vbn opb onb vcm servo
 XNb    spb snb opb onb vcm vdd holding
 vjb1   ipb    spb    dc 0 ac 0.5
 vjb2   inb    snb    dc 0 ac -0.5
+
+XIm    ibm    sink
+Xm     ipm inm opm onm vcm ibm phi1 phi1b phi2 phi2b vdd 0 ota1
+XRm    xm.ctrl xm.vbn opm onm vcm servo
+XNm    spm snm opm onm vcm vdd resetting
+vjm1   ipm    spm    dc 0 ac 0.5
+vjm2   inm    snm    dc 0 ac -0.5
 
 *------------------------------------------------------------------------------
 * Common-mode loop, broken at the CMFB control node
@@ -172,6 +160,22 @@ XRf    xf.ctrl xf.vbn opf onf vcm servo
 XNf    spf snf opf onf vcm vdd holding
 ijfp   0      opf    dc 0 ac 1u
 ijfn   0      onf    dc 0 ac 1u
+
+XIp    ibp    sink
+Xp     spp snp opp onp vcm ibp phi1 phi1b phi2 phi2b vdd 0 ota1
+XNp    spp snp opp onp vcm vdd resetting
+Esp    fsp    0      vol='(v(opp)+v(onp))/2 - v(vcm) + v(xp.vbn)'
+Rsp    fsp    lsp    1
+Csp    lsp    0      1e9
+Ebp    bp     0      lsp    0    1
+vjp    xp.ctrl bp    dc 0 ac 1
+
+XIq    ibq    sink
+Xq     spq snq opq onq vcm ibq phi1 phi1b phi2 phi2b vdd 0 ota1
+XRq    xq.ctrl xq.vbn opq onq vcm servo
+XNq    spq snq opq onq vcm vdd resetting
+ijqp   0      opq    dc 0 ac 1u
+ijqn   0      onq    dc 0 ac 1u
 
 *------------------------------------------------------------------------------
 * Open-loop gain and offset
@@ -216,8 +220,8 @@ set num_threads=1
 * Operating point
 op
 let offset = 1000*(v(opg) - v(ong))
-* nine copies share the supply
-let idd = -1e6*i(vsup)/9
+* twelve copies share the supply
+let idd = -1e6*i(vsup)/12
 echo "offset_mv = $&offset"
 echo "idd_ua = $&idd"
 
@@ -225,16 +229,22 @@ echo "idd_ua = $&idd"
 ac dec 40 100 10g
 let tda = -(v(spa) - v(sna))/(v(ipa) - v(ina))
 let tdb = -(v(spb) - v(snb))/(v(ipb) - v(inb))
+let tdr = -(v(spm) - v(snm))/(v(ipm) - v(inm))
 let tca = -((v(opc) + v(onc))/(2*v(xc.ctrl))) * (2*v(xd.ctrl)/(v(opd) + v(ond)))
 let tcb = -((v(ope) + v(one))/(2*v(xe.ctrl))) * (2*v(xf.ctrl)/(v(opf) + v(onf)))
+let tcr = -((v(opp) + v(onp))/(2*v(xp.ctrl))) * (2*v(xq.ctrl)/(v(opq) + v(onq)))
 let mda = db(tda)
 let mdb = db(tdb)
+let mdr = db(tdr)
 let mca = db(tca)
 let mcb = db(tcb)
+let mcr = db(tcr)
 let pda = 180/pi*cph(tda)
 let pdb = 180/pi*cph(tdb)
+let pdr = 180/pi*cph(tdr)
 let pca = 180/pi*cph(tca)
 let pcb = 180/pi*cph(tcb)
+let pcr = 180/pi*cph(tcr)
 let gain0 = db(v(opg) - v(ong))
 let gainp = db(v(oph) - v(onh))
 let gainn = db(v(opk) - v(onk))
@@ -243,24 +253,33 @@ let gainn = db(v(opk) - v(onk))
 * A failed measure leaves its preset value, which the checks below reject.
 let fda = -1
 let fdb = -1
+let fdr = -1
 let fca = -1
 let fcb = -1
+let fcr = -1
 let ada = -999
 let adb = -999
+let adr = -999
 let aca = -999
 let acb = -999
+let acr = -999
 let g0 = -999
 let gp = -999
 let gn = -999
 meas ac fda when mda=0 fall=1
 meas ac fdb when mdb=0 fall=1
+meas ac fdr when mdr=0 fall=1
 meas ac fca when mca=0 fall=1
 meas ac fcb when mcb=0 fall=1
+meas ac fcr when mcr=0 fall=1
 if fda > 0
   meas ac ada find pda at=fda
 end
 if fdb > 0
   meas ac adb find pdb at=fdb
+end
+if fdr > 0
+  meas ac adr find pdr at=fdr
 end
 if fca > 0
   meas ac aca find pca at=fca
@@ -268,29 +287,40 @@ end
 if fcb > 0
   meas ac acb find pcb at=fcb
 end
+if fcr > 0
+  meas ac acr find pcr at=fcr
+end
 meas ac g0 find gain0 at=100
 meas ac gp find gainp at=100
 meas ac gn find gainn at=100
 
 * Figures
-if (fda > 0) & (fdb > 0) & (ada > -999) & (adb > -999)
+if (fda > 0) & (fdb > 0) & (fdr > 0) & (ada > -999) & (adb > -999) & (adr > -999)
   let pm2 = 180 + ada
   let pm1 = 180 + adb
+  let pmr = 180 + adr
   let pm = min(pm1, pm2)
+  let pm = min(pm, pmr)
   let ugb = fda/1e6
   echo "pm_dm_phi2_deg = $&pm2"
   echo "pm_dm_phi1_deg = $&pm1"
+  echo "pm_dm_reset_deg = $&pmr"
   echo "pm_dm_deg = $&pm"
   echo "ugb_mhz = $&ugb"
   let fu1 = fdb/1e6
   echo "ugb_phi1_mhz = $&fu1"
+  let fur = fdr/1e6
+  echo "ugb_reset_mhz = $&fur"
 end
-if (fca > 0) & (fcb > 0) & (aca > -999) & (acb > -999)
+if (fca > 0) & (fcb > 0) & (fcr > 0) & (aca > -999) & (acb > -999) & (acr > -999)
   let cm2 = 180 + aca
   let cm1 = 180 + acb
+  let cmr = 180 + acr
   let cm = min(cm1, cm2)
+  let cm = min(cm, cmr)
   echo "pm_cm_phi2_deg = $&cm2"
   echo "pm_cm_phi1_deg = $&cm1"
+  echo "pm_cm_reset_deg = $&cmr"
   echo "pm_cm_deg = $&cm"
 end
 if (g0 > -999) & (gp > -999) & (gn > -999)

@@ -11,10 +11,11 @@
 Xclk   clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd vss clockgen
 Xbias  ibias speed ib1 ib2 vdd vss bias
 Xint1  vinp vinn y2p y2n bit bitb y1p y1n vrefp vrefn vcm ib1
-+      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd vss int1
++      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vdd vss int1
 Xint2  y1p y1n bit bitb y2p y2n vrefp vrefn vcm ib2
-+      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd vss int2
++      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vdd vss int2
 Xcmp   y2p y2n phi2 bit bitb dout vdd vss comparator
+Xdet   y2p y2n vrefp vrefn vcm phi1 phi1b phi2 phi2b rst rstb vdd vss detector
 
 *------------------------------------------------------------------------------
 * Reference and common-mode decoupling, 10 pF each
@@ -42,5 +43,7 @@ Cwp2   phi2   vss 50f
 Cwp2b  phi2b  vss 50f
 Cwp2e  phi2e  vss 50f
 Cwp2eb phi2eb vss 50f
+Cwrst  rst    vss 30f
+Cwrstb rstb   vss 30f
 
 .ends jasrez

@@ -108,21 +108,22 @@ XCsn   outn   ctrl   sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * 100 fF: half the sense capacitor, refreshed to vcm and vbn in phi2
 XCrp   rop    rcp    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCrn   ron    rcn    sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-* 1u/0.15u gates with lvt NMOS halves, which alone conduct at 0.9 V at ss
+* 1u gates with lvt halves on the outputs and vcm, where a regular PMOS
+* is nearly off at ss, 1.62 V, -40 C; ctrl and vbn sit low enough for NMOS
 XMrp1  rop    phi1   outp   vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrp2  rop    phi1b  outp   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp2  rop    phi1b  outp   vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp3  rcp    phi1   ctrl   vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp4  rcp    phi1b  ctrl   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp5  rop    phi2   vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrp6  rop    phi2b  vcm    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp6  rop    phi2b  vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp7  rcp    phi2   vbn    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp8  rcp    phi2b  vbn    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrn1  ron    phi1   outn   vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrn2  ron    phi1b  outn   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn2  ron    phi1b  outn   vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrn3  rcn    phi1   ctrl   vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrn4  rcn    phi1b  ctrl   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrn5  ron    phi2   vcm    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrn6  ron    phi2b  vcm    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn6  ron    phi2b  vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrn7  rcn    phi2   vbn    vss  sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrn8  rcn    phi2b  vbn    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -66,27 +66,42 @@ def test_dc_figures_window_and_signs():
     y1 = 0.25 * np.sin(2 * np.pi * time / (7 * PERIOD))
     y1[time < 60 * PERIOD] = 0.7
     y2 = -0.4 * np.abs(np.sin(2 * np.pi * time / (5 * PERIOD)))
-    figures = measure.dc_figures(time, dout, y1, y2, PERIOD, 0.3, 1.8)
+    figures = measure.dc_figures(time, dout, 0 * time, y1, y2, PERIOD, 0.3, 1.8)
     assert figures["reading_fs"] == pytest.approx(2 * 166 / 256 - 1)
     assert figures["error_fs"] == pytest.approx(abs(2 * 166 / 256 - 1 - 0.3))
     assert figures["int1_peak_v"] == pytest.approx(0.25, abs=2e-3)
     assert figures["int2_peak_v"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["resets"] == 0
 
 
 def test_dc_figures_negative_input():
     bits = [0] * 64 + [1] * 90 + [0] * 166
     time, dout = bitstream_waves(bits)
     flat = np.zeros_like(time)
-    figures = measure.dc_figures(time, dout, flat, flat, PERIOD, -0.3, 1.8)
+    figures = measure.dc_figures(time, dout, flat, flat, flat, PERIOD, -0.3, 1.8)
     assert figures["reading_fs"] == pytest.approx(2 * 90 / 256 - 1)
     assert figures["error_fs"] == pytest.approx(abs(2 * 90 / 256 - 1 + 0.3))
+
+
+def test_dc_resets_counted_in_phi2_of_the_window_only():
+    # rst is high through phi2 (the second half of a cycle) of cycles 10, 100
+    # and 101; high through phi1 of cycle 200, where it must not count.
+    time, dout = bitstream_waves([1, 0] * 160)
+    phase = (time - PERIOD / 4) / PERIOD
+    cycle = np.floor(phase)
+    in_phi2 = (phase - cycle) >= 0.5
+    rst = np.where(np.isin(cycle, [10, 100, 101]) & in_phi2, 1.8, 0.0)
+    rst[(cycle == 200) & ~in_phi2] = 1.8
+    flat = np.zeros_like(time)
+    figures = measure.dc_figures(time, dout, rst, flat, flat, PERIOD, 0.0, 1.8)
+    assert figures["resets"] == 2
 
 
 def test_dc_figures_short_record_fails():
     time, dout = bitstream_waves([1, 0] * 100)
     flat = np.zeros_like(time)
     with pytest.raises(measure.WaveError):
-        measure.dc_figures(time, dout, flat, flat, PERIOD, 0.0, 1.8)
+        measure.dc_figures(time, dout, flat, flat, flat, PERIOD, 0.0, 1.8)
 
 
 # -----------------------------------------------------------------------------

@@ -1,0 +1,129 @@
+*******************************************************************************
+* int1_network.spice
+* First integrator switches, capacitors and DAC gating
+*******************************************************************************
+
+.subckt int1_network vinp vinn y2p y2n bit bitb sump sumn outp outn vrefp vrefn
++ vcm phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vdd vss
+
+*------------------------------------------------------------------------------
+* Capacitors, unit 2.75u x 2.75u = 16.8 fF (Cg)
+*------------------------------------------------------------------------------
+* Each value is one square MIM whose (w + 0.15 um) side is sqrt(N) unit sides,
+* so its capacitance is exactly N units and Cs1 = Cd1 + Cg holds (b = a + g).
+* Ci1, 311 units: g = 1/311 puts the NTF zeros at 0.58 of the band edge
+XCip   sumn outp sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
+XCin   sump outn sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
+* Cs1, 37 units: b = 37/311
+XCsp   topp bsp  sky130_fd_pr__cap_mim_m3_1 w=17.49 l=17.49
+XCsn   topn bsn  sky130_fd_pr__cap_mim_m3_1 w=17.49 l=17.49
+* Cd1, 36 units: a = 0.116
+XCdp   topp bdp  sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+XCdn   topn bdn  sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
+* Cg, 1 unit, cross-connected so it subtracts
+XCgp   topp bgp  sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+XCgn   topn bgn  sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+
+*------------------------------------------------------------------------------
+* Top plates
+*------------------------------------------------------------------------------
+* Cs1, Cd1 and Cg share one top plate a side: it sits at vcm in phi1 and at the
+* summing node in phi2 for all three. Every gate passing 0.9 V pairs lvt
+* halves: a regular PMOS is nearly off there at ss, 1.62 V, -40 C.
+* 8u lvt / 8u lvt: 1.2 pF to vcm well within phi1
+XMtvnp topp phi1e  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtvpp topp phi1eb vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtvnn topn phi1e  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtvpn topn phi1eb vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 24u lvt / 24u lvt: in the feedback loop, about 0.9 kohm at ss
+XMtsnp topp phi2e  sumn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMtspp topp phi2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMtsnn topn phi2e  sump vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMtspn topn phi2eb sump vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+*------------------------------------------------------------------------------
+* Input branch, Cs1
+*------------------------------------------------------------------------------
+* 4u lvt / 8u lvt: 0.62 pF to 0.1 % in phi1 over 0.4 to 1.4 V
+XMinnp bsp phi1  vinp vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMinpp bsp phi1b vinp vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMinnn bsn phi1  vinn vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMinpn bsn phi1b vinn vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16u lvt / 16u lvt: bottom plate to vcm in phi2, in series with the top gate
+XMicnp bsp phi2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMicpp bsp phi2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMicnn bsn phi2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMicpn bsn phi2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+*------------------------------------------------------------------------------
+* Resonator branch, Cg
+*------------------------------------------------------------------------------
+* 1u lvt / 1u lvt: 17 fF only; the p side samples y2n
+XMgnp  bgp phi1  y2n  vss sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgpp  bgp phi1b y2n  vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgnn  bgn phi1  y2p  vss sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgpn  bgn phi1b y2p  vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgcnp bgp phi2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgcpp bgp phi2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgcnn bgn phi2  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgcpn bgn phi2b vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*------------------------------------------------------------------------------
+* DAC gating
+*------------------------------------------------------------------------------
+* lowb = !(phi1 & bit | phi2 & bitb): p side to vrefn, n side to vrefp
+* highb = !(phi1 & bitb | phi2 & bit): p side to vrefp, n side to vrefn
+* 2u/4u series stacks: drive 60 fF of switch gates in under 0.5 ns
+XMlna1 lowb  phi1  lna   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlna2 lna   bit   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnb1 lowb  phi2  lnb   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlnb2 lnb   bitb  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlpa1 lpm   phi1  vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlpa2 lpm   bit   vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlpb1 lowb  phi2  lpm   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlpb2 lowb  bitb  lpm   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhna1 highb phi1  hna   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhna2 hna   bitb  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhnb1 highb phi2  hnb   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhnb2 hnb   bit   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhpa1 hpm   phi1  vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhpa2 hpm   bitb  vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhpb1 highb phi2  hpm   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhpb2 highb bit   hpm   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2u/4u inverters
+XMlin  low   lowb  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlip  low   lowb  vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhin  high  highb vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhip  high  highb vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+*------------------------------------------------------------------------------
+* DAC branch, Cd1
+*------------------------------------------------------------------------------
+* 4u lvt / 8u: vrefn passes the NMOS, vrefp at 1.15 V the regular PMOS
+XMdlnp bdp low   vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdlpp bdp lowb  vrefn vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdhnp bdp high  vrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdhpp bdp highb vrefp vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdlnn bdn low   vrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdlpn bdn lowb  vrefp vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdhnn bdn high  vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdhpn bdn highb vrefn vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+*------------------------------------------------------------------------------
+* Overload reset
+*------------------------------------------------------------------------------
+* rst shorts each integrating capacitor for one phi2 after the detector fires.
+* 8u lvt / 8u lvt: about 2.7 kohm at ss, so the OTA1 loop keeps its margin
+* in unity feedback
+XMrsnp sumn rst    outp vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrspp sumn rstb   outp vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrsnn sump rst    outn vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrspn sump rstb   outn vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+*------------------------------------------------------------------------------
+* Wire estimates, summing nodes to the Ci1 array
+*------------------------------------------------------------------------------
+Cwsp   sump vss 20f
+Cwsn   sumn vss 20f
+
+.ends int1_network
