@@ -47,7 +47,7 @@ xn1     cm cm cm cm bit bitb cm cm cm cm refp refn cm
 +       phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb low high rail 0 int1_network
 xn2     cm cm bit bitb cm cm cm cm refp refn cm
 +       phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb low high rail 0 int2_network
-xdet    y2p y2n refp refn cm phi1 phi1b phi2 phi2b rst rstb rail 0 detector
+xdet    y2p y2n refp refn cm phi1 phi1b phi1e phi1eb phi2 phi2b rst rstb rail 0 detector
 xcmp    y2p y2n phi2 bit bitb dout rail 0 comparator
 cdout   dout   0 20f
 * The reset gates take rst held low, as when the detector stays quiet.

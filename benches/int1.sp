@@ -82,7 +82,7 @@ Xint1  vinp vinn y2p y2n bit bitb y1p y1n vrefp vrefn vcm ib1
 +      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vsup 0 int1
 Xint2  y1p y1n bit bitb y2p y2n vrefp vrefn vcm ib2
 +      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vsup 0 int2
-Xdet   y2p y2n vrefp vrefn vcm phi1 phi1b phi2 phi2b rst rstb vsup 0 detector
+Xdet   y2p y2n vrefp vrefn vcm phi1 phi1b phi1e phi1eb phi2 phi2b rst rstb vsup 0 detector
 
 * wire estimates, as at the top level
 Cwy1p  y1p   0 30f

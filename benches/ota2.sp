@@ -45,7 +45,7 @@ Xnet   vcm vcm vdd 0 sump sumn outp outn vrefp vrefn vcm
 Xload  vcm vcm outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
 +      0 vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 int1_network
 Xcmp   outp outn vdd bit bitb dout vdd 0 comparator
-Xdet   outp outn vrefp vrefn vcm 0 vdd vdd 0 rst rstb vdd 0 detector
+Xdet   outp outn vrefp vrefn vcm 0 vdd 0 vdd vdd 0 rst rstb vdd 0 detector
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
 * wire estimates, as at the top level
@@ -63,7 +63,7 @@ Xnet   vcm vcm vdd 0 sump sumn outp outn vrefp vrefn vcm
 Xload  vcm vcm outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
 +      0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 int1_network
 Xcmp   outp outn vdd bit bitb dout vdd 0 comparator
-Xdet   outp outn vrefp vrefn vcm 0 vdd vdd 0 rst rstb vdd 0 detector
+Xdet   outp outn vrefp vrefn vcm 0 vdd 0 vdd vdd 0 rst rstb vdd 0 detector
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
 * wire estimates, as at the top level
@@ -80,7 +80,7 @@ Xnet   vcm vcm vdd 0 sump sumn outp outn vrefp vrefn vcm
 Xload  vcm vcm outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
 +      vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 int1_network
 Xcmp   outp outn vdd bit bitb dout vdd 0 comparator
-Xdet   outp outn vrefp vrefn vcm vdd 0 vdd 0 rst rstb vdd 0 detector
+Xdet   outp outn vrefp vrefn vcm vdd 0 vdd 0 vdd 0 rst rstb vdd 0 detector
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
 * wire estimates, as at the top level

@@ -3,7 +3,7 @@
 * Overload detector on y2, integrator reset
 *******************************************************************************
 
-.subckt detector y2p y2n vrefp vrefn vcm phi1 phi1b phi2 phi2b rst rstb vdd vss
+.subckt detector y2p y2n vrefp vrefn vcm phi1 phi1b phi1e phi1eb phi2 phi2b rst rstb vdd vss
 
 *------------------------------------------------------------------------------
 * Threshold networks
@@ -13,7 +13,8 @@
 * and Cb moves to the other reference, so the comparator sees
 * Ca*y2 - Cb*(vrefp - vrefn)*2 and fires above (Cb/Ca) x 1.0 V = 1.1 V.
 * The bottom switches stay on y2 through the non-overlap gap, so none opens
-* while the comparator decides at the fall of phi2.
+* while the comparator decides at the fall of phi2. The top nodes are held by
+* phi1e, which opens them before the bottoms move at the fall of phi1.
 * Ca 20 fF: about 60 fF on each y2 node with both channels and switches
 XCahp  thp  ahp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 XCahn  thn  ahn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
@@ -25,16 +26,16 @@ XCbhn  thn  bhn  sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
 XCblp  tlp  blp  sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
 XCbln  tln  bln  sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
 
-* top nodes to vcm in phi1
+* top nodes to vcm in phi1e
 * 1u lvt / 1u lvt: 60 fF, passes 0.9 V at ss
-XMthpn thp  phi1  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMthpp thp  phi1b vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMthnn thn  phi1  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMthnp thn  phi1b vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtlpn tlp  phi1  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtlpp tlp  phi1b vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtlnn tln  phi1  vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtlnp tln  phi1b vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMthpn thp  phi1e vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMthpp thp  phi1eb vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMthnn thn  phi1e vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMthnp thn  phi1eb vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtlpn tlp  phi1e vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtlpp tlp  phi1eb vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtlnn tln  phi1e vcm   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtlnp tln  phi1eb vcm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ca bottoms: vcm in phi1, y2 otherwise; the low channel takes y2 crossed
 * 1u lvt / 1u lvt: 20 fF over 0.3 to 1.5 V

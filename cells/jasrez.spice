@@ -15,7 +15,7 @@ Xint1  vinp vinn y2p y2n bit bitb y1p y1n vrefp vrefn vcm ib1
 Xint2  y1p y1n bit bitb y2p y2n vrefp vrefn vcm ib2
 +      phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rst rstb vdd vss int2
 Xcmp   y2p y2n phi2 bit bitb dout vdd vss comparator
-Xdet   y2p y2n vrefp vrefn vcm phi1 phi1b phi2 phi2b rst rstb vdd vss detector
+Xdet   y2p y2n vrefp vrefn vcm phi1 phi1b phi1e phi1eb phi2 phi2b rst rstb vdd vss detector
 
 *------------------------------------------------------------------------------
 * Reference and common-mode decoupling, 10 pF each
