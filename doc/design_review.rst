@@ -9,8 +9,14 @@ The architecture plan was reviewed before design work against the
 specification alone, by passes that had no part in writing it. Concrete cases
 were worked through the loop equations with ideal blocks (numpy, 65536
 samples); no circuit was simulated in that review. A second reading of the plan
-added S1 and S2. Each finding below keeps its failing case, its severity, the
-fix or the reason for none, and the run that covers it. No limit of the
+added S1 and S2. A second review, held when the whole modulator first ran on
+transistors, read the netlists and the plans for the corners, the layout and
+the model (T1 to T4 below; T5 and T6 concern the model and are not yet
+entered). The overload detector, a new mode of the loop, then had one fresh
+review of its part of the plan against the specification alone, before it was
+built (D1 to D4); it worked the loop equations in numpy and simulated no
+transistor. Each finding below keeps its failing case, its severity, the fix
+or the reason for none, and the run that covers it. No limit of the
 specification was eased.
 
 2. Findings
@@ -130,3 +136,78 @@ The table below lists every finding and where it stands.
        switches still see the rails in that cycle, so their resistance at
        1.15 V is exercised by the whole-modulator benches only.
      - int1 bench, tests/test_measure.py (a 0.373 V step must fail).
+   * - T1
+     - At ss, 1.62 V and -40 C a transmission gate of 8u/0.15u
+       nfet_01v8_lvt and 8u/0.15u pfet_01v8 passing 0.9 V has 17.3 kohm.
+       The dc bench read 0.081 FS of error at +0.3 FS, ss, fast, and INT1
+       never settled within phi2.
+     - serious
+     - Every switch that passes a level near 0.9 V pairs nfet_01v8_lvt with
+       pfet_01v8_lvt at L = 0.35 um, in both integrator networks, the OTA
+       CMFB refresh gates and the detector. The INT1 top-plate gates are
+       24u/24u and the Cs1 bottom-plate gates 16u/16u (design notes, 4.1).
+     - dc_corners, settle_fast and settle_slow in the sign-off run; the
+       crossings run.
+   * - T2
+     - With the OTA outputs limiting near +-1.3 V, recovery after 50 cycles
+       at +-1.2 FS took 22 to 32 cycles (limit 20), and in the ideal loop it
+       moves between 5 and 23 cycles as one clip level moves by 0.05 V.
+     - serious
+     - The overload detector resets both integrators for one phi2 whenever
+       |y2| passes about 1.1 V (cells/detector.spice, reviewed as D1 to D4).
+     - overload_recovery at every corner; detector_quiet (dc bench at
+       +-0.8 FS, tt) and detector_threshold (detector bench) of the project's
+       own configuration.
+   * - T3
+     - The ota1 and ota2 benches built their phi1 and phi2 networks from
+       copies of the switches, so a switch change never reached the margin
+       rows.
+     - serious
+     - The switched-capacitor networks are cells of their own
+       (int1_network, int2_network), used by the integrators and, with static
+       phase levels, by the ota1 and ota2 benches.
+     - ota1_pm_dm, ota1_pm_cm, ota2_pm_dm and ota2_pm_cm in the sign-off
+       run.
+   * - T4
+     - LVS adds the areas of parallel MIM units and compares w and l within
+       1 %, so a one-square schematic capacitor never matches a unit array,
+       and the square's edge term moves Ci1/Cg with the corner.
+     - serious
+     - The schematic's INT1 capacitors are unit instances generated from the
+       same table that the layout script draws.
+     - LVS in the int1 configuration; the cost table in the README.
+   * - D1
+     - A 0.8 FS sine in bin 341 drives |y2| up to 0.998 V over 160 records
+       with random phase and 10 mV of comparator offset, so a threshold of
+       1.0 V +-0.1 V fires at a legal input.
+     - serious
+     - Threshold raised to 1.1 V (Cb/Ca = 1.1). The legal range stays at
+       0.8 FS.
+     - detector bench (threshold_min_v, threshold_max_v) at every corner;
+       detector_quiet at +-0.8 FS DC. A sine check waits for the model.
+   * - D2
+     - The comparator offset reaches y2 as sigma/k with
+       k = Ca/(Ca + Cb + Cpar), not sigma times k: 67 to 84 mV at 3 sigma
+       for a 10 mV comparator.
+     - serious
+     - Offset budgeted as sigma/k; the detector uses the main comparator's
+       StrongARM (3.9 mV pair sigma), which keeps 3 sigma near 35 mV at
+       y2.
+     - detector bench over corners; a mismatch run is not made yet.
+   * - D3
+     - The reset gate raises the OTA2 feedback factor from 0.44 to 1 and
+       adds a pole of its on-resistance with Cs2 and Cd2, a settling hazard
+       in the reset phase that no bench covered.
+     - minor
+     - 8u/8u lvt reset gates; the ota1 and ota2 benches add the reset
+       configuration to the margin rows (pm_dm_reset_deg, pm_cm_reset_deg).
+     - ota1 and ota2 margin rows in the sign-off run.
+   * - D4
+     - The Ca and Cb bottom switches opened at the fall of phi2, the
+       comparator's decision edge, and would inject about 55 mV referred to
+       y2.
+     - minor
+     - The bottom switches stay on y2 and on the second reference through
+       the non-overlap gap (gated by phi1), and the top nodes are held by
+       phi1e so they float before the bottoms move.
+     - detector bench; overload bench.
