@@ -11,20 +11,24 @@
 * Each top node is held at vcm in phi1 with its sense capacitor (Ca) on vcm and
 * its reference capacitor (Cb) on one reference. Outside phi1, Ca follows y2
 * and Cb moves to the other reference, so the comparator sees
-* Ca*y2 - Cb*(vrefp - vrefn)*2 and fires above (Cb/Ca) x 1.0 V = 1.1 V.
+* Ca*y2 - Cb*(vrefp - vrefn)*2 and fires above (Cb/Ca) x 1.0 V.
 * The bottom switches stay on y2 through the non-overlap gap, so none opens
 * while the comparator decides at the fall of phi2. The top nodes are held by
 * phi1e, which opens them before the bottoms move at the fall of phi1.
-* Ca 20 fF: about 60 fF on each y2 node with both channels and switches
-XCahp  thp  ahp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCahn  thn  ahn  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCalp  tlp  alp  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-XCaln  tln  aln  sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-* Cb 22 fF: Cb/Ca = 1.1, the same edge term on both
-XCbhp  thp  bhp  sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
-XCbhn  thn  bhn  sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
-XCblp  tlp  blp  sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
-XCbln  tln  bln  sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
+* The comparator inputs float, and its evaluation kicks them by an amount
+* that grows with the supply: the threshold reads 1.07 V at ss and 1.19 V at
+* ff with Ca = 20 fF and Cb/Ca = 1.10. Larger capacitors halve the spread and
+* Cb/Ca = 1.07 centres it near 1.1 V.
+* Ca 40 fF: about 50 fF on each y2 node with both channels
+XCahp  thp  ahp  sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCahn  thn  ahn  sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCalp  tlp  alp  sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XCaln  tln  aln  sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+* Cb 42.7 fF: Cb/Ca = 1.068
+XCbhp  thp  bhp  sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+XCbhn  thn  bhn  sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+XCblp  tlp  blp  sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+XCbln  tln  bln  sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 
 * top nodes to vcm in phi1e
 * 1u lvt / 1u lvt: 60 fF, passes 0.9 V at ss
