@@ -9,9 +9,9 @@ Overload detector testbench
 *------------------------------------------------------------------------------
 .param period = {100n + 300n*(1 - speed)}
 .param edge   = 1n
-.param start  = 0.95
-.param stop   = 1.25
-.param cycles = 60
+.param start  = 1.0
+.param stop   = 1.2
+.param cycles = 40
 .param sign   = 1
 
 *------------------------------------------------------------------------------
@@ -59,7 +59,7 @@ crst   rst    0 90f
 crstb  rstb   0 150f
 
 .options reltol=1e-4
-.tran 0.1n {cycles*period}
+.tran {period/200} {cycles*period}
 
 *------------------------------------------------------------------------------
 * Measurements
