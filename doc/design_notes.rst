@@ -77,10 +77,20 @@ crossover.
 No diode clamp limits the output near +-1.0 V differential without leaking
 at +-0.6 V at 85 C more than the stage's own output conductance. The clamps
 are sized for gain, and the outputs limit at +-1.3 to +-1.5 V (OTA1) and
-+-1.2 to +-1.4 V (OTA2), open loop. Overload recovery then takes 22 and 23
++-1.2 to +-1.4 V (OTA2), open loop. Overload recovery then took 22 and 23
 cycles at tt, 32 and 16 at ss and 23 at ff, against 20 (overload bench,
-sign-off run). This first attempt stands as the row's best figure, and the
-row is listed.
+sign-off run of the first transistor revision). This was the first attempt.
+
+2.8 Overload detector
+---------------------
+
+The second attempt resets both integrators for one phi2 whenever |y2|
+passes about 1.1 V at the fall of phi2 (cells/detector.spice). Before
+the threshold was centred (note 6.1), the overload bench read 4 and 2 cycles
+at tt, 9 and 0 at ss, and 17 and 0 at ff for vin +1.2 and -1.2 FS
+(schematic, ``signoff sim`` of the overload bench, fast). At ff the
+detector fired only above 1.19 V, where OTA2 already limits, so after the
+input returned y2 sat at -1.14 V for five cycles without a reset.
 
 3. Clock generator
 ==================
@@ -124,6 +134,39 @@ device, 1 mV across it). With Cs1 and Cd1 on it the time constant is about
 0.0047 FS. Widening alone would take switches near 80 um on each summing
 node. A boosted gate drive or a lower summing-node common mode are the
 alternatives. The row is open and listed.
+
+4.2 Low-threshold PMOS halves
+-----------------------------
+
+Every switch that passes a level near 0.9 V now pairs nfet_01v8_lvt with
+pfet_01v8_lvt at L = 0.35 um. The attempts below are int1 bench runs at ss,
+fast, -40 C on the schematic (``signoff sim``, limit 40 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - INT1 top-plate gate
+     - Cs1 bottom-plate gate
+     - settle_ns
+   * - 1
+     - 16u/16u
+     - 8u/8u
+     - 37.1 (33.3 at 85 C)
+   * - 2
+     - 16u/16u
+     - 16u/16u
+     - 34.1
+   * - 3
+     - 24u/24u
+     - 16u/16u
+     - 31.4 (31.7 with the detector on y2)
+
+The third attempt is kept. With it the dc bench reads 0.0125 FS of error at
++0.3 FS, ss, fast (0.0047 to 0.0125 FS over five mismatch samples), where
+the 8 um gates with regular PMOS halves read 0.081 FS. The tail of the step
+now settles with a time constant near 2 ns, and the first 18 ns are the
+kick and the slew of OTA1 at 90 uA a side.
 
 5. Benches
 ==========
@@ -180,3 +223,22 @@ normal operation, so the bench read 101 cycles (never settled) at ss while
 the states had settled within a few cycles. The common modes are now read at
 0.4 of each cycle, in phi1, and the bench prints the last readings as
 int1_cm_error_mv and int2_cm_error_mv.
+
+6. Overload detector
+====================
+
+6.1 Threshold moved by kickback into floating inputs
+----------------------------------------------------
+
+The detector's comparators read the top nodes of the sense and reference
+capacitors, which float while the comparator evaluates. In the detector
+bench with Ca = 20 fF and Cb/Ca = 1.10 the comparator input was +14 mV just
+before the fall of phi2 and -41 mV 0.2 ns later, as the falling drains and
+tail of the input pair pulled the gates unequally, so an input above the
+designed threshold was read as below it. The firing level read 1.070 V at ss,
+1.090 V at tt and 1.185 V at ff (fast speed), against 1.104 V set by the
+capacitors. Cross-coupled neutralising capacitors of 2.6 to 10 fF from each
+input to the opposite drain halved the later kick but not the first one,
+and were not kept. Doubling both capacitors and lowering Cb/Ca to 1.068 gave
+1.070 V at ss, 1.065 V at tt and 1.135 V at ff, inside the 1.02 to 1.15 V
+window of the detector_threshold rows.
