@@ -44,9 +44,12 @@ Xload  outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
 +      0 vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 int2_network
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
-* wire estimates, as at the top level
+* wire estimates, as at the top level, and from the summing nodes to the
+* Ci1 array, which the drawn INT1 carries in its extracted netlist
 Cwop   outp   0      30f
 Cwon   outn   0      30f
+Cwsp   sump   0      20f
+Cwsn   sumn   0      20f
 .ends integrating
 
 * Resetting (phi2 with rst): the integrating network with Ci shorted by the
@@ -60,9 +63,12 @@ Xload  outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
 +      0 vdd 0 vdd vdd 0 vdd 0 vdd 0 vdd 0 int2_network
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
-* wire estimates, as at the top level
+* wire estimates, as at the top level, and from the summing nodes to the
+* Ci1 array, which the drawn INT1 carries in its extracted netlist
 Cwop   outp   0      30f
 Cwon   outn   0      30f
+Cwsp   sump   0      20f
+Cwsn   sumn   0      20f
 .ends resetting
 
 * Holding (phi1): Ci1 alone on the summing node, INT2 sampling the outputs
@@ -75,9 +81,12 @@ Xload  outp outn vdd 0 vcm vcm vcm vcm vrefp vrefn vcm
 +      vdd 0 vdd 0 0 vdd 0 vdd 0 vdd vdd 0 int2_network
 Rfp    outp   sumn   {huge}
 Rfn    outn   sump   {huge}
-* wire estimates, as at the top level
+* wire estimates, as at the top level, and from the summing nodes to the
+* Ci1 array, which the drawn INT1 carries in its extracted netlist
 Cwop   outp   0      30f
 Cwon   outn   0      30f
+Cwsp   sump   0      20f
+Cwsn   sumn   0      20f
 .ends holding
 
 *------------------------------------------------------------------------------
