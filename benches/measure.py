@@ -141,11 +141,15 @@ def startup_cycles(peaks1, peaks2, cm1_error, cm2_error, limit=0.6, cm_limit=0.0
 # Settling
 # -----------------------------------------------------------------------------
 
-def final_value(time, values, stop, spacing):
-    """Value at stop, extrapolated when the tail still converges geometrically."""
+def final_value(time, values, stop, spacing, floor=0.0):
+    """Value at stop, extrapolated when the tail still converges geometrically.
+
+    A tail that moves by less than floor per spacing is taken as settled: a
+    slow drift there has a ratio near one, and extrapolating it would run off.
+    """
     y0, y1, y2 = np.interp([stop - 2 * spacing, stop - spacing, stop], time, values)
     d1, d2 = y1 - y0, y2 - y1
-    if d1 == 0 or not 0 < d2 / d1 < 1:
+    if abs(d2) < floor or d1 == 0 or not 0 < d2 / d1 < 1:
         return float(y2)
     ratio = d2 / d1
     return float(y2 + d2 * ratio / (1 - ratio))
@@ -162,7 +166,7 @@ def settle_time(time, values, start, stop, tolerance, spacing=None):
         raise WaveError("too few points in the settling window")
     if spacing is None:
         spacing = (stop - start) / 20
-    final = final_value(time, values, stop, spacing)
+    final = final_value(time, values, stop, spacing, floor=tolerance / 20)
     outside = np.nonzero(inside & (np.abs(values - final) > tolerance))[0]
     if outside.size == 0:
         return 0.0, final

@@ -153,6 +153,24 @@ def test_settle_time_of_an_exponential():
     assert final == pytest.approx(0.5, abs=1e-6)
 
 
+def test_settle_time_with_a_slow_drift_after_settling():
+    # A drift of 4 uV/ns on a settled tail must not be extrapolated as a
+    # geometric tail; the step still reads its own 0.1 % time.
+    time = np.linspace(0, 50e-9, 50001)
+    values = 0.5 * (1 - np.exp(-time / 3e-9)) + 4e3 * np.clip(time - 30e-9, 0, None) * 1e-6
+    settle, final = measure.settle_time(time, values, 0.0, 50e-9, 0.5e-3)
+    assert settle == pytest.approx(3e-9 * np.log(1000), rel=0.03)
+    assert final == pytest.approx(0.5 + 4e3 * 20e-9 * 1e-6, abs=1e-6)
+
+
+def test_settle_time_still_extrapolates_a_slow_tail():
+    # A 6 ns tail, still 0.28 mV off at the end of a 45 ns window, needs 41.4 ns.
+    time = np.linspace(0, 45e-9, 45001)
+    values = 0.5 * (1 - np.exp(-time / 6e-9))
+    settle, final = measure.settle_time(time, values, 0.0, 45e-9, 0.5e-3)
+    assert settle == pytest.approx(6e-9 * np.log(1000), rel=0.02)
+
+
 def test_int1_figures_known_answer():
     figures = measure.run_int1(step_waves(0.5, 4e-9))
     assert figures["step_v"] == pytest.approx(0.5, abs=1e-3)
