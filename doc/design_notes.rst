@@ -242,3 +242,95 @@ input to the opposite drain halved the later kick but not the first one,
 and were not kept. Doubling both capacitors and lowering Cb/Ca to 1.068 gave
 1.070 V at ss, 1.065 V at tt and 1.135 V at ff, inside the 1.02 to 1.15 V
 window of the detector_threshold rows.
+
+7. Crossings
+============
+
+Each block's shortest bench was run once on the schematic at the crossings
+of the specification's ranges beyond the three locked corners
+(``make crossings``, configuration benches/crossings.toml, both speeds,
+and both ends of temperature where a row asks for them). The corners are
+ff transistors at 1.62 V and 85 C (ff low supply), ss transistors at
+1.62 V and -40 C with low resistors and capacitors (ss low passives), and ff
+transistors at 1.98 V and 85 C with high resistors and capacitors (ff high
+passives). The table below gives the worst figure over the runs of each
+corner. The run took 11 minutes on five cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ff low supply
+     - ss low passives
+     - ff high passives
+     - Limit
+   * - int1 settle_ns, fast
+     - 24.5
+     - 24.7
+     - 25.8 (see below)
+     - 40
+   * - int1 settle_ns, slow
+     - 88.1
+     - 71.0
+     - 96.2
+     - 160
+   * - ota1 pm_dm_deg
+     - 81.8
+     - 83.7
+     - 79.9
+     - 60
+   * - ota1 pm_cm_deg
+     - 94.0
+     - 95.1
+     - 93.3
+     - 50
+   * - ota2 pm_dm_deg
+     - 67.3
+     - 65.8
+     - 69.1
+     - 60
+   * - ota2 pm_cm_deg
+     - 89.9
+     - 89.3
+     - 86.5
+     - 50
+   * - clockgen gap_ns
+     - 1.88
+     - 2.26
+     - 1.37
+     - 1 to 3
+   * - clockgen skew_ns
+     - 0.034
+     - 0.025
+     - 0.037
+     - 0.2
+   * - clockgen bit_margin_ns
+     - 46.8
+     - 46.2
+     - 47.7
+     - 10
+   * - comparator delay_ns, 1 mV
+     - 0.77
+     - 1.30
+     - 0.61
+     -
+   * - comparator kickback_mv
+     - 2.4
+     - 1.3
+     - 4.0
+     - 5
+   * - detector threshold, V
+     - 1.089 to 1.091
+     - 1.056 to 1.060
+     - 1.124 to 1.126
+     - 1.02 to 1.15
+
+One run failed as first made: int1 at ff high passives, fast, -40 C, where
+the post script reported that the step never settled. The step had settled
+in 21.8 ns, and the output then drifted by about 2 uV/ns. The final value
+was extrapolated from three tail samples as a geometric series, and a drift
+gives a ratio near one, so the extrapolation ran off by more than the
+0.5 mV tolerance. The settling measure now takes a tail that moves by less
+than a twentieth of the tolerance per sample spacing as settled
+(tests/test_measure.py holds both cases), and the same waveform reads
+21.8 ns. No block stopped working or missed a row at the crossings.
