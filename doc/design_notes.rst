@@ -280,8 +280,8 @@ corner. The run took 11 minutes on five cores.
      - 79.9
      - 60
    * - ota1 pm_cm_deg
-     - 94.0
      - 95.1
+     - 96.8
      - 93.3
      - 50
    * - ota2 pm_dm_deg
@@ -290,8 +290,8 @@ corner. The run took 11 minutes on five cores.
      - 69.1
      - 60
    * - ota2 pm_cm_deg
-     - 89.9
-     - 89.3
+     - 88.6
+     - 90.2
      - 86.5
      - 50
    * - clockgen gap_ns
