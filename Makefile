@@ -18,7 +18,7 @@ vin_overload := 1.2
 VIN          ?= $(vin_$(B))
 AT           := --at speed=$(SPEED_PIN) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: tables bench test signoff model layout datasheet check-speed
+.PHONY: tables bench test crossings signoff model layout datasheet check-speed
 
 # -----------------------------------------------------------------------------
 # Design
@@ -35,15 +35,32 @@ check-speed:
 # -----------------------------------------------------------------------------
 # Verification
 # -----------------------------------------------------------------------------
-test:
+test: build/layout/int1.gds
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
+# Each block's shortest bench at the crossings of the ranges, once, outside CI
+crossings:
+	signoff sim benches/crossings.toml int1 ota1 ota2 comparator clockgen detector \
+	  --corner ff_low_supply,ss_low_passives,ff_high_passives --at speed=0,1 \
+	  -j 6 --out build/crossings
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+build/layout/int1.gds: layout/int1.py layout/int1_schematic.py layout/int1_array.txt
+	python3 layout/int1_schematic.py
+	python3 layout/int1.py
+
+layout: build/layout/int1.gds
+	signoff extract signoff/int1.toml int1
+	$${PYTHON_EXE:-python3} layout/int1_png.py
+
 # -----------------------------------------------------------------------------
 # Not built yet
 # -----------------------------------------------------------------------------
-model layout datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

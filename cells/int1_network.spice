@@ -9,20 +9,11 @@
 *------------------------------------------------------------------------------
 * Capacitors, unit 2.75u x 2.75u = 16.8 fF (Cg)
 *------------------------------------------------------------------------------
-* Each value is one square MIM whose (w + 0.15 um) side is sqrt(N) unit sides,
-* so its capacitance is exactly N units and Cs1 = Cd1 + Cg holds (b = a + g).
-* Ci1, 311 units: g = 1/311 puts the NTF zeros at 0.58 of the band edge
-XCip   sumn outp sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
-XCin   sump outn sky130_fd_pr__cap_mim_m3_1 w=50.99 l=50.99
-* Cs1, 37 units: b = 37/311
-XCsp   topp bsp  sky130_fd_pr__cap_mim_m3_1 w=17.49 l=17.49
-XCsn   topn bsn  sky130_fd_pr__cap_mim_m3_1 w=17.49 l=17.49
-* Cd1, 36 units: a = 0.116
-XCdp   topp bdp  sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-XCdn   topn bdn  sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25
-* Cg, 1 unit, cross-connected so it subtracts
-XCgp   topp bgp  sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-XCgn   topn bgn  sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+* One common-centroid array of units, so Cs1 = Cd1 + Cg holds (b = a + g).
+* Per side: Ci1 311 units (g = 1/311 puts the NTF zeros at 0.58 of the band
+* edge), Cs1 37 (b = 37/311), Cd1 36 (a = 0.116), Cg 1, cross-connected so
+* it subtracts.
+Xarray sump sumn outp outn topp topn bsp bsn bdp bdn bgp bgn int1_array
 
 *------------------------------------------------------------------------------
 * Top plates
@@ -119,11 +110,5 @@ XMrsnp sumn rst    outp vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2
 XMrspp sumn rstb   outp vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrsnn sump rst    outn vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrspn sump rstb   outn vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-*------------------------------------------------------------------------------
-* Wire estimates, summing nodes to the Ci1 array
-*------------------------------------------------------------------------------
-Cwsp   sump vss 20f
-Cwsn   sumn vss 20f
 
 .ends int1_network
