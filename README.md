@@ -26,55 +26,53 @@ edge, so no active summer is needed.
 ## 1. Status
 
 The whole modulator runs on transistors (schematic with junction areas and
-estimated wire loads) and converts at the typical corner. The model, the
-INT1 layout and its extraction, the planted faults and the datasheet are not
-built yet. `signoff run` ends SIGNOFF OPEN: every row that is not met, and
-every part not built, stands in `signoff/pending` with its figure and reason.
-Only SIGNOFF PASS is signed off.
+estimated wire loads) at every corner, with an overload detector that resets
+both integrators for one cycle when |y2| passes about 1.1 V. The first
+integrator (INT1) is drawn: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, and an LVS match (`signoff run signoff/int1.toml`). The
+whole-modulator benches still simulate the INT1 schematic, because the
+extracted INT1 costs 1.2 s per dc cycle against 0.66 s and would take CI past
+200 CPU minutes. The model and the datasheet are not built yet. `signoff run`
+ends SIGNOFF OPEN: every row that is not met, and every part not built,
+stands in `signoff/pending` with its figure and reason. Only SIGNOFF PASS is
+signed off.
 
 ## 2. Results
 
 The table below gives the worst figure of each row of the specification over
-the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), from the
-sign-off run (`signoff run signoff/jasrez.toml`, the CI run of this revision).
-Every figure comes from the schematic, with junction areas and estimated wire
-loads; nothing is extracted yet. A pending row is listed in
+the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), from
+`signoff sim` runs of this revision's circuit, one bench at a time. The
+Netlist column says what was simulated. A pending row is listed in
 `signoff/pending` with its cause.
 
-| Row | Limit | tt fast | tt slow | Worst | Where | Status |
-|---|---|---|---|---|---|---|
-| dc_typical | 0.02 FS | 0.0125 FS | | 0.0125 FS | tt fast, vin 0.3, 5 mismatch samples | met |
-| dc_corners | 0.02 FS | 0.0125 FS | 0.0047 FS | 0.081 FS | ss fast, vin -0.3 and 0.3 | pending |
-| int1_swing | 0.6 V | 0.297 V | 0.339 V | 0.363 V | ff fast, vin -0.3 | met |
-| int2_swing | 0.6 V | 0.371 V | 0.351 V | 0.378 V | ff fast, vin -0.3 | met |
-| overload_recovery | 20 cycles | 23 cycles | | 32 cycles | ss fast, vin -1.2 | pending |
-| startup | 50 cycles | 0 cycles | 0 cycles | 3 cycles | ss slow | met |
-| settle_fast | 40 ns | 26.1 ns | | not settled in phi2 | ss fast, -40 and 85 C | pending |
-| settle_slow | 160 ns | | 85.9 ns | not settled in phi2 | ss slow, -40 C | pending |
-| ota1_pm_dm | 60 deg | 97.2 deg | 88.4 deg | 82.3 deg | ss slow, -40 C | met |
-| ota1_pm_cm | 50 deg | 97.9 deg | 95.6 deg | 89.6 deg | ss fast, -40 C | met |
-| ota2_pm_dm | 60 deg | 71.1 deg | 66.1 deg | 64.9 deg | ff slow, -40 C | met |
-| ota2_pm_cm | 50 deg | 88.6 deg | 88.2 deg | 88.2 deg | tt slow, 85 C | met |
-| power_fast | 1.8 mW | 1.10 mW | | 1.10 mW | tt fast | met |
-| power_slow | 0.55 mW | | 0.281 mW | 0.281 mW | tt slow | met |
-| sndr, agreement | 58 dB, 10 % | | | | model not built | pending |
-| sndr_stretch | 64 dB | | | | model not built | stretch, not measured |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| dc_typical | 0.02 FS | 0.0125 FS | tt fast, 5 mismatch samples | schematic | met |
+| dc_corners | 0.02 FS | 0.089 FS | ff slow, vin +0.3 (0.0125 FS or less elsewhere) | schematic | pending |
+| int1_swing | 0.6 V | 0.36 V | ff fast, vin -0.3 | schematic | met |
+| int2_swing | 0.6 V | 0.39 V | ff fast, vin -0.3 | schematic | met |
+| overload_recovery | 20 cycles | 9 cycles | ss fast, vin -1.2 | schematic | met |
+| startup | 50 cycles | 3 cycles | ss slow | schematic | met |
+| settle_fast | 40 ns | 31.7 ns | ss fast, -40 C | schematic | met |
+| settle_fast | 40 ns | 39.8 ns | ss fast, 85 C | extracted INT1 | pending (other cells not drawn) |
+| settle_slow | 160 ns | 133.4 ns | ss slow, 85 C | extracted INT1 | pending (other cells not drawn) |
+| ota1_pm_dm | 60 deg | 88.9 deg | ss fast, -40 C | schematic | met |
+| ota2_pm_dm | 60 deg | 65.0 deg | ff slow, -40 C | schematic | met |
+| ota1_pm_cm, ota2_pm_cm | 50 deg | 86.5 deg or more | crossings included | schematic | met |
+| power_fast | 1.8 mW | 0.98 mW | ss fast (tt from the sign-off run) | schematic | met |
+| sndr, agreement | 58 dB, 10 % | | model not built | | pending |
+| sndr_stretch | 64 dB | | model not built | | stretch, not measured |
 
-The tt columns give the worse of the two inputs or the two temperatures. A
-startup figure of 0 cycles means that both integrators and both common modes
-were settled in the first cycle after the 5 us ramp.
+The project's own rows are met in the same runs: no detector reset over the
+dc test at +-0.8 FS at tt (five mismatch samples too), detector firing level
+1.065 to 1.135 V at fast speed (window 1.02 to 1.15 V), and a bit margin of
+46 ns or more before phi1e falls (limit 10 ns). The extracted INT1 settles in
+22.3 to 39.8 ns fast and 73.4 to 133.4 ns slow over the three corners and both
+ends of temperature; the fast figure at ss, 85 C leaves 0.2 ns of margin.
 
-Where the settle rows do measure, INT1 settles in 16.2 to 26.1 ns at fast
-speed (tt and ff) and in 72.6 to 114.5 ns at slow speed (tt, ff, and ss at
-85 C), with the step printed as step_v between 0.499 and 0.507 V. The
-cause of the ss failures is the mid-supply transmission gates, whose
-on-resistance rises about 46 times from tt to ss at -40 C (design notes,
-section 4.1).
-
-A mismatch run of the OTA1 bench (`signoff sim signoff/jasrez.toml ota1
---corner tt --at speed=1 --at temp=27 --samples 5`, schematic) gives input
-offsets of -0.54, 0.32, 1.98, 0.28 and 0.53 mV, a sigma of 0.92 mV against
-the 1 mV budget.
+Two planted faults are listed as `[[fault]]` entries: OTA1 fold cascodes
+entered at L = 7 um (caught by ota1_pm_dm) and missing bottom-plate vias on
+the lower rows of the INT1 capacitor array (caught by LVS).
 
 ## 3. Pins
 
@@ -99,7 +97,7 @@ sky130A kit under `$PDK_ROOT`. On a fresh machine with those installed, set up
 and run one bench, then the tests:
 
 ```
-python3 -m pip install numpy pytest && make bench B=int1 SPEED=fast CORNER=tt
+python3 -m pip install numpy pytest gdstk && make bench B=int1 SPEED=fast CORNER=tt
 make test
 ```
 
@@ -113,32 +111,28 @@ SIGNOFF PASS means signed off.
 | `make tables` | gm/ID tables from ngspice sweeps into `build/tables` |
 | `make bench B=dc SPEED=slow CORNER=ss` | one bench through `signoff sim` (VIN= for dc and overload) |
 | `make test` | pytest, then `signoff run` |
-| `make model`, `make layout`, `make datasheet` | not built yet, fail with a message |
+| `make layout` | INT1 GDS from layout/int1.py, extraction through `signoff extract`, the layout picture |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
+| `make model`, `make datasheet` | not built yet, fail with a message |
 
 ## 5. Simulation cost
 
-Each run of a bench is one ngspice thread. In the sign-off run of this
-revision, with eight runs at a time on eight cores, one 320-cycle dc run of
-the whole modulator took the wall-clock times below.
-
-| Corner | Speed | Run time | Per cycle |
-|---|---|---|---|
-| tt | fast | 217 s | 0.68 s |
-| tt | slow | 235 s | 0.73 s |
-| ss | fast | 219 s | 0.68 s |
-| ss | slow | 249 s | 0.78 s |
-
-The whole CI (`.ci/run` from a clean clone) took 15 minutes 17 seconds of
-wall-clock time and 117 CPU minutes on eight cores, of which the spec check
-of `signoff run` took 914 s. It ends SIGNOFF OPEN.
+Each run of a bench is one ngspice thread. A 20-cycle and a 60-cycle dc run
+at tt, fast, timed with four runs at a time, give 0.66 s per cycle on the
+schematic and 1.22 s per cycle with the extracted INT1 (1 219 devices and
+1 116 wiring capacitors on 64 nets). The dc bench of 320 cycles therefore takes
+about 3.5 minutes a run on the schematic. The crossings (`make crossings`)
+took 11 minutes on five cores. The CI time of this revision is recorded in
+the design notes once the run ends.
 
 ## 6. Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | ota1, ota2, int1, int2, comparator, clockgen, bias and the top level jasrez |
+| `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 capacitor array, comparator, detector, clockgen, bias and the top level jasrez |
+| `layout/` | the INT1 capacitor table, its schematic generator, the gdstk layout script and the picture script |
 | `benches/` | one ngspice deck a bench, the pin drive, and the post script `measure.py` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the post script, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of the post script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | the gm/ID table generator |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the INT1 layout picture |
