@@ -122,8 +122,10 @@ at tt, fast, timed with four runs at a time, give 0.66 s per cycle on the
 schematic and 1.22 s per cycle with the extracted INT1 (1 219 devices and
 1 116 wiring capacitors on 64 nets). The dc bench of 320 cycles therefore takes
 about 3.5 minutes a run on the schematic. The crossings (`make crossings`)
-took 11 minutes on five cores. The CI time of this revision is recorded in
-the design notes once the run ends.
+took 11 minutes on five cores. The whole CI (`.ci/run` from a clean clone)
+took 33 minutes 52 seconds of wall-clock time and 238 CPU minutes on eight
+cores, over the 200 CPU-minute aim, and ended SIGNOFF OPEN for both
+configurations.
 
 ## 6. Files
 
