@@ -35,7 +35,10 @@ Vpvdd  pvdd  0 {vdd}
 *------------------------------------------------------------------------------
 .save v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
 + v(ibias) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
-.tran {tper/40} {320*tper + tper/4}
+* A 2.5 ns maximum step at both speeds: with 10 ns steps at slow speed the
+* trapezoidal rule rings on idle latch nodes and flips the detector's latches
+* at a clock breakpoint (design notes, section 2.9).
+.tran {tper/40} {320*tper + tper/4} 0 2.5n
 
 .control
 set num_threads=1
@@ -54,9 +57,12 @@ meas tran v_bias avg v(ibias) from=$&start to=$&stop
 let power_mw = -1e3*(v(pvdd)[0]*i_vdd + 1.15*i_vrp + 0.65*i_vrn + 0.9*i_vcm) + 1e3*v_bias*10u
 echo "power_mw = $&power_mw"
 
-linearize v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
+* rst at the simulator's own time points, before resampling
 set wr_singlescale
 set wr_vecnames
+wrdata rst.txt v(xdut.rst)
+
+linearize v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
 wrdata waves.txt v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
 .endc
 

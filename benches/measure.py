@@ -101,13 +101,19 @@ def dc_reading(bits):
     return float(np.mean(2 * bits - 1))
 
 
-def dc_figures(time, dout, rst, y1, y2, period, vin, vdd, lead=64, cycles=320):
+def dc_figures(time, dout, rst, y1, y2, period, vin, vdd, lead=64, cycles=320,
+               rst_time=None):
     # DOUT changes just after phi2 falls; the middle of phi2 (3/4 of the cycle
-    # after the rising clock edge at period/4) sees the bit used in that cycle,
-    # and the reset of the integrators, which is gated by phi2.
+    # after the rising clock edge at period/4) sees the bit used in that cycle.
+    # A reset is any cycle of the window in which rst passes vdd/2 at any
+    # point, read from the simulator's own time points (rst_time) when given:
+    # a pulse of a nanosecond between two sampled points still resets the
+    # integrators.
     instants = period / 4 + (np.arange(lead, cycles) + 0.75) * period
     bits = sample(time, dout, instants) > vdd / 2
-    resets = sample(time, rst, instants) > vdd / 2
+    if rst_time is None:
+        rst_time = time
+    resets = cycle_peaks(rst_time, rst, period, lead, cycles, period / 4) > vdd / 2
     reading = dc_reading(bits)
     window = (time >= lead * period) & (time <= cycles * period)
     return {
@@ -184,14 +190,17 @@ def differential(waves, prefix):
     return column(waves, prefix + "p") - column(waves, prefix + "n")
 
 
-def run_dc(waves):
+def run_dc(waves, raw):
+    # raw: rst at every simulator time point, written before the waveforms
+    # are resampled
     return dc_figures(
         column(waves, "time"),
         column(waves, "dout"),
-        column(waves, "xdut.rst"),
+        column(raw, "xdut.rst"),
         differential(waves, "xdut.y1"),
         differential(waves, "xdut.y2"),
-        parameter(waves, "ptper"), parameter(waves, "pvin"), parameter(waves, "pvdd"))
+        parameter(waves, "ptper"), parameter(waves, "pvin"), parameter(waves, "pvdd"),
+        rst_time=column(raw, "time"))
 
 
 def run_overload(waves):
@@ -282,7 +291,11 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = BENCHES[argv[1]](read_waves(os.path.join(folder, "waves.txt")))
+        waves = read_waves(os.path.join(folder, "waves.txt"))
+        if argv[1] == "dc":
+            figures = run_dc(waves, read_waves(os.path.join(folder, "rst.txt")))
+        else:
+            figures = BENCHES[argv[1]](waves)
     except WaveError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

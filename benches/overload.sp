@@ -43,7 +43,10 @@ Vpvin  pvin  0 {vin}
 * Run and waveforms for the post script
 *------------------------------------------------------------------------------
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin)
-.tran {tper/40} {120*tper + tper/4}
+* A 2.5 ns maximum step at both speeds: with 10 ns steps at slow speed the
+* trapezoidal rule rings on idle latch nodes and flips the detector's latches
+* at a clock breakpoint (design notes, section 2.9).
+.tran {tper/40} {120*tper + tper/4} 0 2.5n
 
 .control
 set num_threads=1

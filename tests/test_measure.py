@@ -83,18 +83,35 @@ def test_dc_figures_negative_input():
     assert figures["error_fs"] == pytest.approx(abs(2 * 90 / 256 - 1 + 0.3))
 
 
-def test_dc_resets_counted_in_phi2_of_the_window_only():
+def test_dc_resets_counted_in_the_window_only():
     # rst is high through phi2 (the second half of a cycle) of cycles 10, 100
-    # and 101; high through phi1 of cycle 200, where it must not count.
+    # and 101, and for 1 ns at the start of cycle 200, between two sampled
+    # points, given on a finer time grid of its own; cycle 10 is before the
+    # window.
     time, dout = bitstream_waves([1, 0] * 160)
     phase = (time - PERIOD / 4) / PERIOD
     cycle = np.floor(phase)
     in_phi2 = (phase - cycle) >= 0.5
     rst = np.where(np.isin(cycle, [10, 100, 101]) & in_phi2, 1.8, 0.0)
-    rst[(cycle == 200) & ~in_phi2] = 1.8
     flat = np.zeros_like(time)
     figures = measure.dc_figures(time, dout, rst, flat, flat, PERIOD, 0.0, 1.8)
     assert figures["resets"] == 2
+    fine = np.linspace(0, time[-1], 20 * len(time))
+    pulse = np.interp(fine, time, rst)
+    glitch = (fine > PERIOD / 4 + 200 * PERIOD + 0.2e-9) & (fine < PERIOD / 4 + 200 * PERIOD + 1.2e-9)
+    pulse[glitch] = 1.8
+    assert not np.any(np.interp(time, fine, pulse)[np.floor((time - PERIOD / 4) / PERIOD) == 200] > 0.9)
+    figures = measure.dc_figures(time, dout, pulse, flat, flat, PERIOD, 0.0, 1.8, rst_time=fine)
+    assert figures["resets"] == 3
+
+
+def test_dc_resets_short_raw_record_fails():
+    time, dout = bitstream_waves([1, 0] * 160)
+    flat = np.zeros_like(time)
+    short = time[time < 300 * PERIOD]
+    with pytest.raises(measure.WaveError):
+        measure.dc_figures(time, dout, flat, flat, flat, PERIOD, 0.0, 1.8,
+                           rst_time=short)
 
 
 def test_dc_figures_short_record_fails():
@@ -231,7 +248,7 @@ def test_main_fails_without_waves(tmp_path, monkeypatch):
 def test_missing_vector_fails():
     waves = measure.read_waves(os.path.join(CASES, "waves_good.txt"))
     with pytest.raises(measure.WaveError):
-        measure.run_dc(waves)
+        measure.run_dc(waves, waves)
 
 
 def test_int1_unsettled_step_fails():
@@ -256,3 +273,11 @@ def test_startup_ignores_switching_glitches():
     figures = measure.run_startup(waves)
     assert figures["settle_cycles"] == 3
     assert figures["int1_cm_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dc_without_raw_reset_record_fails(tmp_path, monkeypatch):
+    # waves.txt alone: the raw rst record (rst.txt) is missing
+    with open(os.path.join(CASES, "waves_good.txt")) as source:
+        (tmp_path / "waves.txt").write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "dc"]) == 1
