@@ -35,6 +35,9 @@ Vpvdd  pvdd  0 {vdd}
 *------------------------------------------------------------------------------
 .save v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
 + v(ibias) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
+* The sparse KLU solver: a quarter less CPU time on the whole modulator
+.option klu
+
 * A 2.5 ns maximum step at both speeds: with 10 ns steps at slow speed the
 * trapezoidal rule rings on idle latch nodes and flips the detector's latches
 * at a clock breakpoint (design notes, section 2.9).

@@ -45,6 +45,9 @@ Vpramp pramp 0 {tramp}
 *------------------------------------------------------------------------------
 * No operating point: every node starts from zero with the supply.
 .save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) v(ptper) v(pramp)
+* The sparse KLU solver: a quarter less CPU time on the whole modulator
+.option klu
+
 * A 2.5 ns maximum step at both speeds: with 10 ns steps at slow speed the
 * trapezoidal rule rings on idle latch nodes and flips the detector's latches
 * at a clock breakpoint (design notes, section 2.9).

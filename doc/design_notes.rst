@@ -92,6 +92,35 @@ at tt, 9 and 0 at ss, and 17 and 0 at ff for vin +1.2 and -1.2 FS
 detector fired only above 1.19 V, where OTA2 already limits, so after the
 input returned y2 sat at -1.14 V for five cycles without a reset.
 
+2.9 DC error at ff, slow speed: latches flipped by the simulator
+----------------------------------------------------------------
+
+The dc bench read 0.089 and 0.034 FS of error at ff, slow speed, 85 C, for
+vin +0.3 and -0.3 FS (limit 0.02), and 0.0047 FS at 27 C. The integrator
+equation held within 30 uV in every cycle but about one in twenty, where
+both integrators collapsed to zero at the start of phi1: a reset. The
+resets did not show in the bench's count, which sampled rst once a cycle in
+the middle of phi2, and the pulses fell between the 10 ns output points.
+
+A rerun that wrote rst and the detector's latch nodes at every simulator
+time point showed the cause. The bench let the simulator take 10 ns steps
+(a tenth of the 400 ns slow period, the print step). On those steps the
+trapezoidal rule rang on the idle latch nodes, +-30 mV from one step to the
+next with nothing driving them, and at the next clock breakpoint both
+detector latches flipped within 0.14 ns, with their StrongARM stages still
+in reset and their inputs far from the threshold. No circuit path moves a
+holding latch there; it is the integration method. The same circuit with a
+2.5 ns maximum step (the step the fast speed already had) showed no reset
+in 320 cycles and read 0.0125 FS; with 1 ns, 0.0047 FS. A 10 ns step with
+Gear integration still flipped one latch in 160 cycles.
+
+Fix: the dc, overload and start-up benches cap the step at 2.5 ns at both
+speeds, and the dc bench counts a reset in any cycle where rst passes half
+the supply at any simulator time point, from a record written before the
+waveforms are resampled. A row of the project's own (dc_resets) requires no
+reset in the DC test at every corner and speed. The slow-speed runs cost
+about a quarter more.
+
 3. Clock generator
 ==================
 
