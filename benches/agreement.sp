@@ -1,0 +1,54 @@
+Jasrez model agreement bench
+*******************************************************************************
+* agreement.sp
+* Sine after 64 cycles, whole modulator on transistors
+*******************************************************************************
+
+.include $ROOT/cells/jasrez.spice
+
+.include $ROOT/benches/pins.spice
+
+.param tper  = {100n + 300n*(1 - speed)}
+.param lead  = 64
+.param ftone = {341/(65536*tper)}
+
+*------------------------------------------------------------------------------
+* Sources
+*------------------------------------------------------------------------------
+* -6 dBFS: 0.5 V differential peak, in the model's tone bin, from cycle lead
+Vdd    vsup  0 {vdd}
+Vrp    srp   0 1.15
+Vrn    srn   0 0.65
+Vcm    scm   0 0.9
+Vip    sip   0 sin(0.9  0.25 {ftone} {tper/4 + lead*tper})
+Vin    sin   0 sin(0.9 -0.25 {ftone} {tper/4 + lead*tper})
+Vclk   sclk  0 pulse(0 {vdd} {tper/4} 1n 1n {tper/2 - 1n} {tper})
+Vspd   sspd  0 {speed*vdd}
+Ibias  0     ibias 10u
+
+*------------------------------------------------------------------------------
+* Bench parameters, recorded for the post script
+*------------------------------------------------------------------------------
+Vptper ptper 0 {tper}
+Vplead plead 0 {lead}
+Vpvdd  pvdd  0 {vdd}
+
+*------------------------------------------------------------------------------
+* Run and waveforms for the post script
+*------------------------------------------------------------------------------
+.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn)
++ v(ptper) v(plead) v(pvdd)
+* The sparse KLU solver and a 2.5 ns maximum step, as in the dc bench
+.option klu
+.tran {tper/40} {(lead + 256)*tper + tper/4} 0 2.5n
+
+.control
+set num_threads=1
+run
+linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(ptper) v(plead) v(pvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(ptper) v(plead) v(pvdd)
+.endc
+
+.end

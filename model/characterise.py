@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+# =============================================================================
+# characterise.py
+# Block figures for the loop model, then the model
+# =============================================================================
+
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+BOLTZMANN = 1.380649e-23
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Decks and runs
+# -----------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SPEED",
+             "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacterisationError("not set: " + ", ".join(missing))
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": os.environ["SIGNOFF_DIR"],
+        "speed": float(os.environ["SIGNOFF_SPEED"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def compose(text, env):
+    # the corner header and the cells go after the title line
+    title, _, body = text.partition("\n")
+    return "\n".join([
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".param speed={env['speed']:g}",
+        body,
+    ])
+
+
+def simulate(name, text, env):
+    folder = env["folder"]
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(compose(text, env))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+    errors = [line for line in result.stdout.splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise CharacterisationError(f"{name}: ngspice failed ({log})")
+    return result.stdout
+
+
+def figures(log, names, deck):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacterisationError(f"{deck}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def read_table(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[1] != len(header):
+        raise CharacterisationError(f"{path}: rows do not match the header")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+# -----------------------------------------------------------------------------
+# Step figures
+# -----------------------------------------------------------------------------
+
+def windows(time, phase, level):
+    """(start, stop) of every interval in which phase is above level."""
+    above = phase > level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((time[rise + 1], time[later[0]]))
+    return pairs
+
+
+def settling(time, values, start, stop, guard=0.5e-9):
+    """Time constant, slew rate and start of the approach in one window.
+
+    The final value is read guard before the window closes. The output first
+    kicks away from it when the top plates connect, then slews back: the slew
+    rate is the mean slope from 80 % to 20 % of that swing, and the time
+    constant comes from the error falling from 10 % to 1 %.
+    """
+    inside = (time >= start) & (time <= stop - guard)
+    t = time[inside]
+    y = values[inside]
+    if t.size < 20:
+        raise CharacterisationError("integration window too short")
+    final = y[-1]
+    kick = int(np.argmax(np.abs(final - y)))
+    swing = final - y[kick]
+    if abs(swing) < 1e-3:
+        raise CharacterisationError("no step in the integration window")
+    error = np.abs(final - y) / abs(swing)
+    error[:kick] = 1.0
+
+    def last_above(level):
+        above = np.nonzero(error > level)[0]
+        if above.size == 0 or above[-1] + 1 >= t.size:
+            raise CharacterisationError("settling not resolved")
+        return above[-1]
+
+    early, late = last_above(0.8), last_above(0.2)
+    if t[late] <= t[early]:
+        raise CharacterisationError("no slewing segment")
+    slew = 0.6 * abs(swing) / (t[late] - t[early])
+    tail = np.arange(last_above(0.1), t.size)
+    tail = tail[(error[tail] <= 0.1) & (error[tail] >= 0.01)]
+    if tail.size < 5:
+        raise CharacterisationError("too few points in the settling tail")
+    fit = np.polyfit(t[tail], np.log(error[tail]), 1)
+    if fit[0] >= 0:
+        raise CharacterisationError("settling tail does not decay")
+    return -1.0 / fit[0], float(slew), float(t[kick] - start)
+
+
+def step_figures(table):
+    time = table["time"]
+    period = float(table["v(ptper)"][-1])
+    nstep = int(round(table["v(pstep)"][-1]))
+    y1 = table["v(y1p)"] - table["v(y1n)"]
+    y2 = table["v(y2p)"] - table["v(y2n)"]
+    phase = table["v(phi2e)"]
+    level = 0.5 * (phase.max() + phase.min())
+    integration = windows(time, phase, level)
+    step_start = period / 4 + nstep * period
+
+    # the 0.5 V step of y1 in cycle nstep, and the large y2 step after it
+    first = [w for w in integration if step_start <= w[0] < step_start + period]
+    second = [w for w in integration if step_start + period <= w[0] < step_start + 2 * period]
+    # y2 moves by c y1 - d v in the normal cycles before the step
+    normal = [w for w in integration if step_start - 4 * period <= w[0] < step_start]
+    if not first or not second or len(normal) < 3:
+        raise CharacterisationError("integration windows not found")
+    tau1, slew1, kick1 = settling(time, y1, *first[0])
+    _, slew2, _ = settling(time, y2, *second[0])
+    taus = []
+    for window in normal:
+        try:
+            taus.append(settling(time, y2, *window)[0])
+        except CharacterisationError:
+            pass
+    if not taus:
+        raise CharacterisationError("no y2 step to read OTA2's time constant from")
+    tau2 = max(taus)
+    late = time >= step_start + 2 * period
+    # the time the phase leaves once the kick is over
+    window = float(np.median([stop - start for start, stop in integration]))
+    return {
+        "settle_time_s": window - kick1,
+        "period_s": period,
+        "ota1_tau_s": tau1,
+        "ota1_slew_v_per_s": slew1,
+        "ota1_limit_v": float(np.max(np.abs(y1[late]))),
+        "ota2_tau_s": tau2,
+        "ota2_slew_v_per_s": slew2,
+        "ota2_limit_v": float(np.max(np.abs(y2[late]))),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Block runs
+# -----------------------------------------------------------------------------
+
+def bit_drive(folder, speed, nstep=20, cycles=30):
+    # +-50 mV on the comparator, alternating 10 ns into each cycle until the
+    # step cycle, then low for good
+    period = 100e-9 + 300e-9 * (1 - speed)
+    points = [(0.0, 0.95)]
+    level = 0.95
+    for cycle in range(1, cycles):
+        edge = period / 4 + cycle * period + 10e-9
+        target = 0.85 if (cycle >= nstep or level == 0.95) else 0.95
+        if target != level:
+            points += [(edge, level), (edge + 1e-9, target)]
+            level = target
+    def source(name, invert):
+        pairs = " ".join(f"{t:.6g} {1.8 - v if invert else v:.4g}" for t, v in points)
+        return f"{name} {'scmpn' if invert else 'scmpp'} 0 pwl({pairs})\n"
+    with open(os.path.join(folder, "bit_drive.spice"), "w") as handle:
+        handle.write(source("Vcmpp", False))
+        handle.write(source("Vcmpn", True))
+
+
+# copies a (integrating loop) and g (open-loop gain) of the OTA benches, and
+# the sources that every copy shares
+OTA_KEEP = {"vsup", "vcmsrc", "rcm", "lcm", "ccm", "vphi1", "vphi1b", "vphi2", "vphi2b",
+            "xia", "xa", "xra", "xna", "vja1", "vja2",
+            "vgp", "vgn", "xig", "xg", "xrg", "rgp", "rgn", "cgp", "cgn"}
+
+OTA_CONTROL = """.control
+set num_threads=1
+ac dec 10 10 1k
+let gain0 = db(v(opg) - v(ong))
+meas ac gain_db find gain0 at=100
+noise v(opa,ona) vja1 dec 20 1k 3g
+let output_noise_v = onoise_total
+echo "output_noise_v = $&output_noise_v"
+.endc
+
+.end
+"""
+
+
+def ota_deck(text):
+    """The OTA bench's netlist with only copies a and g, and a control of its own."""
+    lines = []
+    depth = 0
+    dropped = False
+    for line in text[:text.index(".control")].splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word.startswith("+"):
+            if not dropped:
+                lines.append(line)
+            continue
+        dropped = False
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0 and word[:1].isalpha() and word not in OTA_KEEP:
+            dropped = True
+            continue
+        lines.append(line)
+    if depth != 0:
+        raise CharacterisationError("unbalanced .subckt in the OTA bench")
+    return "\n".join(lines) + "\n" + OTA_CONTROL
+
+
+def ota_figures(name, env):
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
+        text = ota_deck(handle.read())
+    # DC gain of copy g; closed-loop output noise of the integrating copy a
+    log = simulate(name, text, env)
+    found = figures(log, ["gain_db", "output_noise_v"], name)
+    return 10 ** (found["gain_db"] / 20), found["output_noise_v"]
+
+
+def characterise(env):
+    from model.netlist import read_capacitors
+
+    caps = read_capacitors(env["netlist"])
+    params = {}
+
+    bit_drive(env["folder"], env["speed"])
+    with open(os.path.join(ROOT, "model", "decks", "steps.sp")) as handle:
+        simulate("steps", handle.read(), env)
+    params.update(step_figures(read_table(os.path.join(env["folder"], "steps.txt"))))
+
+    gain1, noise1 = ota_figures("ota1", env)
+    gain2, noise2 = ota_figures("ota2", env)
+    params["ota1_dc_gain"] = gain1
+    params["ota2_dc_gain"] = gain2
+
+    with open(os.path.join(ROOT, "model", "decks", "comparator_ramp.sp")) as handle:
+        log = simulate("comparator_ramp", handle.read(), env)
+    params.update(figures(log, ["comparator_offset_v", "comparator_hysteresis_v"],
+                          "comparator_ramp"))
+
+    # Noise per cycle, differential, referred to each integrator's input. The
+    # OTA's input noise vn, its closed-loop output noise from .noise divided by
+    # the noise gain 1 + Cin/Ci, leaves Cin/Ci x vn on Ci when the phase ends.
+    # Every capacitor sampled in the other phase adds its kT/C.
+    kt = BOLTZMANN * (env["temp"] + 273.15)
+    a, b, g = caps["a"], caps["b"], caps["g"]
+    c, d = caps["c"], caps["d"]
+    load1 = (caps["Cs1"] + caps["Cd1"] + caps["Cg"]) / caps["Ci1"]
+    load2 = (caps["Cs2"] + caps["Cd2"]) / caps["Ci2"]
+    params["int1_noise_v2"] = ((noise1 * load1 / (1 + load1) / b) ** 2
+                               + 2 * kt / caps["Cs1"]
+                               + (a / b) ** 2 * 2 * kt / caps["Cd1"]
+                               + (g / b) ** 2 * 2 * kt / caps["Cg"])
+    params["int2_noise_v2"] = ((noise2 * load2 / (1 + load2) / c) ** 2
+                               + 2 * kt / caps["Cs2"]
+                               + (d / c) ** 2 * 2 * kt / caps["Cd2"])
+    params["ota1_output_noise_v"] = noise1
+    params["ota2_output_noise_v"] = noise2
+    return params
+
+
+def main():
+    try:
+        env = environment()
+        params = characterise(env)
+    except (CharacterisationError, OSError, ValueError) as error:
+        print(f"characterise.py: {error}", file=sys.stderr)
+        return 1
+    path = os.path.join(env["folder"], "params.json")
+    with open(path, "w") as handle:
+        json.dump(params, handle, indent=1, sort_keys=True)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "run.py"),
+                             "--params", path, "--netlist", env["netlist"]],
+                            stdout=subprocess.PIPE, text=True)
+    sys.stdout.write(result.stdout)
+    for name in ("ota1_output_noise_v", "ota2_output_noise_v"):
+        print(f"{name} = {params[name]:.6g}")
+    return result.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,307 @@
+# =============================================================================
+# test_model.py
+# Netlist reader, ideal loop figures and block effects
+# =============================================================================
+
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, ROOT)
+from model import loop, netlist, run, sndr  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+CELLS = os.path.join(ROOT, "cells")
+
+# Block figures near the budgets at fast speed; each test exaggerates one.
+TYPICAL = {
+    "period_s":                100e-9,
+    "settle_time_s":           45e-9,
+    "ota1_dc_gain":            3162.0,
+    "ota1_tau_s":              3.1e-9,
+    "ota1_slew_v_per_s":       5.4e7,
+    "ota1_limit_v":            1.0,
+    "ota2_dc_gain":            1000.0,
+    "ota2_tau_s":              5.0e-9,
+    "ota2_slew_v_per_s":       3.0e7,
+    "ota2_limit_v":            1.0,
+    "comparator_offset_v":     5e-3,
+    "comparator_hysteresis_v": 1e-3,
+    "int1_noise_v2":           1.3e-7,
+    "int2_noise_v2":           1.0e-7,
+}
+
+
+def params(**changes):
+    result = dict(TYPICAL)
+    result.update(changes)
+    return result
+
+
+@pytest.fixture(scope="module")
+def design():
+    return netlist.read_capacitors(CELLS)
+
+
+@pytest.fixture(scope="module")
+def ideal_records(design):
+    return [bits for bits, _, _ in run.run_records(TYPICAL, design, range(run.RECORDS), ())]
+
+
+def one_record(design, effects, index=0, **changes):
+    bits, _, _ = loop.simulate(run.tone(), params(**changes), design, run.noise_seed(index),
+                               run.start_state(index), effects)
+    return sndr.sndr_db(bits)
+
+
+# -----------------------------------------------------------------------------
+# Netlist reader
+# -----------------------------------------------------------------------------
+
+def test_reader_known_capacitors():
+    caps = netlist.read_capacitors(os.path.join(CASES, "model_loop.spice"))
+    femto = {name: caps[name] * 1e15 for name in netlist.CAPACITORS}
+    assert femto == pytest.approx({"Ci1": 1000, "Cs1": 300, "Cd1": 200, "Cg": 10, "Ci2": 400,
+                                   "Cs2": 200, "Cd2": 100, "Ca": 50, "Cb": 60}, rel=1e-9)
+    coefficients = {name: caps[name] for name in ("a", "b", "g", "c", "d", "detector_threshold_v")}
+    assert coefficients == pytest.approx({"a": 0.2, "b": 0.3, "g": 0.01, "c": 0.5, "d": 0.25,
+                                          "detector_threshold_v": 1.2}, rel=1e-9)
+
+
+def test_reader_project_cells(design):
+    assert design["a"] == pytest.approx(36 / 311, rel=1e-9)
+    assert design["b"] == pytest.approx(37 / 311, rel=1e-9)
+    assert design["g"] == pytest.approx(1 / 311, rel=1e-9)
+    assert design["c"] == pytest.approx(1.0, rel=1e-9)
+    assert design["d"] == pytest.approx(0.25, rel=2e-3)
+    assert design["Ci1"] == pytest.approx(311 * 2e-15 * 2.9 ** 2, rel=1e-9)
+
+
+def test_reader_bad_netlists():
+    with pytest.raises(netlist.NetlistError, match="no .subckt int1_array"):
+        netlist.read_capacitors(os.path.join(CASES, "model_no_int1_array.spice"))
+    with pytest.raises(netlist.NetlistError, match="unparsable w=1,85"):
+        netlist.read_capacitors(os.path.join(CASES, "model_garbled_width.spice"))
+    with pytest.raises(netlist.NetlistError, match="no such file"):
+        netlist.read_capacitors(os.path.join(CASES, "model_absent.spice"))
+
+    with open(os.path.join(CASES, "model_loop.spice")) as handle:
+        text = handle.read()
+    lopsided = text.replace("XCgn   topn bgn sky130_fd_pr__cap_mim_m3_1 w=1.85 l=2.35",
+                            "XCgn   topn bgn sky130_fd_pr__cap_mim_m3_1 w=1.95 l=2.35")
+    with pytest.raises(netlist.NetlistError, match="Cg on topn-bgn"):
+        netlist.parse_capacitors(lopsided)
+    no_cd2 = text.replace("XCdp   topp bdp  ", "XCdp   topp bdx  ")
+    with pytest.raises(netlist.NetlistError, match="no Cd2 on topp-bdp"):
+        netlist.parse_capacitors(no_cd2)
+
+
+# -----------------------------------------------------------------------------
+# Ideal loop
+# -----------------------------------------------------------------------------
+
+def test_ideal_loop_sqnr(ideal_records):
+    # Measured: 58.49 dB averaged, records 58.08 to 58.89 dB (mean 58.50 dB).
+    # A doubled g reads 55.25 dB, outside the 1 dB tolerance.
+    values = sndr.record_sndrs(ideal_records)
+    assert sndr.averaged_sndr_db(ideal_records) == pytest.approx(58.5, abs=1.0)
+    assert np.mean(values) == pytest.approx(58.5, abs=1.0)
+    assert 57.0 < min(values) and max(values) < 60.0
+
+
+def test_doubled_cg_costs_3_db(design, ideal_records):
+    doubled = netlist.coefficients(dict(design, Cg=2 * design["Cg"]))
+    assert doubled["g"] == pytest.approx(2 / 311)
+    records = [bits for bits, _, _ in run.run_records(TYPICAL, doubled, range(run.RECORDS), ())]
+    loss = sndr.averaged_sndr_db(ideal_records) - sndr.averaged_sndr_db(records)
+    assert loss == pytest.approx(3.2, abs=0.7)
+    assert sndr.averaged_sndr_db(records) == pytest.approx(55.3, abs=0.7)
+
+
+def test_ideal_loop_equations(design):
+    x = run.tone()[:64]
+    bits, y1, y2 = loop.simulate(x, TYPICAL, design, 1, (0.05, -0.02, 1), ())
+    a, b, g, c, d = (design[name] for name in "abgcd")
+    assert np.array_equal(bits, np.where(y2 >= 0, 1.0, -1.0))
+    assert np.allclose(y1[1:], y1[:-1] + b * x[:-1] - a * bits[:-1] - g * y2[:-1], atol=1e-15)
+    assert np.allclose(y2[1:], y2[:-1] + c * y1[:-1] - d * bits[:-1], atol=1e-15)
+
+
+def test_forced_bits_are_honoured(design):
+    forced = np.random.default_rng(3).choice([-1.0, 1.0], 200)
+    x = np.zeros(200)
+    bits, y1, y2 = loop.simulate(x, TYPICAL, design, 1, (0.0, 0.0, 1), (), forced_bits=forced)
+    assert np.array_equal(bits, forced)
+    assert np.allclose(y2[1:], y2[:-1] + y1[:-1] - design["d"] * forced[:-1], atol=1e-15)
+    with pytest.raises(loop.ModelError, match="forced bits"):
+        loop.simulate(x, TYPICAL, design, 1, (0.0, 0.0, 1), (), forced_bits=(forced > 0))
+    with pytest.raises(loop.ModelError, match="forced bits"):
+        loop.simulate(x, TYPICAL, design, 1, (0.0, 0.0, 1), (), forced_bits=forced[:-1])
+
+
+# -----------------------------------------------------------------------------
+# Block effects, one at a time
+# -----------------------------------------------------------------------------
+
+def test_finite_gain_step(design):
+    # One step from y1 = 0.3 V, y2 = 0.1 V with the bit at -1 and no input
+    a, g, c, d = (design[name] for name in "agcd")
+    gain1, gain2 = 30.0, 20.0
+    mu1 = 1 + (1 + (design["Cs1"] + design["Cd1"] + design["Cg"]) / design["Ci1"]) / gain1
+    mu2 = 1 + (1 + (design["Cs2"] + design["Cd2"]) / design["Ci2"]) / gain2
+    expected1 = ((1 + 1 / gain1) * 0.3 + a - g * 0.1) / mu1
+    expected2 = ((1 + 1 / gain2) * 0.1 + c * 0.3 + d) / mu2
+    forced = np.array([-1.0, -1.0])
+    start = (0.3, 0.1, 1)
+    _, ideal1, ideal2 = loop.simulate(np.zeros(2), TYPICAL, design, 1, start, (), forced)
+    _, leaky1, leaky2 = loop.simulate(np.zeros(2), params(ota1_dc_gain=gain1, ota2_dc_gain=gain2),
+                                      design, 1, start, ("finite_gain",), forced)
+    assert ideal1[1] == pytest.approx(0.3 + a - g * 0.1)
+    assert ideal2[1] == pytest.approx(0.1 + c * 0.3 + d)
+    assert leaky1[1] == pytest.approx(expected1, rel=1e-12)
+    assert leaky2[1] == pytest.approx(expected2, rel=1e-12)
+    assert leaky1[1] < ideal1[1] - 0.003 and leaky2[1] < ideal2[1] - 0.01
+
+
+def test_settling_matches_slew_limited_pole():
+    # Euler integration of dy/dt = clip((D - y) / tau, -SR, SR): linear, slew
+    # then linear, and slew throughout
+    tau, time = 10e-9, 45e-9
+    steps = 20000
+    for step, slew in ((0.1, 1e9), (-0.1, 1e9), (0.25, 5e6), (-0.25, 5e6), (0.25, 2e6), (-0.25, 2e6)):
+        y = 0.0
+        for _ in range(steps):
+            y += min(max((step - y) / tau, -slew), slew) * time / steps
+        assert loop.settled_step(step, tau, slew, time) == pytest.approx(y, abs=2e-5), (step, slew)
+    assert loop.settled_step(0.1, time, 1e12, time) == pytest.approx(0.1 * (1 - math.exp(-1)))
+
+
+def test_settling_loses_step_and_sndr(design):
+    slow = {"ota1_tau_s": 45e-9, "ota2_tau_s": 22.5e-9}
+    forced = np.array([-1.0, -1.0])
+    _, y1, y2 = loop.simulate(np.zeros(2), params(**slow), design, 1, (0.0, 0.0, 1),
+                              ("settling",), forced)
+    assert y1[1] == pytest.approx(design["a"] * (1 - math.exp(-1)), rel=1e-9)
+    assert y2[1] == pytest.approx(design["d"] * (1 - math.exp(-2)), rel=1e-9)
+    # Measured: 58.82 dB ideal, 52.11 dB with tau equal to the settle time
+    assert one_record(design, ("settling",), **slow) < one_record(design, ()) - 3.0
+
+
+def test_clipping_holds_both_states(design):
+    x = run.tone()[:4096]
+    clipped = params(ota1_limit_v=0.15, ota2_limit_v=0.25)
+    _, y1, y2 = loop.simulate(x, clipped, design, 1, run.start_state(0), ("clipping",))
+    _, free1, free2 = loop.simulate(x, clipped, design, 1, run.start_state(0), ())
+    assert np.max(np.abs(y1)) == 0.15 and np.max(np.abs(y2)) == 0.25
+    assert np.max(np.abs(free1)) > 0.25 and np.max(np.abs(free2)) > 0.4
+
+
+def test_overload_reset(design):
+    threshold = design["detector_threshold_v"]
+    for level in (1.2, -1.2):
+        x = np.full(300, level)
+        _, y1, y2 = loop.simulate(x, TYPICAL, design, 1, (0.0, 0.0, 1), ("overload_reset",))
+        fired = np.flatnonzero(np.abs(y2[:-1]) > threshold)
+        assert len(fired) > 10
+        assert np.all(y1[fired + 1] == 0) and np.all(y2[fired + 1] == 0)
+        _, _, free2 = loop.simulate(x, TYPICAL, design, 1, (0.0, 0.0, 1), ())
+        assert np.max(np.abs(free2)) > 5 and np.max(np.abs(y2)) < threshold + 0.5
+
+    # Never fires for a sine of 0.8 FS peak
+    tone = 0.8 * np.sin(2 * np.pi * 341 * np.arange(8192) / 65536 + run.PHASE)
+    with_reset = loop.simulate(tone, TYPICAL, design, 1, (0.0, 0.0, 1), ("overload_reset",))
+    without = loop.simulate(tone, TYPICAL, design, 1, (0.0, 0.0, 1), ())
+    assert np.array_equal(with_reset[2], without[2])
+
+
+def test_comparator_offset_and_hysteresis(design):
+    x = np.zeros(4096)
+    start = (0.05, -0.03, 1)
+    _, _, ideal2 = loop.simulate(x, TYPICAL, design, 1, start, ())
+    _, _, offset2 = loop.simulate(x, params(comparator_offset_v=0.2), design, 1, start, ("comparator",))
+    assert abs(np.mean(ideal2)) < 0.01
+    assert np.mean(offset2) == pytest.approx(-0.2, abs=0.02)
+
+    ideal_bits, _, _ = loop.simulate(x, TYPICAL, design, 1, start, ())
+    sticky_bits, _, _ = loop.simulate(x, params(comparator_hysteresis_v=0.3), design, 1, start,
+                                      ("comparator",))
+    assert np.count_nonzero(np.diff(sticky_bits)) < 0.5 * np.count_nonzero(np.diff(ideal_bits))
+
+
+def test_int1_noise_known_answer(design):
+    # White noise at the input sums with the quantization noise of the same
+    # record; 1015 of 32768 bins are noise bins. Measured error 0.16 dB (one
+    # sigma over twelve start states).
+    variance = 32 * 0.125 / 10 ** 4.5
+    noise_only = 10 * math.log10(0.5 ** 2 * 65536 / (4 * 1015 * variance))
+    quiet = one_record(design, ())
+    expected = -10 * math.log10(10 ** (-quiet / 10) + 10 ** (-noise_only / 10))
+    noisy = one_record(design, ("noise",), int1_noise_v2=variance)
+    assert noisy == pytest.approx(expected, abs=0.6)
+
+
+def test_int2_noise_and_seeds(design):
+    x = run.tone()[:4096]
+    noisy = params(int2_noise_v2=1e-3)
+    first = loop.simulate(x, noisy, design, 5, (0.0, 0.0, 1), ("noise",))
+    again = loop.simulate(x, noisy, design, 5, (0.0, 0.0, 1), ("noise",))
+    other = loop.simulate(x, noisy, design, 6, (0.0, 0.0, 1), ("noise",))
+    assert np.array_equal(first[2], again[2])
+    assert not np.array_equal(first[2], other[2])
+    # Measured: 58.82 dB quiet, 42.60 dB at 1e-3 V^2
+    scaled = netlist.coefficients(dict(design, Cs2=design["Cs2"] / 2))
+    forced = np.array([1.0, 1.0])
+    steps = [loop.simulate(np.zeros(2), noisy, caps, 5, (0.0, 0.0, 1), ("noise",), forced)[2][1]
+             + caps["d"] for caps in (design, scaled)]
+    assert steps[1] == pytest.approx(steps[0] / 2, rel=1e-9)
+    assert one_record(design, ("noise",), int2_noise_v2=1e-3) < one_record(design, ()) - 6.0
+
+
+# -----------------------------------------------------------------------------
+# Parameters and the command line
+# -----------------------------------------------------------------------------
+
+def test_bad_parameters_fail(design):
+    x = np.zeros(8)
+    missing = dict(TYPICAL)
+    del missing["ota2_tau_s"]
+    with pytest.raises(loop.ModelError, match="missing parameter ota2_tau_s"):
+        loop.simulate(x, missing, design, 1)
+    with pytest.raises(loop.ModelError, match="not finite"):
+        loop.simulate(x, params(ota1_dc_gain=float("nan")), design, 1)
+    with pytest.raises(loop.ModelError, match="not a number"):
+        loop.simulate(x, params(ota1_limit_v="1.0"), design, 1)
+    with pytest.raises(loop.ModelError, match="unknown effect"):
+        loop.simulate(x, TYPICAL, design, 1, effects=("slewing",))
+
+
+def test_command_line(tmp_path, capsys):
+    good = tmp_path / "params.json"
+    good.write_text(json.dumps(TYPICAL))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps(TYPICAL)[:-5])
+    missing = tmp_path / "missing.json"
+    missing.write_text(json.dumps({k: v for k, v in TYPICAL.items() if k != "period_s"}))
+
+    assert run.main(["--params", str(garbled), "--netlist", CELLS]) == 1
+    assert run.main(["--params", str(missing), "--netlist", CELLS]) == 1
+    assert run.main(["--params", str(tmp_path / "absent.json"), "--netlist", CELLS]) == 1
+    assert run.main(["--params", str(good), "--netlist",
+                     os.path.join(CASES, "model_no_int1_array.spice")]) == 1
+    errors = capsys.readouterr().err
+    assert "not valid JSON" in errors and "missing parameter period_s" in errors
+    assert "absent.json" in errors and "no .subckt int1_array" in errors
+
+    assert run.main(["--params", str(good), "--netlist", CELLS, "--ideal"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("sndr_db", "sndr_worst_db", "sndr_best_db", *loop.PARAMETERS, *run.COEFFICIENTS):
+        assert name in lines
+    assert float(lines["g"]) == pytest.approx(1 / 311, rel=1e-5)
+    assert float(lines["sndr_db"]) == pytest.approx(58.49, abs=0.01)
+    assert lines["resets"] == "0" and lines["ideal"] == "1"
+    assert 0.25 < float(lines["y1_peak_v"]) < 0.4 and 0.4 < float(lines["y2_peak_v"]) < 0.55
