@@ -309,15 +309,13 @@ def characterise(env):
     params["int2_noise_v2"] = ((noise2 * load2 / (1 + load2) / c) ** 2
                                + 2 * kt / caps["Cs2"]
                                + (d / c) ** 2 * 2 * kt / caps["Cd2"])
-    params["ota1_output_noise_v"] = noise1
-    params["ota2_output_noise_v"] = noise2
-    return params
+    return params, {"ota1_output_noise_v": noise1, "ota2_output_noise_v": noise2}
 
 
 def main():
     try:
         env = environment()
-        params = characterise(env)
+        params, noise = characterise(env)
     except (CharacterisationError, OSError, ValueError) as error:
         print(f"characterise.py: {error}", file=sys.stderr)
         return 1
@@ -328,8 +326,8 @@ def main():
                              "--params", path, "--netlist", env["netlist"]],
                             stdout=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
-    for name in ("ota1_output_noise_v", "ota2_output_noise_v"):
-        print(f"{name} = {params[name]:.6g}")
+    for name, value in noise.items():
+        print(f"{name} = {value:.6g}")
     return result.returncode
 
 
