@@ -170,15 +170,12 @@ def step_figures(table):
         raise CharacterisationError("integration windows not found")
     tau1, slew1, kick1 = settling(time, y1, *first[0])
     _, slew2, _ = settling(time, y2, *second[0])
-    taus = []
-    for window in normal:
-        try:
-            taus.append(settling(time, y2, *window)[0])
-        except CharacterisationError:
-            pass
-    if not taus:
-        raise CharacterisationError("no y2 step to read OTA2's time constant from")
-    tau2 = max(taus)
+    # the largest of those steps: on small ones the tail is lost in the
+    # common-mode settling
+    def size(window):
+        inside = (time >= window[0]) & (time <= window[1])
+        return abs(y2[inside][-1] - y2[inside][0])
+    tau2, _, _ = settling(time, y2, *max(normal, key=size))
     late = time >= step_start + 2 * period
     # the time the phase leaves once the kick is over
     window = float(np.median([stop - start for start, stop in integration]))
