@@ -64,12 +64,13 @@ layout: build/layout/int1.gds
 # -----------------------------------------------------------------------------
 # Block characterisation and the model at one corner and speed, as in CI, then
 # single records over 50 start states from the same block figures
-MODEL_RUN = build/model/jasrez.sim.model/spec/model/$(CORNER)_speed_$(SPEED_PIN).0
+MODEL_RUN = build/model/spec/model/$(CORNER)_speed_$(SPEED_PIN).0
 
 model: check-speed
 	signoff sim $(CONFIG) model --corner $(CORNER) --at speed=$(SPEED_PIN) --out build/model
 	python3 model/study.py --params $(MODEL_RUN)/params.json --netlist $(MODEL_RUN)/cells.spice \
-	  --states 50 | tee build/model/study_$(CORNER)_$(SPEED).txt
+	  --states 50 > build/model/study_$(CORNER)_$(SPEED).txt
+	cat build/model/study_$(CORNER)_$(SPEED).txt
 
 # Plots and tables from the last sign-off run (.ci/run or make test)
 datasheet:
