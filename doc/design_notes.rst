@@ -363,3 +363,34 @@ gives a ratio near one, so the extrapolation ran off by more than the
 than a twentieth of the tolerance per sample spacing as settled
 (tests/test_measure.py holds both cases), and the same waveform reads
 21.8 ns. No block stopped working or missed a row at the crossings.
+
+8. Loop model
+=============
+
+8.1 Kick before the step
+------------------------
+
+The model bench reads each OTA's time constant and slew rate from an
+integrator step (model/decks/steps.sp). When the top plates connect, y1
+first kicks about 0.8 V away from its final value and then slews back, so
+the largest slope in the window (1.9 V/ns, a switching spike at tt, fast)
+said nothing about slewing. The slew rate is now the mean slope from 80 % to
+20 % of the swing after the kick (0.090 V/ns at tt, fast), and the time the
+model allows for settling is the integration window less the time to the
+kick (46.3 of 47.7 ns).
+
+8.2 OTA2 time constant on small steps
+-------------------------------------
+
+Read on every y2 step before the large one, OTA2's time constant alternated
+between 8 ns and 124 ns at ss, slow speed. On the small steps the tail from
+10 % to 1 % is lost in the common-mode settling. The bench now takes the
+largest of those steps, which reads 7.8 ns.
+
+8.3 Cost of the step deck
+-------------------------
+
+With a print step of a thousandth of the period and a relative tolerance
+of 1e-4, as in the int1 bench, the step deck took 100 s at tt, fast. A
+four-hundredth of the period, the default tolerance and the KLU solver read
+the same time constants within 1 % in 33 s.
