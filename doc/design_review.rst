@@ -11,9 +11,8 @@ were worked through the loop equations with ideal blocks (numpy, 65536
 samples); no circuit was simulated in that review. A second reading of the plan
 added S1 and S2. A second review, held when the whole modulator first ran on
 transistors, read the netlists and the plans for the corners, the layout and
-the model (T1 to T4 below; T5 and T6 concern the model and are not yet
-entered). The overload detector, a new mode of the loop, then had one fresh
-review of its part of the plan against the specification alone, before it was
+the model (T1 to T6 below). The overload detector, a new mode of the loop,
+then had one fresh review of its part of the plan against the specification alone, before it was
 built (D1 to D4); it worked the loop equations in numpy and simulated no
 transistor. Each finding below keeps its failing case, its severity, the fix
 or the reason for none, and the run that covers it. No limit of the
@@ -176,6 +175,27 @@ The table below lists every finding and where it stands.
      - The schematic's INT1 capacitors are unit instances generated from the
        same table that the layout script draws.
      - LVS in the int1 configuration; the cost table in the README.
+   * - T5
+     - One SNDR record is a chaotic draw: with ideal blocks single records
+       scatter with a sigma of 0.28 dB over start states, and a 0.01 % change
+       of g moves one by up to 0.84 dB, so six records near 58.5 dB would all
+       reach 58 dB only by chance. Halving OTA1's gain leaves the mean alone.
+     - serious
+     - The judged sndr_db is the SNDR of the noise power averaged over 16
+       fixed start states, with the worst single record printed beside it.
+       The model fault is a doubled Cg, which moves the mean.
+     - The model bench at every corner and both speeds; the fault
+       int1_double_cg; the 50-state study of make model.
+   * - T6
+     - The agreement figure, the RMS swing of y1, is set mostly by a: a
+       doubled Cg that costs 3.5 dB moves it by 1.6 %, so a model 3 dB out
+       passes the 10 % row.
+     - serious
+     - The agreement bench also prints the RMS residual of the per-cycle
+       change of y1 against b x - a v - g y2, fed the transistors' input, bit
+       and y2. A row of the project's own (agreement_residual) holds it to
+       half of what a second Cg unit adds.
+     - The agreement bench at every corner and both speeds.
    * - D1
      - A 0.8 FS sine in bin 341 drives |y2| up to 0.998 V over 160 records
        with random phase and 10 mV of comparator offset, so a threshold of
