@@ -1,0 +1,100 @@
+# =============================================================================
+# test_datasheet.py
+# Run discovery, worst-case picks and bad inputs of the datasheet
+# =============================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+import datasheet  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+SCRIPT = os.path.join(ROOT, "doc", "datasheet.py")
+
+AT_MOST = {"name": "dc_corners", "max": 0.02}
+AT_LEAST = {"name": "sndr", "min": 58}
+
+
+def run_script(*args):
+    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+
+
+# -----------------------------------------------------------------------------
+# Missing and garbled inputs
+# -----------------------------------------------------------------------------
+
+def test_missing_build_folder_fails(tmp_path):
+    result = run_script("--build", str(tmp_path / "signoff"), "--out", str(tmp_path))
+    assert result.returncode != 0
+    assert "run the sign-off first" in result.stderr
+    assert not os.path.exists(tmp_path / "datasheet.rst")
+
+
+def test_missing_report_fails(tmp_path):
+    (tmp_path / "signoff" / "jasrez").mkdir(parents=True)
+    result = run_script("--build", str(tmp_path / "signoff"), "--out", str(tmp_path))
+    assert result.returncode != 0
+    assert "report.json" in result.stderr and "run the sign-off first" in result.stderr
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.read_values(os.path.join(CASES, "datasheet_values_garbled.csv"))
+
+    build = tmp_path / "signoff"
+    for name in ("jasrez", "int1"):
+        (build / name / "spec").mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, "datasheet_report.json"), build / name / "report.json")
+        shutil.copy(os.path.join(CASES, "datasheet_values_garbled.csv"),
+                    build / name / "spec" / "values.csv")
+    result = run_script("--build", str(build), "--out", str(tmp_path))
+    assert result.returncode != 0
+    assert "values.csv:3" in result.stderr and "not a number" in result.stderr
+
+
+def test_good_values_read():
+    values = datasheet.read_values(os.path.join(CASES, "datasheet_values.csv"))
+    assert [entry["value"] for entry in values] == [0.0046875, 0.0125, 0.034375, 58.372]
+    assert values[3]["where"] == "tt speed=1.0"
+
+
+# -----------------------------------------------------------------------------
+# Min, typ and max
+# -----------------------------------------------------------------------------
+
+def test_pick_in_both_orders():
+    entries = [("ss speed=1", 5.0), ("tt speed=1", 2.0), ("ff speed=1", 1.0)]
+    for order in (entries, entries[::-1]):
+        assert datasheet.pick(order, AT_MOST) == (1.0, 2.0, 5.0)
+
+
+def test_pick_typical_takes_the_worse_of_several():
+    entries = [("tt speed=0", 3.0), ("tt speed=1", 2.0), ("ss speed=1", 4.0)]
+    for order in (entries, entries[::-1]):
+        assert datasheet.pick(order, AT_MOST) == (2.0, 3.0, 4.0)
+        assert datasheet.pick(order, AT_LEAST) == (2.0, 2.0, 4.0)
+
+
+def test_pick_without_typical():
+    assert datasheet.pick([("ss speed=1", 4.0), ("ff speed=0", 6.0)], AT_MOST) == (4.0, None, 6.0)
+    assert datasheet.pick([], AT_MOST) == (None, None, None)
+
+
+# -----------------------------------------------------------------------------
+# Run folders
+# -----------------------------------------------------------------------------
+
+def test_folder_and_place_agree():
+    corners = ["tt", "ss", "ff"]
+    assert datasheet.parse_folder("tt_speed_1.0", corners) == ("tt", {"speed": 1.0})
+    assert datasheet.parse_where("tt speed=1") == ("tt", {"speed": 1.0})
+    assert (datasheet.parse_folder("tt_speed_1_vin_-0.3_sample_3", corners)
+            == datasheet.parse_where("tt speed=1 vin=-0.3 sample 3"))
+    assert datasheet.parse_folder("ss_speed_1_temp_-40", corners) == ("ss", {"speed": 1.0, "temp": -40.0})
+    assert datasheet.parse_folder("notes", corners) is None

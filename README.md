@@ -27,52 +27,21 @@ edge, so no active summer is needed.
 
 The whole modulator runs on transistors (schematic with junction areas and
 estimated wire loads) at every corner, with an overload detector that resets
-both integrators for one cycle when |y2| passes about 1.1 V. The first
-integrator (INT1) is drawn: zero DRC errors in the kit's KLayout deck and in
-Magic's full rules, and an LVS match (`signoff run signoff/int1.toml`). The
+both integrators for one cycle when |y2| passes about 1.1 V. The Python loop
+model (`model/`) takes its block figures from simulations that its own bench
+makes at each corner and speed, and gives the SNDR row. The first integrator
+(INT1) is drawn: zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, and an LVS match (`signoff run signoff/int1.toml`). The
 whole-modulator benches still simulate the INT1 schematic, because the
-extracted INT1 costs 1.2 s per dc cycle against 0.66 s and would take CI past
-200 CPU minutes. The model and the datasheet are not built yet. `signoff run`
-ends SIGNOFF OPEN: every row that is not met, and every part not built,
-stands in `signoff/pending` with its figure and reason. Only SIGNOFF PASS is
-signed off.
+extracted INT1 costs about twice as much a cycle and CI would pass its
+CPU-time aim (section 5). `signoff run` ends SIGNOFF OPEN: every row that is
+not met, and every part not built, stands in `signoff/pending` with its figure
+and reason. Only SIGNOFF PASS is signed off. The datasheet is
+`doc/datasheet.rst`.
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over
-the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C), from
-`signoff sim` runs of this revision's circuit, one bench at a time. The
-Netlist column says what was simulated. A pending row is listed in
-`signoff/pending` with its cause.
-
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| dc_typical | 0.02 FS | 0.0125 FS | tt fast, 5 mismatch samples | schematic | met |
-| dc_corners | 0.02 FS | 0.089 FS | ff slow, vin +0.3 (0.0125 FS or less elsewhere) | schematic | pending |
-| int1_swing | 0.6 V | 0.36 V | ff fast, vin -0.3 | schematic | met |
-| int2_swing | 0.6 V | 0.39 V | ff fast, vin -0.3 | schematic | met |
-| overload_recovery | 20 cycles | 9 cycles | ss fast, vin -1.2 | schematic | met |
-| startup | 50 cycles | 3 cycles | ss slow | schematic | met |
-| settle_fast | 40 ns | 31.7 ns | ss fast, -40 C | schematic | met |
-| settle_fast | 40 ns | 39.8 ns | ss fast, 85 C | extracted INT1 | pending (other cells not drawn) |
-| settle_slow | 160 ns | 133.4 ns | ss slow, 85 C | extracted INT1 | pending (other cells not drawn) |
-| ota1_pm_dm | 60 deg | 88.9 deg | ss fast, -40 C | schematic | met |
-| ota2_pm_dm | 60 deg | 65.0 deg | ff slow, -40 C | schematic | met |
-| ota1_pm_cm, ota2_pm_cm | 50 deg | 86.5 deg or more | crossings included | schematic | met |
-| power_fast | 1.8 mW | 0.98 mW | ss fast (tt from the sign-off run) | schematic | met |
-| sndr, agreement | 58 dB, 10 % | | model not built | | pending |
-| sndr_stretch | 64 dB | | model not built | | stretch, not measured |
-
-The project's own rows are met in the same runs: no detector reset over the
-dc test at +-0.8 FS at tt (five mismatch samples too), detector firing level
-1.065 to 1.135 V at fast speed (window 1.02 to 1.15 V), and a bit margin of
-46 ns or more before phi1e falls (limit 10 ns). The extracted INT1 settles in
-22.3 to 39.8 ns fast and 73.4 to 133.4 ns slow over the three corners and both
-ends of temperature; the fast figure at ss, 85 C leaves 0.2 ns of margin.
-
-Two planted faults are listed as `[[fault]]` entries: OTA1 fold cascodes
-entered at L = 7 um (caught by ota1_pm_dm) and missing bottom-plate vias on
-the lower rows of the INT1 capacitor array (caught by LVS).
+RESULTS_PLACEHOLDER
 
 ## 3. Pins
 
@@ -97,7 +66,7 @@ sky130A kit under `$PDK_ROOT`. On a fresh machine with those installed, set up
 and run one bench, then the tests:
 
 ```
-python3 -m pip install numpy pytest gdstk && make bench B=int1 SPEED=fast CORNER=tt
+python3 -m pip install numpy pytest gdstk matplotlib && make bench B=int1 SPEED=fast CORNER=tt
 make test
 ```
 
@@ -113,7 +82,8 @@ SIGNOFF PASS means signed off.
 | `make test` | pytest, then `signoff run` |
 | `make layout` | INT1 GDS from layout/int1.py, extraction through `signoff extract`, the layout picture |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
-| `make model`, `make datasheet` | not built yet, fail with a message |
+| `make model SPEED=slow CORNER=ss` | block characterisation and the model at one corner and speed, as in CI, then single records over 50 start states |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the last sign-off run (needs matplotlib) |
 
 ## 5. Simulation cost
 
@@ -134,7 +104,8 @@ configurations.
 | `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 capacitor array, comparator, detector, clockgen, bias and the top level jasrez |
 | `layout/` | the INT1 capacitor table, its schematic generator, the gdstk layout script and the picture script |
 | `benches/` | one ngspice deck a bench, the pin drive, and the post script `measure.py` |
+| `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement post script and the start-state study |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the post script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the post scripts, the model and the datasheet script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | the gm/ID table generator |
-| `doc/` | design review, design notes and the INT1 layout picture |
+| `doc/` | datasheet and its generator, design review, design notes, plots and the INT1 layout picture |
