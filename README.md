@@ -41,7 +41,56 @@ and reason. Only SIGNOFF PASS is signed off. The datasheet is
 
 ## 2. Results
 
-RESULTS_PLACEHOLDER
+The table below gives the worst figure of each row of the specification over
+the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C) from one
+`signoff run` of each configuration on this revision. The Netlist column
+says what was simulated: the transistor rows run the schematic, the settle
+rows of the int1 configuration run the extracted INT1 with the other blocks
+as schematics, and the model rows run the loop model on block figures taken
+from the schematic at the same corner and speed.
+
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| dc_typical | 0.02 FS | 0.0125 FS | tt fast, 5 mismatch samples | schematic | met |
+| dc_corners | 0.02 FS | 0.0125 FS | every corner and speed | schematic | met |
+| int1_swing | 0.6 V | 0.352 V | ff fast, vin -0.3 | schematic | met |
+| int2_swing | 0.6 V | 0.372 V | ff fast, vin -0.3 | schematic | met |
+| overload_recovery | 20 cycles | 9 cycles | ss fast, vin -1.2 | schematic | met |
+| startup | 50 cycles | 3 cycles | ss slow | schematic | met |
+| settle_fast | 40 ns | 33.0 ns | ss fast, -40 C | schematic | met |
+| settle_fast | 40 ns | 39.8 ns | ss fast, 85 C | extracted INT1 | pending (other cells not drawn) |
+| settle_slow | 160 ns | 101.9 ns | ss slow, 85 C | schematic | met |
+| settle_slow | 160 ns | 133.4 ns | ss slow, 85 C | extracted INT1 | pending (other cells not drawn) |
+| ota1_pm_dm | 60 deg | 78.0 deg | ff slow, -40 C | schematic | met |
+| ota1_pm_cm | 50 deg | 94.5 deg | ss slow, 85 C | schematic | met |
+| ota2_pm_dm | 60 deg | 66.0 deg | ff slow, -40 C | schematic | met |
+| ota2_pm_cm | 50 deg | 87.9 deg | tt fast, 85 C | schematic | met |
+| power_fast | 1.8 mW | 1.11 mW | tt fast | schematic | met |
+| power_slow | 0.55 mW | 0.284 mW | tt slow | schematic | met |
+| sndr | 58 dB | 58.36 dB | ff slow (58.36 to 58.55 dB over six runs) | model | met |
+| agreement | 10 % | 3.09 % | ff slow | model and schematic | met |
+| sndr_stretch | 64 dB | 58.37 dB | tt fast | model | stretch, missed |
+
+The project's own rows are met in the same runs: no detector reset in the dc
+test at +-0.3 FS at any corner and speed, nor at +-0.8 FS at tt; detector
+firing level 1.065 to 1.136 V (window 1.02 to 1.15 V); a bit margin of 46 ns
+or more before phi1e falls (limit 10 ns); and an RMS residual of the
+per-cycle change of y1 against b x - a v - g y2 of 0.048 to 0.078 mV (limit
+0.25 mV, half of the 0.51 mV that a second Cg unit adds). The extracted INT1
+settles in 22.3 to 39.8 ns fast and 73.4 to 133.4 ns slow; the fast figure at
+ss, 85 C leaves 0.2 ns of margin.
+
+The sndr row is judged on the SNDR of the noise power averaged over 16 fixed
+start states, because one record is a chaotic draw. Over 50 start states at
+tt, fast, single records read 57.6 to 58.9 dB (mean 58.4 dB, `make model`).
+The model's noise is an estimate from `.noise` of the OTAs and kT/C of the
+sampling capacitors, drawn as seeded white noise; ngspice devices are silent
+in transient.
+
+Three planted faults are `[[fault]]` entries, each caught: OTA1 fold
+cascodes entered at L = 7 um (ota1_pm_dm), Cg entered as two units a side
+(sndr, 55.2 to 55.4 dB at every corner and speed), and missing bottom-plate vias on the lower rows of the
+INT1 capacitor array (LVS).
 
 ## 3. Pins
 
@@ -70,7 +119,8 @@ python3 -m pip install numpy pytest gdstk matplotlib && make bench B=int1 SPEED=
 make test
 ```
 
-`make test` is the test command. It runs the pytest tests and `signoff run` on
+The specification names NumPy and SciPy for the model; the model needs only
+NumPy, so SciPy is not installed. `make test` is the test command. It runs the pytest tests and `signoff run` on
 every configuration in `signoff/`, and `.ci/run` calls it from a clean clone
 with an empty HOME. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS means signed off.
@@ -87,15 +137,18 @@ SIGNOFF PASS means signed off.
 
 ## 5. Simulation cost
 
-Each run of a bench is one ngspice thread. A 20-cycle and a 60-cycle dc run
-at tt, fast, timed with four runs at a time, give 0.66 s per cycle on the
-schematic and 1.22 s per cycle with the extracted INT1 (1 219 devices and
-1 116 wiring capacitors on 64 nets). The dc bench of 320 cycles therefore takes
-about 3.5 minutes a run on the schematic. The crossings (`make crossings`)
-took 11 minutes on five cores. The whole CI (`.ci/run` from a clean clone)
-took 33 minutes 52 seconds of wall-clock time and 238 CPU minutes on eight
-cores, over the 200 CPU-minute aim, and ended SIGNOFF OPEN for both
-configurations.
+Each run of a bench is one ngspice thread, and the whole-modulator benches
+use the KLU solver with a 2.5 ns maximum step. In the sign-off run of this
+revision, with eight runs at a time, a dc run of 320 cycles took about 270 s
+at fast speed and 410 s at slow speed (0.85 and 1.3 s a cycle). The dc bench
+took 124 CPU minutes in all (24 runs), the agreement bench 34, the int1 bench
+27 (12 runs), the start-up and overload benches 26, the model bench 5 and the
+remaining benches 27. The extracted INT1 cost 1.22 s a dc cycle against 0.66 s
+for the schematic (tt, fast, four runs at a time, before the KLU solver), so
+the whole-modulator benches keep the schematic. The crossings (`make
+crossings`) took 11 minutes on five cores.
+
+CI_COST_PLACEHOLDER
 
 ## 6. Files
 
