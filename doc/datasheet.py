@@ -99,7 +99,8 @@ def read_values(path):
             if not fields:
                 continue
             if len(fields) != len(VALUE_COLUMNS):
-                raise DatasheetError(f"{path}:{line}: {len(fields)} fields, not {len(VALUE_COLUMNS)}")
+                raise DatasheetError(f"{path}:{line}: {len(fields)} fields, "
+                                     f"not {len(VALUE_COLUMNS)}")
             entry = dict(zip(VALUE_COLUMNS, fields))
             entry["value"] = number(entry["value"], f"{path}:{line}")
             values.append(entry)
@@ -369,10 +370,20 @@ class Sheet:
             return f"pending: {reason}"
         return f"missed: {self.clean(item.get('text', ''))}"
 
+    def open_item(self, configuration, item):
+        """What the pending list says of an item that did not pass."""
+        name = item.get("name", "")
+        if name.startswith("pending/"):
+            key = f"{configuration}:spec:{name.partition('/')[2]}"
+            if key not in self.pending:
+                return "the entry has left the pending list since this run"
+            return "the entry still stands in the pending list"
+        return item.get("pending", "")
+
     def pending_state(self, key):
         parts = key.split(":")
         if len(parts) != 3 or parts[0] not in CONFIGURATIONS or parts[1] != "spec":
-            return "not a row of either run"
+            return "a project item, not a sign-off row"
         configuration, _, name = parts
         stale = self.item(configuration, f"pending/{name}")
         if stale is not None and stale.get("status") != "pass":
@@ -405,7 +416,8 @@ def model_runs(sheet):
             raise DatasheetError(f"{path}: unexpected run folder name")
         params = run.load_params(require_file(os.path.join(path, "params.json")))
         printed = read_figures(os.path.join(path, "command.log"))
-        for name in ("sndr_db", "sndr_worst_db", "sndr_best_db", "y1_peak_v", "y2_peak_v", "resets"):
+        for name in ("sndr_db", "sndr_worst_db", "sndr_best_db", "y1_peak_v", "y2_peak_v",
+                     "resets"):
             if name not in printed:
                 raise DatasheetError(f"{path}/command.log: no {name}")
         with open(os.path.join(path, "command.log")) as handle:
@@ -498,7 +510,8 @@ def dc_points(sheet):
 
 def plot_dc_error(sheet, path):
     plt = pyplot()
-    limit = next(row["max"] for row in sheet.configs["jasrez"]["limits"] if row["name"] == "dc_corners")
+    limit = next(row["max"] for row in sheet.configs["jasrez"]["limits"]
+                 if row["name"] == "dc_corners")
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
     shown = set()
     offsets = {("tt", 1): -0.03, ("tt", 0): -0.018, ("ss", 1): -0.006, ("ss", 0): 0.006,
@@ -943,7 +956,8 @@ class Writer:
                 items = result.get("items", [])
                 passed = sum(item.get("status") == "pass" for item in items)
                 summary = f"{passed} of {len(items)} passed" if items else ""
-                notes = "; ".join(dict.fromkeys(sheet.clean(note) for note in result.get("notes", [])))
+                notes = "; ".join(dict.fromkeys(sheet.clean(note)
+                                                for note in result.get("notes", [])))
                 key = (result.get("status", ""), summary, notes) if not items else (check,)
                 if key in grouped:
                     grouped[key][1] += ", " + check
@@ -965,7 +979,7 @@ class Writer:
                                  for name, item in faults],
                                 [7, 22, 6, 56]) + "\n")
         failed = [[name, item.get("name", ""), item.get("status", ""),
-                   sheet.clean(item.get("text", "")), item.get("pending", "")]
+                   sheet.clean(item.get("text", "")), sheet.open_item(name, item)]
                   for name in CONFIGURATIONS
                   for check in sheet.reports[name]["checks"].values()
                   for item in check.get("items", []) if item.get("status") != "pass"]
@@ -1009,8 +1023,9 @@ def generate(build, out):
                          "make layout draws the INT1 picture")
     models = model_runs(sheet)
 
+    step_place = (STEP_RUN[0], {key: float(value) for key, value in STEP_RUN[1].items()})
     settle = [entry for entry in sheet.entries("int1", "settle_fast")
-              if parse_where(entry["where"]) == (STEP_RUN[0], {k: float(v) for k, v in STEP_RUN[1].items()})]
+              if parse_where(entry["where"]) == step_place]
     if len(settle) != 1:
         raise DatasheetError(f"int1 values.csv: no single settle_fast value at {STEP_RUN}")
 
@@ -1049,16 +1064,21 @@ def generate(build, out):
         "fast. The runs at +-0.8 FS (detector_quiet) record overload resets, not an error: "
         + ", ".join(f"{fmt(entry['value'])} at {entry['where']}" for entry in quiet) + "."))
     worst = max(entry["value"] for entry in sheet.entries("int1", "settle_fast"))
+    limit = next(row["max"] for row in sheet.configs["int1"]["limits"]
+                 if row["name"] == "settle_fast")
+    drawn = ", ".join(cell.upper() for cell in step["extracted"])
+    simulated = (f"extracted {drawn} with the other blocks as schematics" if drawn
+                 else "schematic")
     writer.add(paragraph(
-        "The figure below shows the settling step of the extracted INT1 at ss, fast speed and "
-        "85 C" + (", the worst settle_fast run of the int1 configuration."
-                  if settle[0]["value"] == worst else ".")))
+        f"The figure below shows the settling step of INT1 in the int1 configuration at ss, "
+        f"fast speed and 85 C"
+        + (", its worst settle_fast run." if settle[0]["value"] == worst else ".")))
     writer.add(figure_block(
         "plot_int1_step.png",
         f"INT1 step of 0.5 V differential in the int1 bench, from the int1 run {step['name']} "
-        f"({'extracted ' + ', '.join(c.upper() for c in step['extracted']) + ' with the other blocks as schematics' if step['extracted'] else 'schematic'}). "
-        f"Left, y1 over the step cycle with phi2e; right, the distance from the final value "
-        f"during phi2e, settling to 0.1 % in {settle[0]['value']:.1f} ns (limit 40 ns)."))
+        f"({simulated}). Left, y1 over the step cycle with phi2e; right, the distance from the "
+        f"final value during phi2e, settling to 0.1 % in {settle[0]['value']:.1f} ns "
+        f"(limit {limit:g} ns)."))
     writer.model(models, studies, spectra)
     writer.layout(os.path.basename(image))
     writer.status(sheet.pending)

@@ -382,10 +382,13 @@ kick (46.3 of 47.7 ns).
 8.2 OTA2 time constant on small steps
 -------------------------------------
 
-Read on every y2 step before the large one, OTA2's time constant alternated
-between 8 ns and 124 ns at ss, slow speed. On the small steps the tail from
-10 % to 1 % is lost in the common-mode settling. The bench now takes the
-largest of those steps, which reads 7.8 ns.
+Read from 10 % to 1 % on each y2 step before the large one, OTA2's time
+constant alternated between 8 ns and 124 ns at ss, slow speed, and read
+24.5 ns at ff, slow speed, against 3 to 8 ns elsewhere. Those steps are only
+0.1 to 0.2 V, and a slow tail near 2 % of the step (a few millivolts) takes
+over below 5 %. The time constant of y2 is now read from 30 % to 5 %, as the
+median over the eight steps before the large one: 2.1 to 7.3 ns over the
+corners and speeds (model bench steps of the sign-off run).
 
 8.3 Cost of the step deck
 -------------------------

@@ -109,13 +109,14 @@ def windows(time, phase, level):
     return pairs
 
 
-def settling(time, values, start, stop, guard=0.5e-9):
+def settling(time, values, start, stop, guard=0.5e-9, tail=(0.1, 0.01)):
     """Time constant, slew rate and start of the approach in one window.
 
     The final value is read guard before the window closes. The output first
     kicks away from it when the top plates connect, then slews back: the slew
     rate is the mean slope from 80 % to 20 % of that swing, and the time
-    constant comes from the error falling from 10 % to 1 %.
+    constant comes from the error falling through the tail levels, 10 % to 1 %
+    unless given.
     """
     inside = (time >= start) & (time <= stop - guard)
     t = time[inside]
@@ -140,8 +141,9 @@ def settling(time, values, start, stop, guard=0.5e-9):
     if t[late] <= t[early]:
         raise CharacterisationError("no slewing segment")
     slew = 0.6 * abs(swing) / (t[late] - t[early])
-    tail = np.arange(last_above(0.1), t.size)
-    tail = tail[(error[tail] <= 0.1) & (error[tail] >= 0.01)]
+    high, low = tail
+    tail = np.arange(last_above(high), t.size)
+    tail = tail[(error[tail] <= high) & (error[tail] >= low)]
     if tail.size < 5:
         raise CharacterisationError("too few points in the settling tail")
     fit = np.polyfit(t[tail], np.log(error[tail]), 1)
@@ -165,17 +167,22 @@ def step_figures(table):
     first = [w for w in integration if step_start <= w[0] < step_start + period]
     second = [w for w in integration if step_start + period <= w[0] < step_start + 2 * period]
     # y2 moves by c y1 - d v in the normal cycles before the step
-    normal = [w for w in integration if step_start - 4 * period <= w[0] < step_start]
+    normal = [w for w in integration if step_start - 8 * period <= w[0] < step_start]
     if not first or not second or len(normal) < 3:
         raise CharacterisationError("integration windows not found")
     tau1, slew1, kick1 = settling(time, y1, *first[0])
     _, slew2, _ = settling(time, y2, *second[0])
-    # the largest of those steps: on small ones the tail is lost in the
-    # common-mode settling
-    def size(window):
-        inside = (time >= window[0]) & (time <= window[1])
-        return abs(y2[inside][-1] - y2[inside][0])
-    tau2, _, _ = settling(time, y2, *max(normal, key=size))
+    # The y2 steps of 0.1 to 0.2 V carry a slow tail near 2 % (ss, slow), so
+    # their time constant is read from 30 % to 5 %, as the median over steps.
+    taus = []
+    for window in normal:
+        try:
+            taus.append(settling(time, y2, *window, tail=(0.3, 0.05))[0])
+        except CharacterisationError:
+            pass
+    if len(taus) < 3:
+        raise CharacterisationError("too few y2 steps to read OTA2's time constant from")
+    tau2 = float(np.median(taus))
     late = time >= step_start + 2 * period
     # the time the phase leaves once the kick is over
     window = float(np.median([stop - start for start, stop in integration]))

@@ -1,0 +1,639 @@
+================
+Jasrez datasheet
+================
+
+doc/datasheet.py generated this datasheet from the sign-off run in
+build/signoff, configurations jasrez and int1.
+
+1. Description
+==============
+
+Jasrez is a fully differential, second-order, one-bit switched-capacitor
+delta-sigma modulator for SKY130 at 1.8 V, the baseband ADC of a narrowband
+low-IF receiver. It is specified for 58 dB SNDR at -6 dBFS at an oversampling
+ratio of 32, from one macro.
+
+The loop is a cascade of resonators with distributed feedback. Two delaying
+integrators sample on phi1 and integrate on phi2. The one-bit DAC feeds both
+integrators, and a 17 fF capacitor (Cg) from the second integrator back into
+the first places the NTF zero pair at 0.58 of the band edge, so the loop needs
+no active summer. A StrongARM comparator with an SR latch makes the bit, a
+clock generator makes the non-overlapping phases, and a cascoded mirror bank
+biases both folded-cascode OTAs from IBIAS. An overload detector resets both
+integrators for one cycle when the second integrator's output passes about 1.1
+V.
+
+The capacitors below set the loop coefficients. They are read from the netlist
+of the typical model run.
+
++------------+-----------+-------+-------------+----------+
+| Integrator | Capacitor | fF    | Coefficient | Value    |
++============+===========+=======+=============+==========+
+| INT1       | Ci1       | 5231  | a = Cd1/Ci1 | 0.1158   |
++------------+-----------+-------+-------------+----------+
+|            | Cs1       | 622.3 | b = Cs1/Ci1 | 0.119    |
++------------+-----------+-------+-------------+----------+
+|            | Cd1       | 605.5 | g = Cg/Ci1  | 0.003215 |
++------------+-----------+-------+-------------+----------+
+|            | Cg        | 16.82 |             |          |
++------------+-----------+-------+-------------+----------+
+| INT2       | Ci2       | 499.9 | c = Cs2/Ci2 | 1        |
++------------+-----------+-------+-------------+----------+
+|            | Cs2       | 499.9 | d = Cd2/Ci2 | 0.2503   |
++------------+-----------+-------+-------------+----------+
+|            | Cd2       | 125.1 |             |          |
++------------+-----------+-------+-------------+----------+
+
+The SPEED pin selects one of the two modes below. Both run at an oversampling
+ratio of 32.
+
++-------+------+-------------+------------+---------------+
+| SPEED | Mode | Sample rate | Band       | Bias currents |
++=======+======+=============+============+===============+
+| 1     | fast | 10 MS/s     | 156.25 kHz | full          |
++-------+------+-------------+------------+---------------+
+| 0     | slow | 2.5 MS/s    | 39.06 kHz  | a quarter     |
++-------+------+-------------+------------+---------------+
+
+2. Pins
+=======
+
+The macro has the pins below.
+
++--------------+-----------+--------------------------------------------------------------+
+| Pin          | Direction | Function                                                     |
++==============+===========+==============================================================+
+| VDD, VSS     | supply    | 1.62 to 1.98 V                                               |
++--------------+-----------+--------------------------------------------------------------+
+| VINP, VINN   | input     | Differential input, 0.9 V common mode, full scale 1 V        |
+|              |           | differential peak                                            |
++--------------+-----------+--------------------------------------------------------------+
+| VREFP, VREFN | input     | DAC references, 1.15 V and 0.65 V                            |
++--------------+-----------+--------------------------------------------------------------+
+| VCM          | input     | 0.9 V common-mode reference                                  |
++--------------+-----------+--------------------------------------------------------------+
+| IBIAS        | input     | 10 uA sunk into the bias bank                                |
++--------------+-----------+--------------------------------------------------------------+
+| CLK          | input     | 10 MHz (fast) or 2.5 MHz (slow), 50 % duty, 1.8 V CMOS       |
++--------------+-----------+--------------------------------------------------------------+
+| SPEED        | input     | 1 is fast, 0 is slow, static                                 |
++--------------+-----------+--------------------------------------------------------------+
+| DOUT         | output    | Bitstream, 1 when the loop feeds back +1 V. It changes after |
+|              |           | each strobe and is stable for the rest of the period.        |
++--------------+-----------+--------------------------------------------------------------+
+
+3. Operating conditions
+=======================
+
+The modulator is specified over the conditions below. There is no trim, so
+offset is reported untrimmed.
+
++-------------+---------------------------------------+
+| Condition   | Value                                 |
++=============+=======================================+
+| Supply      | 1.62 to 1.98 V                        |
++-------------+---------------------------------------+
+| Temperature | -40 to 85 C                           |
++-------------+---------------------------------------+
+| Clock       | 10 MHz fast, 2.5 MHz slow, 50 % duty  |
++-------------+---------------------------------------+
+| References  | VREFP 1.15 V, VREFN 0.65 V, VCM 0.9 V |
++-------------+---------------------------------------+
+| Full scale  | 1 V differential peak                 |
++-------------+---------------------------------------+
+| Bias        | 10 uA into IBIAS                      |
++-------------+---------------------------------------+
+
+Every result in this datasheet comes from the corners below. The passives
+(resistors and capacitors of the kit) follow the transistors. The short benches
+(int1, ota1 and ota2) also run at both ends of temperature at every corner.
+
++--------+-------------+--------+-------------+----------+
+| Corner | Transistors | Supply | Temperature | Passives |
++========+=============+========+=============+==========+
+| tt     | tt          | 1.8 V  | 27 C        | typical  |
++--------+-------------+--------+-------------+----------+
+| ss     | ss          | 1.62 V | -40 C       | high     |
++--------+-------------+--------+-------------+----------+
+| ff     | ff          | 1.98 V | 85 C        | low      |
++--------+-------------+--------+-------------+----------+
+
+Every input is driven in the benches through the source impedance below, with
+real edges.
+
++-------------------+------------------------------+--------------------------------------+
+| Pin               | Level                        | Bench source                         |
++===================+==============================+======================================+
+| VINP, VINN        | 0.9 V common mode            | 500 ohm                              |
++-------------------+------------------------------+--------------------------------------+
+| VREFP, VREFN, VCM | 1.15, 0.65 and 0.9 V         | 50 ohm in series with 1 nH, 10 pF or |
+|                   |                              | more on chip                         |
++-------------------+------------------------------+--------------------------------------+
+| IBIAS             | 10 uA                        | 10 Mohm and 1 pF across the source   |
++-------------------+------------------------------+--------------------------------------+
+| CLK               | 10 MHz or 2.5 MHz, 50 % duty | 50 ohm, 1 ns edges                   |
++-------------------+------------------------------+--------------------------------------+
+| SPEED             | 0 or 1.8 V                   | 500 ohm                              |
++-------------------+------------------------------+--------------------------------------+
+| DOUT              |                              | 20 fF load                           |
++-------------------+------------------------------+--------------------------------------+
+
+4. Performance
+==============
+
+Min and max are taken over every run of a row in the sign-off run (corners,
+speeds, inputs, temperatures and mismatch samples). Typ is the figure at tt,
+the worse one where a row has several runs there, and is blank where the row
+has no run at tt. The Netlist column says what was simulated. A pending row
+stands in the project's pending list with the reason given, and a stretch row
+gates nothing.
+
+4.1 Rows of the specification
+-----------------------------
+
+The table below gives every row of the specification. The extracted settling
+rows come from the int1 configuration's run, every other row from the jasrez
+configuration's run (build/signoff).
+
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit   | Netlist          | Status                         |
++===================+================================+=============+==========+========+========+========+==================+================================+
+| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | schematic        | met, worst at tt speed=1       |
+|                   | 256-cycle average, typical,    | 0.02        |          |        |        |        |                  | vin=-0.3 sample 3              |
+|                   | fast, over mismatch            |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | schematic        | met, worst at tt speed=1       |
+|                   | 256-cycle average, both speeds | 0.02        |          |        |        |        |                  | vin=0.3                        |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| int1_swing        | First integrator peak          | at most 0.6 | 0.2789   | 0.3359 | 0.3516 | V      | schematic        | met, worst at ff speed=1       |
+|                   | differential output during the |             |          |        |        |        |                  | vin=-0.3                       |
+|                   | DC test                        |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| int2_swing        | Second integrator peak         | at most 0.6 | 0.2999   | 0.3575 | 0.3724 | V      | schematic        | met, worst at ff speed=1       |
+|                   | differential output during the |             |          |        |        |        |                  | vin=-0.3                       |
+|                   | DC test                        |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 4      | 9      | cycles | schematic        | met, worst at ss speed=1       |
+|                   | return within +-0.6 V after 50 |             |          |        |        |        |                  | vin=-1.2                       |
+|                   | cycles at 1.2 FS, fast         |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles | schematic        | met, worst at ss speed=0       |
+|                   | until the output common modes  |             |          |        |        |        |                  |                                |
+|                   | and both integrators settle    |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.9     | 23.28  | 33     | ns     | schematic        | met, worst at ss speed=1       |
+|                   | differential step to 0.1 %,    |             |          |        |        |        |                  | temp=-40                       |
+|                   | fast, both ends of temperature |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| settle_fast       | Extracted first integrator,    | at most 40  | 22.32    | 30.47  | 39.82  | ns     | extracted INT1,  | pending: the int1 bench also   |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks     | simulates INT2, the            |
+|                   | %, fast, both ends of          |             |          |        |        |        | schematic        | comparator, the detector, the  |
+|                   | temperature                    |             |          |        |        |        |                  | clock generator and the bias   |
+|                   |                                |             |          |        |        |        |                  | bank, which are not drawn;     |
+|                   |                                |             |          |        |        |        |                  | with INT1 extracted and those  |
+|                   |                                |             |          |        |        |        |                  | as schematics it reads 22.3 to |
+|                   |                                |             |          |        |        |        |                  | 39.8 ns (limit 40)             |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| settle_slow       | First integrator, 0.5 V        | at most 160 | 71.31    | 87.43  | 101.9  | ns     | schematic        | met, worst at ss speed=0       |
+|                   | differential step to 0.1 %,    |             |          |        |        |        |                  | temp=85                        |
+|                   | slow, both ends of temperature |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| settle_slow       | Extracted first integrator,    | at most 160 | 73.37    | 106.1  | 133.4  | ns     | extracted INT1,  | pending: the int1 bench also   |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks     | simulates INT2, the            |
+|                   | %, slow, both ends of          |             |          |        |        |        | schematic        | comparator, the detector, the  |
+|                   | temperature                    |             |          |        |        |        |                  | clock generator and the bias   |
+|                   |                                |             |          |        |        |        |                  | bank, which are not drawn;     |
+|                   |                                |             |          |        |        |        |                  | with INT1 extracted and those  |
+|                   |                                |             |          |        |        |        |                  | as schematics it reads 73.4 to |
+|                   |                                |             |          |        |        |        |                  | 133.4 ns (limit 160)           |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.03    | 80.47  | 93.24  | deg    | schematic        | met, worst at ff speed=0       |
+|                   | margin in the integrating      |             |          |        |        |        |                  | temp=-40                       |
+|                   | configuration                  |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.45    | 94.83  | 103.4  | deg    | schematic        | met, worst at ss speed=0       |
+|                   | margin, CMFB in hold           |             |          |        |        |        |                  | temp=85                        |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg    | schematic        | met, worst at ff speed=0       |
+|                   | margin in the integrating      |             |          |        |        |        |                  | temp=-40                       |
+|                   | configuration                  |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg    | schematic        | met, worst at tt speed=1       |
+|                   | margin, CMFB in hold           |             |          |        |        |        |                  | temp=85                        |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| power_fast        | Power from the supply,         | at most 1.8 | 1.111    | 1.111  | 1.111  | mW     | schematic        | met, worst at tt speed=1       |
+|                   | references and bias input,     |             |          |        |        |        |                  | vin=-0.3                       |
+|                   | fast                           |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| power_slow        | Power from the supply,         | at most     | 0.284    | 0.2841 | 0.2841 | mW     | schematic        | met, worst at tt speed=0       |
+|                   | references and bias input,     | 0.55        |          |        |        |        |                  | vin=-0.3                       |
+|                   | slow                           |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.36    | 58.37  | 58.55  | dB     | model (schematic | met, worst at ff speed=0       |
+|                   | a third of the band, 65536     |             |          |        |        |        | block figures)   |                                |
+|                   | samples                        |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.37    | 58.37  | 58.55  | dB     | model (schematic | stretch row, missed, worst at  |
+|                   |                                |             |          |        |        |        | block figures)   | tt speed=1; gates nothing      |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+| agreement         | Model against transistors on   | at most 10  | 0.08613  | 0.5365 | 3.091  | %      | model against    | met, worst at ff speed=0       |
+|                   | the first integrator's RMS     |             |          |        |        |        | schematic        |                                |
+|                   | swing                          |             |          |        |        |        |                  |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
+
+4.2 Rows of the project
+-----------------------
+
+The project adds the rows below for the overload detector, the bit timing and
+the model's residual against the transistors, from the same run.
+
++-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
+| Row                     | Description                    | Limit       | Min    | Typ   | Max   | Unit   | Netlist       | Status                   |
++=========================+================================+=============+========+=======+=======+========+===============+==========================+
+| detector_quiet          | Overload detector resets over  | at most 0   | 0      | 0     | 0     | resets | schematic     | met, worst at tt speed=1 |
+|                         | cycles 64 to 320 of the DC     |             |        |       |       |        |               | vin=-0.8                 |
+|                         | test at +-0.8 FS, fast         |             |        |       |       |        |               |                          |
++-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
+| dc_resets               | Overload detector resets over  | at most 0   | 0      | 0     | 0     | resets | schematic     | met, worst at tt speed=0 |
+|                         | cycles 64 to 320 of the DC     |             |        |       |       |        |               | vin=-0.3                 |
+|                         | test at +-0.3 FS, every corner |             |        |       |       |        |               |                          |
+|                         | and speed                      |             |        |       |       |        |               |                          |
++-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
+| bit_margin              | Bit at the DAC switch gates    | at least 10 | 46.24  | 47.22 | 197.7 | ns     | schematic     | met, worst at ss speed=1 |
+|                         | before phi1e falls, 1 mV       |             |        |       |       |        |               |                          |
+|                         | comparator input               |             |        |       |       |        |               |                          |
++-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
+| agreement_residual      | RMS of the per-cycle change of | at most     | 0.0478 | 0.078 | 0.078 | mV     | model against | met, worst at tt speed=0 |
+|                         | y1 against b x - a v - g y2 on | 0.25        |        |       |       |        | schematic     |                          |
+|                         | transistors, half of the 0.51  |             |        |       |       |        |               |                          |
+|                         | mV that a second Cg unit adds  |             |        |       |       |        |               |                          |
+|                         | (tt, fast)                     |             |        |       |       |        |               |                          |
++-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
+| detector_threshold_low  | Detector firing level on       | at least    | 1.065  | 1.065 | 1.136 | V      | schematic     | met, worst at tt speed=1 |
+|                         | \|y2\|, above the 0.998 V peak | 1.02        |        |       |       |        |               |                          |
+|                         | of a 0.8 FS sine               |             |        |       |       |        |               |                          |
++-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
+| detector_threshold_high | Detector firing level on       | at most     | 1.065  | 1.066 | 1.136 | V      | schematic     | met, worst at ff speed=0 |
+|                         | \|y2\|, below the OTA2 output  | 1.15        |        |       |       |        |               |                          |
+|                         | limit near 1.2 V               |             |        |       |       |        |               |                          |
++-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
+
+The figure below shows the DC rows. The sign-off values hold each run's reading
+error, not the reading itself, so the error is plotted against the input.
+
+.. figure:: plot_dc_error.png
+   :align: center
+
+   DC reading error in FS against the DC input, 256-cycle average, from the dc
+   bench of the jasrez run (schematic): dc_corners at every corner and speed
+   (filled fast, open slow, spread sideways to stay legible) and dc_typical
+   over five mismatch samples at tt fast. The runs at +-0.8 FS (detector_quiet)
+   record overload resets, not an error: 0 at tt speed=1 vin=-0.8, 0 at tt
+   speed=1 vin=0.8.
+
+The figure below shows the settling step of INT1 in the int1 configuration at
+ss, fast speed and 85 C, its worst settle_fast run.
+
+.. figure:: plot_int1_step.png
+   :align: center
+
+   INT1 step of 0.5 V differential in the int1 bench, from the int1 run
+   spec/int1/ss_speed_1_temp_85 (extracted INT1 with the other blocks as
+   schematics). Left, y1 over the step cycle with phi2e; right, the distance
+   from the final value during phi2e, settling to 0.1 % in 39.8 ns (limit 40
+   ns).
+
+5. Model
+========
+
+The Python model runs the loop equations with finite OTA gain, settling with
+slew, output limits, the overload reset, comparator offset and hysteresis, and
+noise. Its block figures come from block simulations on the schematic at the
+same corner and speed, made by the model bench of the jasrez sign-off run, and
+its capacitors from the same netlist. SNDR is measured over 65536 samples of a
+-6 dBFS tone in bin 341 with a Hann window, and the judged figure averages the
+noise power of 16 fixed start states.
+
+ngspice has no periodic noise analysis and its devices are silent in transient.
+The noise is therefore an estimate from .noise and the sampling capacitors,
+drawn as seeded white noise, and every model run states so in its log.
+
+5.1 Block figures
+-----------------
+
+The table below gives the block figures and the model's printed figures of each
+model run (spec/model/tt_speed_1, spec/model/tt_speed_0, spec/model/ss_speed_1,
+spec/model/ss_speed_0, spec/model/ff_speed_1, spec/model/ff_speed_0). The noise
+is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
+
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| Figure                   | Unit   | tt fast | tt slow | ss fast | ss slow | ff fast | ff slow |
++==========================+========+=========+=========+=========+=========+=========+=========+
+| Clock period             | ns     | 100     | 400     | 100     | 400     | 100     | 400     |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| Time left in phi2 after  | ns     | 46.25   | 195     | 44.75   | 194     | 47      | 196     |
+| the kick                 |        |         |         |         |         |         |         |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA1 DC gain             | dB     | 72.95   | 70.77   | 72.57   | 69.9    | 72.69   | 70.65   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA1 time constant       | ns     | 1.44    | 3.485   | 2.663   | 5.716   | 1.249   | 3.42    |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA1 slew rate           | V/us   | 89.62   | 24.5    | 81.97   | 21.58   | 101.8   | 27.53   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA1 output limit        | V      | 1.459   | 1.251   | 1.455   | 1.322   | 1.419   | 1.186   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA2 DC gain             | dB     | 70.38   | 66.87   | 69.93   | 65.61   | 70.63   | 67.37   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA2 time constant       | ns     | 3.207   | 7.612   | 6.095   | 7.832   | 3.405   | 24.47   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA2 slew rate           | V/us   | 74.18   | 19.8    | 63.87   | 18      | 85.02   | 22.79   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| OTA2 output limit        | V      | 1.412   | 1.199   | 1.437   | 1.303   | 1.369   | 1.146   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| Comparator offset        | mV     | 0       | 0       | 0       | 0       | 0       | 0       |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| Comparator hysteresis    | mV     | 0.2225  | 0.2244  | 0.2225  | 0.2244  | 0.2225  | 0.2244  |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| INT1 noise,              | uV rms | 343.9   | 310     | 303.7   | 264     | 400.8   | 360.5   |
+| input-referred, per      |        |         |         |         |         |         |         |
+| sample                   |        |         |         |         |         |         |         |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| INT2 noise,              | uV rms | 275.4   | 245.9   | 226.7   | 204.6   | 318.4   | 283.1   |
+| input-referred, per      |        |         |         |         |         |         |         |
+| sample                   |        |         |         |         |         |         |         |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| SNDR, 16 start states    | dB     | 58.37   | 58.55   | 58.52   | 58.37   | 58.45   | 58.36   |
+| averaged                 |        |         |         |         |         |         |         |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| SNDR, worst single       | dB     | 57.88   | 58.23   | 57.88   | 58.02   | 57.85   | 57.57   |
+| record                   |        |         |         |         |         |         |         |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| SNDR, best single record | dB     | 58.86   | 58.97   | 59.05   | 58.68   | 59.26   | 58.96   |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| INT1 peak                | V      | 0.3224  | 0.3216  | 0.3225  | 0.3215  | 0.3213  | 0.3224  |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| INT2 peak                | V      | 0.4839  | 0.4801  | 0.4822  | 0.4792  | 0.4789  | 0.4817  |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+| Overload resets          |        | 0       | 0       | 0       | 0       | 0       | 0       |
++--------------------------+--------+---------+---------+---------+---------+---------+---------+
+
+5.2 Start states
+----------------
+
+One record is a chaotic draw, so a single record's SNDR moves from one start
+state to another. This script ran the model from the block figures of the tt
+model runs over start states 0 to 49, one record each, with the same tone,
+noise seeds and effects. The table below gives the spread.
+
++---------+-----------------------+--------+----------+-----------+----------+-------------+
+| Corner  | Run                   | States | Min (dB) | Mean (dB) | Max (dB) | Judged (dB) |
++=========+=======================+========+==========+===========+==========+=============+
+| tt fast | spec/model/tt_speed_1 | 50     | 57.59    | 58.38     | 58.95    | 58.37       |
++---------+-----------------------+--------+----------+-----------+----------+-------------+
+| tt slow | spec/model/tt_speed_0 | 50     | 58.00    | 58.52     | 59.18    | 58.55       |
++---------+-----------------------+--------+----------+-----------+----------+-------------+
+
+5.3 Spectra
+-----------
+
+.. figure:: plot_spectrum_fast.png
+   :align: center
+
+   Model output spectrum at tt, fast speed, from the block figures and netlist
+   of the jasrez run spec/model/tt_speed_1: one record of 65536 samples from
+   start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
+   is the band edge at fs/64 (156.25 kHz). This record reads 58.5 dB SNDR
+   (model).
+
+.. figure:: plot_spectrum_slow.png
+   :align: center
+
+   Model output spectrum at tt, slow speed, from the block figures and netlist
+   of the jasrez run spec/model/tt_speed_0: one record of 65536 samples from
+   start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
+   is the band edge at fs/64 (39.06 kHz). This record reads 58.6 dB SNDR
+   (model).
+
+5.4 Agreement with the transistors
+----------------------------------
+
+The agreement bench runs the whole modulator on transistors (schematic) and the
+model on the same -6 dBFS sine, and compares the RMS swing of the first
+integrator. It also prints the RMS residual of each cycle's change of y1
+against b x - a v - g y2. The table below gives both from each run of the
+bench.
+
++---------------------------+----------+-------------+------------+----------+
+| Run                       | Model y1 | Schematic   | Difference | Residual |
+|                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     |
++===========================+==========+=============+============+==========+
+| spec/agreement/ff_speed_0 | 119.6    | 116.0       | 3.09       | 0.063    |
++---------------------------+----------+-------------+------------+----------+
+| spec/agreement/ff_speed_1 | 119.9    | 118.5       | 1.19       | 0.066    |
++---------------------------+----------+-------------+------------+----------+
+| spec/agreement/ss_speed_0 | 116.3    | 116.2       | 0.09       | 0.048    |
++---------------------------+----------+-------------+------------+----------+
+| spec/agreement/ss_speed_1 | 118.1    | 121.3       | 2.68       | 0.055    |
++---------------------------+----------+-------------+------------+----------+
+| spec/agreement/tt_speed_0 | 117.0    | 117.5       | 0.49       | 0.078    |
++---------------------------+----------+-------------+------------+----------+
+| spec/agreement/tt_speed_1 | 119.0    | 118.3       | 0.54       | 0.076    |
++---------------------------+----------+-------------+------------+----------+
+
+6. Layout of the first integrator
+=================================
+
+The first integrator (INT1) is drawn: OTA1, its transmission gates and a
+common-centroid MIM capacitor array. The int1 configuration's sign-off run
+checks it with DRC, LVS and extraction, and simulates the extracted INT1 in the
+int1 bench with the other blocks as schematics. The table below gives the
+results.
+
++------------+----------------------------------------+------------------------------------------+
+| Check      | Result                                 | Notes                                    |
++============+========================================+==========================================+
+| Area       | 69300 um2 (0.0693 mm2)                 |                                          |
++------------+----------------------------------------+------------------------------------------+
+| DRC        | pass; int1: no violation               | not laid out, so not checked: ota1,      |
+|            |                                        | int1_network, int1_array, ota2, int2 and |
+|            |                                        | 5 more; density rules run only on cells  |
+|            |                                        | with density = true; antenna rules are   |
+|            |                                        | not run                                  |
++------------+----------------------------------------+------------------------------------------+
+| LVS        | pass; int1: 901 devices and 24         | not laid out, so not checked: ota1,      |
+|            | ports match                            | int1_network, int1_array, ota2, int2 and |
+|            |                                        | 5 more                                   |
++------------+----------------------------------------+------------------------------------------+
+| Extraction | pass; int1: 3971 fF and 0              | not laid out, so not checked: ota1,      |
+|            | resistors of wiring in                 | int1_network, int1_array, ota2, int2 and |
+|            | build/signoff/int1/netlists/int1.spice | 5 more; wire resistance is extracted     |
+|            |                                        | only where parasitics = "rc"             |
++------------+----------------------------------------+------------------------------------------+
+
+.. figure:: int1_layout.png
+   :align: center
+
+   The drawn INT1 (extracted layout), as checked by the int1 configuration's
+   sign-off run.
+
+7. Verification status
+======================
+
+Each configuration's sign-off run ends in a verdict line, and only SIGNOFF PASS
+is signed off. The two runs ended as follows.
+
+::
+
+   SIGNOFF FAIL jasrez (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF OPEN int1 (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
+
+The table below lists each check of both runs, with its notes on what it did
+not cover.
+
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| Run    | Check           | Status | Items    | Notes                                                    |
++========+=================+========+==========+==========================================================+
+| jasrez | lock            | n/a    |          | there is no ../shared/lock, so nothing was compared      |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez | logic, liberty, | n/a    |          | no Liberty is given, and [[spec]] rows judge the model:  |
+|        | arcs, reference |        |          | the modulator is an analog macro; its rows are judged by |
+|        |                 |        |          | transistor-level benches and by its Python model, not by |
+|        |                 |        |          | Liberty                                                  |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez | spec            | fail   | 22 of 24 | dc_typical: the specification names the typical corner   |
+|        |                 |        | passed   | for this row; clockgen, bias, int1, int2, comparator and |
+|        |                 |        |          | 1 more: simulated from the SPICE netlist, with no layout |
+|        |                 |        |          | extracted; comparator, clockgen, bias, int1, int2 and 1  |
+|        |                 |        |          | more: simulated from the SPICE netlist, with no layout   |
+|        |                 |        |          | extracted; ota1, int1_network, int2_network: simulated   |
+|        |                 |        |          | from the SPICE netlist, with no layout extracted; ota2,  |
+|        |                 |        |          | int2_network, int1_network, comparator, detector:        |
+|        |                 |        |          | simulated from the SPICE netlist, with no layout         |
+|        |                 |        |          | extracted; power_fast: the specification names the       |
+|        |                 |        |          | typical corner for power; power_slow: the specification  |
+|        |                 |        |          | names the typical corner for power; stretch row          |
+|        |                 |        |          | sndr_stretch, missed on the schematic: 58.372 dB (at     |
+|        |                 |        |          | least 64) at tt speed=1; 2 values from 58.372 to 58.552, |
+|        |                 |        |          | 2 outside; detector_quiet: the detector's legal-input    |
+|        |                 |        |          | check is run at typical; clockgen, int1_network,         |
+|        |                 |        |          | int2_network, detector, comparator: simulated from the   |
+|        |                 |        |          | SPICE netlist, with no layout extracted; clockgen,       |
+|        |                 |        |          | detector: simulated from the SPICE netlist, with no      |
+|        |                 |        |          | layout extracted; not run, as no row uses them:          |
+|        |                 |        |          | comparator; the project's own commands, whose figures    |
+|        |                 |        |          | are taken as printed: model                              |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez | goals           | n/a    |          | no [[goal]] has a bound                                  |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez | faults          | pass   | 2 of 2   |                                                          |
+|        |                 |        | passed   |                                                          |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | lock            | n/a    |          | there is no ../shared/lock, so nothing was compared      |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | drc             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
+|        |                 |        | passed   | int1_array, ota2, int2 and 5 more; density rules run     |
+|        |                 |        |          | only on cells with density = true; antenna rules are not |
+|        |                 |        |          | run                                                      |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | lvs             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
+|        |                 |        | passed   | int1_array, ota2, int2 and 5 more                        |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | pex             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
+|        |                 |        | passed   | int1_array, ota2, int2 and 5 more; wire resistance is    |
+|        |                 |        |          | extracted only where parasitics = "rc"                   |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | lef             | n/a    |          | not laid out, so not checked: ota1, int1_network,        |
+|        |                 |        |          | int1_array, ota2, int2 and 5 more; no block is handed    |
+|        |                 |        |          | over with a LEF                                          |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | spec            | open   | 3 of 5   | decks with kit devices that are in no layout: int1 (3);  |
+|        |                 |        | passed   | mismatch was not simulated                               |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | goals           | n/a    |          | no [[goal]] has a bound                                  |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+| int1   | faults          | pass   | 1 of 1   |                                                          |
+|        |                 |        | passed   |                                                          |
++--------+-----------------+--------+----------+----------------------------------------------------------+
+
+Each planted fault is a deliberate slip applied to a copy of the design. The
+runs gave the results below.
+
++--------+---------------------+--------+---------------------------------------------------------+
+| Run    | Fault               | Status | Result                                                  |
++========+=====================+========+=========================================================+
+| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 7 of 12 runs gave no value:  |
+|        |                     |        | at tt speed=0 temp=-40, the measure fca, fcb, fcr found |
+|        |                     |        | nothing, and other figures rest on it                   |
++--------+---------------------+--------+---------------------------------------------------------+
+| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.194 dB (at least 58) at ff      |
+|        |                     |        | speed=0                                                 |
++--------+---------------------+--------+---------------------------------------------------------+
+| int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14 |
+|        |                     |        | in the schematic (parallel ones as one)                 |
++--------+---------------------+--------+---------------------------------------------------------+
+
+The items below did not pass in these runs.
+
++--------+-------------------+--------+----------------------------------------+--------------------------------------+
+| Run    | Item              | Status | Result                                 | Open item                            |
++========+===================+========+========================================+======================================+
+| jasrez | pending/sndr      | fail   | nothing fails under the pending row    | the entry has left the pending list  |
+|        |                   |        | jasrez:spec:sndr: remove the row       | since this run                       |
++--------+-------------------+--------+----------------------------------------+--------------------------------------+
+| jasrez | pending/agreement | fail   | nothing fails under the pending row    | the entry has left the pending list  |
+|        |                   |        | jasrez:spec:agreement: remove the row  | since this run                       |
++--------+-------------------+--------+----------------------------------------+--------------------------------------+
+| int1   | settle_fast       | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
+|        |                   |        | detector has no layout yet; met on the | the comparator, the detector, the    |
+|        |                   |        | schematic                              | clock generator and the bias bank,   |
+|        |                   |        |                                        | which are not drawn; with INT1       |
+|        |                   |        |                                        | extracted and those as schematics it |
+|        |                   |        |                                        | reads 22.3 to 39.8 ns (limit 40)     |
++--------+-------------------+--------+----------------------------------------+--------------------------------------+
+| int1   | settle_slow       | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
+|        |                   |        | detector has no layout yet; met on the | the comparator, the detector, the    |
+|        |                   |        | schematic                              | clock generator and the bias bank,   |
+|        |                   |        |                                        | which are not drawn; with INT1       |
+|        |                   |        |                                        | extracted and those as schematics it |
+|        |                   |        |                                        | reads 73.4 to 133.4 ns (limit 160)   |
++--------+-------------------+--------+----------------------------------------+--------------------------------------+
+
+The open items below stand in the project's pending list, with the reason given
+there and the state of the row in these runs. No release is cut while one
+stands.
+
++-----------------------+----------------------------------------------------+--------------------------------+
+| Item                  | Reason                                             | In these runs                  |
++=======================+====================================================+================================+
+| int1:spec:settle_fast | the int1 bench also simulates INT2, the            | open: comparator, clockgen,    |
+|                       | comparator, the detector, the clock generator and  | bias, int2, detector has no    |
+|                       | the bias bank, which are not drawn; with INT1      | layout yet; met on the         |
+|                       | extracted and those as schematics it reads 22.3 to | schematic                      |
+|                       | 39.8 ns (limit 40)                                 |                                |
++-----------------------+----------------------------------------------------+--------------------------------+
+| int1:spec:settle_slow | the int1 bench also simulates INT2, the            | open: comparator, clockgen,    |
+|                       | comparator, the detector, the clock generator and  | bias, int2, detector has no    |
+|                       | the bias bank, which are not drawn; with INT1      | layout yet; met on the         |
+|                       | extracted and those as schematics it reads 73.4 to | schematic                      |
+|                       | 133.4 ns (limit 160)                               |                                |
++-----------------------+----------------------------------------------------+--------------------------------+
+| int1_in_modulator     | the whole-modulator benches still simulate the     | a project item, not a sign-off |
+|                       | INT1 schematic: the extracted INT1 costs 1.22 s a  | row                            |
+|                       | dc cycle against 0.66 s (tt, fast), and CI already |                                |
+|                       | passes its CPU-time aim (ci_cost)                  |                                |
++-----------------------+----------------------------------------------------+--------------------------------+
+| datasheet             | the datasheet and its plots are not written yet    | a project item, not a sign-off |
+|                       |                                                    | row                            |
++-----------------------+----------------------------------------------------+--------------------------------+
+| ci_cost               | the sign-off of both configurations took 41 min    | a project item, not a sign-off |
+|                       | and about 300 CPU min on 8 cores (jasrez 249, int1 | row                            |
+|                       | 49) against 30 min and 200 CPU min: the dc bench   |                                |
+|                       | is 124 CPU min (24 runs of 320 cycles at 0.85 s a  |                                |
+|                       | cycle fast and 1.3 s slow under full load) and the |                                |
+|                       | agreement bench 34; no locked row or lead-in has   |                                |
+|                       | been cut                                           |                                |
++-----------------------+----------------------------------------------------+--------------------------------+
