@@ -148,7 +148,11 @@ for the schematic (tt, fast, four runs at a time, before the KLU solver), so
 the whole-modulator benches keep the schematic. The crossings (`make
 crossings`) took 11 minutes on five cores.
 
-CI_COST_PLACEHOLDER
+The sign-off run of both configurations, from a copy of the project with
+eight runs at a time, took 41 minutes of wall-clock time and about 300 CPU
+minutes (jasrez 249, int1 49). That is over both aims of 30 minutes and 200
+CPU minutes, and stands in `signoff/pending` (ci_cost); no locked row and no
+lead-in has been cut.
 
 ## 6. Files
 
