@@ -194,7 +194,7 @@ configuration's run (build/signoff).
 |                   |                                |             |          |        |        |        |                  | as schematics it reads 22.3 to |
 |                   |                                |             |          |        |        |        |                  | 39.8 ns (limit 40)             |
 +-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| settle_slow       | First integrator, 0.5 V        | at most 160 | 71.31    | 87.43  | 101.9  | ns     | schematic        | met, worst at ss speed=0       |
+| settle_slow       | First integrator, 0.5 V        | at most 160 | 71.31    | 87.43  | 102.3  | ns     | schematic        | met, worst at ss speed=0       |
 |                   | differential step to 0.1 %,    |             |          |        |        |        |                  | temp=85                        |
 |                   | slow, both ends of temperature |             |          |        |        |        |                  |                                |
 +-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
@@ -229,11 +229,11 @@ configuration's run (build/signoff).
 |                   | references and bias input,     | 0.55        |          |        |        |        |                  | vin=-0.3                       |
 |                   | slow                           |             |          |        |        |        |                  |                                |
 +-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.36    | 58.37  | 58.55  | dB     | model (schematic | met, worst at ff speed=0       |
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.36    | 58.36  | 58.62  | dB     | model (schematic | met, worst at ff speed=0       |
 |                   | a third of the band, 65536     |             |          |        |        |        | block figures)   |                                |
 |                   | samples                        |             |          |        |        |        |                  |                                |
 +-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.37    | 58.37  | 58.55  | dB     | model (schematic | stretch row, missed, worst at  |
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.36    | 58.36  | 58.37  | dB     | model (schematic | stretch row, missed, worst at  |
 |                   |                                |             |          |        |        |        | block figures)   | tt speed=1; gates nothing      |
 +-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
 | agreement         | Model against transistors on   | at most 10  | 0.08613  | 0.5365 | 3.091  | %      | model against    | met, worst at ff speed=0       |
@@ -344,7 +344,7 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | OTA2 DC gain             | dB     | 70.38   | 66.87   | 69.93   | 65.61   | 70.63   | 67.37   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 time constant       | ns     | 3.207   | 7.612   | 6.095   | 7.832   | 3.405   | 24.47   |
+| OTA2 time constant       | ns     | 2.338   | 5.032   | 3.971   | 6.557   | 2.082   | 7.27    |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | OTA2 slew rate           | V/us   | 74.18   | 19.8    | 63.87   | 18      | 85.02   | 22.79   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -362,17 +362,17 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, 16 start states    | dB     | 58.37   | 58.55   | 58.52   | 58.37   | 58.45   | 58.36   |
+| SNDR, 16 start states    | dB     | 58.36   | 58.37   | 58.39   | 58.62   | 58.49   | 58.36   |
 | averaged                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, worst single       | dB     | 57.88   | 58.23   | 57.88   | 58.02   | 57.85   | 57.57   |
+| SNDR, worst single       | dB     | 57.75   | 57.56   | 57.89   | 58.04   | 58.07   | 57.78   |
 | record                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, best single record | dB     | 58.86   | 58.97   | 59.05   | 58.68   | 59.26   | 58.96   |
+| SNDR, best single record | dB     | 58.86   | 58.72   | 58.97   | 59.31   | 59.01   | 59.2    |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 peak                | V      | 0.3224  | 0.3216  | 0.3225  | 0.3215  | 0.3213  | 0.3224  |
+| INT1 peak                | V      | 0.3224  | 0.3223  | 0.3219  | 0.3222  | 0.3228  | 0.3215  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT2 peak                | V      | 0.4839  | 0.4801  | 0.4822  | 0.4792  | 0.4789  | 0.4817  |
+| INT2 peak                | V      | 0.4839  | 0.4817  | 0.4813  | 0.4819  | 0.4839  | 0.4784  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Overload resets          |        | 0       | 0       | 0       | 0       | 0       | 0       |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -388,9 +388,9 @@ noise seeds and effects. The table below gives the spread.
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 | Corner  | Run                   | States | Min (dB) | Mean (dB) | Max (dB) | Judged (dB) |
 +=========+=======================+========+==========+===========+==========+=============+
-| tt fast | spec/model/tt_speed_1 | 50     | 57.59    | 58.38     | 58.95    | 58.37       |
+| tt fast | spec/model/tt_speed_1 | 50     | 57.69    | 58.37     | 58.93    | 58.36       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
-| tt slow | spec/model/tt_speed_0 | 50     | 58.00    | 58.52     | 59.18    | 58.55       |
+| tt slow | spec/model/tt_speed_0 | 50     | 57.56    | 58.38     | 59.26    | 58.37       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 
 5.3 Spectra
@@ -402,7 +402,7 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, fast speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_1: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (156.25 kHz). This record reads 58.5 dB SNDR
+   is the band edge at fs/64 (156.25 kHz). This record reads 58.7 dB SNDR
    (model).
 
 .. figure:: plot_spectrum_slow.png
@@ -411,7 +411,7 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, slow speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_0: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (39.06 kHz). This record reads 58.6 dB SNDR
+   is the band edge at fs/64 (39.06 kHz). This record reads 58.5 dB SNDR
    (model).
 
 5.4 Agreement with the transistors
@@ -484,7 +484,7 @@ is signed off. The two runs ended as follows.
 
 ::
 
-   SIGNOFF FAIL jasrez (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS jasrez: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF OPEN int1 (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
 
 The table below lists each check of both runs, with its notes on what it did
@@ -500,7 +500,7 @@ not cover.
 |        |                 |        |          | transistor-level benches and by its Python model, not by |
 |        |                 |        |          | Liberty                                                  |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | spec            | fail   | 22 of 24 | dc_typical: the specification names the typical corner   |
+| jasrez | spec            | pass   | 22 of 22 | dc_typical: the specification names the typical corner   |
 |        |                 |        | passed   | for this row; clockgen, bias, int1, int2, comparator and |
 |        |                 |        |          | 1 more: simulated from the SPICE netlist, with no layout |
 |        |                 |        |          | extracted; comparator, clockgen, bias, int1, int2 and 1  |
@@ -512,8 +512,8 @@ not cover.
 |        |                 |        |          | extracted; power_fast: the specification names the       |
 |        |                 |        |          | typical corner for power; power_slow: the specification  |
 |        |                 |        |          | names the typical corner for power; stretch row          |
-|        |                 |        |          | sndr_stretch, missed on the schematic: 58.372 dB (at     |
-|        |                 |        |          | least 64) at tt speed=1; 2 values from 58.372 to 58.552, |
+|        |                 |        |          | sndr_stretch, missed on the schematic: 58.362 dB (at     |
+|        |                 |        |          | least 64) at tt speed=1; 2 values from 58.362 to 58.365, |
 |        |                 |        |          | 2 outside; detector_quiet: the detector's legal-input    |
 |        |                 |        |          | check is run at typical; clockgen, int1_network,         |
 |        |                 |        |          | int2_network, detector, comparator: simulated from the   |
@@ -569,8 +569,8 @@ runs gave the results below.
 |        |                     |        | at tt speed=0 temp=-40, the measure fca, fcb, fcr found |
 |        |                     |        | nothing, and other figures rest on it                   |
 +--------+---------------------+--------+---------------------------------------------------------+
-| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.194 dB (at least 58) at ff      |
-|        |                     |        | speed=0                                                 |
+| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.149 dB (at least 58) at ss      |
+|        |                     |        | speed=1                                                 |
 +--------+---------------------+--------+---------------------------------------------------------+
 | int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14 |
 |        |                     |        | in the schematic (parallel ones as one)                 |
@@ -578,29 +578,23 @@ runs gave the results below.
 
 The items below did not pass in these runs.
 
-+--------+-------------------+--------+----------------------------------------+--------------------------------------+
-| Run    | Item              | Status | Result                                 | Open item                            |
-+========+===================+========+========================================+======================================+
-| jasrez | pending/sndr      | fail   | nothing fails under the pending row    | the entry has left the pending list  |
-|        |                   |        | jasrez:spec:sndr: remove the row       | since this run                       |
-+--------+-------------------+--------+----------------------------------------+--------------------------------------+
-| jasrez | pending/agreement | fail   | nothing fails under the pending row    | the entry has left the pending list  |
-|        |                   |        | jasrez:spec:agreement: remove the row  | since this run                       |
-+--------+-------------------+--------+----------------------------------------+--------------------------------------+
-| int1   | settle_fast       | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
-|        |                   |        | detector has no layout yet; met on the | the comparator, the detector, the    |
-|        |                   |        | schematic                              | clock generator and the bias bank,   |
-|        |                   |        |                                        | which are not drawn; with INT1       |
-|        |                   |        |                                        | extracted and those as schematics it |
-|        |                   |        |                                        | reads 22.3 to 39.8 ns (limit 40)     |
-+--------+-------------------+--------+----------------------------------------+--------------------------------------+
-| int1   | settle_slow       | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
-|        |                   |        | detector has no layout yet; met on the | the comparator, the detector, the    |
-|        |                   |        | schematic                              | clock generator and the bias bank,   |
-|        |                   |        |                                        | which are not drawn; with INT1       |
-|        |                   |        |                                        | extracted and those as schematics it |
-|        |                   |        |                                        | reads 73.4 to 133.4 ns (limit 160)   |
-+--------+-------------------+--------+----------------------------------------+--------------------------------------+
++------+-------------+--------+----------------------------------------+--------------------------------------+
+| Run  | Item        | Status | Result                                 | Open item                            |
++======+=============+========+========================================+======================================+
+| int1 | settle_fast | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
+|      |             |        | detector has no layout yet; met on the | the comparator, the detector, the    |
+|      |             |        | schematic                              | clock generator and the bias bank,   |
+|      |             |        |                                        | which are not drawn; with INT1       |
+|      |             |        |                                        | extracted and those as schematics it |
+|      |             |        |                                        | reads 22.3 to 39.8 ns (limit 40)     |
++------+-------------+--------+----------------------------------------+--------------------------------------+
+| int1 | settle_slow | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
+|      |             |        | detector has no layout yet; met on the | the comparator, the detector, the    |
+|      |             |        | schematic                              | clock generator and the bias bank,   |
+|      |             |        |                                        | which are not drawn; with INT1       |
+|      |             |        |                                        | extracted and those as schematics it |
+|      |             |        |                                        | reads 73.4 to 133.4 ns (limit 160)   |
++------+-------------+--------+----------------------------------------+--------------------------------------+
 
 The open items below stand in the project's pending list, with the reason given
 there and the state of the row in these runs. No release is cut while one
@@ -625,9 +619,6 @@ stands.
 |                       | INT1 schematic: the extracted INT1 costs 1.22 s a  | row                            |
 |                       | dc cycle against 0.66 s (tt, fast), and CI already |                                |
 |                       | passes its CPU-time aim (ci_cost)                  |                                |
-+-----------------------+----------------------------------------------------+--------------------------------+
-| datasheet             | the datasheet and its plots are not written yet    | a project item, not a sign-off |
-|                       |                                                    | row                            |
 +-----------------------+----------------------------------------------------+--------------------------------+
 | ci_cost               | the sign-off of both configurations took 41 min    | a project item, not a sign-off |
 |                       | and about 300 CPU min on 8 cores (jasrez 249, int1 | row                            |

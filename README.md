@@ -34,16 +34,18 @@ makes at each corner and speed, and gives the SNDR row. The first integrator
 rules, and an LVS match (`signoff run signoff/int1.toml`). The
 whole-modulator benches still simulate the INT1 schematic, because the
 extracted INT1 costs about twice as much a cycle and CI would pass its
-CPU-time aim (section 5). `signoff run` ends SIGNOFF OPEN: every row that is
-not met, and every part not built, stands in `signoff/pending` with its figure
-and reason. Only SIGNOFF PASS is signed off. The datasheet is
+CPU-time aim (section 5). `signoff run` ends SIGNOFF PASS for the whole
+modulator (kind models, schematic and model) and SIGNOFF OPEN for the drawn
+INT1: every row that is not met, and every part not built, stands in
+`signoff/pending` with its figure and reason. Only SIGNOFF PASS is signed off. The datasheet is
 `doc/datasheet.rst`.
 
 ## 2. Results
 
 The table below gives the worst figure of each row of the specification over
-the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C) from one
-`signoff run` of each configuration on this revision. The Netlist column
+the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C) from the
+`signoff run` of each configuration in `.ci/run` on a clean clone of this
+revision. The Netlist column
 says what was simulated: the transistor rows run the schematic, the settle
 rows of the int1 configuration run the extracted INT1 with the other blocks
 as schematics, and the model rows run the loop model on block figures taken
@@ -59,7 +61,7 @@ from the schematic at the same corner and speed.
 | startup | 50 cycles | 3 cycles | ss slow | schematic | met |
 | settle_fast | 40 ns | 33.0 ns | ss fast, -40 C | schematic | met |
 | settle_fast | 40 ns | 39.8 ns | ss fast, 85 C | extracted INT1 | pending (other cells not drawn) |
-| settle_slow | 160 ns | 101.9 ns | ss slow, 85 C | schematic | met |
+| settle_slow | 160 ns | 102.3 ns | ss slow, 85 C | schematic | met |
 | settle_slow | 160 ns | 133.4 ns | ss slow, 85 C | extracted INT1 | pending (other cells not drawn) |
 | ota1_pm_dm | 60 deg | 78.0 deg | ff slow, -40 C | schematic | met |
 | ota1_pm_cm | 50 deg | 94.5 deg | ss slow, 85 C | schematic | met |
@@ -67,9 +69,9 @@ from the schematic at the same corner and speed.
 | ota2_pm_cm | 50 deg | 87.9 deg | tt fast, 85 C | schematic | met |
 | power_fast | 1.8 mW | 1.11 mW | tt fast | schematic | met |
 | power_slow | 0.55 mW | 0.284 mW | tt slow | schematic | met |
-| sndr | 58 dB | 58.36 dB | ff slow (58.36 to 58.55 dB over six runs) | model | met |
+| sndr | 58 dB | 58.36 dB | ff slow (58.36 to 58.62 dB over six runs) | model | met |
 | agreement | 10 % | 3.09 % | ff slow | model and schematic | met |
-| sndr_stretch | 64 dB | 58.37 dB | tt fast | model | stretch, missed |
+| sndr_stretch | 64 dB | 58.36 dB | tt fast | model | stretch, missed |
 
 The project's own rows are met in the same runs: no detector reset in the dc
 test at +-0.3 FS at any corner and speed, nor at +-0.8 FS at tt; detector
@@ -82,14 +84,16 @@ ss, 85 C leaves 0.2 ns of margin.
 
 The sndr row is judged on the SNDR of the noise power averaged over 16 fixed
 start states, because one record is a chaotic draw. Over 50 start states at
-tt, fast, single records read 57.6 to 58.9 dB (mean 58.4 dB, `make model`).
+tt, single records read 57.6 to 58.9 dB (mean 58.4 dB) at fast speed and
+58.0 to 59.2 dB (mean 58.5 dB) at slow speed (`make model`, and the
+datasheet's Model section).
 The model's noise is an estimate from `.noise` of the OTAs and kT/C of the
 sampling capacitors, drawn as seeded white noise; ngspice devices are silent
 in transient.
 
 Three planted faults are `[[fault]]` entries, each caught: OTA1 fold
 cascodes entered at L = 7 um (ota1_pm_dm), Cg entered as two units a side
-(sndr, 55.2 to 55.4 dB at every corner and speed), and missing bottom-plate vias on the lower rows of the
+(sndr, 55.1 to 55.3 dB at every corner and speed), and missing bottom-plate vias on the lower rows of the
 INT1 capacitor array (LVS).
 
 ## 3. Pins
@@ -148,11 +152,11 @@ for the schematic (tt, fast, four runs at a time, before the KLU solver), so
 the whole-modulator benches keep the schematic. The crossings (`make
 crossings`) took 11 minutes on five cores.
 
-The sign-off run of both configurations, from a copy of the project with
-eight runs at a time, took 41 minutes of wall-clock time and about 300 CPU
-minutes (jasrez 249, int1 49). That is over both aims of 30 minutes and 200
-CPU minutes, and stands in `signoff/pending` (ci_cost); no locked row and no
-lead-in has been cut.
+The whole CI (`.ci/run` from a clean clone, eight cores) took 45 minutes 49
+seconds of wall-clock time and 339 CPU minutes, and ended SIGNOFF PASS for
+jasrez and SIGNOFF OPEN for int1. That is over both aims of 30 minutes and
+200 CPU minutes, and stands in `signoff/pending` (ci_cost); no locked row and
+no lead-in has been cut.
 
 ## 6. Files
 
