@@ -37,8 +37,8 @@ extracted INT1 costs about twice as much a cycle and CI would pass its
 CPU-time aim (section 5). `signoff run` ends SIGNOFF PASS for the whole
 modulator (kind models, schematic and model) and SIGNOFF OPEN for the drawn
 INT1: every row that is not met, and every part not built, stands in
-`signoff/pending` with its figure and reason. Only SIGNOFF PASS is signed off. The datasheet is
-`doc/datasheet.rst`.
+`signoff/pending` with its figure and reason. Only SIGNOFF PASS is signed
+off. The datasheet is `doc/datasheet.rst`.
 
 ## 2. Results
 
