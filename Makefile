@@ -35,7 +35,7 @@ check-speed:
 # -----------------------------------------------------------------------------
 # Verification
 # -----------------------------------------------------------------------------
-test: build/layout/int1.gds
+test: build/layout/int1_merged.spice
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -55,8 +55,13 @@ build/layout/int1.gds: layout/int1.py layout/int1_schematic.py layout/int1_array
 	python3 layout/int1_schematic.py
 	python3 layout/int1.py
 
-layout: build/layout/int1.gds
-	signoff extract signoff/int1.toml int1
+# Magic's netlist has a device a finger; the simulated one merges parallel
+# fingers with m and mult, which keep both the current and the mismatch.
+build/layout/int1_merged.spice: build/layout/int1.gds layout/merge_fingers.py
+	signoff extract signoff/int1.toml int1 -D int1_netlist=
+	python3 layout/merge_fingers.py build/extracted/int1.spice $@
+
+layout: build/layout/int1_merged.spice
 	$${PYTHON_EXE:-python3} layout/int1_png.py
 
 # -----------------------------------------------------------------------------

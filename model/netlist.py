@@ -13,20 +13,31 @@ MIM_EDGE    = 0.15         # um, added to w and to l
 SIDE_MATCH  = 0.01
 REFERENCE_V = 1.0          # detector threshold per unit of Cb/Ca, V differential
 
-# Capacitor, its subcircuit, and the plate pairs that hold it. The first pair
-# gives the value and every other pair must match it within SIDE_MATCH. Both
-# detector channels are checked because the model uses one threshold for
+# Capacitor, the subcircuits that may hold it, and its plate pairs there. The
+# first subcircuit present is read: the schematic's INT1 array, or else the
+# flat extracted INT1, whose network nets carry the instance prefix. The first
+# pair gives the value and every other pair must match it within SIDE_MATCH.
+# Both detector channels are checked because the model uses one threshold for
 # both signs of y2.
+INT1_FLAT = "xnet_"
+
+
+def int1_pairs(pairs):
+    return [("int1_array", pairs),
+            ("int1", [tuple(net if net.startswith(("sum", "out")) else INT1_FLAT + net
+                            for net in pair) for pair in pairs])]
+
+
 CAPACITORS = {
-    "Ci1": ("int1_array",   [("sumn", "outp"), ("sump", "outn")]),
-    "Cs1": ("int1_array",   [("topp", "bsp"), ("topn", "bsn")]),
-    "Cd1": ("int1_array",   [("topp", "bdp"), ("topn", "bdn")]),
-    "Cg":  ("int1_array",   [("topp", "bgp"), ("topn", "bgn")]),
-    "Ci2": ("int2_network", [("sumn", "outp"), ("sump", "outn")]),
-    "Cs2": ("int2_network", [("topp", "bsp"), ("topn", "bsn")]),
-    "Cd2": ("int2_network", [("topp", "bdp"), ("topn", "bdn")]),
-    "Ca":  ("detector",     [("thp", "ahp"), ("thn", "ahn"), ("tlp", "alp"), ("tln", "aln")]),
-    "Cb":  ("detector",     [("thp", "bhp"), ("thn", "bhn"), ("tlp", "blp"), ("tln", "bln")]),
+    "Ci1": int1_pairs([("sumn", "outp"), ("sump", "outn")]),
+    "Cs1": int1_pairs([("topp", "bsp"), ("topn", "bsn")]),
+    "Cd1": int1_pairs([("topp", "bdp"), ("topn", "bdn")]),
+    "Cg":  int1_pairs([("topp", "bgp"), ("topn", "bgn")]),
+    "Ci2": [("int2_network", [("sumn", "outp"), ("sump", "outn")])],
+    "Cs2": [("int2_network", [("topp", "bsp"), ("topn", "bsn")])],
+    "Cd2": [("int2_network", [("topp", "bdp"), ("topn", "bdn")])],
+    "Ca":  [("detector",     [("thp", "ahp"), ("thn", "ahn"), ("tlp", "alp"), ("tln", "aln")])],
+    "Cb":  [("detector",     [("thp", "bhp"), ("thn", "bhn"), ("tlp", "blp"), ("tln", "bln")])],
 }
 
 
@@ -149,11 +160,29 @@ def mim_instances(body):
                 raise NetlistError(f"MIM instance without {key}=: {line}")
         width = number(values["w"], "w", line)
         length = number(values["l"], "l", line)
-        multiplier = 1.0
-        for key in ("m", "mult"):
-            if key in values:
-                multiplier *= number(values[key], key, line)
+        # m copies the unit; the kit's mult only scales its mismatch
+        multiplier = number(values["m"], "m", line) if "m" in values else 1.0
         found.append((frozenset(nodes), mim_capacitance(width, length, multiplier)))
+    return found
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def plain_capacitors(body):
+    """(plate pair, farads) of each C element, as an extraction writes its
+    wiring and fringe capacitance."""
+    found = []
+    for line in body:
+        words = line.split()
+        if not words[0].startswith("c"):
+            continue
+        if len(words) < 4:
+            raise NetlistError(f"capacitor without two nodes and a value: {line}")
+        text = words[3].removeprefix("c=")
+        scale = SUFFIXES.get(text[-1], 1.0) if text[-1].isalpha() else 1.0
+        found.append((frozenset(words[1:3]),
+                      number(text[:-1] if scale != 1.0 else text, "value", line) * scale))
     return found
 
 
@@ -187,18 +216,22 @@ def parse_capacitors(text, source="netlist"):
     bodies = subcircuits(text)
     instances = {}
     capacitors = {}
-    for name, (cell, pairs) in CAPACITORS.items():
-        if cell not in bodies:
-            raise NetlistError(f"{source}: no .subckt {cell}")
+    for name, choices in CAPACITORS.items():
+        present = [(cell, pairs) for cell, pairs in choices if cell in bodies]
+        if not present:
+            raise NetlistError(f"{source}: no .subckt {' or '.join(cell for cell, _ in choices)}")
+        cell, pairs = present[0]
         if cell not in instances:
             try:
-                instances[cell] = mim_instances(bodies[cell])
+                instances[cell] = (mim_instances(bodies[cell]), plain_capacitors(bodies[cell]))
             except NetlistError as error:
                 raise NetlistError(f"{source}: {cell}: {error}") from None
-        sides = [plate_sum(instances[cell], pair) for pair in pairs]
-        for pair, value in zip(pairs, sides):
-            if value == 0:
+        mims, wiring = instances[cell]
+        for pair in pairs:
+            if plate_sum(mims, pair) == 0:
                 raise NetlistError(f"{source}: {cell} has no {name} on {'-'.join(pair)}")
+        # wiring and fringe between the same plates add to the capacitor
+        sides = [plate_sum(mims, pair) + plate_sum(wiring, pair) for pair in pairs]
         for pair, value in zip(pairs[1:], sides[1:]):
             if abs(value / sides[0] - 1) > SIDE_MATCH:
                 raise NetlistError(

@@ -73,6 +73,37 @@ def test_reader_known_capacitors():
                                           "detector_threshold_v": 1.2}, rel=1e-9)
 
 
+def test_reader_flat_extracted_int1():
+    loop_caps = netlist.read_capacitors(os.path.join(CASES, "model_loop.spice"))
+    flat_caps = netlist.read_capacitors(os.path.join(CASES, "model_loop_flat.spice"))
+    femto = {name: flat_caps[name] * 1e15 for name in netlist.CAPACITORS}
+    expected = {name: loop_caps[name] * 1e15 for name in netlist.CAPACITORS}
+    expected["Ci1"] += 0.4
+    expected["Cs1"] += 2.1
+    assert femto == pytest.approx(expected, rel=1e-9)
+    assert flat_caps["b"] == pytest.approx(302.1 / 1000.4, rel=1e-9)
+
+
+def test_reader_prefers_the_array_and_needs_the_flat_nets():
+    with open(os.path.join(CASES, "model_loop.spice")) as handle:
+        schematic = handle.read()
+    with open(os.path.join(CASES, "model_loop_flat.spice")) as handle:
+        flat = handle.read()
+    flat_int1 = flat[:flat.index(".ends int1") + len(".ends int1")]
+    doubled = flat_int1
+    for side in "pn":
+        doubled = doubled.replace(f"XCg{side}   xnet_top{side}",
+                                  f"XCg{side}2  xnet_top{side} xnet_bg{side} sky130_fd_pr__cap_mim_m3_1 "
+                                  f"w=1.85 l=2.35\nXCg{side}   xnet_top{side}")
+    both = netlist.parse_capacitors(schematic + doubled)
+    assert both["Cg"] * 1e15 == pytest.approx(10, rel=1e-9)
+    assert netlist.parse_capacitors(flat.replace(flat_int1, doubled))["Cg"] * 1e15 == \
+        pytest.approx(20, rel=1e-9)
+    unprefixed = flat.replace("xnet_", "")
+    with pytest.raises(netlist.NetlistError, match="int1 has no Cs1 on xnet_topp-xnet_bsp"):
+        netlist.parse_capacitors(unprefixed)
+
+
 def test_reader_project_cells(design):
     assert design["a"] == pytest.approx(36 / 311, rel=1e-9)
     assert design["b"] == pytest.approx(37 / 311, rel=1e-9)
