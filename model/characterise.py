@@ -5,6 +5,7 @@
 # =============================================================================
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -42,24 +43,24 @@ def environment():
     }
 
 
-def compose(text, env):
+def compose(text, env, header=None):
     # the corner header and the cells go after the title line
     title, _, body = text.partition("\n")
     return "\n".join([
         title,
-        f".include {env['header']}",
+        f".include {header or env['header']}",
         f".include {env['netlist']}",
         f".param speed={env['speed']:g}",
         body,
     ])
 
 
-def simulate(name, text, env):
+def simulate(name, text, env, header=None):
     folder = env["folder"]
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
-        handle.write(compose(text, env))
+        handle.write(compose(text, env, header))
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(log, "w") as handle:
@@ -199,6 +200,150 @@ def step_figures(table):
 
 
 # -----------------------------------------------------------------------------
+# Comparator offset
+# -----------------------------------------------------------------------------
+
+# Mismatch seeds of the offset samples. They were fixed before the first run
+# and are not to be tuned, because tuning would pick a lucky draw.
+OFFSET_SEEDS = tuple(range(1, 13))
+
+SAMPLE_COLUMNS = ("time", "v(phi2)", "v(bit)", "v(inp)", "v(inn)")
+
+
+def sample_header(text, seed):
+    """The corner header with the kit's mismatch switched on and drawn from seed."""
+    if not isinstance(seed, int) or seed < 1:
+        raise CharacterisationError(f"mismatch seed {seed!r} is not a positive integer")
+    text, switched = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$",
+                             ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+", f".option seed={seed}", text)
+    if switched != 1 or seeded != 1:
+        raise CharacterisationError("corner header: expected one MC_MM_SWITCH=0 and one "
+                                    f".option seed line, found {switched} and {seeded}")
+    return text
+
+
+def ramp_threshold(time, clock, bit, differential):
+    """Differential input at which the bit turns high on a rising ramp.
+
+    The comparator decides on the input at each fall of the clock, and the bit
+    is read just before the next rise. The threshold is the midpoint between
+    the last low and the first high decision.
+    """
+    try:
+        columns = [np.asarray(values, dtype=float) for values in (time, clock, bit, differential)]
+    except (TypeError, ValueError):
+        raise CharacterisationError("ramp record holds a value that is not a number") from None
+    if any(column.ndim != 1 or column.shape != columns[0].shape for column in columns):
+        raise CharacterisationError("ramp record columns differ in length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise CharacterisationError("ramp record holds a value that is not finite")
+    time, clock, bit, differential = columns
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise CharacterisationError("ramp record time does not increase")
+
+    level = 0.5 * (clock.max() + clock.min())
+    above = clock > level
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    inputs, high = [], []
+    for fall in falls:
+        later = rises[rises > fall]
+        if not later.size:
+            break
+        share = (clock[fall] - level) / (clock[fall] - clock[fall + 1])
+        instant = time[fall] + share * (time[fall + 1] - time[fall])
+        inputs.append(float(np.interp(instant, time, differential)))
+        high.append(bool(bit[later[0]] > level))
+
+    if len(inputs) < 2:
+        raise CharacterisationError(f"ramp record holds {len(inputs)} decisions, not two or more")
+    if np.any(np.diff(inputs) <= 0):
+        raise CharacterisationError("ramp input does not rise from one decision to the next")
+    if high[0] or not high[-1]:
+        raise CharacterisationError("threshold outside the ramp: the bit is "
+                                    + ("high at the start" if high[0] else "low at the end"))
+    changes = sum(1 for before, after in zip(high, high[1:]) if before != after)
+    if changes != 1:
+        raise CharacterisationError(f"bit changes {changes} times on a rising ramp")
+    first = high.index(True)
+    return 0.5 * (inputs[first - 1] + inputs[first])
+
+
+def sample_threshold(path):
+    """Threshold from the ramp record that one sample run wrote."""
+    if not os.path.isfile(path):
+        raise CharacterisationError(f"{path}: the sample run wrote no ramp record")
+    with open(path) as handle:
+        if sum(1 for line in handle if line.strip()) < 2:
+            raise CharacterisationError(f"{path}: the ramp record has no rows")
+    try:
+        table = read_table(path)
+    except ValueError as error:
+        raise CharacterisationError(f"{path}: garbled ramp record ({error})") from None
+    missing = [name for name in SAMPLE_COLUMNS if name not in table]
+    if missing:
+        raise CharacterisationError(f"{path}: no column {', '.join(missing)}")
+    return ramp_threshold(table["time"], table["v(phi2)"], table["v(bit)"],
+                          table["v(inp)"] - table["v(inn)"])
+
+
+def offset_spread(thresholds, hysteresis):
+    """Offset figures of the model from the rising thresholds of the samples.
+
+    The model decides on y2 + offset + hysteresis/2 x previous bit, so a rising
+    ramp turns the bit high at hysteresis/2 - offset. Sigma is the sample
+    standard deviation, taken about the mean. The judged offset is
+    |mean| + 3 sigma, the conservative reading, so that a systematic offset
+    adds to the spread instead of hiding in it.
+    """
+    try:
+        values = np.array([float(value) for value in thresholds])
+        hysteresis = float(hysteresis)
+    except (TypeError, ValueError):
+        raise CharacterisationError("offset samples hold a value that is not a number") from None
+    if values.size < 2:
+        raise CharacterisationError(f"{values.size} offset samples, not two or more")
+    if not (np.all(np.isfinite(values)) and math.isfinite(hysteresis) and hysteresis >= 0):
+        raise CharacterisationError("offset samples or hysteresis not finite, or hysteresis negative")
+    offsets = 0.5 * hysteresis - values
+    mean = float(np.mean(offsets))
+    sigma = float(np.std(offsets, ddof=1))
+    return {
+        "comparator_offset_v": abs(mean) + 3 * sigma,
+        "comparator_offset_mean_v": mean,
+        "comparator_offset_sigma_v": sigma,
+        "comparator_offset_samples": int(values.size),
+    }
+
+
+def offset_samples(env, hysteresis, seeds=OFFSET_SEEDS):
+    with open(env["header"]) as handle:
+        corner = handle.read()
+    with open(os.path.join(ROOT, "model", "decks", "comparator_sample.sp")) as handle:
+        deck = handle.read()
+    written = os.path.join(env["folder"], "comparator_sample.txt")
+    thresholds = []
+    for seed in seeds:
+        name = f"comparator_sample_{seed}"
+        header = os.path.join(env["folder"], f"header_seed_{seed}.spice")
+        record = os.path.join(env["folder"], name + ".txt")
+        with open(header, "w") as handle:
+            handle.write(sample_header(corner, seed))
+
+        # Every sample run writes the same record, so the last one is removed
+        # first to avoid reading it again when a run writes nothing.
+        for stale in (written, record):
+            if os.path.exists(stale):
+                os.remove(stale)
+        simulate(name, deck, env, header)
+        if os.path.exists(written):
+            os.replace(written, record)
+        thresholds.append(sample_threshold(record))
+    return offset_spread(thresholds, hysteresis)
+
+
+# -----------------------------------------------------------------------------
 # Block runs
 # -----------------------------------------------------------------------------
 
@@ -294,8 +439,9 @@ def characterise(env):
 
     with open(os.path.join(ROOT, "model", "decks", "comparator_ramp.sp")) as handle:
         log = simulate("comparator_ramp", handle.read(), env)
-    params.update(figures(log, ["comparator_offset_v", "comparator_hysteresis_v"],
-                          "comparator_ramp"))
+    params.update(figures(log, ["comparator_hysteresis_v"], "comparator_ramp"))
+    offset = offset_samples(env, params["comparator_hysteresis_v"])
+    params["comparator_offset_v"] = offset.pop("comparator_offset_v")
 
     # Noise per cycle, differential, referred to each integrator's input. The
     # OTA's input noise vn, its closed-loop output noise from .noise divided by
@@ -313,13 +459,13 @@ def characterise(env):
     params["int2_noise_v2"] = ((noise2 * load2 / (1 + load2) / c) ** 2
                                + 2 * kt / caps["Cs2"]
                                + (d / c) ** 2 * 2 * kt / caps["Cd2"])
-    return params, {"ota1_output_noise_v": noise1, "ota2_output_noise_v": noise2}
+    return params, {"ota1_output_noise_v": noise1, "ota2_output_noise_v": noise2, **offset}
 
 
 def main():
     try:
         env = environment()
-        params, noise = characterise(env)
+        params, extra = characterise(env)
     except (CharacterisationError, OSError, ValueError) as error:
         print(f"characterise.py: {error}", file=sys.stderr)
         return 1
@@ -330,7 +476,7 @@ def main():
                              "--params", path, "--netlist", env["netlist"]],
                             stdout=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
-    for name, value in noise.items():
+    for name, value in extra.items():
         print(f"{name} = {value:.6g}")
     return result.returncode
 

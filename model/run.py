@@ -83,6 +83,17 @@ def run(params, capacitors, effects=loop.EFFECTS, indices=range(RECORDS)):
     }
 
 
+def judged(params, capacitors, effects=loop.EFFECTS):
+    """Figures of the worse sign of the comparator offset, with the SNDR of each sign."""
+    if "comparator" not in effects:
+        return run(params, capacitors, effects)
+    offset = abs(params["comparator_offset_v"])
+    plus = run(dict(params, comparator_offset_v=offset), capacitors, effects)
+    minus = run(dict(params, comparator_offset_v=-offset), capacitors, effects)
+    worse = minus if minus["sndr_db"] < plus["sndr_db"] else plus
+    return dict(worse, sndr_offset_plus_db=plus["sndr_db"], sndr_offset_minus_db=minus["sndr_db"])
+
+
 def load_params(path):
     try:
         with open(path) as handle:
@@ -97,7 +108,8 @@ def load_params(path):
 # -----------------------------------------------------------------------------
 
 def report(figures, params, capacitors, ideal):
-    lines = [f"{name} = {figures[name]:.3f}" for name in ("sndr_db", "sndr_worst_db", "sndr_best_db")]
+    names = ("sndr_db", "sndr_offset_plus_db", "sndr_offset_minus_db", "sndr_worst_db", "sndr_best_db")
+    lines = [f"{name} = {figures[name]:.3f}" for name in names if name in figures]
     lines += [f"y1_peak_v = {figures['y1_peak_v']:.4f}",
               f"y2_peak_v = {figures['y2_peak_v']:.4f}",
               f"resets = {figures['resets']}",
@@ -108,7 +120,8 @@ def report(figures, params, capacitors, ideal):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Model SNDR at -6 dBFS over the fixed start states")
+    parser = argparse.ArgumentParser(description="Model SNDR at -6 dBFS over the fixed start states, "
+                                                 "at the worse sign of the comparator offset")
     parser.add_argument("--params", required=True, help="block figures, flat JSON")
     parser.add_argument("--netlist", required=True, nargs="+",
                         help="SPICE files or folders holding int1_array, int2_network and detector")
@@ -119,7 +132,7 @@ def main(argv=None):
         params = load_params(args.params)
         capacitors = netlist.read_capacitors(args.netlist)
         effects = () if args.ideal else loop.EFFECTS
-        figures = run(params, capacitors, effects)
+        figures = judged(params, capacitors, effects)
     except (OSError, ValueError) as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
-Jasrez comparator thresholds for the loop model
+Jasrez comparator hysteresis for the loop model
 *******************************************************************************
 * comparator_ramp.sp
-* Comparator thresholds on a rising and a falling ramp
+* Comparator hysteresis on a rising and a falling ramp
 *******************************************************************************
 
 .param period = {400n - 300n*speed}
@@ -34,7 +34,9 @@ cdout  dout  0 30f
 
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 .options reltol=1e-4
-.tran 0.1n {2*cycles*period} 0 1n
+* A 5 ns step limit gives the same decisions as 1 ns at less than half the cost
+* at slow speed, because only the decision of each cycle is read.
+.tran 0.1n {2*cycles*period} 0 5n
 
 .control
 set num_threads=1
@@ -43,15 +45,12 @@ run
 let half = v(supply)[0]/2
 meas tran rise when v(bit)=$&half rise=1
 meas tran fall when v(bit)=$&half fall=1 from=$&rise
-* The decision behind each edge was taken at the last fall of phi2. The
-* model compares y2 + offset with zero, so the offset is minus the threshold.
+* The decision behind each edge was taken at the last fall of phi2.
 meas tran decided_up when v(phi2)=$&half fall=LAST from=0 to=$&rise
 meas tran decided_down when v(phi2)=$&half fall=LAST from=$&rise to=$&fall
 meas tran up find v(diff) at=$&decided_up
 meas tran down find v(diff) at=$&decided_down
-let offset = -(up + down)/2
 let hysteresis = up - down
-echo "comparator_offset_v = $&offset"
 echo "comparator_hysteresis_v = $&hysteresis"
 .endc
 
