@@ -18,7 +18,7 @@ vin_overload := 1.2
 VIN          ?= $(vin_$(B))
 AT           := --at speed=$(SPEED_PIN) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: tables bench test crossings signoff model layout datasheet check-speed
+.PHONY: tables bench test crossings signoff model layout merge-check datasheet check-speed
 
 # -----------------------------------------------------------------------------
 # Design
@@ -63,6 +63,15 @@ build/layout/int1_merged.spice: build/layout/int1.gds layout/merge_fingers.py
 
 layout: build/layout/int1_merged.spice
 	$${PYTHON_EXE:-python3} layout/int1_png.py
+
+# Operating points and the settling step of the merged netlist against Magic's
+merge-check: build/layout/int1_merged.spice
+	python3 layout/merge_check.py
+	for netlist in build/layout/int1_merged.spice build/extracted/int1.spice; do \
+	  signoff sim signoff/int1.toml int1 --corner ss --at speed=1 --at temp=85 \
+	    -D int1_netlist=$$netlist --out build/merge_check/$$(basename $$netlist .spice) \
+	    | grep -E "settle_ns|step_v" || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Model and datasheet

@@ -1,7 +1,7 @@
 Jasrez model agreement bench
 *******************************************************************************
 * agreement.sp
-* Sine after 64 cycles, whole modulator on transistors
+* Sine after a 32-cycle lead-in, whole modulator on transistors
 *******************************************************************************
 
 .include $ROOT/cells/jasrez.spice
@@ -9,7 +9,9 @@ Jasrez model agreement bench
 .include $ROOT/benches/pins.spice
 
 .param tper  = {100n + 300n*(1 - speed)}
-.param lead  = 64
+* The post script fails a run whose loop has not settled by the end of the
+* lead-in, by the start-up row's criteria.
+.param lead  = 32
 .param ftone = {341/(65536*tper)}
 
 *------------------------------------------------------------------------------
@@ -36,19 +38,20 @@ Vpvdd  pvdd  0 {vdd}
 *------------------------------------------------------------------------------
 * Run and waveforms for the post script
 *------------------------------------------------------------------------------
-.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn)
+.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(vcm)
 + v(ptper) v(plead) v(pvdd)
-* The sparse KLU solver and a 2.5 ns maximum step, as in the dc bench
+* The sparse KLU solver and the maximum step of the dc bench
 .option klu
-.tran {tper/40} {(lead + 256)*tper + tper/4} 0 2.5n
+.param tmax  = {2.5n + 2.5n*(1 - speed)}
+.tran {tper/40} {(lead + 256)*tper + tper/4} 0 {tmax}
 
 .control
 set num_threads=1
 run
-linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(ptper) v(plead) v(pvdd)
+linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(vcm) v(ptper) v(plead) v(pvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(ptper) v(plead) v(pvdd)
+wrdata waves.txt v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(vcm) v(ptper) v(plead) v(pvdd)
 .endc
 
 .end

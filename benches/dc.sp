@@ -1,7 +1,7 @@
 Jasrez DC accuracy, swing and power bench
 *******************************************************************************
 * dc.sp
-* DC input held for 320 cycles, whole modulator on transistors
+* DC input held for 288 cycles, whole modulator on transistors
 *******************************************************************************
 
 .include $ROOT/cells/jasrez.spice
@@ -9,6 +9,11 @@ Jasrez DC accuracy, swing and power bench
 .include $ROOT/benches/pins.spice
 
 .param tper  = {100n + 300n*(1 - speed)}
+
+* The post script fails a run whose loop has not settled by the end of the
+* lead-in, by the start-up row's criteria.
+.param lead  = 32
+.param cycles = {lead + 256}
 
 *------------------------------------------------------------------------------
 * Sources
@@ -29,27 +34,30 @@ Ibias  0     ibias 10u
 Vptper ptper 0 {tper}
 Vpvin  pvin  0 {vin}
 Vpvdd  pvdd  0 {vdd}
+Vplead plead 0 {lead}
 
 *------------------------------------------------------------------------------
 * Run, power over the averaging window, waveforms for the post script
 *------------------------------------------------------------------------------
-.save v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
-+ v(ibias) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
+.save v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) v(ptper) v(pvin)
++ v(pvdd) v(plead) v(ibias) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
 * The sparse KLU solver: a quarter less CPU time on the whole modulator
 .option klu
 
-* A 2.5 ns maximum step at both speeds: with 10 ns steps at slow speed the
-* trapezoidal rule rings on idle latch nodes and flips the detector's latches
-* at a clock breakpoint (design notes, section 2.9).
-.tran {tper/40} {320*tper + tper/4} 0 2.5n
+* A 2.5 ns maximum step at fast speed and 5 ns at slow speed: with 10 ns
+* steps at slow speed the trapezoidal rule rings on idle latch nodes and
+* flips the detector's latches at a clock breakpoint (design notes, section
+* 2.9).
+.param tmax  = {2.5n + 2.5n*(1 - speed)}
+.tran {tper/40} {cycles*tper + tper/4} 0 {tmax}
 
 .control
 set num_threads=1
 run
 
-* cycles 64 to 320
-let start = 64*v(ptper)[0]
-let stop = 320*v(ptper)[0]
+* the averaging window, after the lead-in
+let start = v(plead)[0]*v(ptper)[0]
+let stop = (v(plead)[0] + 256)*v(ptper)[0]
 meas tran i_vdd  avg i(Vdd)   from=$&start to=$&stop
 meas tran i_vrp  avg i(Vrp)   from=$&start to=$&stop
 meas tran i_vrn  avg i(Vrn)   from=$&start to=$&stop
@@ -65,8 +73,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata rst.txt v(xdut.rst)
 
-linearize v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
-wrdata waves.txt v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(ptper) v(pvin) v(pvdd)
+linearize v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) v(ptper) v(pvin) v(pvdd) v(plead)
+wrdata waves.txt v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) v(ptper) v(pvin) v(pvdd) v(plead)
 .endc
 
 .end

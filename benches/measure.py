@@ -101,14 +101,17 @@ def dc_reading(bits):
     return float(np.mean(2 * bits - 1))
 
 
-def dc_figures(time, dout, rst, y1, y2, period, vin, vdd, lead=64, cycles=320,
-               rst_time=None):
+WINDOW = 256
+
+
+def dc_figures(time, dout, rst, y1, y2, period, vin, vdd, lead, rst_time=None):
     # DOUT changes just after phi2 falls; the middle of phi2 (3/4 of the cycle
     # after the rising clock edge at period/4) sees the bit used in that cycle.
     # A reset is any cycle of the window in which rst passes vdd/2 at any
     # point, read from the simulator's own time points (rst_time) when given:
     # a pulse of a nanosecond between two sampled points still resets the
     # integrators.
+    cycles = lead + WINDOW
     instants = period / 4 + (np.arange(lead, cycles) + 0.75) * period
     bits = sample(time, dout, instants) > vdd / 2
     if rst_time is None:
@@ -141,6 +144,41 @@ def startup_cycles(peaks1, peaks2, cm1_error, cm2_error, limit=0.6, cm_limit=0.0
               & (np.abs(cm1_error) <= cm_limit) & (np.abs(cm2_error) <= cm_limit))
     index = settled_from(within)
     return len(within) + 1 if index is None else index
+
+
+def common_mode_errors(time, waves, prefix, period, first, last):
+    """Output common mode less vcm at 0.4 of each cycle, in phi1, clear of the
+    switching edges: their glitches of up to 70 mV at ss are normal operation."""
+    instants = period / 4 + (np.arange(first, last) + 0.4) * period
+    middle = (column(waves, prefix + "p") + column(waves, prefix + "n")) / 2 - column(waves, "vcm")
+    return sample(time, middle, instants)
+
+
+def require_lead_in(waves, lead, hold=4, envelope=(0.0, 0.0)):
+    """Fail a run whose loop has not settled, by the start-up row's criteria,
+    at least hold cycles before its lead-in ends.
+
+    Each integrator must be within 0.6 V, or within its own envelope (V) for
+    the rest of the run where the input keeps it higher, and both common
+    modes within 50 mV.
+    """
+    time = column(waves, "time")
+    period = parameter(waves, "ptper")
+    if lead < hold + 1:
+        raise WaveError(f"lead-in of {lead} cycles is shorter than {hold + 1}")
+    peaks = [cycle_peaks(time, differential(waves, prefix), period, 0, lead, period / 4)
+             * 0.6 / max(0.6, limit)
+             for prefix, limit in zip(("xdut.y1", "xdut.y2"), envelope)]
+    settled = startup_cycles(
+        *peaks,
+        common_mode_errors(time, waves, "xdut.y1", period, 0, lead),
+        common_mode_errors(time, waves, "xdut.y2", period, 0, lead))
+    if settled > lead:
+        raise WaveError(f"loop not settled within its {lead}-cycle lead-in")
+    if settled > lead - hold:
+        raise WaveError(f"loop not settled {hold} cycles before the end of its {lead}-cycle "
+                        f"lead-in (settled from cycle {settled})")
+    return settled
 
 
 # -----------------------------------------------------------------------------
@@ -193,14 +231,18 @@ def differential(waves, prefix):
 def run_dc(waves, raw):
     # raw: rst at every simulator time point, written before the waveforms
     # are resampled
-    return dc_figures(
+    lead = round(parameter(waves, "plead"))
+    figures = dc_figures(
         column(waves, "time"),
         column(waves, "dout"),
         column(raw, "xdut.rst"),
         differential(waves, "xdut.y1"),
         differential(waves, "xdut.y2"),
         parameter(waves, "ptper"), parameter(waves, "pvin"), parameter(waves, "pvdd"),
-        rst_time=column(raw, "time"))
+        lead, rst_time=column(raw, "time"))
+    settled = require_lead_in(waves, lead,
+                              envelope=(figures["int1_peak_v"], figures["int2_peak_v"]))
+    return figures | {"lead_in_settled_cycles": settled}
 
 
 def run_overload(waves):
@@ -222,22 +264,16 @@ def run_overload(waves):
 
 
 def run_startup(waves):
-    # The common modes are read at 0.4 of each cycle, in phi1, clear of the
-    # switching edges: their glitches of up to 70 mV at ss are normal operation.
     time = column(waves, "time")
     period = parameter(waves, "ptper")
     ramp = parameter(waves, "pramp")
-    vcm = column(waves, "vcm")
     first = int(np.ceil((ramp - period / 4) / period - 1e-9))
     last = first + 100
     start = period / 4
-    instants = start + (np.arange(first, last) + 0.4) * period
     y1 = differential(waves, "xdut.y1")
     y2 = differential(waves, "xdut.y2")
-    cm1 = (column(waves, "xdut.y1p") + column(waves, "xdut.y1n")) / 2 - vcm
-    cm2 = (column(waves, "xdut.y2p") + column(waves, "xdut.y2n")) / 2 - vcm
-    cm1 = sample(time, cm1, instants)
-    cm2 = sample(time, cm2, instants)
+    cm1 = common_mode_errors(time, waves, "xdut.y1", period, first, last)
+    cm2 = common_mode_errors(time, waves, "xdut.y2", period, first, last)
     return {
         "settle_cycles": startup_cycles(
             cycle_peaks(time, y1, period, first, last, start),

@@ -48,10 +48,12 @@ Vpramp pramp 0 {tramp}
 * The sparse KLU solver: a quarter less CPU time on the whole modulator
 .option klu
 
-* A 2.5 ns maximum step at both speeds: with 10 ns steps at slow speed the
-* trapezoidal rule rings on idle latch nodes and flips the detector's latches
-* at a clock breakpoint (design notes, section 2.9).
-.tran {tper/40} {tramp + 101*tper} 0 2.5n uic
+* A 2.5 ns maximum step at fast speed and 5 ns at slow speed: with 10 ns
+* steps at slow speed the trapezoidal rule rings on idle latch nodes and
+* flips the detector's latches at a clock breakpoint (design notes, section
+* 2.9).
+.param tmax  = {2.5n + 2.5n*(1 - speed)}
+.tran {tper/40} {tramp + 101*tper} 0 {tmax} uic
 
 .control
 set num_threads=1

@@ -75,8 +75,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         waves = measure.read_waves(os.path.join(folder, "waves.txt"))
+        settled = measure.require_lead_in(waves, round(measure.parameter(waves, "plead")))
         capacitors = netlist.read_capacitors(os.path.join(folder, "cells.spice"))
-        figures = agreement(*cycle_samples(waves), capacitors)
+        figures = agreement(*cycle_samples(waves), capacitors) | {"lead_in_settled_cycles": settled}
     except (measure.WaveError, loop.ModelError, netlist.NetlistError) as error:
         print(f"agreement.py: {error}", file=sys.stderr)
         return 1

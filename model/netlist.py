@@ -14,18 +14,19 @@ SIDE_MATCH  = 0.01
 REFERENCE_V = 1.0          # detector threshold per unit of Cb/Ca, V differential
 
 # Capacitor, the subcircuits that may hold it, and its plate pairs there. The
-# first subcircuit present is read: the schematic's INT1 array, or else the
-# flat extracted INT1, whose network nets carry the instance prefix. The first
-# pair gives the value and every other pair must match it within SIDE_MATCH.
+# first subcircuit that holds a MIM on the first pair is read: the flat
+# extracted INT1, whose network nets carry the instance prefix, or else the
+# schematic's INT1 array. The first pair gives the value and every other pair
+# must match it within SIDE_MATCH.
 # Both detector channels are checked because the model uses one threshold for
 # both signs of y2.
 INT1_FLAT = "xnet_"
 
 
 def int1_pairs(pairs):
-    return [("int1_array", pairs),
-            ("int1", [tuple(net if net.startswith(("sum", "out")) else INT1_FLAT + net
-                            for net in pair) for pair in pairs])]
+    return [("int1", [tuple(net if net.startswith(("sum", "out")) else INT1_FLAT + net
+                            for net in pair) for pair in pairs]),
+            ("int1_array", pairs)]
 
 
 CAPACITORS = {
@@ -220,12 +221,15 @@ def parse_capacitors(text, source="netlist"):
         present = [(cell, pairs) for cell, pairs in choices if cell in bodies]
         if not present:
             raise NetlistError(f"{source}: no .subckt {' or '.join(cell for cell, _ in choices)}")
-        cell, pairs = present[0]
-        if cell not in instances:
-            try:
-                instances[cell] = (mim_instances(bodies[cell]), plain_capacitors(bodies[cell]))
-            except NetlistError as error:
-                raise NetlistError(f"{source}: {cell}: {error}") from None
+        for cell, _ in present:
+            if cell not in instances:
+                try:
+                    instances[cell] = (mim_instances(bodies[cell]), plain_capacitors(bodies[cell]))
+                except NetlistError as error:
+                    raise NetlistError(f"{source}: {cell}: {error}") from None
+        holding = [(cell, pairs) for cell, pairs in present
+                   if plate_sum(instances[cell][0], pairs[0]) > 0]
+        cell, pairs = (holding or present)[-1 if not holding else 0]
         mims, wiring = instances[cell]
         for pair in pairs:
             if plate_sum(mims, pair) == 0:

@@ -66,7 +66,7 @@ def test_dc_figures_window_and_signs():
     y1 = 0.25 * np.sin(2 * np.pi * time / (7 * PERIOD))
     y1[time < 60 * PERIOD] = 0.7
     y2 = -0.4 * np.abs(np.sin(2 * np.pi * time / (5 * PERIOD)))
-    figures = measure.dc_figures(time, dout, 0 * time, y1, y2, PERIOD, 0.3, 1.8)
+    figures = measure.dc_figures(time, dout, 0 * time, y1, y2, PERIOD, 0.3, 1.8, 64)
     assert figures["reading_fs"] == pytest.approx(2 * 166 / 256 - 1)
     assert figures["error_fs"] == pytest.approx(abs(2 * 166 / 256 - 1 - 0.3))
     assert figures["int1_peak_v"] == pytest.approx(0.25, abs=2e-3)
@@ -78,7 +78,7 @@ def test_dc_figures_negative_input():
     bits = [0] * 64 + [1] * 90 + [0] * 166
     time, dout = bitstream_waves(bits)
     flat = np.zeros_like(time)
-    figures = measure.dc_figures(time, dout, flat, flat, flat, PERIOD, -0.3, 1.8)
+    figures = measure.dc_figures(time, dout, flat, flat, flat, PERIOD, -0.3, 1.8, 64)
     assert figures["reading_fs"] == pytest.approx(2 * 90 / 256 - 1)
     assert figures["error_fs"] == pytest.approx(abs(2 * 90 / 256 - 1 + 0.3))
 
@@ -94,14 +94,14 @@ def test_dc_resets_counted_in_the_window_only():
     in_phi2 = (phase - cycle) >= 0.5
     rst = np.where(np.isin(cycle, [10, 100, 101]) & in_phi2, 1.8, 0.0)
     flat = np.zeros_like(time)
-    figures = measure.dc_figures(time, dout, rst, flat, flat, PERIOD, 0.0, 1.8)
+    figures = measure.dc_figures(time, dout, rst, flat, flat, PERIOD, 0.0, 1.8, 64)
     assert figures["resets"] == 2
     fine = np.linspace(0, time[-1], 20 * len(time))
     pulse = np.interp(fine, time, rst)
     glitch = (fine > PERIOD / 4 + 200 * PERIOD + 0.2e-9) & (fine < PERIOD / 4 + 200 * PERIOD + 1.2e-9)
     pulse[glitch] = 1.8
     assert not np.any(np.interp(time, fine, pulse)[np.floor((time - PERIOD / 4) / PERIOD) == 200] > 0.9)
-    figures = measure.dc_figures(time, dout, pulse, flat, flat, PERIOD, 0.0, 1.8, rst_time=fine)
+    figures = measure.dc_figures(time, dout, pulse, flat, flat, PERIOD, 0.0, 1.8, 64, rst_time=fine)
     assert figures["resets"] == 3
 
 
@@ -110,7 +110,7 @@ def test_dc_resets_short_raw_record_fails():
     flat = np.zeros_like(time)
     short = time[time < 300 * PERIOD]
     with pytest.raises(measure.WaveError):
-        measure.dc_figures(time, dout, flat, flat, flat, PERIOD, 0.0, 1.8,
+        measure.dc_figures(time, dout, flat, flat, flat, PERIOD, 0.0, 1.8, 64,
                            rst_time=short)
 
 
@@ -118,7 +118,57 @@ def test_dc_figures_short_record_fails():
     time, dout = bitstream_waves([1, 0] * 100)
     flat = np.zeros_like(time)
     with pytest.raises(measure.WaveError):
-        measure.dc_figures(time, dout, flat, flat, flat, PERIOD, 0.0, 1.8)
+        measure.dc_figures(time, dout, flat, flat, flat, PERIOD, 0.0, 1.8, 64)
+
+
+# -----------------------------------------------------------------------------
+# Lead-in
+# -----------------------------------------------------------------------------
+
+def lead_in_waves(y1_until=0, y2_until=0, cm_until=0, cycles=20, points=40):
+    """Integrators at 0.9 V and a common mode 80 mV off until the given
+    cycles, then 0.2 V and on vcm."""
+    time = np.arange(cycles * points + points // 4 + 1) * PERIOD / points
+    cycle = np.floor((time - PERIOD / 4) / PERIOD)
+    y1 = np.where(cycle < y1_until, 0.9, 0.2) * np.sin(2 * np.pi * time / (3 * PERIOD))
+    y2 = np.where(cycle < y2_until, -0.9, -0.2) * np.abs(np.sin(2 * np.pi * time / (5 * PERIOD)))
+    middle = np.where(cycle < cm_until, 0.98, 0.9)
+    return {"time": time, "v(xdut.y1p)": middle + y1 / 2, "v(xdut.y1n)": middle - y1 / 2,
+            "v(xdut.y2p)": 0.9 + y2 / 2, "v(xdut.y2n)": 0.9 - y2 / 2,
+            "v(vcm)": np.full_like(time, 0.9), "v(ptper)": np.full_like(time, PERIOD)}
+
+
+def test_lead_in_picks_the_later_integrator_in_both_orders():
+    assert measure.require_lead_in(lead_in_waves(y1_until=3, y2_until=9), 16) == 9
+    assert measure.require_lead_in(lead_in_waves(y1_until=9, y2_until=3), 16) == 9
+    assert measure.require_lead_in(lead_in_waves(), 16) == 0
+
+
+def test_lead_in_not_settled_fails():
+    with pytest.raises(measure.WaveError, match="settled from cycle 13"):
+        measure.require_lead_in(lead_in_waves(cm_until=13), 16)
+    with pytest.raises(measure.WaveError, match="not settled within its 16-cycle lead-in"):
+        measure.require_lead_in(lead_in_waves(y2_until=20), 16)
+    assert measure.require_lead_in(lead_in_waves(cm_until=12), 16) == 12
+
+
+def test_lead_in_envelope_of_a_large_input():
+    # 0.9 V until cycle 6 is inside a 0.95 V envelope but not a 0.85 V one
+    waves = lead_in_waves(y2_until=6)
+    assert measure.require_lead_in(waves, 16, envelope=(0.3, 0.95)) == 0
+    assert measure.require_lead_in(waves, 16, envelope=(0.95, 0.85)) == 6
+    assert measure.require_lead_in(waves, 16, envelope=(0.3, 0.5)) == 6
+
+
+def test_lead_in_bad_input_fails():
+    waves = lead_in_waves()
+    del waves["v(vcm)"]
+    with pytest.raises(measure.WaveError, match="no vector vcm"):
+        measure.require_lead_in(waves, 16)
+    with pytest.raises(measure.WaveError, match="before"):
+        measure.require_lead_in(lead_in_waves(cycles=10), 16)
+    with pytest.raises(measure.WaveError, match="shorter"):
+        measure.require_lead_in(lead_in_waves(), 3)
 
 
 # -----------------------------------------------------------------------------

@@ -84,7 +84,7 @@ def test_reader_flat_extracted_int1():
     assert flat_caps["b"] == pytest.approx(302.1 / 1000.4, rel=1e-9)
 
 
-def test_reader_prefers_the_array_and_needs_the_flat_nets():
+def test_reader_prefers_the_extraction_and_needs_the_flat_nets():
     with open(os.path.join(CASES, "model_loop.spice")) as handle:
         schematic = handle.read()
     with open(os.path.join(CASES, "model_loop_flat.spice")) as handle:
@@ -96,7 +96,9 @@ def test_reader_prefers_the_array_and_needs_the_flat_nets():
                                   f"XCg{side}2  xnet_top{side} xnet_bg{side} sky130_fd_pr__cap_mim_m3_1 "
                                   f"w=1.85 l=2.35\nXCg{side}   xnet_top{side}")
     both = netlist.parse_capacitors(schematic + doubled)
-    assert both["Cg"] * 1e15 == pytest.approx(10, rel=1e-9)
+    assert both["Cg"] * 1e15 == pytest.approx(20, rel=1e-9)
+    no_mims = ".subckt int1 a b\nXota a b ota1\n.ends int1\n"
+    assert netlist.parse_capacitors(no_mims + schematic)["Cg"] * 1e15 == pytest.approx(10, rel=1e-9)
     assert netlist.parse_capacitors(flat.replace(flat_int1, doubled))["Cg"] * 1e15 == \
         pytest.approx(20, rel=1e-9)
     unprefixed = flat.replace("xnet_", "")
@@ -114,7 +116,7 @@ def test_reader_project_cells(design):
 
 
 def test_reader_bad_netlists():
-    with pytest.raises(netlist.NetlistError, match="no .subckt int1_array"):
+    with pytest.raises(netlist.NetlistError, match="no .subckt int1 or int1_array"):
         netlist.read_capacitors(os.path.join(CASES, "model_no_int1_array.spice"))
     with pytest.raises(netlist.NetlistError, match="unparsable w=1,85"):
         netlist.read_capacitors(os.path.join(CASES, "model_garbled_width.spice"))
@@ -326,7 +328,7 @@ def test_command_line(tmp_path, capsys):
                      os.path.join(CASES, "model_no_int1_array.spice")]) == 1
     errors = capsys.readouterr().err
     assert "not valid JSON" in errors and "missing parameter period_s" in errors
-    assert "absent.json" in errors and "no .subckt int1_array" in errors
+    assert "absent.json" in errors and "no .subckt int1 or int1_array" in errors
 
     assert run.main(["--params", str(good), "--netlist", CELLS, "--ideal"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
