@@ -508,6 +508,44 @@ def dc_points(sheet):
     return points
 
 
+def offset_and_gain(reading_high, reading_low, level):
+    """Input-referred offset (FS) and gain error (fraction) of one sample from
+    its readings at +level and -level: the offset is the mean of the two
+    readings' errors, the gain error follows from their difference."""
+    if level <= 0:
+        raise DatasheetError("the DC level must be positive")
+    errors = (reading_high - level, reading_low + level)
+    return sum(errors) / 2, (reading_high - reading_low) / (2 * level) - 1
+
+
+def offset_rows(sheet, level=0.3):
+    """(sample, reading at +level, reading at -level, offset FS, gain error, netlist) of
+    each mismatch sample of dc_typical, from the readings its runs printed."""
+    runs = sheet.runs["jasrez"]
+    samples = {}
+    for entry in sheet.entries("jasrez", "dc_typical"):
+        corner, settings = parse_where(entry["where"])
+        if "sample" not in settings or abs(abs(settings.get("vin", 0)) - level) > 1e-9:
+            raise DatasheetError(f"values.csv dc_typical: unexpected place '{entry['where']}'")
+        path = runs.find("dc", corner, settings)
+        reading = read_figures(os.path.join(path, "post.log")).get("reading_fs")
+        if reading is None:
+            raise DatasheetError(f"{path}/post.log: no reading_fs")
+        samples.setdefault(int(settings["sample"]), {})[settings["vin"] > 0] = (reading, path)
+    if not samples:
+        raise DatasheetError("values.csv holds no dc_typical value")
+    rows = []
+    for sample, found in sorted(samples.items()):
+        if set(found) != {True, False}:
+            raise DatasheetError(f"dc_typical sample {sample}: not both signs of the input")
+        offset, gain = offset_and_gain(found[True][0], found[False][0], level)
+        cells = extracted_cells(os.path.join(found[True][1], "cells.spice"))
+        netlist = ("extracted " + ", ".join(cell.upper() for cell in cells)
+                   + ", other blocks schematic") if cells else "schematic"
+        rows.append((sample, found[True][0], found[False][0], offset, gain, netlist))
+    return rows
+
+
 def plot_dc_error(sheet, path):
     plt = pyplot()
     limit = next(row["max"] for row in sheet.configs["jasrez"]["limits"]
@@ -822,6 +860,22 @@ class Writer:
         own = [sheet.row_line("jasrez", row) for row in sheet.configs["jasrez"]["own"]]
         self.add(grid_table(header, own, widths) + "\n")
 
+    def offsets(self, rows):
+        self.add(heading("4.3 Offset and gain error", "-"))
+        self.add(paragraph(
+            "The modulator has no trim, so the offset below is untrimmed. It is referred to the "
+            "input and taken from the dc_typical runs (tt, fast speed, 256-cycle average) of "
+            "each mismatch sample as the mean of the reading errors at +0.3 and -0.3 FS. The "
+            "gain error follows from the difference of the two readings. One FS is 1 V "
+            "differential, and one step of the 256-cycle reading is 1/128 FS (7.8 mV), which "
+            "bounds the resolution of both figures. The table below gives each sample."))
+        header = ["Sample", "Reading at +0.3 FS", "Reading at -0.3 FS", "Offset (mV)",
+                  "Gain error (%)", "Netlist"]
+        lines = [[str(sample), f"{high:.5f}", f"{low:.5f}", f"{1e3 * offset:.2f}",
+                  f"{100 * gain:.2f}", netlist]
+                 for sample, high, low, offset, gain, netlist in rows]
+        self.add(grid_table(header, lines, [8, 20, 20, 13, 16, 44]) + "\n")
+
     # 5 Model
     def model(self, models, studies, spectra):
         sheet = self.sheet
@@ -1079,6 +1133,7 @@ def generate(build, out):
         f"({simulated}). Left, y1 over the step cycle with phi2e; right, the distance from the "
         f"final value during phi2e, settling to 0.1 % in {settle[0]['value']:.1f} ns "
         f"(limit {limit:g} ns)."))
+    writer.offsets(offset_rows(sheet))
     writer.model(models, studies, spectra)
     writer.layout(os.path.basename(image))
     writer.status(sheet.pending)

@@ -98,3 +98,40 @@ def test_folder_and_place_agree():
             == datasheet.parse_where("tt speed=1 vin=-0.3 sample 3"))
     assert datasheet.parse_folder("ss_speed_1_temp_-40", corners) == ("ss", {"speed": 1.0, "temp": -40.0})
     assert datasheet.parse_folder("notes", corners) is None
+
+
+# -----------------------------------------------------------------------------
+# Offset and gain error
+# -----------------------------------------------------------------------------
+
+def test_offset_and_gain_known_answer():
+    offset, gain = datasheet.offset_and_gain(0.3125, -0.2875, 0.3)
+    assert offset == pytest.approx(0.0125) and gain == pytest.approx(0.0)
+    offset, gain = datasheet.offset_and_gain(0.33, -0.33, 0.3)
+    assert offset == pytest.approx(0.0) and gain == pytest.approx(0.1)
+    offset, gain = datasheet.offset_and_gain(0.2875, -0.3125, 0.3)
+    assert offset == pytest.approx(-0.0125) and gain == pytest.approx(0.0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_and_gain(0.3, -0.3, 0.0)
+
+
+class OneSignSheet:
+    """A run whose sample 1 has only its +0.3 FS reading."""
+
+    def __init__(self, folder):
+        self.runs = {"jasrez": datasheet.Runs(str(folder), ["tt"])}
+
+    def entries(self, configuration, name):
+        return [{"row": name, "where": "tt speed=1 vin=0.3 sample 1", "value": 0.0125}]
+
+
+def test_offset_needs_both_signs(tmp_path):
+    run = tmp_path / "spec" / "dc" / "tt_speed_1_vin_0.3_sample_1"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("reading_fs = 0.3125\n")
+    (run / "cells.spice").write_text("* int1, extracted by the project\n")
+    with pytest.raises(datasheet.DatasheetError, match="not both signs"):
+        datasheet.offset_rows(OneSignSheet(tmp_path))
+    (run / "post.log").write_text("reading = 0.3125\n")
+    with pytest.raises(datasheet.DatasheetError, match="no reading_fs"):
+        datasheet.offset_rows(OneSignSheet(tmp_path))
