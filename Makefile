@@ -51,7 +51,7 @@ crossings:
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
-build/layout/int1.gds: layout/int1.py layout/int1_schematic.py layout/int1_array.txt
+build/layout/int1.gds: layout/int1.py layout/int1_schematic.py layout/int1_array.txt cells/ota1.spice cells/int1_network.spice
 	python3 layout/int1_schematic.py
 	python3 layout/int1.py
 

@@ -8,10 +8,10 @@
 *------------------------------------------------------------------------------
 * Bias
 *------------------------------------------------------------------------------
-* 32u/1u: 20 uA from the bias bank, four units of the 8u/1u mirror
-XMpd   pdx    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 67u/0.7u cascode: puts the top-source Vds on the diode so the copies match
-XMpdc  ibias  vbpc   pdx    vdd  sky130_fd_pr__pfet_01v8     w=67    l=0.7  ad=19.43 as=19.43 pd=134.58 ps=134.58
+* 24u/1u: 20 uA from the bias bank, three units of the 8u/1u mirror
+XMpd   pdx    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=24    l=1    ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 50.25u/0.7u cascode: puts the top-source Vds on the diode so the copies match
+XMpdc  ibias  vbpc   pdx    vdd  sky130_fd_pr__pfet_01v8     w=50.25 l=0.7  ad=14.57 as=14.57 pd=101.08 ps=101.08
 * 8u/1u: one 5 uA unit each for vbn and vbnc, cascoded like the diode
 * Every mirror uses one device bin (W of 7u to 100u, L of 1u) to keep the ratios.
 XMpn   pnx    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58

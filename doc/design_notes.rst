@@ -197,6 +197,28 @@ the 8 um gates with regular PMOS halves read 0.081 FS. The tail of the step
 now settles with a time constant near 2 ns, and the first 18 ns are the
 kick and the slew of OTA1 at 90 uA a side.
 
+4.3 Settling margin after extraction
+------------------------------------
+
+The drawn INT1 settled in 39.0 ns at ss, fast, -40 C and 39.8 ns at 85 C
+(extracted netlist, limit 40 ns), against 32.9 ns on the schematic. The
+layout adds about 360 fF on each summing node and 550 fF on each output,
+most of it Ci1's own plate wiring and the bottom plates over the substrate.
+The step spends its first 17 ns reaching half of its final value (the kick
+when the top plates connect, then the slew), and the tail settles with a
+time constant of 3.5 ns. Both scale with OTA1's current. The margin was
+10 % short of the 36 ns that a tenth of margin allows.
+
+Fix: OTA1's bias diode went from four 8 um units to three (24 um, its
+cascode from 67 um to 50.25 um), so every OTA1 current rises by a third
+from the same 20 uA of ib1 (5 uA slow). OTA1 now draws about 590 uA at
+fast speed (ota1 bench, ff), against the plan's 450 uA budget, and the
+modulator's power stays inside the specification's rows. The extracted
+step then settles in 32.4 ns at ss, fast, -40 C and 31.1 ns at 85 C, and
+the phase-margin rows keep 78.7 degrees or more (ota1 bench, every
+corner). Project rows of 36 and 144 ns in the int1 configuration hold the
+margin.
+
 5. Benches
 ==========
 
@@ -397,3 +419,95 @@ With a print step of a thousandth of the period and a relative tolerance
 of 1e-4, as in the int1 bench, the step deck took 100 s at tt, fast. A
 four-hundredth of the period, the default tolerance and the KLU solver read
 the same time constants within 1 % in 33 s.
+
+8.4 Comparator offset from mismatch samples
+-------------------------------------------
+
+The model's comparator offset read -0 at every corner, because its
+characterisation decided on a comparator without mismatch. The model bench
+now draws twelve mismatch samples of the comparator with seeds 1 to 12,
+fixed in the code and never tuned. Each sample runs the corner's header
+with the kit's mismatch switch on and its own seed, and reads its threshold
+on a rising ramp of 1 mV a cycle over +-16 mV as the midpoint between the
+last low and the first high decision, less half the nominal hysteresis. The
+offset given to the model is |mean| + 3 sigma, with sigma taken about the
+mean, and the model runs with both signs of it. The lower SNDR is judged.
+On the schematic the offset read 8.5 to 8.8 mV (sigma 2.8 to 2.9 mV), and
+the judged SNDR moved by at most 0.3 dB (model bench, tt and ss, both
+speeds). The twelve samples and the second sign add about 15 CPU s to a
+model run.
+
+9. The drawn INT1 in the whole modulator
+========================================
+
+9.1 Extracted device count
+--------------------------
+
+Magic extracts one MOSFET for each finger, so the first INT1 layout, drawn
+in fingers of 8 to 12 um, gave 301 MOSFETs and 918 MIM units against 125
+MOSFETs in the schematic. Wider fingers would have put 47 to 84 um of poly
+on one gate contact, with kilohms of gate resistance on the input pair that
+a capacitance-only extraction does not show, so the layout keeps its
+fingers. layout/merge_fingers.py merges the fingers and units that share
+every net, model and size into one instance with m (the copies) and mult
+(the kit's mismatch over the group's whole area), summing the junction
+areas on the terminal they belong to. The merged netlist has 102 MOSFETs
+and 15 capacitor instances, and the int1 configuration signs off on it
+(``extracted``), with LVS against the schematic and Magic's wiring
+capacitance unchanged. ``make merge-check`` compares it with Magic's
+netlist: the supply currents agree to 0.000 % and every node to 0.011 mV at
+the operating point of each corner and speed, where the limit was 1 %.
+
+A 40-cycle dc run at tt, fast took 53.2 CPU s with Magic's netlist, 35.2 s
+with the fingers merged, 33.8 s with the MIM units merged as well, and
+31.3 s with the INT1 schematic, five runs at a time. The remaining 8 % are
+the 1116 wiring capacitors and 5 % more time points.
+
+9.2 Lead-in and slow-speed step
+-------------------------------
+
+The dc and agreement benches ran 64 cycles before their 256-cycle window.
+From the operating point both output common modes start 0.86 V low and
+take 9 to 14 cycles to come within 50 mV, which the start-up bench does
+not show because its supply ramp lasts 12 to 50 cycles. The lead-in is now
+32 cycles, and the post scripts fail a run whose loop has not settled, by
+the start-up row's criteria, four cycles before the lead-in ends. Each
+integrator must be within 0.6 V, or within its own peak over the window
+where a +-0.8 FS input keeps it higher, and both common modes within 50 mV.
+The runs at ss, tt and ff read 9 to 14 cycles.
+
+The maximum step at slow speed went from 2.5 ns to 5 ns. The latch-ringing
+case of 2.9 (dc bench, ff, slow, +-0.3 FS, 85 C) read 0.0125 FS with no
+reset in the window at 5 ns, and the slow dc runs cost about a fifth less.
+10 ns is the step that rang.
+
+9.3 Extracted plate wiring in the loop coefficients
+---------------------------------------------------
+
+The extraction adds wiring and fringe capacitance between the plates of
+each loop capacitor: 124 fF on Ci1 (2.4 %), 21.7 fF on Cs1 (3.5 %), 12.4 fF
+on Cd1 (2.0 %) and 1.15 fF on Cg (6.9 %). The model's capacitor reader now
+adds the C elements between the same plates to the MIM units, so it reads
+b = 0.1203, a = 0.1154 and g = 0.00336 from the extracted INT1, and a DC
+gain b/(a + g) of 1.013 where the schematic has 1.000. The Cs1 units carry
+more wiring than the Cd1 and Cg units, which leaves 1.3 % of gain error.
+
+9.4 Agreement residual on the extracted INT1
+--------------------------------------------
+
+With the extracted INT1 the agreement bench's residual read 0.41 mV at ss,
+fast and 0.54 mV at ff, slow (limit 0.25 mV), against 0.059 mV on the
+schematic at ss, fast. A fit of the per-cycle change of y1 to b x, a v and
+g y2 gave g near zero, which the INT1 alone does not show: with its phases
+from bench sources and y2 held at +-0.2 V the extracted INT1 moves by
+g = 0.00345 a cycle. Adding the bit of the next cycle to the fit brings the
+residual to 0.03 to 0.04 mV and g back to 0.0033. The DAC bottom plates
+couple about 4 fF into the summing nodes (bdp to sumn 5.0 fF against
+1.0 fF to sump), mostly where their met2 stubs cross the met3 top-plate
+tracks of the array channels. When a bottom plate moves to its phi1
+reference for the new bit, that charge lands on Ci1 and y1 carries 0.33 to
+0.46 mV of the next bit at the end of phi1. INT2 samples it there, which
+is the same as changing d by 0.2 %, so the SNDR does not move. The row
+stays in the pending list until the channels are reordered or shielded, or
+the model carries the term.
+
