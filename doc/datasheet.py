@@ -330,10 +330,6 @@ class Sheet:
 
     def netlist(self, configuration, row, entries):
         bench = row["figure"].split(".")[0]
-        if bench == "model":
-            return "model (schematic block figures)"
-        if bench == "agreement":
-            return "model against schematic"
         if not entries:
             return ""
         runs = self.runs[configuration]
@@ -341,9 +337,14 @@ class Sheet:
         for entry in entries:
             path = runs.where(bench, entry["where"])
             extracted.update(extracted_cells(os.path.join(path, "cells.spice")))
+        circuit = ("extracted " + ", ".join(sorted(cell.upper() for cell in extracted))
+                   + ", other blocks schematic") if extracted else "schematic"
+        if bench == "model":
+            return f"model (block figures: {circuit})"
+        if bench == "agreement":
+            return f"model against {circuit}"
         if extracted:
-            return "extracted " + ", ".join(sorted(cell.upper() for cell in extracted)) + \
-                   ", other blocks schematic"
+            return circuit
         return ", ".join(sorted({entry["netlist"] for entry in entries}))
 
     def status(self, configuration, row, entries):
@@ -574,7 +575,7 @@ def plot_dc_error(sheet, path):
     axes.set_ylim(0, max(limit * 1.3, max(point[-1] for point in dc_points(sheet)) * 1.1))
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower center", ncol=2, fontsize=8, frameon=False)
-    axes.set_title("DC reading error, 256-cycle average, schematic")
+    axes.set_title("DC reading error, 256-cycle average, extracted INT1")
     save(plt, figure, path)
 
 
@@ -883,9 +884,13 @@ class Writer:
         self.add(paragraph(
             "The Python model runs the loop equations with finite OTA gain, settling with slew, "
             "output limits, the overload reset, comparator offset and hysteresis, and noise. "
-            "Its block figures come from block simulations on the schematic at the same corner "
-            "and speed, made by the model bench of the jasrez sign-off run, and its capacitors "
-            "from the same netlist. SNDR is measured over 65536 samples of a -6 dBFS tone in bin "
+            "Its block figures come from block simulations at the same corner and speed, made "
+            "by the model bench of the jasrez sign-off run: settling, slew and limits of both "
+            "integrators with the extracted INT1, OTA1's DC gain and .noise on its schematic "
+            "(whose devices the merged extraction holds unchanged), and the comparator offset "
+            "as |mean| + 3 sigma of twelve seeded mismatch samples, run at both signs with the "
+            "worse one judged. Its capacitors come from the same netlist, the extracted INT1 "
+            "with the wiring between each capacitor's plates. SNDR is measured over 65536 samples of a -6 dBFS tone in bin "
             "341 with a Hann window, and the judged figure averages the noise power of 16 fixed "
             "start states."))
         stated = all(entry["noise_stated"] for entry in models.values())
@@ -938,7 +943,8 @@ class Writer:
 
         self.add(heading("5.4 Agreement with the transistors", "-"))
         self.add(paragraph(
-            "The agreement bench runs the whole modulator on transistors (schematic) and the "
+            "The agreement bench runs the whole modulator on transistors (extracted INT1, other "
+            "blocks schematic) and the "
             "model on the same -6 dBFS sine, and compares the RMS swing of the first "
             "integrator. It also prints the RMS residual of each cycle's change of y1 against "
             "b x - a v - g y2. The table below gives both from each run of the bench."))
@@ -955,7 +961,7 @@ class Writer:
                          f"{printed['int1_rms_transistors_v'] * 1e3:.1f}",
                          f"{printed['int1_rms_error_pct']:.2f}",
                          f"{printed['int1_residual_mv']:.3f}"])
-        self.add(grid_table(["Run", "Model y1 (mV rms)", "Schematic y1 (mV rms)",
+        self.add(grid_table(["Run", "Model y1 (mV rms)", "Transistor y1 (mV rms)",
                              "Difference (%)", "Residual (mV)"], rows,
                             [28, 10, 11, 10, 9]) + "\n")
 
@@ -967,8 +973,10 @@ class Writer:
         self.add(paragraph(
             "The first integrator (INT1) is drawn: OTA1, its transmission gates and a "
             "common-centroid MIM capacitor array. The int1 configuration's sign-off run "
-            "checks it with DRC, LVS and extraction, and simulates the extracted INT1 in the "
-            "int1 bench with the other blocks as schematics. The table below gives the results."))
+            "checks it with DRC, LVS and extraction, and simulates the extracted INT1 alone in "
+            "the int1 bench, fed by bench sources that stand for the other blocks. The whole-"
+            "modulator benches simulate the same extracted INT1. The table below gives the "
+            "results."))
         figures = report["figures"]
         for key in ("int1.area_um2", "int1.wiring_fF"):
             if key not in figures:
@@ -1113,7 +1121,7 @@ def generate(build, out):
     writer.add(figure_block(
         "plot_dc_error.png",
         "DC reading error in FS against the DC input, 256-cycle average, from the dc bench of "
-        "the jasrez run (schematic): dc_corners at every corner and speed (filled fast, open "
+        "the jasrez run (extracted INT1, other blocks schematic): dc_corners at every corner and speed (filled fast, open "
         "slow, spread sideways to stay legible) and dc_typical over five mismatch samples at tt "
         "fast. The runs at +-0.8 FS (detector_quiet) record overload resets, not an error: "
         + ", ".join(f"{fmt(entry['value'])} at {entry['where']}" for entry in quiet) + "."))
@@ -1121,8 +1129,7 @@ def generate(build, out):
     limit = next(row["max"] for row in sheet.configs["int1"]["limits"]
                  if row["name"] == "settle_fast")
     drawn = ", ".join(cell.upper() for cell in step["extracted"])
-    simulated = (f"extracted {drawn} with the other blocks as schematics" if drawn
-                 else "schematic")
+    simulated = (f"extracted {drawn}, alone with bench sources" if drawn else "schematic")
     writer.add(paragraph(
         f"The figure below shows the settling step of INT1 in the int1 configuration at ss, "
         f"fast speed and 85 C"

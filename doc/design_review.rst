@@ -14,7 +14,10 @@ transistors, read the netlists and the plans for the corners, the layout and
 the model (T1 to T6 below). The overload detector, a new mode of the loop,
 then had one fresh review of its part of the plan against the specification alone, before it was
 built (D1 to D4); it worked the loop equations in numpy and simulated no
-transistor. Each finding below keeps its failing case, its severity, the fix
+transistor. A third review, held when the whole-modulator configuration first
+passed, ran CI on a clean clone, dc runs with the INT1 schematic and with its
+extracted netlist, long sine records on the transistors and the model's ideal
+loop, and read the drawn INT1, the model and the cost of CI (U1 to U5). Each finding below keeps its failing case, its severity, the fix
 or the reason for none, and the run that covers it. No limit of the
 specification was eased.
 
@@ -231,3 +234,51 @@ The table below lists every finding and where it stands.
        the non-overlap gap (gated by phi1), and the top nodes are held by
        phi1e so they float before the bottoms move.
      - detector bench; overload bench.
+   * - U1
+     - The int1 bench instantiated the clock generator, the bias bank, the
+       comparator, INT2 and the detector around the drawn INT1, so the int1
+       configuration refused both settle rows ("has no layout yet").
+     - serious
+     - The bench holds the drawn INT1 alone. Its eight phases, bit, bias,
+       reset and y2 come from bench sources with the timing and driver
+       impedance of the blocks they stand for, taken from their benches at
+       each corner, and y1 carries INT2's input branch and the wire
+       estimates.
+     - ``signoff run signoff/int1.toml`` (settle_fast, settle_slow).
+   * - U2
+     - The extracted INT1 settled in 39.8 ns at ss, fast, 85 C against
+       40 ns, a margin of 0.5 %.
+     - serious
+     - OTA1's currents a third higher (design notes 4.3). Rows of the
+       project's own hold 10 % of margin: 36 ns fast and 144 ns slow.
+     - settle_fast_margin and settle_slow_margin in the int1 configuration.
+   * - U3
+     - Every whole-modulator bench simulated the INT1 schematic, because the
+       extracted INT1 (301 MOSFETs against 125) cost 1.6 times as much a
+       cycle, and CI already took 336 CPU minutes.
+     - serious
+     - Parallel fingers and MIM units of the extraction merged with m and
+       mult (102 MOSFETs), a 32-cycle lead-in checked by the start-up
+       criteria, a 5 ns maximum step at slow speed, and an int1 bench without
+       the other blocks. The whole-modulator configuration takes the
+       extracted INT1.
+     - Every row of the jasrez configuration on the extracted INT1; the
+       README's cost table.
+   * - U4
+     - Every model run printed a comparator offset of -0, because the
+       characterisation ran the comparator without mismatch.
+     - minor
+     - The model bench draws twelve seeded mismatch samples of the
+       comparator at each corner, takes |mean| + 3 sigma, and judges the
+       worse of the two signs.
+     - The model bench's printed comparator_offset_v at every corner and
+       speed; tests/test_characterise.py.
+   * - U5
+     - The datasheet gave each run's reading error but no input-referred
+       offset or gain error, and the modulator has no trim.
+     - minor
+     - For each mismatch sample of dc_typical, the offset is the mean of the
+       errors at +0.3 and -0.3 FS and the gain error follows from their
+       difference, tabled in the datasheet.
+     - The datasheet's offset table, generated from the sign-off run.
+
