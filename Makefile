@@ -18,7 +18,7 @@ vin_overload := 1.2
 VIN          ?= $(vin_$(B))
 AT           := --at speed=$(SPEED_PIN) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: tables bench test crossings signoff model layout merge-check datasheet check-speed
+.PHONY: tables bench test crossings drive signoff model layout merge-check datasheet check-speed
 
 # -----------------------------------------------------------------------------
 # Design
@@ -47,6 +47,11 @@ crossings:
 	signoff sim benches/crossings.toml int1 ota1 ota2 comparator clockgen detector \
 	  --corner ff_low_supply,ss_low_passives,ff_high_passives --at speed=0,1 \
 	  -j 6 --out build/crossings
+
+# Drive figures of the blocks that the int1 bench replaces with sources
+drive:
+	signoff sim benches/drive.toml int1_drive --corner tt,ss,ff --at speed=0,1 \
+	  --at temp=-40,85 -j 6 --out build/drive
 
 # -----------------------------------------------------------------------------
 # Layout
