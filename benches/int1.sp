@@ -33,10 +33,11 @@ Jasrez first integrator settling bench
 * start-up state (18 leave 0.4 ns of error at ss, slow). nstep must be even,
 * so the bit is low in the step.
 * The references and the input move 10 ns after the CLK rise, when the phi2
-* before has opened at every corner (4.6 ns at the latest), and move back
+* before has opened at every corner (4.5 ns at the latest), and move back
 * 10 ns into the next cycle. At 3 ns their return would fall inside the
 * measured window at ss, 85 C, where phi2e of the extracted INT1 opens 3.6 ns
-* after the CLK rise, and add 1.1 ns to the reading.
+* after the CLK rise, and upset the final value that the post script
+* extrapolates.
 .param nstep = 20
 .param ton   = {tper/4 + nstep*tper + 10n}
 .param toff  = {tper/4 + (nstep + 1)*tper + 10n}

@@ -444,8 +444,8 @@ model run.
 --------------------------
 
 Magic extracts one MOSFET for each finger, so the first INT1 layout, drawn
-in fingers of 8 to 12 um, gave 301 MOSFETs and 918 MIM units against 125
-MOSFETs in the schematic. Wider fingers would have put 47 to 84 um of poly
+in fingers of 8 to 12 um, gave 301 MOSFETs (299 after the bias change of
+4.3) and 918 MIM units against 125 MOSFETs in the schematic. Wider fingers would have put 47 to 84 um of poly
 on one gate contact, with kilohms of gate resistance on the input pair that
 a capacitance-only extraction does not show, so the layout keeps its
 fingers. layout/merge_fingers.py merges the fingers and units that share
@@ -455,8 +455,9 @@ areas on the terminal they belong to. The merged netlist has 102 MOSFETs
 and 15 capacitor instances, and the int1 configuration signs off on it
 (``extracted``), with LVS against the schematic and Magic's wiring
 capacitance unchanged. ``make merge-check`` compares it with Magic's
-netlist: the supply currents agree to 0.000 % and every node to 0.011 mV at
-the operating point of each corner and speed, where the limit was 1 %.
+netlist: the supply currents agree to 0.000 % and every node to 0.066 mV at
+the operating point of each corner and speed, where the limit was 1 %, and
+the int1 bench reads 31.10 ns on both at ss, fast, 85 C.
 
 A 40-cycle dc run at tt, fast took 53.2 CPU s with Magic's netlist, 35.2 s
 with the fingers merged, 33.8 s with the MIM units merged as well, and
@@ -481,7 +482,29 @@ case of 2.9 (dc bench, ff, slow, +-0.3 FS, 85 C) read 0.0125 FS with no
 reset in the window at 5 ns, and the slow dc runs cost about a fifth less.
 10 ns is the step that rang.
 
-9.3 Extracted plate wiring in the loop coefficients
+9.3 CPU time of CI
+------------------
+
+With the extracted INT1 in every whole-modulator bench and the changes
+above, .ci/run on a clean clone took 30.4 minutes and 217.6 CPU minutes,
+123 of them in the dc bench's 24 runs. Device bypass (``.options
+bypass=1``) took a sixth off a dc run, but its bits parted from a run at
+reltol=1e-4 within three cycles, and it was dropped. A truncation-error
+factor of 10 (``trtol``, 7 by default) took an eighth off with the bits
+equal for 21 cycles and the per-cycle change of y1 within 0.036 mV rms of
+the reference (0.027 mV at the default), and the dc bench read no reset
+and 0.0047 to 0.0125 FS at ff, slow with it (40-cycle and 288-cycle runs of
+the dc bench at tt, fast and ff, slow). The dc, overload and start-up
+benches, which read averages, peaks against 0.6 V and cycle counts, use
+it; the agreement and int1 benches, which read fractions of a millivolt and
+0.1 % settling, keep the default. A maximum step of 5 ns at fast speed saved
+nothing, because the time points there are set by the switching edges. The
+clock generator bench's 20 ps maximum step became 50 ps, which reads the
+skew within 3 ps (0.029 against 0.025 ns at ss, slow) at half the cost.
+The detector bench keeps reltol=1e-4: at the default its firing level moved
+by 41 to 55 mV.
+
+9.4 Extracted plate wiring in the loop coefficients
 ---------------------------------------------------
 
 The extraction adds wiring and fringe capacitance between the plates of
@@ -492,12 +515,12 @@ b = 0.1203, a = 0.1154 and g = 0.00336 from the extracted INT1, and a DC
 gain b/(a + g) of 1.013 where the schematic has 1.000. The Cs1 units carry
 more wiring than the Cd1 and Cg units, which leaves 1.3 % of gain error.
 
-9.4 Agreement residual on the extracted INT1
+9.5 Agreement residual on the extracted INT1
 --------------------------------------------
 
-With the extracted INT1 the agreement bench's residual read 0.41 mV at ss,
-fast and 0.54 mV at ff, slow (limit 0.25 mV), against 0.059 mV on the
-schematic at ss, fast. A fit of the per-cycle change of y1 to b x, a v and
+With the extracted INT1 the agreement bench's residual read 0.42 to
+0.55 mV over the corners and speeds (limit 0.25 mV, sign-off run of CI),
+against 0.059 mV on the schematic at ss, fast. A fit of the per-cycle change of y1 to b x, a v and
 g y2 gave g near zero, which the INT1 alone does not show: with its phases
 from bench sources and y2 held at +-0.2 V the extracted INT1 moves by
 g = 0.00345 a cycle. Adding the bit of the next cycle to the fit brings the
