@@ -43,10 +43,6 @@ Vplead plead 0 {lead}
 + v(pvdd) v(plead) v(ibias) i(Vdd) i(Vrp) i(Vrn) i(Vcm)
 * The sparse KLU solver: a quarter less CPU time on the whole modulator
 .option klu
-* A truncation-error factor of 10 (7 by default) takes an eighth less CPU
-* time and moves the per-cycle change of y1 by 0.036 mV rms from a run at
-* reltol=1e-4, against 0.027 mV at the default (design notes 9.3).
-.options trtol=10
 
 * A 2.5 ns maximum step at fast speed and 5 ns at slow speed: with 10 ns
 * steps at slow speed the trapezoidal rule rings on idle latch nodes and

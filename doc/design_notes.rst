@@ -494,10 +494,16 @@ factor of 10 (``trtol``, 7 by default) took an eighth off with the bits
 equal for 21 cycles and the per-cycle change of y1 within 0.036 mV rms of
 the reference (0.027 mV at the default), and the dc bench read no reset
 and 0.0047 to 0.0125 FS at ff, slow with it (40-cycle and 288-cycle runs of
-the dc bench at tt, fast and ff, slow). The dc, overload and start-up
-benches, which read averages, peaks against 0.6 V and cycle counts, use
-it; the agreement and int1 benches, which read fractions of a millivolt and
-0.1 % settling, keep the default. A maximum step of 5 ns at fast speed saved
+the dc bench at tt, fast and ff, slow). In the next CI run, though, one
+mismatch sample of dc_typical (tt, fast, -0.3 FS, sample 3) read one step
+of the 256-cycle reading further out, 0.0203 FS against the 0.02 FS limit.
+The loop is chaotic, so any change of the numerics moves a reading by a
+step, and the extracted INT1's 1.3 % gain error (9.4) and this sample's
+offset leave that reading half a step from the limit. The dc bench keeps
+the default tolerance, with which the same run reads 0.0125 FS, and the
+gain error stays the thing to mend. The overload and start-up benches,
+which read peaks against 0.6 V and cycle counts, use trtol=10; the
+agreement and int1 benches keep the default. A maximum step of 5 ns at fast speed saved
 nothing, because the time points there are set by the switching edges. The
 clock generator bench's 20 ps maximum step became 50 ps, which reads the
 skew within 3 ps (0.029 against 0.025 ns at ss, slow) at half the cost.
@@ -534,3 +540,18 @@ is the same as changing d by 0.2 %, so the SNDR does not move. The row
 stays in the pending list until the channels are reordered or shielded, or
 the model carries the term.
 
+
+10. Sizing tables
+=================
+
+10.1 Gate capacitance without overlap
+-------------------------------------
+
+The first gm/ID tables took Cgg from the simulator's own device quantity,
+which holds the intrinsic charge only. At L = 0.15 um (nfet_01v8_lvt, tt,
+gm/ID = 10) that gave 0.72 fF/um and an fT of 77 GHz. ``make tables`` now
+reads the whole gate capacitance from an AC point at each gate step, each
+gate on its own 0 V source, which gives 1.22 fF/um and 46 GHz there, and
+5.8 fF/um at L = 1 um against 5.3 fF/um intrinsic. The tables cover the four
+device types at the 16 lengths that the cells use, at two drain voltages
+(0.2 and 0.9 V) and three corners, and take about 6 CPU seconds.
