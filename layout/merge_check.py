@@ -64,12 +64,11 @@ def compare(output):
         match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-    nodes = [(name, values.get(other)) for name, other in
-             [(name, name.replace("xmerged", "xfingers")) for name in values if "xmerged" in name]]
-    missing = [name for name, other in nodes if other is None]
-    if not nodes or missing:
+    merged = [name for name in values if "xmerged" in name]
+    missing = [name for name in merged if name.replace("xmerged", "xfingers") not in values]
+    if not merged or missing:
         raise RuntimeError(f"nodes missing in the unmerged copy: {missing[:5]}")
-    worst = max(abs(values[name] - other) for name, other in nodes)
+    worst = max(abs(values[name] - values[name.replace("xmerged", "xfingers")]) for name in merged)
     supply = [values.get("i(vdd_merged)"), values.get("i(vdd_fingers)")]
     if None in supply or supply[1] == 0:
         raise RuntimeError("supply currents not printed")
