@@ -776,13 +776,20 @@ class Writer:
             ["INT1", "Ci1", fmt(capacitors["Ci1"] * 1e15), "a = Cd1/Ci1", fmt(capacitors["a"])],
             ["", "Cs1", fmt(capacitors["Cs1"] * 1e15), "b = Cs1/Ci1", fmt(capacitors["b"])],
             ["", "Cd1", fmt(capacitors["Cd1"] * 1e15), "g = Cg/Ci1", fmt(capacitors["g"])],
-            ["", "Cg", fmt(capacitors["Cg"] * 1e15), "", ""],
+            ["", "Cg", fmt(capacitors["Cg"] * 1e15), "f (DAC feedthrough, V)", fmt(capacitors["f"])],
+            ["", "Cf1", fmt(capacitors["Cf1"] * 1e15), "", ""],
             ["INT2", "Ci2", fmt(capacitors["Ci2"] * 1e15), "c = Cs2/Ci2", fmt(capacitors["c"])],
             ["", "Cs2", fmt(capacitors["Cs2"] * 1e15), "d = Cd2/Ci2", fmt(capacitors["d"])],
             ["", "Cd2", fmt(capacitors["Cd2"] * 1e15), "", ""],
         ]
         self.add(grid_table(["Integrator", "Capacitor", "fF", "Coefficient", "Value"], rows,
-                            [10, 10, 8, 12, 8]) + "\n")
+                            [10, 10, 8, 22, 8]) + "\n")
+        self.add(paragraph(
+            "Cf1 is the wiring capacitance from the DAC bottom plates to INT1's summing nodes, "
+            "crossed pairs less direct pairs, in the extracted INT1 (none in the schematic). "
+            "At the end of phi1, where INT2 samples it, y1 carries f v of the bit that the DAC "
+            "holds, f = 0.25 V x Cf1/Ci1; the charge returns in phi2, and the model carries the "
+            "term."))
         self.add(paragraph("The SPEED pin selects one of the two modes below. Both run at an "
                            "oversampling ratio of 32."))
         self.add(grid_table(

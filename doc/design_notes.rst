@@ -510,6 +510,21 @@ skew within 3 ps (0.029 against 0.025 ns at ss, slow) at half the cost.
 The detector bench keeps reltol=1e-4: at the default its firing level moved
 by 41 to 55 mV.
 
+The next CI run (revision 0e85cd3) ran on another machine, eight 2 GHz
+cores, and took 85.4 minutes and 651 CPU minutes, with the same verdicts.
+There each whole-modulator bench took 2.8 to 3.5 times the CPU seconds a
+cycle of the 217.6-minute run (dc, fast: 2.97 against 1.06 s), and a
+40-cycle dc run at tt, fast took 61 CPU s alone and 95 to 103 CPU s with
+eight at a time. The dc bench's 24 runs were 351 of the 651 minutes, and
+its longest run 17.5 minutes, so the whole-modulator benches now time out
+at 40 minutes rather than 20. Seven 40-cycle runs of the dc, agreement,
+overload and start-up benches at tt, seven at a time, cost 1.7 to 3.8 CPU s
+a cycle with the merged extracted INT1 and 1.7 to 3.7 s with the INT1
+schematic: the extraction no longer adds cost. What is left is the loop's
+own: about 150 accepted time points a cycle at fast speed, four Newton
+iterations each, three quarters of the time in device evaluation, and the
+runs that the rows ask for.
+
 9.4 Extracted plate wiring in the loop coefficients
 ---------------------------------------------------
 
@@ -539,6 +554,31 @@ reference for the new bit, that charge lands on Ci1 and y1 carries 0.33 to
 is the same as changing d by 0.2 %, so the SNDR does not move. The row
 stays in the pending list until the channels are reordered or shielded, or
 the model carries the term.
+
+9.6 DAC feedthrough in the model
+--------------------------------
+
+The model now carries the term. The netlist reader takes the wiring
+capacitance from the DAC bottom plates to the summing nodes in the flat
+extraction, crossed pairs (bdp to sumn, bdn to sump) less direct pairs,
+Cf1 = 8.15 fF. Each bottom plate steps by vrefp - vrefn = 0.5 V between
+phi1 and phi2 and sits a quarter volt from its mid level at the end of
+phi1, so y1 there carries f v with f = 0.25 V x Cf1 / Ci1 = 0.380 mV, and
+the charge returns in phi2. The loop equations record y1 + f v at the end
+of phi1 and let INT2 sample it there; the state keeps none of it. The
+agreement residual takes the change of f v from cycle to cycle. The
+schematic has no such wiring, and reads f = 0.
+
+On the waveforms of the agreement bench from the CI run of revision 0e85cd3
+(extracted INT1, six corners and speeds) the residual went from 0.42 to
+0.55 mV to 0.15 to 0.22 mV against the 0.25 mV limit, and the RMS error of
+the agreement row from 0.01 to 2.05 % to 0.05 to 1.42 %. A least-squares
+fit of the change of f v alone gives 0.26 to 0.34 mV, and a free fit of
+every term gives 0.33 to 0.46 mV on the next bit; the remainder of the
+residual is mostly the input's sampling instant: the free fit gives the
+next cycle's x up to 3.5 % of b. The model bench's SNDR on the same block figures moved
+from 58.26 to 58.39 dB to 58.21 to 58.43 dB, the worst at ff, slow in
+both, as a change of the chaotic records rather than of the loop.
 
 
 10. Sizing tables

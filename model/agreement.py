@@ -43,12 +43,13 @@ def rms(values):
 
 
 def agreement(lead, x, v, y1, y2, capacitors):
-    a, b, g = capacitors["a"], capacitors["b"], capacitors["g"]
+    a, b, g, f = capacitors["a"], capacitors["b"], capacitors["g"], capacitors["f"]
 
     # The model takes over from the transistors' state at the first sine cycle
     # and runs the loop equations with the netlist's capacitors and the
-    # overload reset; it has no block figures here.
-    start = (y1[lead], y2[lead], v[lead - 1])
+    # overload reset; it has no block figures here. Its state leaves out the
+    # DAC feedthrough that the transistors' y1 carries at the end of phi1.
+    start = (y1[lead] - f * v[lead], y2[lead], v[lead - 1])
     _, model_y1, _ = loop.simulate(x[lead:], None, capacitors, 0, start,
                                    effects=loop.NETLIST_EFFECTS)
     rms_model = rms(model_y1)
@@ -56,16 +57,18 @@ def agreement(lead, x, v, y1, y2, capacitors):
     if rms_transistors <= 0:
         raise measure.WaveError("y1 does not move")
 
-    # per-cycle change of y1 against b x - a v - g y2, fed the transistors'
-    # input, bit and y2
+    # per-cycle change of y1 against b x - a v - g y2 and the change of the
+    # DAC feedthrough f v, fed the transistors' input, bit and y2
     window = np.arange(lead, lead + WINDOW - 1)
     change = y1[window + 1] - y1[window]
-    residual = change - (b * x[window] - a * v[window] - g * y2[window])
+    residual = change - (b * x[window] - a * v[window] - g * y2[window]
+                         + f * (v[window + 1] - v[window]))
     return {
         "int1_rms_error_pct": 100 * abs(rms_model / rms_transistors - 1),
         "int1_rms_model_v": rms_model,
         "int1_rms_transistors_v": rms_transistors,
         "int1_residual_mv": 1e3 * rms(residual),
+        "int1_feedthrough_mv": 1e3 * f,
         # what a second Cg unit would add to the residual
         "int1_residual_double_cg_mv": 1e3 * g * rms(y2[window]),
     }

@@ -87,6 +87,10 @@ def check_capacitors(capacitors):
         value = capacitors.get(key) if isinstance(capacitors, dict) else None
         if value is None or not math.isfinite(value) or value <= 0:
             raise ModelError(f"capacitor dict lacks a positive {key}")
+    # the DAC feedthrough may be zero or of either sign
+    value = capacitors.get("f")
+    if value is None or not math.isfinite(value):
+        raise ModelError("capacitor dict lacks a finite f")
 
 
 def check_effects(effects):
@@ -154,7 +158,13 @@ def simulate(x, params, capacitors, seed, start=(0.0, 0.0, 1), effects=EFFECTS,
     """Run the loop over input x (V differential) and return bits v, y1 and y2.
 
     start is (y1, y2, previous bit). y1[n] and y2[n] are the states before the
-    update of cycle n, y1 as sampled at the end of phi1; v[n] decides on y2[n].
+    update of cycle n; v[n] decides on y2[n]. At the end of phi1, where INT2
+    samples it and the y1 record is read, y1 carries f v[n] of the bit that
+    the DAC plates hold then; the charge returns in phi2, so the state does
+    not keep it:
+        y1[n+1] = y1[n] + b x[n] - a v[n] - g y2[n]
+        y2[n+1] = y2[n] + c (y1[n] + f v[n]) - d v[n]
+    with the block effects around both.
     forced_bits (+1/-1 per cycle) replaces the comparator when given. params
     may be None when the effects need no block figure (NETLIST_EFFECTS).
     """
@@ -186,6 +196,7 @@ def simulate(x, params, capacitors, seed, start=(0.0, 0.0, 1), effects=EFFECTS,
     g = capacitors["g"]
     c = capacitors["c"]
     d = capacitors["d"]
+    f = capacitors["f"]
 
     # finite OTA gain
     leak1 = gain1 = leak2 = gain2 = 1.0
@@ -232,9 +243,6 @@ def simulate(x, params, capacitors, seed, start=(0.0, 0.0, 1), effects=EFFECTS,
     out_y2 = [0.0] * count
 
     for n in range(count):
-        out_y1[n] = y1
-        out_y2[n] = y2
-
         # decision
         if bits is None:
             bit = 1.0 if y2 + offset + hysteresis * previous >= 0.0 else -1.0
@@ -243,6 +251,11 @@ def simulate(x, params, capacitors, seed, start=(0.0, 0.0, 1), effects=EFFECTS,
         out_v[n] = bit
         previous = bit
 
+        # y1 at the end of phi1, with the DAC feedthrough
+        sampled1 = y1 + f * bit
+        out_y1[n] = sampled1
+        out_y2[n] = y2
+
         # overload reset replaces the integration
         if resetting and (y2 > threshold or y2 < -threshold):
             y1 = 0.0
@@ -250,7 +263,7 @@ def simulate(x, params, capacitors, seed, start=(0.0, 0.0, 1), effects=EFFECTS,
             continue
 
         target1 = leak1 * y1 + gain1 * (drive1[n] - a * bit - g * y2)
-        target2 = leak2 * y2 + gain2 * (c * y1 + drive2[n] - d * bit)
+        target2 = leak2 * y2 + gain2 * (c * sampled1 + drive2[n] - d * bit)
 
         if settling:
             next1 = y1 + settled_step(target1 - y1, tau1, slew1, settle_time)

@@ -42,6 +42,16 @@ CAPACITORS = {
 }
 
 
+# DAC feedthrough of INT1: wiring capacitance from the DAC bottom plates to the
+# summing nodes, crossed pairs (which add to y1 for a +1 bit) and direct pairs
+# (which subtract), as the flat extraction names them. The schematic has none.
+FEEDTHROUGH_CROSSED = [(INT1_FLAT + "bdp", "sumn"), (INT1_FLAT + "bdn", "sump")]
+FEEDTHROUGH_DIRECT  = [(INT1_FLAT + "bdp", "sump"), (INT1_FLAT + "bdn", "sumn")]
+# Each DAC bottom plate steps by vrefp - vrefn between phi1 and phi2; at the
+# end of phi1 it sits half that step from its mid level, on the side of -v.
+DAC_STEP_V = 0.5
+
+
 class NetlistError(ValueError):
     pass
 
@@ -209,6 +219,14 @@ def coefficients(capacitors):
     result["c"] = result["Cs2"] / result["Ci2"]
     result["d"] = result["Cd2"] / result["Ci2"]
     result["detector_threshold_v"] = result["Cb"] / result["Ca"] * REFERENCE_V
+    # y1 at the end of phi1 carries f v of the bit that the DAC plates hold:
+    # the summing nodes stay put, so Ci1 takes the charge that the plates'
+    # half step of DAC_STEP_V / 2 moves through the wiring,
+    #     f = DAC_STEP_V / 2 x (crossed - direct) / Ci1
+    feedthrough = result.setdefault("Cf1", 0.0)
+    if not math.isfinite(feedthrough):
+        raise NetlistError("DAC feedthrough capacitance is not finite")
+    result["f"] = DAC_STEP_V / 2 * feedthrough / result["Ci1"]
     return result
 
 
@@ -242,6 +260,11 @@ def parse_capacitors(text, source="netlist"):
                     f"{source}: {cell} {name} on {'-'.join(pair)} is {value * 1e15:.2f} fF, "
                     f"{'-'.join(pairs[0])} is {sides[0] * 1e15:.2f} fF")
         capacitors[name] = sides[0]
+    # the DAC feedthrough, net of crossed and direct pairs, where INT1 is flat
+    if "int1" in instances:
+        wiring = instances["int1"][1]
+        capacitors["Cf1"] = (sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_CROSSED)
+                             - sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_DIRECT))
     return coefficients(capacitors)
 
 

@@ -25,7 +25,7 @@ STATE_SEED  = 5923
 STATE_RANGE = 0.1          # V differential, y1 and y2
 NOISE_SEED  = 7001
 
-COEFFICIENTS = ("a", "b", "g", "c", "d", "detector_threshold_v")
+COEFFICIENTS = ("a", "b", "g", "c", "d", "f", "detector_threshold_v")
 
 
 # -----------------------------------------------------------------------------

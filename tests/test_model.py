@@ -106,6 +106,23 @@ def test_reader_prefers_the_extraction_and_needs_the_flat_nets():
         netlist.parse_capacitors(unprefixed)
 
 
+def test_reader_dac_feedthrough():
+    # 3 fF crossed and 1 fF direct a side: f = 0.25 V x 4 fF / 1000.4 fF
+    with open(os.path.join(CASES, "model_loop_flat.spice")) as handle:
+        flat = handle.read()
+    caps = netlist.parse_capacitors(flat)
+    assert caps["Cf1"] * 1e15 == pytest.approx(4.0, rel=1e-9)
+    assert caps["f"] == pytest.approx(0.25 * 4.0 / 1000.4, rel=1e-9)
+    # crossed and direct pairs swapped: the sign turns
+    swapped = (flat.replace("Cw7 xnet_bdp sumn", "Cw7 xnet_bdp sump")
+               .replace("Cw8 sump xnet_bdn", "Cw8 sumn xnet_bdn")
+               .replace("Cw9 xnet_bdp sump", "Cw9 xnet_bdp sumn")
+               .replace("Cw10 xnet_bdn sumn", "Cw10 xnet_bdn sump"))
+    assert netlist.parse_capacitors(swapped)["f"] == pytest.approx(-0.25 * 4.0 / 1000.4, rel=1e-9)
+    # the schematic's array has no wiring: no feedthrough
+    assert netlist.read_capacitors(os.path.join(CASES, "model_loop.spice"))["f"] == 0.0
+
+
 def test_reader_project_cells(design):
     assert design["a"] == pytest.approx(36 / 311, rel=1e-9)
     assert design["b"] == pytest.approx(37 / 311, rel=1e-9)
@@ -163,6 +180,43 @@ def test_ideal_loop_equations(design):
     assert np.array_equal(bits, np.where(y2 >= 0, 1.0, -1.0))
     assert np.allclose(y1[1:], y1[:-1] + b * x[:-1] - a * bits[:-1] - g * y2[:-1], atol=1e-15)
     assert np.allclose(y2[1:], y2[:-1] + c * y1[:-1] - d * bits[:-1], atol=1e-15)
+
+
+def test_dac_feedthrough_in_the_loop(design):
+    # y1 at the end of phi1 carries f v; INT2 samples it there, which is the
+    # loop without feedthrough and with d - c f, and the state keeps none of it
+    x = run.tone()[:200]
+    fed = dict(design, f=0.01)
+    bits, y1, y2 = loop.simulate(x, TYPICAL, fed, 1, (0.05, -0.02, 1), ())
+    plain = dict(design, f=0.0, d=design["d"] - design["c"] * 0.01)
+    bits0, y10, y20 = loop.simulate(x, TYPICAL, plain, 1, (0.05, -0.02, 1), ())
+    assert np.array_equal(bits, bits0)
+    assert np.allclose(y2, y20, atol=1e-15)
+    assert np.allclose(y1 - y10, 0.01 * bits, atol=1e-15)
+    with pytest.raises(loop.ModelError, match="finite f"):
+        loop.simulate(x, TYPICAL, {k: v for k, v in design.items() if k != "f"}, 1)
+
+
+def test_agreement_residual_with_feedthrough(design):
+    # transistor records made by the loop equations with f = 0.4 mV: the
+    # residual vanishes with f read right, and is f times the RMS change of
+    # v with f left out or of the wrong sign doubled
+    from model import agreement
+    fed = dict(design, f=4e-4)
+    lead = 8
+    count = lead + agreement.WINDOW
+    x = 0.3 * np.sin(2 * np.pi * 3 * np.arange(count) / count)
+    v, y1, y2 = loop.simulate(x, None, fed, 0, (0.0, 0.0, 1), loop.NETLIST_EFFECTS)
+    window = np.arange(lead, count - 1)
+    change_v = agreement.rms(v[window + 1] - v[window])
+    right = agreement.agreement(lead, x, v, y1, y2, fed)
+    assert right["int1_residual_mv"] < 1e-9
+    assert right["int1_feedthrough_mv"] == pytest.approx(0.4)
+    assert right["int1_rms_error_pct"] < 1e-6
+    left_out = agreement.agreement(lead, x, v, y1, y2, dict(fed, f=0.0))
+    assert left_out["int1_residual_mv"] == pytest.approx(0.4 * change_v, rel=1e-6)
+    wrong_sign = agreement.agreement(lead, x, v, y1, y2, dict(fed, f=-4e-4))
+    assert wrong_sign["int1_residual_mv"] == pytest.approx(0.8 * change_v, rel=1e-6)
 
 
 def test_forced_bits_are_honoured(design):

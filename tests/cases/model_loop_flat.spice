@@ -33,6 +33,11 @@ Cw1 xnet_topp xnet_bsp 2.1e-15
 Cw2 xnet_bsn xnet_topn 2.1f
 Cw3 sumn outp 0.4e-15
 Cw4 outn sump 0.0004p
+* DAC bottom plates to the summing nodes: 3 fF crossed and 1 fF direct a side
+Cw7 xnet_bdp sumn 3f
+Cw8 sump xnet_bdn 3e-15
+Cw9 xnet_bdp sump 1f
+Cw10 xnet_bdn sumn 1e-15
 * a transistor and wiring elsewhere, not loop capacitors
 X301 xnet_topp phi2e sumn vss sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.29 as=2.32 ps=16.58 w=8 l=0.15
 Cw5 xnet_topp vss 3.3e-15
