@@ -36,6 +36,7 @@ check-speed:
 # Verification
 # -----------------------------------------------------------------------------
 test: build/layout/int1_merged.spice
+	@echo "signoff/pending, the open items:"; cat signoff/pending
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

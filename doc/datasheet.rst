@@ -15,8 +15,8 @@ ratio of 32, from one macro.
 
 The loop is a cascade of resonators with distributed feedback. Two delaying
 integrators sample on phi1 and integrate on phi2. The one-bit DAC feeds both
-integrators, and a 17 fF capacitor (Cg) from the second integrator back into
-the first places the NTF zero pair at 0.58 of the band edge, so the loop needs
+integrators, and a 18 fF capacitor (Cg) from the second integrator back into
+the first places the NTF zero pair at 0.59 of the band edge, so the loop needs
 no active summer. A StrongARM comparator with an SR latch makes the bit, a
 clock generator makes the non-overlapping phases, and a cascoded mirror bank
 biases both folded-cascode OTAs from IBIAS. An overload detector resets both
@@ -26,23 +26,31 @@ V.
 The capacitors below set the loop coefficients. They are read from the netlist
 of the typical model run.
 
-+------------+-----------+-------+-------------+----------+
-| Integrator | Capacitor | fF    | Coefficient | Value    |
-+============+===========+=======+=============+==========+
-| INT1       | Ci1       | 5231  | a = Cd1/Ci1 | 0.1158   |
-+------------+-----------+-------+-------------+----------+
-|            | Cs1       | 622.3 | b = Cs1/Ci1 | 0.119    |
-+------------+-----------+-------+-------------+----------+
-|            | Cd1       | 605.5 | g = Cg/Ci1  | 0.003215 |
-+------------+-----------+-------+-------------+----------+
-|            | Cg        | 16.82 |             |          |
-+------------+-----------+-------+-------------+----------+
-| INT2       | Ci2       | 499.9 | c = Cs2/Ci2 | 1        |
-+------------+-----------+-------+-------------+----------+
-|            | Cs2       | 499.9 | d = Cd2/Ci2 | 0.2503   |
-+------------+-----------+-------+-------------+----------+
-|            | Cd2       | 125.1 |             |          |
-+------------+-----------+-------+-------------+----------+
++------------+-----------+-------+------------------------+-----------+
+| Integrator | Capacitor | fF    | Coefficient            | Value     |
++============+===========+=======+========================+===========+
+| INT1       | Ci1       | 5355  | a = Cd1/Ci1            | 0.1154    |
++------------+-----------+-------+------------------------+-----------+
+|            | Cs1       | 644.1 | b = Cs1/Ci1            | 0.1203    |
++------------+-----------+-------+------------------------+-----------+
+|            | Cd1       | 617.9 | g = Cg/Ci1             | 0.003357  |
++------------+-----------+-------+------------------------+-----------+
+|            | Cg        | 17.98 | f (DAC feedthrough, V) | 0.0003805 |
++------------+-----------+-------+------------------------+-----------+
+|            | Cf1       | 8.15  |                        |           |
++------------+-----------+-------+------------------------+-----------+
+| INT2       | Ci2       | 499.9 | c = Cs2/Ci2            | 1         |
++------------+-----------+-------+------------------------+-----------+
+|            | Cs2       | 499.9 | d = Cd2/Ci2            | 0.2503    |
++------------+-----------+-------+------------------------+-----------+
+|            | Cd2       | 125.1 |                        |           |
++------------+-----------+-------+------------------------+-----------+
+
+Cf1 is the wiring capacitance from the DAC bottom plates to INT1's summing
+nodes, crossed pairs less direct pairs, in the extracted INT1 (none in the
+schematic). At the end of phi1, where INT2 samples it, y1 carries f v of the
+bit that the DAC holds, f = 0.25 V x Cf1/Ci1; the charge returns in phi2, and
+the model carries the term.
 
 The SPEED pin selects one of the two modes below. Both run at an oversampling
 ratio of 32.
@@ -155,91 +163,90 @@ The table below gives every row of the specification. The extracted settling
 rows come from the int1 configuration's run, every other row from the jasrez
 configuration's run (build/signoff).
 
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit   | Netlist          | Status                         |
-+===================+================================+=============+==========+========+========+========+==================+================================+
-| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | schematic        | met, worst at tt speed=1       |
-|                   | 256-cycle average, typical,    | 0.02        |          |        |        |        |                  | vin=-0.3 sample 3              |
-|                   | fast, over mismatch            |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | schematic        | met, worst at tt speed=1       |
-|                   | 256-cycle average, both speeds | 0.02        |          |        |        |        |                  | vin=0.3                        |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| int1_swing        | First integrator peak          | at most 0.6 | 0.2789   | 0.3359 | 0.3516 | V      | schematic        | met, worst at ff speed=1       |
-|                   | differential output during the |             |          |        |        |        |                  | vin=-0.3                       |
-|                   | DC test                        |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| int2_swing        | Second integrator peak         | at most 0.6 | 0.2999   | 0.3575 | 0.3724 | V      | schematic        | met, worst at ff speed=1       |
-|                   | differential output during the |             |          |        |        |        |                  | vin=-0.3                       |
-|                   | DC test                        |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 4      | 9      | cycles | schematic        | met, worst at ss speed=1       |
-|                   | return within +-0.6 V after 50 |             |          |        |        |        |                  | vin=-1.2                       |
-|                   | cycles at 1.2 FS, fast         |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles | schematic        | met, worst at ss speed=0       |
-|                   | until the output common modes  |             |          |        |        |        |                  |                                |
-|                   | and both integrators settle    |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.9     | 23.28  | 33     | ns     | schematic        | met, worst at ss speed=1       |
-|                   | differential step to 0.1 %,    |             |          |        |        |        |                  | temp=-40                       |
-|                   | fast, both ends of temperature |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| settle_fast       | Extracted first integrator,    | at most 40  | 22.32    | 30.47  | 39.82  | ns     | extracted INT1,  | pending: the int1 bench also   |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks     | simulates INT2, the            |
-|                   | %, fast, both ends of          |             |          |        |        |        | schematic        | comparator, the detector, the  |
-|                   | temperature                    |             |          |        |        |        |                  | clock generator and the bias   |
-|                   |                                |             |          |        |        |        |                  | bank, which are not drawn;     |
-|                   |                                |             |          |        |        |        |                  | with INT1 extracted and those  |
-|                   |                                |             |          |        |        |        |                  | as schematics it reads 22.3 to |
-|                   |                                |             |          |        |        |        |                  | 39.8 ns (limit 40)             |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| settle_slow       | First integrator, 0.5 V        | at most 160 | 71.31    | 87.43  | 102.3  | ns     | schematic        | met, worst at ss speed=0       |
-|                   | differential step to 0.1 %,    |             |          |        |        |        |                  | temp=85                        |
-|                   | slow, both ends of temperature |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| settle_slow       | Extracted first integrator,    | at most 160 | 73.37    | 106.1  | 133.4  | ns     | extracted INT1,  | pending: the int1 bench also   |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks     | simulates INT2, the            |
-|                   | %, slow, both ends of          |             |          |        |        |        | schematic        | comparator, the detector, the  |
-|                   | temperature                    |             |          |        |        |        |                  | clock generator and the bias   |
-|                   |                                |             |          |        |        |        |                  | bank, which are not drawn;     |
-|                   |                                |             |          |        |        |        |                  | with INT1 extracted and those  |
-|                   |                                |             |          |        |        |        |                  | as schematics it reads 73.4 to |
-|                   |                                |             |          |        |        |        |                  | 133.4 ns (limit 160)           |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.03    | 80.47  | 93.24  | deg    | schematic        | met, worst at ff speed=0       |
-|                   | margin in the integrating      |             |          |        |        |        |                  | temp=-40                       |
-|                   | configuration                  |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.45    | 94.83  | 103.4  | deg    | schematic        | met, worst at ss speed=0       |
-|                   | margin, CMFB in hold           |             |          |        |        |        |                  | temp=85                        |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg    | schematic        | met, worst at ff speed=0       |
-|                   | margin in the integrating      |             |          |        |        |        |                  | temp=-40                       |
-|                   | configuration                  |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg    | schematic        | met, worst at tt speed=1       |
-|                   | margin, CMFB in hold           |             |          |        |        |        |                  | temp=85                        |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| power_fast        | Power from the supply,         | at most 1.8 | 1.111    | 1.111  | 1.111  | mW     | schematic        | met, worst at tt speed=1       |
-|                   | references and bias input,     |             |          |        |        |        |                  | vin=-0.3                       |
-|                   | fast                           |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| power_slow        | Power from the supply,         | at most     | 0.284    | 0.2841 | 0.2841 | mW     | schematic        | met, worst at tt speed=0       |
-|                   | references and bias input,     | 0.55        |          |        |        |        |                  | vin=-0.3                       |
-|                   | slow                           |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.36    | 58.36  | 58.62  | dB     | model (schematic | met, worst at ff speed=0       |
-|                   | a third of the band, 65536     |             |          |        |        |        | block figures)   |                                |
-|                   | samples                        |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.36    | 58.36  | 58.37  | dB     | model (schematic | stretch row, missed, worst at  |
-|                   |                                |             |          |        |        |        | block figures)   | tt speed=1; gates nothing      |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
-| agreement         | Model against transistors on   | at most 10  | 0.08613  | 0.5365 | 3.091  | %      | model against    | met, worst at ff speed=0       |
-|                   | the first integrator's RMS     |             |          |        |        |        | schematic        |                                |
-|                   | swing                          |             |          |        |        |        |                  |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+------------------+--------------------------------+
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit   | Netlist         | Status                        |
++===================+================================+=============+==========+========+========+========+=================+===============================+
+| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | extracted INT1, | met, worst at tt speed=1      |
+|                   | 256-cycle average, typical,    | 0.02        |          |        |        |        | other blocks    | vin=-0.3 sample 1             |
+|                   | fast, over mismatch            |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | extracted INT1, | met, worst at tt speed=0      |
+|                   | 256-cycle average, both speeds | 0.02        |          |        |        |        | other blocks    | vin=-0.3                      |
+|                   |                                |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| int1_swing        | First integrator peak          | at most 0.6 | 0.2403   | 0.324  | 0.324  | V      | extracted INT1, | met, worst at tt speed=0      |
+|                   | differential output during the |             |          |        |        |        | other blocks    | vin=0.3                       |
+|                   | DC test                        |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| int2_swing        | Second integrator peak         | at most 0.6 | 0.3043   | 0.3637 | 0.393  | V      | extracted INT1, | met, worst at ss speed=0      |
+|                   | differential output during the |             |          |        |        |        | other blocks    | vin=0.3                       |
+|                   | DC test                        |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0      | 3      | cycles | extracted INT1, | met, worst at ff speed=1      |
+|                   | return within +-0.6 V after 50 |             |          |        |        |        | other blocks    | vin=1.2                       |
+|                   | cycles at 1.2 FS, fast         |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles | extracted INT1, | met, worst at ss speed=0      |
+|                   | until the output common modes  |             |          |        |        |        | other blocks    |                               |
+|                   | and both integrators settle    |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.32    | 23.83  | 32.5   | ns     | extracted INT1, | met, worst at ss speed=1      |
+|                   | differential step to 0.1 %,    |             |          |        |        |        | other blocks    | temp=-40                      |
+|                   | fast, both ends of temperature |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| settle_fast       | Extracted first integrator,    | at most 40  | 17.32    | 23.83  | 32.5   | ns     | extracted INT1, | met, worst at ss speed=1      |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks    | temp=-40                      |
+|                   | %, fast, both ends of          |             |          |        |        |        | schematic       |                               |
+|                   | temperature                    |             |          |        |        |        |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| settle_slow       | First integrator, 0.5 V        | at most 160 | 57.02    | 80.48  | 97.34  | ns     | extracted INT1, | met, worst at ss speed=0      |
+|                   | differential step to 0.1 %,    |             |          |        |        |        | other blocks    | temp=85                       |
+|                   | slow, both ends of temperature |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| settle_slow       | Extracted first integrator,    | at most 160 | 57.02    | 80.48  | 97.34  | ns     | extracted INT1, | met, worst at ss speed=0      |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks    | temp=85                       |
+|                   | %, slow, both ends of          |             |          |        |        |        | schematic       |                               |
+|                   | temperature                    |             |          |        |        |        |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61  | 92.37  | deg    | schematic       | met, worst at ff speed=0      |
+|                   | margin in the integrating      |             |          |        |        |        |                 | temp=-40                      |
+|                   | configuration                  |             |          |        |        |        |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81  | 102.2  | deg    | schematic       | met, worst at ss speed=0      |
+|                   | margin, CMFB in hold           |             |          |        |        |        |                 | temp=85                       |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg    | schematic       | met, worst at ff speed=0      |
+|                   | margin in the integrating      |             |          |        |        |        |                 | temp=-40                      |
+|                   | configuration                  |             |          |        |        |        |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg    | schematic       | met, worst at tt speed=1      |
+|                   | margin, CMFB in hold           |             |          |        |        |        |                 | temp=85                       |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| power_fast        | Power from the supply,         | at most 1.8 | 1.388    | 1.388  | 1.388  | mW     | extracted INT1, | met, worst at tt speed=1      |
+|                   | references and bias input,     |             |          |        |        |        | other blocks    | vin=-0.3                      |
+|                   | fast                           |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| power_slow        | Power from the supply,         | at most     | 0.3533   | 0.3533 | 0.3533 | mW     | extracted INT1, | met, worst at tt speed=0      |
+|                   | references and bias input,     | 0.55        |          |        |        |        | other blocks    | vin=0.3                       |
+|                   | slow                           |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.21    | 58.3   | 58.43  | dB     | model (block    | met, worst at ff speed=0      |
+|                   | a third of the band, 65536     |             |          |        |        |        | figures:        |                               |
+|                   | samples                        |             |          |        |        |        | extracted INT1, |                               |
+|                   |                                |             |          |        |        |        | other blocks    |                               |
+|                   |                                |             |          |        |        |        | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.3     | 58.3   | 58.39  | dB     | model (block    | stretch row, missed, worst at |
+|                   |                                |             |          |        |        |        | figures:        | tt speed=1; gates nothing     |
+|                   |                                |             |          |        |        |        | extracted INT1, |                               |
+|                   |                                |             |          |        |        |        | other blocks    |                               |
+|                   |                                |             |          |        |        |        | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
+| agreement         | Model against transistors on   | at most 10  | 0.04796  | 1.423  | 1.423  | %      | model against   | met, worst at tt speed=1      |
+|                   | the first integrator's RMS     |             |          |        |        |        | extracted INT1, |                               |
+|                   | swing                          |             |          |        |        |        | other blocks    |                               |
+|                   |                                |             |          |        |        |        | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
 
 4.2 Rows of the project
 -----------------------
@@ -247,36 +254,37 @@ configuration's run (build/signoff).
 The project adds the rows below for the overload detector, the bit timing and
 the model's residual against the transistors, from the same run.
 
-+-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
-| Row                     | Description                    | Limit       | Min    | Typ   | Max   | Unit   | Netlist       | Status                   |
-+=========================+================================+=============+========+=======+=======+========+===============+==========================+
-| detector_quiet          | Overload detector resets over  | at most 0   | 0      | 0     | 0     | resets | schematic     | met, worst at tt speed=1 |
-|                         | cycles 64 to 320 of the DC     |             |        |       |       |        |               | vin=-0.8                 |
-|                         | test at +-0.8 FS, fast         |             |        |       |       |        |               |                          |
-+-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
-| dc_resets               | Overload detector resets over  | at most 0   | 0      | 0     | 0     | resets | schematic     | met, worst at tt speed=0 |
-|                         | cycles 64 to 320 of the DC     |             |        |       |       |        |               | vin=-0.3                 |
-|                         | test at +-0.3 FS, every corner |             |        |       |       |        |               |                          |
-|                         | and speed                      |             |        |       |       |        |               |                          |
-+-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
-| bit_margin              | Bit at the DAC switch gates    | at least 10 | 46.24  | 47.22 | 197.7 | ns     | schematic     | met, worst at ss speed=1 |
-|                         | before phi1e falls, 1 mV       |             |        |       |       |        |               |                          |
-|                         | comparator input               |             |        |       |       |        |               |                          |
-+-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
-| agreement_residual      | RMS of the per-cycle change of | at most     | 0.0478 | 0.078 | 0.078 | mV     | model against | met, worst at tt speed=0 |
-|                         | y1 against b x - a v - g y2 on | 0.25        |        |       |       |        | schematic     |                          |
-|                         | transistors, half of the 0.51  |             |        |       |       |        |               |                          |
-|                         | mV that a second Cg unit adds  |             |        |       |       |        |               |                          |
-|                         | (tt, fast)                     |             |        |       |       |        |               |                          |
-+-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
-| detector_threshold_low  | Detector firing level on       | at least    | 1.065  | 1.065 | 1.136 | V      | schematic     | met, worst at tt speed=1 |
-|                         | \|y2\|, above the 0.998 V peak | 1.02        |        |       |       |        |               |                          |
-|                         | of a 0.8 FS sine               |             |        |       |       |        |               |                          |
-+-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
-| detector_threshold_high | Detector firing level on       | at most     | 1.065  | 1.066 | 1.136 | V      | schematic     | met, worst at ff speed=0 |
-|                         | \|y2\|, below the OTA2 output  | 1.15        |        |       |       |        |               |                          |
-|                         | limit near 1.2 V               |             |        |       |       |        |               |                          |
-+-------------------------+--------------------------------+-------------+--------+-------+-------+--------+---------------+--------------------------+
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
+| Row                     | Description                    | Limit       | Min    | Typ    | Max    | Unit   | Netlist         | Status                   |
++=========================+================================+=============+========+========+========+========+=================+==========================+
+| detector_quiet          | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets | extracted INT1, | met, worst at tt speed=1 |
+|                         | cycles 64 to 320 of the DC     |             |        |        |        |        | other blocks    | vin=-0.8                 |
+|                         | test at +-0.8 FS, fast         |             |        |        |        |        | schematic       |                          |
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
+| dc_resets               | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets | extracted INT1, | met, worst at tt speed=0 |
+|                         | cycles 64 to 320 of the DC     |             |        |        |        |        | other blocks    | vin=-0.3                 |
+|                         | test at +-0.3 FS, every corner |             |        |        |        |        | schematic       |                          |
+|                         | and speed                      |             |        |        |        |        |                 |                          |
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
+| bit_margin              | Bit at the DAC switch gates    | at least 10 | 46.23  | 47.21  | 197.7  | ns     | schematic       | met, worst at ss speed=1 |
+|                         | before phi1e falls, 1 mV       |             |        |        |        |        |                 |                          |
+|                         | comparator input               |             |        |        |        |        |                 |                          |
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
+| agreement_residual      | RMS of the per-cycle change of | at most     | 0.1514 | 0.1572 | 0.2158 | mV     | model against   | met, worst at ss speed=1 |
+|                         | y1 against b x - a v - g y2 +  | 0.25        |        |        |        |        | extracted INT1, |                          |
+|                         | f (v[n+1] - v[n]) on           |             |        |        |        |        | other blocks    |                          |
+|                         | transistors, half of the 0.51  |             |        |        |        |        | schematic       |                          |
+|                         | mV that a second Cg unit adds  |             |        |        |        |        |                 |                          |
+|                         | (tt, fast)                     |             |        |        |        |        |                 |                          |
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
+| detector_threshold_low  | Detector firing level on       | at least    | 1.065  | 1.065  | 1.136  | V      | schematic       | met, worst at tt speed=1 |
+|                         | \|y2\|, above the 0.998 V peak | 1.02        |        |        |        |        |                 |                          |
+|                         | of a 0.8 FS sine               |             |        |        |        |        |                 |                          |
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
+| detector_threshold_high | Detector firing level on       | at most     | 1.065  | 1.066  | 1.136  | V      | schematic       | met, worst at ff speed=0 |
+|                         | \|y2\|, below the OTA2 output  | 1.15        |        |        |        |        |                 |                          |
+|                         | limit near 1.2 V               |             |        |        |        |        |                 |                          |
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
 
 The figure below shows the DC rows. The sign-off values hold each run's reading
 error, not the reading itself, so the error is plotted against the input.
@@ -285,34 +293,63 @@ error, not the reading itself, so the error is plotted against the input.
    :align: center
 
    DC reading error in FS against the DC input, 256-cycle average, from the dc
-   bench of the jasrez run (schematic): dc_corners at every corner and speed
-   (filled fast, open slow, spread sideways to stay legible) and dc_typical
-   over five mismatch samples at tt fast. The runs at +-0.8 FS (detector_quiet)
-   record overload resets, not an error: 0 at tt speed=1 vin=-0.8, 0 at tt
-   speed=1 vin=0.8.
+   bench of the jasrez run (extracted INT1, other blocks schematic): dc_corners
+   at every corner and speed (filled fast, open slow, spread sideways to stay
+   legible) and dc_typical over five mismatch samples at tt fast. The runs at
+   +-0.8 FS (detector_quiet) record overload resets, not an error: 0 at tt
+   speed=1 vin=-0.8, 0 at tt speed=1 vin=0.8.
 
 The figure below shows the settling step of INT1 in the int1 configuration at
-ss, fast speed and 85 C, its worst settle_fast run.
+ss, fast speed and 85 C.
 
 .. figure:: plot_int1_step.png
    :align: center
 
    INT1 step of 0.5 V differential in the int1 bench, from the int1 run
-   spec/int1/ss_speed_1_temp_85 (extracted INT1 with the other blocks as
-   schematics). Left, y1 over the step cycle with phi2e; right, the distance
-   from the final value during phi2e, settling to 0.1 % in 39.8 ns (limit 40
-   ns).
+   spec/int1/ss_speed_1_temp_85 (extracted INT1, alone with bench sources).
+   Left, y1 over the step cycle with phi2e; right, the distance from the final
+   value during phi2e, settling to 0.1 % in 31.1 ns (limit 40 ns).
+
+4.3 Offset and gain error
+-------------------------
+
+The modulator has no trim, so the offset below is untrimmed. It is referred to
+the input and taken from the dc_typical runs (tt, fast speed, 256-cycle
+average) of each mismatch sample as the mean of the reading errors at +0.3 and
+-0.3 FS. The gain error follows from the difference of the two readings. One FS
+is 1 V differential, and one step of the 256-cycle reading is 1/128 FS (7.8
+mV), which bounds the resolution of both figures. The table below gives each
+sample.
+
++--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
+| Sample | Reading at +0.3 FS | Reading at -0.3 FS | Offset (mV) | Gain error (%) | Netlist                                |
++========+====================+====================+=============+================+========================================+
+| 1      | 0.31250            | -0.31250           | 0.00        | 4.17           | extracted INT1, other blocks schematic |
++--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
+| 2      | 0.31250            | -0.31250           | 0.00        | 4.17           | extracted INT1, other blocks schematic |
++--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
+| 3      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, other blocks schematic |
++--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
+| 4      | 0.31250            | -0.31250           | 0.00        | 4.17           | extracted INT1, other blocks schematic |
++--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
+| 5      | 0.31250            | -0.30469           | 3.91        | 2.86           | extracted INT1, other blocks schematic |
++--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
 
 5. Model
 ========
 
 The Python model runs the loop equations with finite OTA gain, settling with
 slew, output limits, the overload reset, comparator offset and hysteresis, and
-noise. Its block figures come from block simulations on the schematic at the
-same corner and speed, made by the model bench of the jasrez sign-off run, and
-its capacitors from the same netlist. SNDR is measured over 65536 samples of a
--6 dBFS tone in bin 341 with a Hann window, and the judged figure averages the
-noise power of 16 fixed start states.
+noise. Its block figures come from block simulations at the same corner and
+speed, made by the model bench of the jasrez sign-off run: settling, slew and
+limits of both integrators with the extracted INT1, OTA1's DC gain and .noise
+on its schematic (whose devices the merged extraction holds unchanged), and the
+comparator offset as |mean| + 3 sigma of twelve seeded mismatch samples, run at
+both signs with the worse one judged. Its capacitors come from the same
+netlist, the extracted INT1 with the wiring between each capacitor's plates.
+SNDR is measured over 65536 samples of a -6 dBFS tone in bin 341 with a Hann
+window, and the judged figure averages the noise power of 16 fixed start
+states.
 
 ngspice has no periodic noise analysis and its devices are silent in transient.
 The noise is therefore an estimate from .noise and the sampling capacitors,
@@ -331,30 +368,30 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 +==========================+========+=========+=========+=========+=========+=========+=========+
 | Clock period             | ns     | 100     | 400     | 100     | 400     | 100     | 400     |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| Time left in phi2 after  | ns     | 46.25   | 195     | 44.75   | 194     | 47      | 196     |
+| Time left in phi2 after  | ns     | 45.75   | 194     | 44.25   | 193     | 46.75   | 196     |
 | the kick                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 DC gain             | dB     | 72.95   | 70.77   | 72.57   | 69.9    | 72.69   | 70.65   |
+| OTA1 DC gain             | dB     | 72.86   | 71.36   | 72.52   | 70.57   | 72.52   | 71.25   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 time constant       | ns     | 1.44    | 3.485   | 2.663   | 5.716   | 1.249   | 3.42    |
+| OTA1 time constant       | ns     | 1.655   | 5.305   | 2.96    | 6.468   | 1.519   | 4.998   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 slew rate           | V/us   | 89.62   | 24.5    | 81.97   | 21.58   | 101.8   | 27.53   |
+| OTA1 slew rate           | V/us   | 84.9    | 23.73   | 79.02   | 22.09   | 94.11   | 25.95   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 output limit        | V      | 1.459   | 1.251   | 1.455   | 1.322   | 1.419   | 1.186   |
+| OTA1 output limit        | V      | 1.482   | 1.276   | 1.456   | 1.332   | 1.48    | 1.217   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | OTA2 DC gain             | dB     | 70.38   | 66.87   | 69.93   | 65.61   | 70.63   | 67.37   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 time constant       | ns     | 2.338   | 5.032   | 3.971   | 6.557   | 2.082   | 7.27    |
+| OTA2 time constant       | ns     | 2.411   | 5.058   | 4.003   | 6.68    | 2.307   | 5.625   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 slew rate           | V/us   | 74.18   | 19.8    | 63.87   | 18      | 85.02   | 22.79   |
+| OTA2 slew rate           | V/us   | 70.2    | 18.93   | 61.42   | 17.01   | 77.87   | 21.26   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 output limit        | V      | 1.412   | 1.199   | 1.437   | 1.303   | 1.369   | 1.146   |
+| OTA2 output limit        | V      | 1.413   | 1.204   | 1.429   | 1.287   | 1.377   | 1.116   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| Comparator offset        | mV     | 0       | 0       | 0       | 0       | 0       | 0       |
+| Comparator offset        | mV     | 8.518   | 8.559   | 8.773   | 8.558   | 8.486   | 8.559   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Comparator hysteresis    | mV     | 0.2225  | 0.2244  | 0.2225  | 0.2244  | 0.2225  | 0.2244  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 noise,              | uV rms | 343.9   | 310     | 303.7   | 264     | 400.8   | 360.5   |
+| INT1 noise,              | uV rms | 346.7   | 313.3   | 308.1   | 268.5   | 404.1   | 364.8   |
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -362,17 +399,17 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, 16 start states    | dB     | 58.36   | 58.37   | 58.39   | 58.62   | 58.49   | 58.36   |
+| SNDR, 16 start states    | dB     | 58.3    | 58.39   | 58.43   | 58.37   | 58.26   | 58.21   |
 | averaged                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, worst single       | dB     | 57.75   | 57.56   | 57.89   | 58.04   | 58.07   | 57.78   |
+| SNDR, worst single       | dB     | 57.6    | 58.02   | 57.8    | 57.73   | 57.5    | 57.73   |
 | record                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, best single record | dB     | 58.86   | 58.72   | 58.97   | 59.31   | 59.01   | 59.2    |
+| SNDR, best single record | dB     | 58.77   | 58.95   | 58.83   | 59.11   | 58.76   | 58.66   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 peak                | V      | 0.3224  | 0.3223  | 0.3219  | 0.3222  | 0.3228  | 0.3215  |
+| INT1 peak                | V      | 0.3235  | 0.3239  | 0.324   | 0.3225  | 0.3239  | 0.3217  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT2 peak                | V      | 0.4839  | 0.4817  | 0.4813  | 0.4819  | 0.4839  | 0.4784  |
+| INT2 peak                | V      | 0.4929  | 0.4958  | 0.4952  | 0.4914  | 0.4947  | 0.4889  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Overload resets          |        | 0       | 0       | 0       | 0       | 0       | 0       |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -388,9 +425,9 @@ noise seeds and effects. The table below gives the spread.
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 | Corner  | Run                   | States | Min (dB) | Mean (dB) | Max (dB) | Judged (dB) |
 +=========+=======================+========+==========+===========+==========+=============+
-| tt fast | spec/model/tt_speed_1 | 50     | 57.69    | 58.37     | 58.93    | 58.36       |
+| tt fast | spec/model/tt_speed_1 | 50     | 57.84    | 58.42     | 59.39    | 58.30       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
-| tt slow | spec/model/tt_speed_0 | 50     | 57.56    | 58.38     | 59.26    | 58.37       |
+| tt slow | spec/model/tt_speed_0 | 50     | 57.70    | 58.39     | 59.03    | 58.39       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 
 5.3 Spectra
@@ -402,7 +439,7 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, fast speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_1: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (156.25 kHz). This record reads 58.7 dB SNDR
+   is the band edge at fs/64 (156.25 kHz). This record reads 58.6 dB SNDR
    (model).
 
 .. figure:: plot_spectrum_slow.png
@@ -411,33 +448,33 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, slow speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_0: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (39.06 kHz). This record reads 58.5 dB SNDR
+   is the band edge at fs/64 (39.06 kHz). This record reads 58.1 dB SNDR
    (model).
 
 5.4 Agreement with the transistors
 ----------------------------------
 
-The agreement bench runs the whole modulator on transistors (schematic) and the
-model on the same -6 dBFS sine, and compares the RMS swing of the first
-integrator. It also prints the RMS residual of each cycle's change of y1
-against b x - a v - g y2. The table below gives both from each run of the
-bench.
+The agreement bench runs the whole modulator on transistors (extracted INT1,
+other blocks schematic) and the model on the same -6 dBFS sine, and compares
+the RMS swing of the first integrator. It also prints the RMS residual of each
+cycle's change of y1 against b x - a v - g y2. The table below gives both from
+each run of the bench.
 
 +---------------------------+----------+-------------+------------+----------+
-| Run                       | Model y1 | Schematic   | Difference | Residual |
+| Run                       | Model y1 | Transistor  | Difference | Residual |
 |                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     |
 +===========================+==========+=============+============+==========+
-| spec/agreement/ff_speed_0 | 119.6    | 116.0       | 3.09       | 0.063    |
+| spec/agreement/ff_speed_0 | 120.9    | 119.4       | 1.29       | 0.187    |
 +---------------------------+----------+-------------+------------+----------+
-| spec/agreement/ff_speed_1 | 119.9    | 118.5       | 1.19       | 0.066    |
+| spec/agreement/ff_speed_1 | 119.8    | 119.8       | 0.05       | 0.193    |
 +---------------------------+----------+-------------+------------+----------+
-| spec/agreement/ss_speed_0 | 116.3    | 116.2       | 0.09       | 0.048    |
+| spec/agreement/ss_speed_0 | 119.3    | 120.7       | 1.13       | 0.198    |
 +---------------------------+----------+-------------+------------+----------+
-| spec/agreement/ss_speed_1 | 118.1    | 121.3       | 2.68       | 0.055    |
+| spec/agreement/ss_speed_1 | 119.8    | 120.2       | 0.34       | 0.216    |
 +---------------------------+----------+-------------+------------+----------+
-| spec/agreement/tt_speed_0 | 117.0    | 117.5       | 0.49       | 0.078    |
+| spec/agreement/tt_speed_0 | 118.7    | 118.6       | 0.08       | 0.157    |
 +---------------------------+----------+-------------+------------+----------+
-| spec/agreement/tt_speed_1 | 119.0    | 118.3       | 0.54       | 0.076    |
+| spec/agreement/tt_speed_1 | 119.9    | 121.6       | 1.42       | 0.151    |
 +---------------------------+----------+-------------+------------+----------+
 
 6. Layout of the first integrator
@@ -445,30 +482,29 @@ bench.
 
 The first integrator (INT1) is drawn: OTA1, its transmission gates and a
 common-centroid MIM capacitor array. The int1 configuration's sign-off run
-checks it with DRC, LVS and extraction, and simulates the extracted INT1 in the
-int1 bench with the other blocks as schematics. The table below gives the
-results.
+checks it with DRC, LVS and extraction, and simulates the extracted INT1 alone
+in the int1 bench, fed by bench sources that stand for the other blocks. The
+whole-modulator benches simulate the same extracted INT1. The table below gives
+the results.
 
-+------------+----------------------------------------+------------------------------------------+
-| Check      | Result                                 | Notes                                    |
-+============+========================================+==========================================+
-| Area       | 69300 um2 (0.0693 mm2)                 |                                          |
-+------------+----------------------------------------+------------------------------------------+
-| DRC        | pass; int1: no violation               | not laid out, so not checked: ota1,      |
-|            |                                        | int1_network, int1_array, ota2, int2 and |
-|            |                                        | 5 more; density rules run only on cells  |
-|            |                                        | with density = true; antenna rules are   |
-|            |                                        | not run                                  |
-+------------+----------------------------------------+------------------------------------------+
-| LVS        | pass; int1: 901 devices and 24         | not laid out, so not checked: ota1,      |
-|            | ports match                            | int1_network, int1_array, ota2, int2 and |
-|            |                                        | 5 more                                   |
-+------------+----------------------------------------+------------------------------------------+
-| Extraction | pass; int1: 3971 fF and 0              | not laid out, so not checked: ota1,      |
-|            | resistors of wiring in                 | int1_network, int1_array, ota2, int2 and |
-|            | build/signoff/int1/netlists/int1.spice | 5 more; wire resistance is extracted     |
-|            |                                        | only where parasitics = "rc"             |
-+------------+----------------------------------------+------------------------------------------+
++------------+----------------------------------------+-----------------------------------------+
+| Check      | Result                                 | Notes                                   |
++============+========================================+=========================================+
+| Area       | 69300 um2 (0.0693 mm2)                 |                                         |
++------------+----------------------------------------+-----------------------------------------+
+| DRC        | pass; int1: no violation               | not laid out, so not checked: ota1,     |
+|            |                                        | int1_network, int1_array; density rules |
+|            |                                        | run only on cells with density = true;  |
+|            |                                        | antenna rules are not run               |
++------------+----------------------------------------+-----------------------------------------+
+| LVS        | pass; int1: 901 devices and 24         | not laid out, so not checked: ota1,     |
+|            | ports match                            | int1_network, int1_array                |
++------------+----------------------------------------+-----------------------------------------+
+| Extraction | pass; int1: 3958 fF and 0              | not laid out, so not checked: ota1,     |
+|            | resistors of wiring in                 | int1_network, int1_array; wire          |
+|            | build/signoff/int1/netlists/int1.spice | resistance is extracted only where      |
+|            |                                        | parasitics = "rc"                       |
++------------+----------------------------------------+-----------------------------------------+
 
 .. figure:: int1_layout.png
    :align: center
@@ -484,8 +520,8 @@ is signed off. The two runs ended as follows.
 
 ::
 
-   SIGNOFF PASS jasrez: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
-   SIGNOFF OPEN int1 (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
+   SIGNOFF PASS jasrez: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals
 
 The table below lists each check of both runs, with its notes on what it did
 not cover.
@@ -493,7 +529,8 @@ not cover.
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | Run    | Check           | Status | Items    | Notes                                                    |
 +========+=================+========+==========+==========================================================+
-| jasrez | lock            | n/a    |          | there is no ../shared/lock, so nothing was compared      |
+| jasrez | lock            | pass   | 2 of 2   |                                                          |
+|        |                 |        | passed   |                                                          |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | jasrez | logic, liberty, | n/a    |          | no Liberty is given, and [[spec]] rows judge the model:  |
 |        | arcs, reference |        |          | the modulator is an analog macro; its rows are judged by |
@@ -501,27 +538,27 @@ not cover.
 |        |                 |        |          | Liberty                                                  |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | jasrez | spec            | pass   | 22 of 22 | dc_typical: the specification names the typical corner   |
-|        |                 |        | passed   | for this row; clockgen, bias, int1, int2, comparator and |
-|        |                 |        |          | 1 more: simulated from the SPICE netlist, with no layout |
-|        |                 |        |          | extracted; comparator, clockgen, bias, int1, int2 and 1  |
-|        |                 |        |          | more: simulated from the SPICE netlist, with no layout   |
-|        |                 |        |          | extracted; ota1, int1_network, int2_network: simulated   |
-|        |                 |        |          | from the SPICE netlist, with no layout extracted; ota2,  |
-|        |                 |        |          | int2_network, int1_network, comparator, detector:        |
-|        |                 |        |          | simulated from the SPICE netlist, with no layout         |
-|        |                 |        |          | extracted; power_fast: the specification names the       |
-|        |                 |        |          | typical corner for power; power_slow: the specification  |
-|        |                 |        |          | names the typical corner for power; stretch row          |
-|        |                 |        |          | sndr_stretch, missed on the schematic: 58.362 dB (at     |
-|        |                 |        |          | least 64) at tt speed=1; 2 values from 58.362 to 58.365, |
-|        |                 |        |          | 2 outside; detector_quiet: the detector's legal-input    |
-|        |                 |        |          | check is run at typical; clockgen, int1_network,         |
-|        |                 |        |          | int2_network, detector, comparator: simulated from the   |
-|        |                 |        |          | SPICE netlist, with no layout extracted; clockgen,       |
+|        |                 |        | passed   | for this row; clockgen, bias, int2, comparator,          |
 |        |                 |        |          | detector: simulated from the SPICE netlist, with no      |
-|        |                 |        |          | layout extracted; not run, as no row uses them:          |
-|        |                 |        |          | comparator; the project's own commands, whose figures    |
-|        |                 |        |          | are taken as printed: model                              |
+|        |                 |        |          | layout extracted; ota1, int1_network, int2_network:      |
+|        |                 |        |          | simulated from the SPICE netlist, with no layout         |
+|        |                 |        |          | extracted; ota2, int2_network, int1_network, comparator, |
+|        |                 |        |          | detector: simulated from the SPICE netlist, with no      |
+|        |                 |        |          | layout extracted; power_fast: the specification names    |
+|        |                 |        |          | the typical corner for power; power_slow: the            |
+|        |                 |        |          | specification names the typical corner for power;        |
+|        |                 |        |          | clockgen, bias, ota1, int1_network, int1_array and 3     |
+|        |                 |        |          | more: simulated from the SPICE netlist, with no layout   |
+|        |                 |        |          | extracted; stretch row sndr_stretch, missed on the       |
+|        |                 |        |          | schematic: 58.3 dB (at least 64) at tt speed=1; 2 values |
+|        |                 |        |          | from 58.3 to 58.392, 2 outside; detector_quiet: the      |
+|        |                 |        |          | detector's legal-input check is run at typical;          |
+|        |                 |        |          | clockgen, int1_network, int2_network, detector,          |
+|        |                 |        |          | comparator: simulated from the SPICE netlist, with no    |
+|        |                 |        |          | layout extracted; clockgen, detector: simulated from the |
+|        |                 |        |          | SPICE netlist, with no layout extracted; not run, as no  |
+|        |                 |        |          | row uses them: comparator; the project's own commands,   |
+|        |                 |        |          | whose figures are taken as printed: model                |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | jasrez | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
@@ -530,25 +567,24 @@ not cover.
 | jasrez | faults          | pass   | 2 of 2   |                                                          |
 |        |                 |        | passed   |                                                          |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | lock            | n/a    |          | there is no ../shared/lock, so nothing was compared      |
+| int1   | lock            | pass   | 2 of 2   |                                                          |
+|        |                 |        | passed   |                                                          |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | int1   | drc             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        | passed   | int1_array, ota2, int2 and 5 more; density rules run     |
-|        |                 |        |          | only on cells with density = true; antenna rules are not |
-|        |                 |        |          | run                                                      |
+|        |                 |        | passed   | int1_array; density rules run only on cells with density |
+|        |                 |        |          | = true; antenna rules are not run                        |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | int1   | lvs             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        | passed   | int1_array, ota2, int2 and 5 more                        |
+|        |                 |        | passed   | int1_array                                               |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | int1   | pex             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        | passed   | int1_array, ota2, int2 and 5 more; wire resistance is    |
-|        |                 |        |          | extracted only where parasitics = "rc"                   |
+|        |                 |        | passed   | int1_array; wire resistance is extracted only where      |
+|        |                 |        |          | parasitics = "rc"                                        |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | int1   | lef             | n/a    |          | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        |          | int1_array, ota2, int2 and 5 more; no block is handed    |
-|        |                 |        |          | over with a LEF                                          |
+|        |                 |        |          | int1_array; no block is handed over with a LEF           |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | spec            | open   | 3 of 5   | decks with kit devices that are in no layout: int1 (3);  |
+| int1   | spec            | pass   | 5 of 5   | decks with kit devices that are in no layout: int1 (21); |
 |        |                 |        | passed   | mismatch was not simulated                               |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | int1   | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
@@ -565,66 +601,31 @@ runs gave the results below.
 +--------+---------------------+--------+---------------------------------------------------------+
 | Run    | Fault               | Status | Result                                                  |
 +========+=====================+========+=========================================================+
-| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 7 of 12 runs gave no value:  |
+| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 8 of 12 runs gave no value:  |
 |        |                     |        | at tt speed=0 temp=-40, the measure fca, fcb, fcr found |
 |        |                     |        | nothing, and other figures rest on it                   |
 +--------+---------------------+--------+---------------------------------------------------------+
-| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.149 dB (at least 58) at ss      |
+| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 54.823 dB (at least 58) at ff      |
 |        |                     |        | speed=1                                                 |
 +--------+---------------------+--------+---------------------------------------------------------+
 | int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14 |
 |        |                     |        | in the schematic (parallel ones as one)                 |
 +--------+---------------------+--------+---------------------------------------------------------+
 
-The items below did not pass in these runs.
-
-+------+-------------+--------+----------------------------------------+--------------------------------------+
-| Run  | Item        | Status | Result                                 | Open item                            |
-+======+=============+========+========================================+======================================+
-| int1 | settle_fast | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
-|      |             |        | detector has no layout yet; met on the | the comparator, the detector, the    |
-|      |             |        | schematic                              | clock generator and the bias bank,   |
-|      |             |        |                                        | which are not drawn; with INT1       |
-|      |             |        |                                        | extracted and those as schematics it |
-|      |             |        |                                        | reads 22.3 to 39.8 ns (limit 40)     |
-+------+-------------+--------+----------------------------------------+--------------------------------------+
-| int1 | settle_slow | fail   | comparator, clockgen, bias, int2,      | the int1 bench also simulates INT2,  |
-|      |             |        | detector has no layout yet; met on the | the comparator, the detector, the    |
-|      |             |        | schematic                              | clock generator and the bias bank,   |
-|      |             |        |                                        | which are not drawn; with INT1       |
-|      |             |        |                                        | extracted and those as schematics it |
-|      |             |        |                                        | reads 73.4 to 133.4 ns (limit 160)   |
-+------+-------------+--------+----------------------------------------+--------------------------------------+
-
 The open items below stand in the project's pending list, with the reason given
 there and the state of the row in these runs. No release is cut while one
 stands.
 
-+-----------------------+----------------------------------------------------+--------------------------------+
-| Item                  | Reason                                             | In these runs                  |
-+=======================+====================================================+================================+
-| int1:spec:settle_fast | the int1 bench also simulates INT2, the            | open: comparator, clockgen,    |
-|                       | comparator, the detector, the clock generator and  | bias, int2, detector has no    |
-|                       | the bias bank, which are not drawn; with INT1      | layout yet; met on the         |
-|                       | extracted and those as schematics it reads 22.3 to | schematic                      |
-|                       | 39.8 ns (limit 40)                                 |                                |
-+-----------------------+----------------------------------------------------+--------------------------------+
-| int1:spec:settle_slow | the int1 bench also simulates INT2, the            | open: comparator, clockgen,    |
-|                       | comparator, the detector, the clock generator and  | bias, int2, detector has no    |
-|                       | the bias bank, which are not drawn; with INT1      | layout yet; met on the         |
-|                       | extracted and those as schematics it reads 73.4 to | schematic                      |
-|                       | 133.4 ns (limit 160)                               |                                |
-+-----------------------+----------------------------------------------------+--------------------------------+
-| int1_in_modulator     | the whole-modulator benches still simulate the     | a project item, not a sign-off |
-|                       | INT1 schematic: the extracted INT1 costs 1.22 s a  | row                            |
-|                       | dc cycle against 0.66 s (tt, fast), and CI already |                                |
-|                       | passes its CPU-time aim (ci_cost)                  |                                |
-+-----------------------+----------------------------------------------------+--------------------------------+
-| ci_cost               | the sign-off of both configurations took 41 min    | a project item, not a sign-off |
-|                       | and about 300 CPU min on 8 cores (jasrez 249, int1 | row                            |
-|                       | 49) against 30 min and 200 CPU min: the dc bench   |                                |
-|                       | is 124 CPU min (24 runs of 320 cycles at 0.85 s a  |                                |
-|                       | cycle fast and 1.3 s slow under full load) and the |                                |
-|                       | agreement bench 34; no locked row or lead-in has   |                                |
-|                       | been cut                                           |                                |
-+-----------------------+----------------------------------------------------+--------------------------------+
++---------+----------------------------------------------------+--------------------------------+
+| Item    | Reason                                             | In these runs                  |
++=========+====================================================+================================+
+| ci_cost | .ci/run on a clean clone of revision 5dcb983 took  | a project item, not a sign-off |
+|         | 88.1 min and 676 CPU min on an 8-core 2 GHz        | row                            |
+|         | machine, where each whole-modulator bench took 2.8 |                                |
+|         | to 3.5 times the CPU seconds a cycle of the 217.6  |                                |
+|         | CPU-minute run on the earlier machine (dc, fast:   |                                |
+|         | 3.13 against 1.06 s); the dc bench's 24 runs of    |                                |
+|         | 288 cycles are 373 of the 676 minutes, and the     |                                |
+|         | merged extracted INT1 costs what its schematic     |                                |
+|         | does (design notes 9.3)                            |                                |
++---------+----------------------------------------------------+--------------------------------+

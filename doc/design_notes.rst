@@ -511,7 +511,9 @@ The detector bench keeps reltol=1e-4: at the default its firing level moved
 by 41 to 55 mV.
 
 The next CI run (revision 0e85cd3) ran on another machine, eight 2 GHz
-cores, and took 85.4 minutes and 651 CPU minutes, with the same verdicts.
+cores, and took 85.4 minutes and 651 CPU minutes, with the same verdicts;
+the run of revision 5dcb983 (9.6) took 88.1 minutes and 676 CPU minutes
+there and ended SIGNOFF PASS for both configurations.
 There each whole-modulator bench took 2.8 to 3.5 times the CPU seconds a
 cycle of the 217.6-minute run (dc, fast: 2.97 against 1.06 s), and a
 40-cycle dc run at tt, fast took 61 CPU s alone and 95 to 103 CPU s with

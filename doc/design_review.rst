@@ -261,7 +261,10 @@ The table below lists every finding and where it stands.
        mult (102 MOSFETs), a 32-cycle lead-in checked by the start-up
        criteria, a 5 ns maximum step at slow speed, and an int1 bench without
        the other blocks. The whole-modulator configuration takes the
-       extracted INT1.
+       extracted INT1, which now costs what the schematic does a cycle. The
+       200 CPU-minute budget is not met: CI took 651 CPU minutes on an
+       8-core 2 GHz machine, about three times the 217.6 of the earlier
+       machine, and stands in the pending list as ci_cost.
      - Every row of the jasrez configuration on the extracted INT1; the
        README's cost table.
    * - U4

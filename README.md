@@ -25,76 +25,88 @@ edge, so no active summer is needed.
 
 ## 1. Status
 
-The whole modulator runs on transistors (schematic with junction areas and
-estimated wire loads) at every corner, with an overload detector that resets
-both integrators for one cycle when |y2| passes about 1.1 V. The Python loop
+The whole modulator runs on transistors at every corner, with an overload
+detector that resets both integrators for one cycle when |y2| passes about
+1.1 V. The first integrator (INT1) is drawn: zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match, and the extracted INT1
+(Magic's netlist with its parallel fingers and MIM units merged) is what
+every bench simulates, alone in the int1 bench and inside the whole modulator
+in the dc, overload, start-up, agreement and model benches. The other blocks
+are schematics with junction areas and estimated wire loads. The Python loop
 model (`model/`) takes its block figures from simulations that its own bench
-makes at each corner and speed, and gives the SNDR row. The first integrator
-(INT1) is drawn: zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, and an LVS match (`signoff run signoff/int1.toml`). The
-whole-modulator benches still simulate the INT1 schematic, because the
-extracted INT1 costs about twice as much a cycle and CI would pass its
-CPU-time aim (section 5). `signoff run` ends SIGNOFF PASS for the whole
-modulator (kind models, schematic and model) and SIGNOFF OPEN for the drawn
-INT1: every row that is not met, and every part not built, stands in
-`signoff/pending` with its figure and reason. Only SIGNOFF PASS is signed
-off. The datasheet is `doc/datasheet.rst`.
+makes at each corner and speed, and gives the SNDR row.
+
+`signoff run` ends SIGNOFF PASS for the drawn INT1 (int1 configuration) and
+for the whole modulator (jasrez configuration): every row of the
+specification and of the project's own is met (section 2). Only SIGNOFF
+PASS is signed off. One item of the project's own stays open in
+`signoff/pending`: CI takes more CPU time than a 2-core machine can give it
+in CI's 120 minutes (section 5). The datasheet is `doc/datasheet.rst`.
 
 ## 2. Results
 
 The table below gives the worst figure of each row of the specification over
 the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C) from the
 `signoff run` of each configuration in `.ci/run` on a clean clone of this
-revision. The Netlist column
-says what was simulated: the transistor rows run the schematic, the settle
-rows of the int1 configuration run the extracted INT1 with the other blocks
-as schematics, and the model rows run the loop model on block figures taken
-from the schematic at the same corner and speed.
+revision. The Netlist column says what was simulated: "extracted INT1" is
+the extracted INT1 among the other blocks' schematics, which signoff's own
+table reports as met on the schematic because those blocks have no layout,
+and "extracted INT1 alone" is the int1 bench. The Margin column is
+(limit - worst) / limit, with the sign that makes a met row positive.
 
-| Row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| dc_typical | 0.02 FS | 0.0125 FS | tt fast, 5 mismatch samples | schematic | met |
-| dc_corners | 0.02 FS | 0.0125 FS | every corner and speed | schematic | met |
-| int1_swing | 0.6 V | 0.352 V | ff fast, vin -0.3 | schematic | met |
-| int2_swing | 0.6 V | 0.372 V | ff fast, vin -0.3 | schematic | met |
-| overload_recovery | 20 cycles | 9 cycles | ss fast, vin -1.2 | schematic | met |
-| startup | 50 cycles | 3 cycles | ss slow | schematic | met |
-| settle_fast | 40 ns | 33.0 ns | ss fast, -40 C | schematic | met |
-| settle_fast | 40 ns | 39.8 ns | ss fast, 85 C | extracted INT1 | pending (other cells not drawn) |
-| settle_slow | 160 ns | 102.3 ns | ss slow, 85 C | schematic | met |
-| settle_slow | 160 ns | 133.4 ns | ss slow, 85 C | extracted INT1 | pending (other cells not drawn) |
-| ota1_pm_dm | 60 deg | 78.0 deg | ff slow, -40 C | schematic | met |
-| ota1_pm_cm | 50 deg | 94.5 deg | ss slow, 85 C | schematic | met |
-| ota2_pm_dm | 60 deg | 66.0 deg | ff slow, -40 C | schematic | met |
-| ota2_pm_cm | 50 deg | 87.9 deg | tt fast, 85 C | schematic | met |
-| power_fast | 1.8 mW | 1.11 mW | tt fast | schematic | met |
-| power_slow | 0.55 mW | 0.284 mW | tt slow | schematic | met |
-| sndr | 58 dB | 58.36 dB | ff slow (58.36 to 58.62 dB over six runs) | model | met |
-| agreement | 10 % | 3.09 % | ff slow | model and schematic | met |
-| sndr_stretch | 64 dB | 58.36 dB | tt fast | model | stretch, missed |
+| Row | Limit | Worst | Where | Netlist | Margin | Status |
+|---|---|---|---|---|---|---|
+| dc_typical | 0.02 FS | 0.0125 FS | tt fast, 5 mismatch samples | extracted INT1 | 38 % | met |
+| dc_corners | 0.02 FS | 0.0125 FS | tt slow, vin -0.3 | extracted INT1 | 38 % | met |
+| int1_swing | 0.6 V | 0.324 V | tt slow, vin +0.3 | extracted INT1 | 46 % | met |
+| int2_swing | 0.6 V | 0.393 V | ss slow, vin +0.3 | extracted INT1 | 35 % | met |
+| overload_recovery | 20 cycles | 3 cycles | ff fast, vin +1.2 | extracted INT1 | 85 % | met |
+| startup | 50 cycles | 3 cycles | ss slow | extracted INT1 | 94 % | met |
+| settle_fast | 40 ns | 32.5 ns | ss fast, -40 C | extracted INT1 alone | 19 % | met |
+| settle_slow | 160 ns | 97.3 ns | ss slow, 85 C | extracted INT1 alone | 39 % | met |
+| ota1_pm_dm | 60 deg | 78.7 deg | ff slow, -40 C | schematic | 31 % | met |
+| ota1_pm_cm | 50 deg | 94.7 deg | ss slow, 85 C | schematic | 89 % | met |
+| ota2_pm_dm | 60 deg | 66.0 deg | ff slow, -40 C | schematic | 10 % | met |
+| ota2_pm_cm | 50 deg | 87.9 deg | tt fast, 85 C | schematic | 76 % | met |
+| power_fast | 1.8 mW | 1.39 mW | tt fast | extracted INT1 | 23 % | met |
+| power_slow | 0.55 mW | 0.353 mW | tt slow | extracted INT1 | 36 % | met |
+| sndr | 58 dB | 58.21 dB | ff slow (58.21 to 58.43 dB over six runs) | model, extracted INT1 | 0.4 % | met |
+| agreement | 10 % | 1.42 % | tt fast | model against extracted INT1 | 86 % | met |
+| sndr_stretch | 64 dB | 58.30 dB | tt fast | model, extracted INT1 | -8.9 % | stretch, missed |
 
-The project's own rows are met in the same runs: no detector reset in the dc
-test at +-0.3 FS at any corner and speed, nor at +-0.8 FS at tt; detector
-firing level 1.065 to 1.136 V (window 1.02 to 1.15 V); a bit margin of 46 ns
-or more before phi1e falls (limit 10 ns); and an RMS residual of the
-per-cycle change of y1 against b x - a v - g y2 of 0.048 to 0.078 mV (limit
-0.25 mV, half of the 0.51 mV that a second Cg unit adds). The extracted INT1
-settles in 22.3 to 39.8 ns fast and 73.4 to 133.4 ns slow; the fast figure at
-ss, 85 C leaves 0.2 ns of margin.
+The rows of the project's own, in the same runs:
+
+| Row | Limit | Worst | Netlist | Status |
+|---|---|---|---|---|
+| settle_fast_margin | 36 ns | 32.5 ns | extracted INT1 alone | met |
+| settle_slow_margin | 144 ns | 97.3 ns | extracted INT1 alone | met |
+| dc_resets, detector_quiet | 0 resets | 0 | extracted INT1 | met |
+| detector_threshold_low, _high | 1.02 to 1.15 V | 1.065 to 1.136 V | schematic | met |
+| bit_margin | 10 ns | 46.2 ns | schematic | met |
+| agreement_residual | 0.25 mV | 0.216 mV (0.151 to 0.216) | model against extracted INT1 | met |
+
+The extracted DAC bottom plates couple 8.15 fF more into the crossed
+summing nodes than into the direct ones, so y1 carries f v = 0.38 mV of
+the bit that the DAC holds at the end of phi1, where INT2 samples it. The
+model reads that wiring from the extraction and carries the term, and the
+agreement residual takes its change from cycle to cycle; without it the
+residual read 0.42 to 0.55 mV (design notes 9.5 and 9.6). The same
+extraction adds wiring between each loop capacitor's plates, which the
+model reads; it leaves a DC gain of 1.013 (design notes 9.4), tabled per
+mismatch sample in the datasheet with the untrimmed offset.
 
 The sndr row is judged on the SNDR of the noise power averaged over 16 fixed
-start states, because one record is a chaotic draw. Over 50 start states at
-tt, single records read 57.6 to 58.9 dB (mean 58.4 dB) at fast speed and
-58.0 to 59.2 dB (mean 58.5 dB) at slow speed (`make model`, and the
-datasheet's Model section).
-The model's noise is an estimate from `.noise` of the OTAs and kT/C of the
-sampling capacitors, drawn as seeded white noise; ngspice devices are silent
-in transient.
+start states, because one record is a chaotic draw, with the comparator
+offset (|mean| + 3 sigma of twelve seeded mismatch samples, 8.5 to 8.8 mV)
+at both signs and the worse one judged. The model's noise is an estimate
+from `.noise` of the OTAs and kT/C of the sampling capacitors, drawn as
+seeded white noise; ngspice devices are silent in transient.
 
 Three planted faults are `[[fault]]` entries, each caught: OTA1 fold
 cascodes entered at L = 7 um (ota1_pm_dm), Cg entered as two units a side
-(sndr, 55.1 to 55.3 dB at every corner and speed), and missing bottom-plate vias on the lower rows of the
-INT1 capacitor array (LVS).
+in the INT1 array table, so that it is drawn and extracted twice as large
+(sndr, 54.8 to 55.0 dB at every corner and speed), and missing bottom-plate
+vias on the lower rows of the INT1 capacitor array (LVS).
 
 ## 3. Pins
 
@@ -124,49 +136,74 @@ make test
 ```
 
 The specification names NumPy and SciPy for the model; the model needs only
-NumPy, so SciPy is not installed. `make test` is the test command. It runs the pytest tests and `signoff run` on
+NumPy, so SciPy is not installed. `make test` is the test command. It prints `signoff/pending`, then runs the pytest tests and `signoff run` on
 every configuration in `signoff/`, and `.ci/run` calls it from a clean clone
 with an empty HOME. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS means signed off.
 
 | Target | Action |
 |---|---|
-| `make tables` | gm/ID tables from ngspice sweeps into `build/tables` |
+| `make tables` | gm/ID against ID/W with gm/gds, fT and Cgg/W for every device type and length of the cells, at two drain voltages and three corners, as CSV files in `build/tables` (reader and lookup in `tools/gmid_tables.py`) |
 | `make bench B=dc SPEED=slow CORNER=ss` | one bench through `signoff sim` (VIN= for dc and overload) |
-| `make test` | pytest, then `signoff run` |
-| `make layout` | INT1 GDS from layout/int1.py, extraction through `signoff extract`, the layout picture |
+| `make test` | prints `signoff/pending`, then pytest and `signoff run` |
+| `make layout` | INT1 GDS from layout/int1.py, extraction through `signoff extract`, the merged netlist, the layout picture |
+| `make merge-check` | operating points and the int1 step of the merged netlist against Magic's |
+| `make drive` | clock, bit, reset and bias drive figures that the int1 bench's sources stand for |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make model SPEED=slow CORNER=ss` | block characterisation and the model at one corner and speed, as in CI, then single records over 50 start states |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last sign-off run (needs matplotlib) |
 
 ## 5. Simulation cost
 
-Each run of a bench is one ngspice thread, and the whole-modulator benches
-use the KLU solver with a 2.5 ns maximum step. In the sign-off run of this
-revision, with eight runs at a time, a dc run of 320 cycles took about 270 s
-at fast speed and 410 s at slow speed (0.85 and 1.3 s a cycle). The dc bench
-took 124 CPU minutes in all (24 runs), the agreement bench 34, the int1 bench
-27 (12 runs), the start-up and overload benches 26, the model bench 5 and the
-remaining benches 27. The extracted INT1 cost 1.22 s a dc cycle against 0.66 s
-for the schematic (tt, fast, four runs at a time, before the KLU solver), so
-the whole-modulator benches keep the schematic. The crossings (`make
-crossings`) took 11 minutes on five cores.
+Each run of a bench is one ngspice thread. The whole-modulator benches use
+the KLU solver, a 2.5 ns maximum step at fast speed and 5 ns at slow speed,
+and a 32-cycle lead-in that their post scripts check against the start-up
+row's criteria. The table below gives the CPU seconds a cycle of each
+whole-modulator bench on one machine (eight 2 GHz cores): the mean over the
+runs of the sign-off run in CI with the extracted INT1, eight runs at a
+time, and single 40-cycle runs at tt of the same benches (the start-up
+bench with its supply ramp before them) with the extracted INT1 and with
+the INT1 schematic, seven runs at a time. A run's time is its wall-clock
+time with no more runs than cores.
 
-The whole CI (`.ci/run` from a clean clone, eight cores) took 45 minutes 49
-seconds of wall-clock time and 339 CPU minutes, and ended SIGNOFF PASS for
-jasrez and SIGNOFF OPEN for int1. That is over both aims of 30 minutes and
-200 CPU minutes, and stands in `signoff/pending` (ci_cost); no locked row and
-no lead-in has been cut.
+| Bench | Speed | Extracted INT1, CI | Extracted INT1, 40 cycles | INT1 schematic, 40 cycles |
+|---|---|---|---|---|
+| dc | fast | 3.13 s | 2.81 s | 2.82 s |
+| dc | slow | 3.57 s | 3.34 s | 3.69 s |
+| agreement | fast | 3.17 s | 3.49 s | 3.00 s |
+| agreement | slow | 3.44 s | 3.81 s | 3.24 s |
+| overload | fast | 2.78 s | 2.30 s | 2.86 s |
+| start-up | fast | 2.30 s | 1.70 s | 1.68 s |
+| start-up | slow | 3.29 s | 2.89 s | 2.60 s |
+
+Magic extracts the drawn INT1 as 299 MOSFET fingers and 918 MIM units
+against 125 MOSFETs in the schematic. Merged (`layout/merge_fingers.py`),
+it has 102 MOSFETs and 15 capacitor instances, with the same operating
+point and settling (`make merge-check`). On the machine of the earlier CI
+runs a 40-cycle dc run at tt, fast took 53.2 CPU s with Magic's netlist,
+33.8 s merged and 31.3 s with the INT1 schematic (design notes 9.1).
+
+The whole CI (`.ci/run` from a clean clone of revision 5dcb983, eight 2 GHz
+cores) took 88.1 minutes of wall-clock time and 676 CPU minutes (user
+plus system), and ended SIGNOFF PASS for both configurations. The dc bench
+took 373 CPU minutes (24 runs of 288 cycles, summed run times), the
+agreement bench 95, the overload and start-up benches 69, the int1 bench 34
+in both configurations, the model bench 19, and the remaining benches,
+faults and layout checks the rest. That is over the 200 CPU minutes that a
+2-core machine can give CI in its 120 minutes, so `ci_cost` stays in
+`signoff/pending`. On this machine each whole-modulator bench took 2.8 to
+3.5 times the CPU time a cycle that it took in an earlier CI run on another
+machine, where the whole CI took 217.6 CPU minutes (design notes 9.3).
 
 ## 6. Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 capacitor array, comparator, detector, clockgen, bias and the top level jasrez |
-| `layout/` | the INT1 capacitor table, its schematic generator, the gdstk layout script and the picture script |
+| `layout/` | the INT1 capacitor table, its schematic generator, the gdstk layout script, the merge of the extracted netlist and its check, and the picture script |
 | `benches/` | one ngspice deck a bench, the pin drive, and the post script `measure.py` |
 | `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement post script and the start-state study |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the jasrez and int1 configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the post scripts, the model and the datasheet script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the gm/ID table generator |
+| `tools/` | the gm/ID table generator and reader |
 | `doc/` | datasheet and its generator, design review, design notes, plots and the INT1 layout picture |
