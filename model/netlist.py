@@ -223,9 +223,9 @@ def coefficients(capacitors):
     # the summing nodes stay put, so Ci1 takes the charge that the plates'
     # half step of DAC_STEP_V / 2 moves through the wiring,
     #     f = DAC_STEP_V / 2 x (crossed - direct) / Ci1
-    feedthrough = result.setdefault("Cf1", 0.0)
-    if not math.isfinite(feedthrough):
-        raise NetlistError("DAC feedthrough capacitance is not finite")
+    feedthrough = result.get("Cf1")
+    if feedthrough is None or not math.isfinite(feedthrough):
+        raise NetlistError("DAC feedthrough capacitance Cf1 missing or not finite")
     result["f"] = DAC_STEP_V / 2 * feedthrough / result["Ci1"]
     return result
 
@@ -260,11 +260,11 @@ def parse_capacitors(text, source="netlist"):
                     f"{source}: {cell} {name} on {'-'.join(pair)} is {value * 1e15:.2f} fF, "
                     f"{'-'.join(pairs[0])} is {sides[0] * 1e15:.2f} fF")
         capacitors[name] = sides[0]
-    # the DAC feedthrough, net of crossed and direct pairs, where INT1 is flat
-    if "int1" in instances:
-        wiring = instances["int1"][1]
-        capacitors["Cf1"] = (sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_CROSSED)
-                             - sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_DIRECT))
+    # the DAC feedthrough, net of crossed and direct pairs, where INT1 is flat;
+    # none where only the schematic's array is there
+    wiring = instances["int1"][1] if "int1" in instances else []
+    capacitors["Cf1"] = (sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_CROSSED)
+                         - sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_DIRECT))
     return coefficients(capacitors)
 
 
