@@ -18,7 +18,7 @@ vin_overload := 1.2
 VIN          ?= $(vin_$(B))
 AT           := --at speed=$(SPEED_PIN) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: tables bench test crossings drive signoff model layout merge-check datasheet check-speed
+.PHONY: tables bench test crossings drive sine signoff model layout merge-check datasheet check-speed
 
 # -----------------------------------------------------------------------------
 # Design
@@ -53,6 +53,18 @@ crossings:
 drive:
 	signoff sim benches/drive.toml int1_drive --corner tt,ss,ff --at speed=0,1 \
 	  --at temp=-40,85 -j 6 --out build/drive
+
+# Long sine records on the whole modulator, outside CI: a tone near a third of
+# the band and one near a ninth (third harmonic in band, below the shaped
+# noise), 4096 cycles after the lead-in, beside the ideal loop's records of
+# the same length
+sine: check-speed
+	signoff sim benches/sine.toml sine --corner $(CORNER) --at speed=$(SPEED_PIN) \
+	  --at tone=21,7 --at record=4096 --at phase=0.7 -j 2 --out build/sine/$(CORNER)_$(SPEED)
+	for tone in 21 7; do \
+	  python3 model/study.py --ideal --netlist build/sine/$(CORNER)_$(SPEED)/spec/sine \
+	    --states 200 --length 4096 --tone $$tone || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Layout

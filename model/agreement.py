@@ -13,12 +13,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benches import measure  # noqa: E402
-from model import loop, netlist  # noqa: E402
+from model import loop, netlist, residual  # noqa: E402
 
 WINDOW = 256
 
 
-def cycle_samples(waves):
+def cycle_samples(waves, window=WINDOW):
     """Input, bit, y1 and y2 of every cycle, as the loop equations number them.
 
     Cycle n starts at the rising clock edge, period/4 + n period. Its bit is
@@ -29,7 +29,7 @@ def cycle_samples(waves):
     period = measure.parameter(waves, "ptper")
     lead = int(round(measure.parameter(waves, "plead")))
     vdd = measure.parameter(waves, "pvdd")
-    start = period / 4 + np.arange(lead + WINDOW) * period
+    start = period / 4 + np.arange(lead + window) * period
     bits = measure.sample(time, measure.column(waves, "dout"), start + 0.28 * period) > vdd / 2
     state = start + 0.48 * period
     x = measure.sample(time, measure.column(waves, "vinp") - measure.column(waves, "vinn"), state)
@@ -61,16 +61,23 @@ def agreement(lead, x, v, y1, y2, capacitors):
     # DAC feedthrough f v, fed the transistors' input, bit and y2
     window = np.arange(lead, lead + WINDOW - 1)
     change = y1[window + 1] - y1[window]
-    residual = change - (b * x[window] - a * v[window] - g * y2[window]
-                         + f * (v[window + 1] - v[window]))
+    per_cycle = change - (b * x[window] - a * v[window] - g * y2[window]
+                          + f * (v[window + 1] - v[window]))
+
+    # What no linear term explains, in band, from the last lead-in cycle on
+    # (x is zero there), so that the record holds 256 changes
+    span = slice(lead - 1, lead + WINDOW)
+    errors = residual.figures(x[span], v[span], y1[span], y2[span], capacitors)
     return {
         "int1_rms_error_pct": 100 * abs(rms_model / rms_transistors - 1),
         "int1_rms_model_v": rms_model,
         "int1_rms_transistors_v": rms_transistors,
-        "int1_residual_mv": 1e3 * rms(residual),
+        "int1_residual_mv": 1e3 * rms(per_cycle),
         "int1_feedthrough_mv": 1e3 * f,
         # what a second Cg unit would add to the residual
         "int1_residual_double_cg_mv": 1e3 * g * rms(y2[window]),
+        "int1_inband_db": errors["int1_inband_db"],
+        "int2_inband_db": errors["int2_inband_db"],
     }
 
 
@@ -81,7 +88,7 @@ def main():
         settled = measure.require_lead_in(waves, round(measure.parameter(waves, "plead")))
         capacitors = netlist.read_capacitors(os.path.join(folder, "cells.spice"))
         figures = agreement(*cycle_samples(waves), capacitors) | {"lead_in_settled_cycles": settled}
-    except (measure.WaveError, loop.ModelError, netlist.NetlistError) as error:
+    except (measure.WaveError, loop.ModelError, netlist.NetlistError, residual.ResidualError) as error:
         print(f"agreement.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

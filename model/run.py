@@ -32,9 +32,9 @@ COEFFICIENTS = ("a", "b", "g", "c", "d", "f", "detector_threshold_v")
 # Stimulus and start states
 # -----------------------------------------------------------------------------
 
-def tone(length=sndr.RECORD_LENGTH):
+def tone(length=sndr.RECORD_LENGTH, tone_bin=sndr.TONE_BIN, phase=PHASE):
     n = np.arange(length)
-    return AMPLITUDE * np.sin(2.0 * np.pi * sndr.TONE_BIN * n / length + PHASE)
+    return AMPLITUDE * np.sin(2.0 * np.pi * tone_bin * n / length + phase)
 
 
 def start_state(index):
@@ -59,9 +59,24 @@ def run_records(params, capacitors, indices, effects=loop.EFFECTS):
             for index in indices]
 
 
-def study(params, capacitors, indices, effects=loop.EFFECTS):
-    """SNDR (dB) of each start-state index, for sweeps beyond the judged set."""
-    return sndr.record_sndrs(bits for bits, _, _ in run_records(params, capacitors, indices, effects))
+def study(params, capacitors, indices, effects=loop.EFFECTS, bins=sndr.MODEL_BINS):
+    """SNDR (dB) of each start-state index, for sweeps beyond the judged set.
+
+    Records of the model's length keep its tone phase. A shorter record, to
+    set beside a transistor record of that length, draws its tone phase from
+    the start state's own seed, because its transistor counterpart has no
+    settled phase either.
+    """
+    values = []
+    for index in indices:
+        phase = PHASE
+        if bins.length != sndr.RECORD_LENGTH:
+            phase = float(np.random.default_rng([STATE_SEED, index, 1]).uniform(0.0, 2.0 * np.pi))
+        x = tone(bins.length, bins.tone, phase)
+        bits, _, _ = loop.simulate(x, None if not effects else params, capacitors, noise_seed(index),
+                                   start_state(index), effects)
+        values.append(sndr.sndr_db(bits, bins))
+    return values
 
 
 def run(params, capacitors, effects=loop.EFFECTS, indices=range(RECORDS)):

@@ -12,27 +12,39 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import loop, netlist, run  # noqa: E402
+from model import loop, netlist, run, sndr  # noqa: E402
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model SNDR of single records over start states")
-    parser.add_argument("--params", required=True, help="block figures from a model bench run")
+    parser.add_argument("--params", help="block figures from a model bench run; none with --ideal")
     parser.add_argument("--netlist", required=True, nargs="+", help="SPICE files or folders")
     parser.add_argument("--states", type=int, default=50, help="start states 0 to N-1")
+    parser.add_argument("--length", type=int, default=sndr.RECORD_LENGTH, help="record length")
+    parser.add_argument("--tone", type=int, default=sndr.TONE_BIN, help="tone bin of the record")
+    parser.add_argument("--ideal", action="store_true", help="every block effect off")
     args = parser.parse_args(argv)
     try:
         if args.states < 2:
             raise ValueError("at least two start states")
-        params = run.load_params(args.params)
+        if args.params is None and not args.ideal:
+            raise ValueError("--params is needed unless --ideal")
+        params = None if args.params is None else run.load_params(args.params)
         capacitors = netlist.read_capacitors(args.netlist)
-        values = np.array(run.study(params, capacitors, range(args.states), loop.EFFECTS))
+        bins = sndr.Bins(args.length, args.tone)
+        effects = () if args.ideal else loop.EFFECTS
+        values = np.array(run.study(params, capacitors, range(args.states), effects, bins))
     except (OSError, ValueError) as error:
         print(f"study.py: {error}", file=sys.stderr)
         return 1
     print(f"states = {args.states}")
+    print(f"length = {args.length}")
+    print(f"tone_bin = {args.tone}")
+    print(f"ideal = {int(args.ideal)}")
     print(f"sndr_min_db = {values.min():.3f}")
+    print(f"sndr_p5_db = {np.percentile(values, 5):.3f}")
     print(f"sndr_mean_db = {values.mean():.3f}")
+    print(f"sndr_std_db = {values.std(ddof=1):.3f}")
     print(f"sndr_max_db = {values.max():.3f}")
     return 0
 

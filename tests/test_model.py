@@ -392,3 +392,14 @@ def test_command_line(tmp_path, capsys):
     assert float(lines["sndr_db"]) == pytest.approx(58.49, abs=0.01)
     assert lines["resets"] == "0" and lines["ideal"] == "1"
     assert 0.25 < float(lines["y1_peak_v"]) < 0.4 and 0.4 < float(lines["y2_peak_v"]) < 0.55
+
+
+def test_short_record_study(design):
+    # 4096-sample records of the ideal loop, tone in bin 21, phases drawn per
+    # start state: 58.95 dB mean and 1.29 dB sigma over 200 states, so the
+    # mean of the first 30 lies within 0.8 dB of it
+    bins = sndr.Bins(4096, 21)
+    values = np.array(run.study(None, design, range(30), (), bins))
+    assert values.mean() == pytest.approx(58.95, abs=0.8)
+    assert 0.6 < values.std(ddof=1) < 2.2
+    assert len(set(np.round(values, 6))) == 30

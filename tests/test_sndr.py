@@ -111,3 +111,68 @@ def test_bad_records_fail():
         sndr.sndr_db(np.ones(LENGTH))
     with pytest.raises(sndr.SndrError, match="no records"):
         sndr.averaged_sndr_db([])
+
+
+# -----------------------------------------------------------------------------
+# Shorter records and harmonics
+# -----------------------------------------------------------------------------
+
+SHORT = sndr.Bins(4096, 21)
+
+
+def short_tone(amplitude=AMPLITUDE, tone_bin=21, phase=0.4):
+    n = np.arange(SHORT.length)
+    return amplitude * np.sin(2 * np.pi * tone_bin * n / SHORT.length + phase)
+
+
+def test_short_record_bins():
+    assert SHORT.band == (3, 64)
+    assert SHORT.signal == (18, 24)
+    assert sndr.MODEL_BINS.band == sndr.BAND_BINS
+    assert sndr.MODEL_BINS.signal == sndr.SIGNAL_BINS
+
+
+def test_short_record_with_white_noise():
+    # 55 noise bins: SNDR = A^2 N / (4 sigma^2 55), as for the long record
+    noise_bins = (64 - 3 + 1) - 7
+    sigma = math.sqrt(AMPLITUDE ** 2 * SHORT.length / (4 * noise_bins * 10 ** 5.5))
+    records = [short_tone() + np.random.default_rng(seed).normal(0.0, sigma, SHORT.length)
+               for seed in range(40)]
+    assert sndr.averaged_sndr_db(records, SHORT) == pytest.approx(55.0, abs=0.3)
+
+
+def test_harmonics_read_back():
+    # -60 dBc second and -66 dBc third harmonic on a clean tone
+    n = np.arange(SHORT.length)
+    record = (short_tone()
+              + AMPLITUDE * 1e-3 * np.sin(2 * np.pi * 42 * n / SHORT.length)
+              + AMPLITUDE * 10 ** (-66 / 20) * np.sin(2 * np.pi * 63 * n / SHORT.length + 1.0))
+    snr, levels = sndr.distortion(record, SHORT)
+    assert levels[2] == pytest.approx(-60.0, abs=0.05)
+    assert levels[3] == pytest.approx(-66.0, abs=0.05)
+    assert snr > 150
+    assert sndr.sndr_db(record, SHORT) == pytest.approx(
+        -10 * math.log10(10 ** -6 + 10 ** -6.6), abs=0.05)
+
+
+def test_snr_leaves_out_only_the_harmonics():
+    # the same noise with and without a harmonic gives the same SNR
+    noise = np.random.default_rng(9).normal(0.0, 1e-3, SHORT.length)
+    n = np.arange(SHORT.length)
+    harmonic = 0.01 * np.sin(2 * np.pi * 42 * n / SHORT.length)
+    clean, _ = sndr.distortion(short_tone() + noise, SHORT)
+    distorted, levels = sndr.distortion(short_tone() + noise + harmonic, SHORT)
+    assert distorted == pytest.approx(clean, abs=0.3)
+    assert levels[2] == pytest.approx(20 * math.log10(0.01 / AMPLITUDE), abs=0.1)
+    assert sndr.sndr_db(short_tone() + noise + harmonic, SHORT) < clean - 3
+
+
+def test_bad_short_records_fail():
+    with pytest.raises(sndr.SndrError, match="4096"):
+        sndr.sndr_db(short_tone()[:-64], SHORT)
+    with pytest.raises(sndr.SndrError, match="not inside band"):
+        sndr.Bins(4096, 63)
+    with pytest.raises(sndr.SndrError, match="multiple"):
+        sndr.Bins(4000, 21)
+    with pytest.raises(sndr.SndrError, match="no tone"):
+        sndr.distortion(short_tone(tone_bin=40), SHORT)

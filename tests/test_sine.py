@@ -1,0 +1,54 @@
+# =============================================================================
+# test_sine.py
+# Figures of a sine record from its per-cycle samples
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from model import residual, sine, sndr  # noqa: E402
+from test_residual import COEFFICIENTS, loop_records  # noqa: E402
+
+LEAD = 16
+RECORD = 1024
+TONE = 7
+
+
+@pytest.fixture(scope="module")
+def records():
+    # a tone whole in the record after the lead-in
+    x, v, y1, y2 = loop_records(length=LEAD + RECORD, tone_bin=TONE * (LEAD + RECORD) / RECORD)
+    return x, v, y1, y2
+
+
+def test_ideal_record(records):
+    x, v, y1, y2 = records
+    figures = sine.record_figures(LEAD, x, v, y1, y2, COEFFICIENTS, TONE)
+    assert figures["sndr_db"] == pytest.approx(sndr.sndr_db(v[LEAD:], sndr.Bins(RECORD, TONE)))
+    assert figures["bit_sign_mismatches"] == 0
+    assert figures["int1_inband_db"] > 150
+
+
+def test_wrong_decisions_are_counted(records):
+    x, v, y1, y2 = records
+    flipped = v.copy()
+    flipped[LEAD + 100] *= -1
+    flipped[LEAD + 300] *= -1
+    flipped[LEAD - 1] *= -1
+    assert sine.record_figures(LEAD, x, flipped, y1, y2, COEFFICIENTS, TONE)["bit_sign_mismatches"] == 2
+
+
+def test_bad_records_fail(records):
+    x, v, y1, y2 = records
+    with pytest.raises(sndr.SndrError, match="not inside band"):
+        sine.record_figures(LEAD, x, v, y1, y2, COEFFICIENTS, 15)
+    garbled = y2.copy()
+    garbled[LEAD + 10] = np.inf
+    with pytest.raises(residual.ResidualError, match="non-finite"):
+        sine.record_figures(LEAD, x, v, y1, garbled, COEFFICIENTS, TONE)
+    with pytest.raises(sndr.SndrError, match="1023 is not a multiple"):
+        sine.record_figures(LEAD + 1, x, v, y1, y2, COEFFICIENTS, TONE)
