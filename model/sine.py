@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benches import measure  # noqa: E402
-from model import agreement, loop, netlist, residual, sndr  # noqa: E402
+from model import agreement, loop, netlist, residual, settling, sndr  # noqa: E402
 
 
 def record_figures(lead, x, v, y1, y2, capacitors, tone):
@@ -46,6 +46,11 @@ def main():
         capacitors = netlist.read_capacitors(os.path.join(folder, "cells.spice"))
         lead, x, v, y1, y2 = agreement.cycle_samples(waves, record)
         figures = record_figures(lead, x, v, y1, y2, capacitors, int(round(tone)))
+        time = measure.column(waves, "time")
+        period = measure.parameter(waves, "ptper")
+        for name in ("y1", "y2"):
+            figures |= settling.figures(name, time, measure.differential(waves, f"xdut.{name}"),
+                                        x[lead:], period, lead)
         np.savetxt(os.path.join(folder, "cycles.txt"), np.column_stack((x, v, y1, y2)),
                    header="x v y1 y2", fmt="%.9g")
     except (measure.WaveError, loop.ModelError, netlist.NetlistError, ValueError) as error:
