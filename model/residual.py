@@ -10,6 +10,7 @@ import numpy as np
 OVERSAMPLING = 32
 SIGNAL_POWER = 0.125       # V^2 differential, -6 dBFS tone of 0.5 V peak
 MINIMUM_CYCLES = 128
+NUMERICAL_FLOOR = 1e-9     # V rms, below which an error is rounding alone
 
 
 class ResidualError(ValueError):
@@ -78,8 +79,13 @@ def int1_error(x, v, y1, y2, capacitors):
     """
     x, v, y1, y2 = cycles(x, v, y1, y2)
     residual = int1_residual(x, v, y1, y2, capacitors)
-    remain = fit_out(residual, (x[:-1], x[1:], v[:-1], y2[:-1], y1[:-1], v[1:] - v[:-1]))
+    remain = fit_out(residual, int1_linear_terms(x, v, y1, y2))
     return remain / capacitors["b"]
+
+
+def int1_linear_terms(x, v, y1, y2):
+    """The terms of cycle n's INT1 update that add no noise (see int1_error)."""
+    return [x[:-1], x[1:], v[:-1], y2[:-1], y1[:-1], v[1:] - v[:-1]]
 
 
 def int2_error(x, v, y1, y2, capacitors):
@@ -139,3 +145,35 @@ def figures(x, v, y1, y2, capacitors):
             inband_power(error2, int2_weight(error2.size, capacitors))),
         "int1_error_rms_mv": 1e3 * capacitors["b"] * float(np.sqrt(np.mean(error1 ** 2))),
     }
+
+
+# -----------------------------------------------------------------------------
+# What the remaining error follows
+# -----------------------------------------------------------------------------
+
+def int1_term_shares(x, v, y1, y2, capacitors):
+    """Share of INT1's remaining error that each candidate term explains.
+
+    The share is the fraction of the variance left after int1_error's linear
+    fit that the same fit with the candidate added removes (a partial R^2).
+    Even-order input terms (x^2, |x|) point at an asymmetry, x^3 at a
+    compressive gain, x v at a signal-dependent DAC charge, the previous bit
+    at DAC or reference memory, y1^2 at the OTA's gain over its swing.
+    """
+    x, v, y1, y2 = cycles(x, v, y1, y2)
+    now = slice(1, -1)           # cycles that have a previous bit
+    residual = int1_residual(x, v, y1, y2, capacitors)[1:]
+    linear = [term[1:] for term in int1_linear_terms(x, v, y1, y2)]
+    base = float(np.var(fit_out(residual, linear)))
+    if not base > (NUMERICAL_FLOOR * capacitors["b"]) ** 2:
+        raise ResidualError("no remaining error to explain")
+    candidates = {
+        "x2": x[now] ** 2,
+        "x_abs": np.abs(x[now]),
+        "x3": x[now] ** 3,
+        "xv": x[now] * v[now],
+        "v_prev": v[:-2],
+        "y1_2": y1[now] ** 2,
+    }
+    return {f"int1_share_{name}": 1.0 - float(np.var(fit_out(residual, linear + [term]))) / base
+            for name, term in candidates.items()}

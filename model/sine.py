@@ -28,6 +28,7 @@ def record_figures(lead, x, v, y1, y2, capacitors, tone):
         "hd3_dbc": harmonics[3],
     }
     figures |= residual.figures(x[lead:], v[lead:], y1[lead:], y2[lead:], capacitors)
+    figures |= residual.int1_term_shares(x[lead:], v[lead:], y1[lead:], y2[lead:], capacitors)
 
     # each bit against the sign of the y2 it decided on
     figures["bit_sign_mismatches"] = int(np.count_nonzero(bits != np.where(y2[lead:] >= 0, 1.0, -1.0)))

@@ -17,11 +17,12 @@ COEFFICIENTS = {"a": 36 / 311, "b": 37 / 311, "g": 1 / 311, "c": 1.0, "d": 0.25,
 LENGTH = 65536
 
 
-def loop_records(length=LENGTH, error1=None, error2=None, scale=None, tone_bin=341):
+def loop_records(length=LENGTH, error1=None, error2=None, scale=None, tone_bin=341, memory1=0.0):
     """Ideal loop on a -6 dBFS tone, with errors added to each integrator's update.
 
     scale multiplies the loop's coefficients in the circuit, not in the
-    equations the measure holds it to.
+    equations the measure holds it to; memory1 adds that much of the previous
+    bit to INT1's update.
     """
     actual = dict(COEFFICIENTS)
     for key, factor in (scale or {}).items():
@@ -37,7 +38,9 @@ def loop_records(length=LENGTH, error1=None, error2=None, scale=None, tone_bin=3
     for k in range(length):
         y1[k], y2[k] = state1, state2
         v[k] = 1.0 if state2 >= 0 else -1.0
-        state1, state2 = (state1 + actual["b"] * x[k] - actual["a"] * v[k] - actual["g"] * state2 + error1[k],
+        previous = v[k - 1] if k else 0.0
+        state1, state2 = (state1 + actual["b"] * x[k] - actual["a"] * v[k] - actual["g"] * state2 + error1[k]
+                          + memory1 * previous,
                           state2 + actual["c"] * state1 - actual["d"] * v[k] + error2[k])
     return x, v, y1, y2
 
@@ -141,3 +144,35 @@ def test_agreement_window_reads_an_added_tone():
     records = loop_records(length=length, error1=error, tone_bin=341 * length / 65536)
     expected = 10 * math.log10(0.125 / ((amplitude / COEFFICIENTS["b"]) ** 2 / 2))
     assert residual.figures(*records, COEFFICIENTS)["int1_inband_db"] == pytest.approx(expected, abs=1.0)
+
+
+# -----------------------------------------------------------------------------
+# What the remaining error follows
+# -----------------------------------------------------------------------------
+
+def test_shares_name_an_even_order_error():
+    # 5 uV per cycle times (x / 0.5)^2 on INT1: an even-order error
+    x = 0.5 * np.sin(2 * np.pi * 341 * np.arange(8192) / 8192 + 0.3)
+    records = loop_records(length=8192, error1=5e-6 * (x / 0.5) ** 2)
+    shares = residual.int1_term_shares(*records, COEFFICIENTS)
+    assert shares["int1_share_x2"] > 0.9
+    assert shares["int1_share_v_prev"] < 0.1
+
+
+def test_shares_name_the_previous_bit():
+    # the same error size on the previous bit, the other way round
+    records = loop_records(length=8192, memory1=5e-6)
+    shares = residual.int1_term_shares(*records, COEFFICIENTS)
+    assert shares["int1_share_v_prev"] > 0.5
+    assert shares["int1_share_x2"] < 0.1
+
+
+def test_shares_of_a_clean_loop_fail():
+    with pytest.raises(residual.ResidualError):
+        residual.int1_term_shares(*loop_records(length=1024), COEFFICIENTS)
+
+
+def test_shares_of_a_short_record_fail():
+    x, v, y1, y2 = loop_records(length=1024)
+    with pytest.raises(residual.ResidualError):
+        residual.int1_term_shares(x[:100], v[:100], y1[:100], y2[:100], COEFFICIENTS)
