@@ -25,12 +25,21 @@ def records():
     return x, v, y1, y2
 
 
-def test_ideal_record(records):
-    x, v, y1, y2 = records
+def test_record_with_bit_memory():
+    # 5 uV of the previous bit in each INT1 update: the shares name it
+    x, v, y1, y2 = loop_records(length=LEAD + RECORD, tone_bin=TONE * (LEAD + RECORD) / RECORD,
+                                memory1=5e-6)
     figures = sine.record_figures(LEAD, x, v, y1, y2, COEFFICIENTS, TONE)
     assert figures["sndr_db"] == pytest.approx(sndr.sndr_db(v[LEAD:], sndr.Bins(RECORD, TONE)))
     assert figures["bit_sign_mismatches"] == 0
-    assert figures["int1_inband_db"] > 150
+    assert figures["int1_share_v_prev"] > 0.9
+    assert figures["int1_share_x2"] < 0.1
+
+
+def test_ideal_record_has_no_error_to_explain(records):
+    # rounding alone is left after the fit; the shares refuse it
+    with pytest.raises(residual.ResidualError, match="no remaining error"):
+        sine.record_figures(LEAD, *records, COEFFICIENTS, TONE)
 
 
 def test_wrong_decisions_are_counted(records):
