@@ -60,14 +60,18 @@ def run_records(params, capacitors, indices, effects=loop.EFFECTS):
 
 
 def study(params, capacitors, indices, effects=loop.EFFECTS, bins=sndr.MODEL_BINS):
-    """SNDR (dB) of each start-state index, for sweeps beyond the judged set.
+    """SNDR (dB) of each start-state index, for sweeps beyond the judged set."""
+    return [sndr.sndr_db(bits, bins) for bits in study_bits(params, capacitors, indices, effects, bins)]
+
+
+def study_bits(params, capacitors, indices, effects=loop.EFFECTS, bins=sndr.MODEL_BINS):
+    """Bitstream of each start-state index.
 
     Records of the model's length keep its tone phase. A shorter record, to
     set beside a transistor record of that length, draws its tone phase from
     the start state's own seed, because its transistor counterpart has no
     settled phase either.
     """
-    values = []
     for index in indices:
         phase = PHASE
         if bins.length != sndr.RECORD_LENGTH:
@@ -75,8 +79,7 @@ def study(params, capacitors, indices, effects=loop.EFFECTS, bins=sndr.MODEL_BIN
         x = tone(bins.length, bins.tone, phase)
         bits, _, _ = loop.simulate(x, None if not effects else params, capacitors, noise_seed(index),
                                    start_state(index), effects)
-        values.append(sndr.sndr_db(bits, bins))
-    return values
+        yield bits
 
 
 def run(params, capacitors, effects=loop.EFFECTS, indices=range(RECORDS)):

@@ -41,7 +41,7 @@ def main():
         waves = measure.read_waves(os.path.join(folder, "waves.txt"))
         record = int(round(measure.parameter(waves, "prec")))
         tone = measure.parameter(waves, "ptone")
-        if tone != round(tone):
+        if abs(tone - round(tone)) > 1e-6:
             raise measure.WaveError(f"tone bin {tone} is not a whole bin")
         settled = measure.require_lead_in(waves, round(measure.parameter(waves, "plead")))
         capacitors = netlist.read_capacitors(os.path.join(folder, "cells.spice"))

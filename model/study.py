@@ -33,7 +33,11 @@ def main(argv=None):
         capacitors = netlist.read_capacitors(args.netlist)
         bins = sndr.Bins(args.length, args.tone)
         effects = () if args.ideal else loop.EFFECTS
-        values = np.array(run.study(params, capacitors, range(args.states), effects, bins))
+        values, harmonics = [], []
+        for bits in run.study_bits(params, capacitors, range(args.states), effects, bins):
+            values.append(sndr.sndr_db(bits, bins))
+            harmonics.append(sndr.distortion(bits, bins)[1])
+        values = np.array(values)
     except (OSError, ValueError) as error:
         print(f"study.py: {error}", file=sys.stderr)
         return 1
@@ -46,6 +50,11 @@ def main(argv=None):
     print(f"sndr_mean_db = {values.mean():.3f}")
     print(f"sndr_std_db = {values.std(ddof=1):.3f}")
     print(f"sndr_max_db = {values.max():.3f}")
+    # a single record's level in a harmonic's bins, which noise alone reaches
+    for order in (2, 3):
+        levels = np.array([record[order] for record in harmonics])
+        print(f"hd{order}_mean_dbc = {10 * np.log10(np.mean(10 ** (levels / 10))):.2f}")
+        print(f"hd{order}_p95_dbc = {np.percentile(levels, 95):.2f}")
     return 0
 
 
