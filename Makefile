@@ -62,7 +62,8 @@ sine: check-speed
 	signoff sim benches/sine.toml sine --corner $(CORNER) --at speed=$(SPEED_PIN) \
 	  --at tone=21,7 --at record=4096 --at phase=0.7 -j 2 --out build/sine/$(CORNER)_$(SPEED)
 	for tone in 21 7; do \
-	  python3 model/study.py --ideal --netlist build/sine/$(CORNER)_$(SPEED)/spec/sine \
+	  python3 model/study.py --ideal \
+	    --netlist build/sine/$(CORNER)_$(SPEED)/spec/sine/*_tone_$$tone.0/cells.spice \
 	    --states 200 --length 4096 --tone $$tone || exit 1; \
 	done
 

@@ -954,12 +954,15 @@ class Writer:
             "blocks schematic) and the "
             "model on the same -6 dBFS sine, and compares the RMS swing of the first "
             "integrator. It also prints the RMS residual of each cycle's change of y1 against "
-            "b x - a v - g y2. The table below gives both from each run of the bench."))
+            "b x - a v - g y2, and the in-band power of what is left of that residual once its "
+            "linear terms are fitted out, referred to the input, in dB below the signal: the "
+            "error the transistors add where the loop does not shape it. The table below gives "
+            "the three from each run of the bench."))
         rows = []
         for corner, settings, path in sheet.runs["jasrez"].bench("agreement"):
             printed = read_figures(os.path.join(path, "post.log"))
             needed = ("int1_rms_model_v", "int1_rms_transistors_v", "int1_rms_error_pct",
-                      "int1_residual_mv")
+                      "int1_residual_mv", "int1_inband_db")
             missing = [name for name in needed if name not in printed]
             if missing:
                 raise DatasheetError(f"{path}/post.log: no {', '.join(missing)}")
@@ -967,10 +970,11 @@ class Writer:
                          f"{printed['int1_rms_model_v'] * 1e3:.1f}",
                          f"{printed['int1_rms_transistors_v'] * 1e3:.1f}",
                          f"{printed['int1_rms_error_pct']:.2f}",
-                         f"{printed['int1_residual_mv']:.3f}"])
+                         f"{printed['int1_residual_mv']:.3f}",
+                         f"{printed['int1_inband_db']:.1f}"])
         self.add(grid_table(["Run", "Model y1 (mV rms)", "Transistor y1 (mV rms)",
-                             "Difference (%)", "Residual (mV)"], rows,
-                            [28, 10, 11, 10, 9]) + "\n")
+                             "Difference (%)", "Residual (mV)", "INT1 in-band error (dB)"], rows,
+                            [28, 10, 11, 10, 9, 10]) + "\n")
 
     # 6 Layout
     def layout(self, image):

@@ -597,3 +597,134 @@ gate on its own 0 V source, which gives 1.22 fF/um and 46 GHz there, and
 5.8 fF/um at L = 1 um against 5.3 fF/um intrinsic. The tables cover the four
 device types at the 16 lengths that the cells use, at two drain voltages
 (0.2 and 0.9 V) and three corners, and take about 6 CPU seconds.
+
+
+11. Transistor sine records
+===========================
+
+11.1 Records and method
+-----------------------
+
+The sndr row is judged on the model. To see whether the transistors
+convert as the model does, ``make sine CORNER=ss SPEED=fast`` (outside CI)
+runs the whole modulator as the dc bench builds it, the merged extracted
+INT1 among the other blocks' schematics, on a -6 dBFS sine (0.5 V
+differential peak) for 4096 cycles after a 64-cycle lead-in, the tone
+starting at 0.7 rad at the first cycle of the record. The tone sits in
+bin 21 of the 64 in-band bins (near a third of the band) or in bin 7 (near
+a ninth, where the third harmonic falls in band, in bin 21, below the
+shaped noise). The post script (``model/sine.py``) reads the bits by the
+model's SNDR calculator and prints SNDR, SNR and the second and third
+harmonics; each integrator's per-cycle residual against its loop equation,
+and the in-band power of what is left once the linear terms are fitted out,
+referred to the input; the share of INT1's remaining error that each of
+x^2, |x|, x^3, x v, the previous bit and y1^2 explains; how many bits differ
+from the sign of y2 at the decision; and each integrator's settling tail at
+the end of each phase, fitted against the step and the input. Beside each
+record, ``model/study.py --ideal`` runs the ideal loop with the
+coefficients read from the same netlist over 200 start states and tone
+phases of the same length; a single record is one draw of a chaotic loop,
+so a record is judged against that spread and not against one number.
+
+11.2 Wrong decisions under the trapezoidal rule
+-----------------------------------------------
+
+The first long records (design review, finding D9) used the trapezoidal
+rule, as CI's benches do, and read 0.7 dB below the ideal loop on average
+at fast speed and 1.9 dB below it at ss, fast. In 512-cycle records of the
+same bench with the trapezoidal rule, the bit differed from the sign of y2
+at the decision in 28 of 512 cycles at ss, fast: 28 of the 46 cycles where
+|y2| was below 25 mV, for |y2| up to 22 mV. The same records read 1 such
+cycle at tt, fast (0.9 mV), none at ff, fast and 8 at ss, slow (up to
+7.6 mV). The comparator bench alone decides +-5 mV and +-12 mV correctly
+after a decision on +-200 mV and +-300 mV, so the comparator's own memory
+does not explain them.
+
+Four 267-cycle reruns at ss, fast (tone bin 21) changed only the
+integration:
+
+=========================================== ============================== ===========
+Integration                                 Wrong bits, of the cycles       CPU minutes
+                                            with |y2| < 25 mV
+=========================================== ============================== ===========
+trapezoidal, default charge tolerance       2 of 27 (12.3 and 20.8 mV)     4.0
+trapezoidal, charge tolerance 1e-16 C       0 of 22                        8.4
+Gear                                        0 of 26                        6.6
+trapezoidal, 0.1 ns maximum step            5 of 23 (1.6 to 4.8 mV)        15.4
+=========================================== ============================== ===========
+
+The wrong decisions follow the integration method and its charge
+tolerance, not the circuit: with Gear's rule or a tighter charge tolerance
+the same comparator decides every one of them by the sign of y2. On the
+ideal loop (150 records of 4096 cycles, bin 21, a one-off study not kept in
+the repository) a decision turned against y2 in 60 % of the cycles with
+|y2| below 5 mV left the mean SNDR at 59.03 dB against 59.00 dB with no
+wrong decisions; below 12 mV it read 58.61 dB, and below 25 mV 57.36 dB
+(242 wrong bits a record), and a random bit there 57.64 dB. A 60 % rate up
+to 25 mV costs 1.6 dB, which is the loss the trapezoidal records showed at
+ss, fast. The long-record bench therefore integrates with Gear's rule. CI's
+whole-modulator benches keep the trapezoidal rule: Gear costs 65 % more a
+cycle in the reruns above, and no CI row reads SNDR on the transistors;
+this stays open as ci_trap_decisions in the pending list.
+
+11.3 Integrator errors and settling
+-----------------------------------
+
+The Gear records (11.4) give the candidates that design review finding D9
+named. At ss, fast, bin 21, INT1's residual after its linear terms is
+0.0214 mV rms, and its in-band power is 73.5 dB below the signal referred
+to the input (90.2 dB for INT2); at ff and tt, fast, 94.5 and 96.6 dB. Of
+INT1's remaining error at ss, fast the previous bit explains 0.42, x v
+0.010 and x^2 0.001: no even-order or signal-dependent term of weight.
+At the end of phi2, y1 is still moving by 0.198 mV (0.18 % of its step)
+and y2 by 3.04 mV (1.6 % of its step, the same on odd and even cycles
+within 2e-4); fitted against the step and the input, what is left is
+0.0058 mV on y1 and 0.088 mV on y2. The tails are proportional to the step,
+so they move the loop's coefficients and add no noise: the input sampling,
+charge injection and reference settling land in the linear terms, and
+slewing does not show. With Gear's rule the bits equal the sign of y2 at
+the decision in every cycle but 0 to 11 a record, each of those below
+1 mV where the magnitudes were kept (ff and tt).
+
+The second harmonic near -70 dBc with the tone in bin 7 is what the shaped
+noise alone puts in bin 14: the ideal loop's records read -72.0 dBc there
+on average and -68.0 dBc at their 95th percentile, and the Gear records
+-70.7 dBc (ss) and -69.0 dBc (ff). With the tone in bin 21, where bin 42
+lies in band too, the ideal loop reads -82.6 dBc on average and the records
+-77.9 (ss), -84.4 (ff) and -84.0 dBc (tt).
+
+The circuit is left as it is and the model gains no term. A row of the
+project's own on the agreement bench (int1_inband_error) holds INT1's
+in-band error at 70 dB below the signal at every corner and speed, which
+keeps its cost under 0.4 dB against the loop's 58.5 dB; the CI run of 11.4
+gives its figures.
+
+11.4 Records
+------------
+
+Each record below is a run of the long-record bench (``make sine``, Gear's
+rule, merged extracted INT1 among the other blocks' schematics, no device
+noise) on the circuit of revision 0966f3c, which this revision keeps, named
+by its corner, speed and tone bin; the ideal loop's figures are
+``model/study.py --ideal`` on the same netlist, 200 records of 4096 cycles.
+Wrong bits are the cycles whose bit differs from the sign of y2 at the
+decision. The last column is the record's distance from the ideal loop's
+mean in its standard deviations.
+
+=============== ===== ====== ====== ======= ======= ========= ===== ======================== ======
+Run             Bin   SNDR   SNR    HD2     HD3     INT1 in-  Wrong Ideal loop: mean, sd, p5 Dist.
+                      (dB)   (dB)   (dBc)   (dBc)   band (dB) bits  (dB)                     (sd)
+=============== ===== ====== ====== ======= ======= ========= ===== ======================== ======
+ss, fast        21    61.01  61.50  -77.9   -68.4   73.5      0     58.95, 1.29, 56.81       +1.59
+ss, fast        7     59.42  59.45  -70.7   -73.6   80.1      3     59.64, 1.12, 57.85       -0.19
+tt, fast        21    57.44  n/a    -84.0   -65.0   96.6      6     58.95, 1.29, 56.81       -1.17
+ff, fast        21    58.92  n/a    -84.4   -65.3   94.5      5     58.95, 1.29, 56.81       -0.02
+ff, fast        7     59.51  59.80  -69.0   -72.2   94.2      11    59.64, 1.12, 57.85       -0.11
+=============== ===== ====== ====== ======= ======= ========= ===== ======================== ======
+
+Over the five fast records the mean distance from the ideal loop's mean is
++0.03 dB, against -0.7 dB over the fifteen trapezoidal records of design
+review finding D9 and -1.9 dB over its four at ss, fast. Every record lies
+within the ideal loop's range for its length (55.23 to 62.81 dB at bin 21,
+57.05 to 62.99 dB at bin 7), and the two at ss, fast and the two at ff,
+fast lie within 1.6 standard deviations of its mean.

@@ -17,7 +17,11 @@ built (D1 to D4); it worked the loop equations in numpy and simulated no
 transistor. A third review, held when the whole-modulator configuration first
 passed, ran CI on a clean clone, dc runs with the INT1 schematic and with its
 extracted netlist, long sine records on the transistors and the model's ideal
-loop, and read the drawn INT1, the model and the cost of CI (U1 to U5). Each finding below keeps its failing case, its severity, the fix
+loop, and read the drawn INT1, the model and the cost of CI (U1 to U5). A
+fourth review read the plan for the decimation filter and the drawn blocks
+and ran long sine records on the transistors; its finding on those records
+is D9 below, and its findings on the decimation filter and the drawn blocks
+will be entered with those parts. Each finding below keeps its failing case, its severity, the fix
 or the reason for none, and the run that covers it. No limit of the
 specification was eased.
 
@@ -284,4 +288,27 @@ The table below lists every finding and where it stands.
        errors at +0.3 and -0.3 FS and the gain error follows from their
        difference, tabled in the datasheet.
      - The datasheet's offset table, generated from the sign-off run.
-
+   * - D9
+     - Long -6 dBFS sine records on the whole modulator (4096 cycles after a
+       64-cycle lead-in, SNDR by the model's method) read below the ideal
+       loop's records of the same length at fast speed: 0.7 dB on average
+       over fifteen records, 1.9 dB over the four at ss, fast (56.54 and
+       56.62 dB on the merged extracted INT1). The model, which alone
+       judges the sndr row, did not see it.
+     - serious
+     - Cause: with the trapezoidal rule and the default charge tolerance the
+       simulator decided against y2 in about 60 % of the cycles with |y2|
+       below 25 mV at ss, fast (up to 22 mV); the comparator alone decides
+       +-5 mV correctly, and Gear's rule or a tighter charge tolerance
+       removes the wrong decisions. On the ideal loop that rate costs
+       1.6 dB. The circuit needs no change and the model no new term: the
+       long-record bench (``make sine``) integrates with Gear's rule, and its
+       records at every corner read within the ideal loop's scatter (design
+       notes 11). INT1's error after its linear terms is 73.5 dB or more
+       below the signal in band, and a row of the project's own
+       (int1_inband_error) holds it at 70 dB on the agreement bench. CI's
+       benches keep the trapezoidal rule for cost, listed as
+       ci_trap_decisions in the pending list.
+     - Gear records at ss, tt and ff, both speeds (design notes 11.4 and
+       the README); the sndr row on the model; int1_inband_error at every
+       corner and speed of the agreement bench.
