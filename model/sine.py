@@ -31,7 +31,10 @@ def record_figures(lead, x, v, y1, y2, capacitors, tone):
     figures |= residual.int1_term_shares(x[lead:], v[lead:], y1[lead:], y2[lead:], capacitors)
 
     # each bit against the sign of the y2 it decided on
-    figures["bit_sign_mismatches"] = int(np.count_nonzero(bits != np.where(y2[lead:] >= 0, 1.0, -1.0)))
+    wrong = bits != np.where(y2[lead:] >= 0, 1.0, -1.0)
+    figures["bit_sign_mismatches"] = int(np.count_nonzero(wrong))
+    # the largest |y2| that a bit went against, 0 when none did
+    figures["bit_sign_mismatch_max_mv"] = float(np.max(np.abs(y2[lead:][wrong]), initial=0.0)) * 1e3
     return figures
 
 

@@ -48,7 +48,31 @@ def test_wrong_decisions_are_counted(records):
     flipped[LEAD + 100] *= -1
     flipped[LEAD + 300] *= -1
     flipped[LEAD - 1] *= -1
-    assert sine.record_figures(LEAD, x, flipped, y1, y2, COEFFICIENTS, TONE)["bit_sign_mismatches"] == 2
+    figures = sine.record_figures(LEAD, x, flipped, y1, y2, COEFFICIENTS, TONE)
+    assert figures["bit_sign_mismatches"] == 2
+    largest = max(abs(y2[LEAD + 100]), abs(y2[LEAD + 300])) * 1e3
+    assert figures["bit_sign_mismatch_max_mv"] == pytest.approx(largest)
+
+
+def test_largest_wrong_decision_in_either_order(records):
+    # two wrong bits on unequal |y2|, the larger first and then second
+    x, v, y1, y2 = records
+    for first, second in ((0.020, 0.003), (0.003, 0.020)):
+        near = y2.copy()
+        near[LEAD + 100] = first
+        near[LEAD + 300] = -second
+        flipped = v.copy()
+        flipped[LEAD + 100] = -1.0
+        flipped[LEAD + 300] = 1.0
+        figures = sine.record_figures(LEAD, x, flipped, y1, near, COEFFICIENTS, TONE)
+        assert figures["bit_sign_mismatches"] == 2
+        assert figures["bit_sign_mismatch_max_mv"] == pytest.approx(20.0)
+
+
+def test_no_wrong_decision_reads_zero():
+    x, v, y1, y2 = loop_records(length=LEAD + RECORD, tone_bin=TONE * (LEAD + RECORD) / RECORD,
+                                memory1=5e-6)
+    assert sine.record_figures(LEAD, x, v, y1, y2, COEFFICIENTS, TONE)["bit_sign_mismatch_max_mv"] == 0.0
 
 
 def test_bad_records_fail(records):

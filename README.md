@@ -39,9 +39,14 @@ makes at each corner and speed, and gives the SNDR row.
 `signoff run` ends SIGNOFF PASS for the drawn INT1 (int1 configuration) and
 for the whole modulator (jasrez configuration): every row of the
 specification and of the project's own is met (section 2). Only SIGNOFF
-PASS is signed off. One item of the project's own stays open in
-`signoff/pending`: CI takes more CPU time than a 2-core machine can give it
-in CI's 120 minutes (section 5). The datasheet is `doc/datasheet.rst`.
+PASS is signed off. `signoff/pending`, which `make test` prints, lists
+what stays open: the decimation filter's five rows, its planted fault and
+its run with the transistors, which wait for the filter (not built yet);
+the stretch SNDR row, which a second-order one-bit loop cannot reach; CI's
+cost, over what a 2-core machine can give it in CI's 120 minutes
+(section 5); and CI's whole-modulator benches, which integrate with the
+trapezoidal rule, under which the simulator decides some bits against a
+small y2 at ss, fast (section 2). The datasheet is `doc/datasheet.rst`.
 
 ## 2. Results
 
@@ -84,6 +89,7 @@ The rows of the project's own, in the same runs:
 | detector_threshold_low, _high | 1.02 to 1.15 V | 1.065 to 1.136 V | schematic | met |
 | bit_margin | 10 ns | 46.2 ns | schematic | met |
 | agreement_residual | 0.25 mV | 0.216 mV (0.151 to 0.216) | model against extracted INT1 | met |
+| int1_inband_error | 70 dB | @INBAND@ | extracted INT1 | met |
 
 The extracted DAC bottom plates couple 8.15 fF more into the crossed
 summing nodes than into the direct ones, so y1 carries f v = 0.38 mV of
@@ -107,6 +113,28 @@ cascodes entered at L = 7 um (ota1_pm_dm), Cg entered as two units a side
 in the INT1 array table, so that it is drawn and extracted twice as large
 (sndr, 54.8 to 55.0 dB at every corner and speed), and missing bottom-plate
 vias on the lower rows of the INT1 capacitor array (LVS).
+
+### Transistor sine records
+
+The sndr row is judged on the model. Long -6 dBFS sine records on the
+transistors (`make sine`, outside CI: 4096 cycles after a 64-cycle lead-in,
+merged extracted INT1 among the other blocks' schematics, Gear's rule, no
+device noise) read as below, each beside the ideal loop's records of the
+same length over 200 start states and tone phases (model, coefficients
+from the same netlist). A single record is one draw of a chaotic loop, so
+it is read against that spread. Each run is named by its corner, speed and
+tone bin (21 is near a third of the band, 7 near a ninth); design notes 11
+give the method, the harmonics and the integrator errors.
+
+@RECORDS@
+
+Records of the same kind with the trapezoidal rule, which CI's benches use, read
+1.9 dB below the ideal loop at ss, fast (design review, finding D9): the
+simulator decided against y2 of up to 22 mV there, which costs 1.6 dB on
+the ideal loop (design notes 11.2). INT1's error after its linear terms,
+referred to the input, is 73.5 dB or more below the signal in band in every
+record, and the int1_inband_error row holds it at 70 dB at every corner and
+speed in CI.
 
 ## 3. Pins
 
@@ -150,6 +178,7 @@ SIGNOFF PASS means signed off.
 | `make merge-check` | operating points and the int1 step of the merged netlist against Magic's |
 | `make drive` | clock, bit, reset and bias drive figures that the int1 bench's sources stand for |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
+| `make sine SPEED=fast CORNER=ss` | long -6 dBFS sine records on the whole modulator at two tone placements, with the ideal loop's records of the same length, outside CI (about two CPU hours a record at fast speed) |
 | `make model SPEED=slow CORNER=ss` | block characterisation and the model at one corner and speed, as in CI, then single records over 50 start states |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last sign-off run (needs matplotlib) |
 
