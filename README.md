@@ -89,7 +89,7 @@ The rows of the project's own, in the same runs:
 | detector_threshold_low, _high | 1.02 to 1.15 V | 1.065 to 1.136 V | schematic | met |
 | bit_margin | 10 ns | 46.2 ns | schematic | met |
 | agreement_residual | 0.25 mV | 0.216 mV (0.151 to 0.216) | model against extracted INT1 | met |
-| int1_inband_error | 70 dB | @INBAND@ | extracted INT1 | met |
+| int1_inband_error | 70 dB | 73.4 dB (ss fast; agreement bench runs of revision b0e05bb, not yet from CI) | extracted INT1 | met |
 
 The extracted DAC bottom plates couple 8.15 fF more into the crossed
 summing nodes than into the direct ones, so y1 carries f v = 0.38 mV of
@@ -126,7 +126,15 @@ it is read against that spread. Each run is named by its corner, speed and
 tone bin (21 is near a third of the band, 7 near a ninth); design notes 11
 give the method, the harmonics and the integrator errors.
 
-@RECORDS@
+| Run | Tone bin | SNDR, transistors | Ideal loop, same length: mean (sd), 5th percentile | Distance from the mean |
+|---|---|---|---|---|
+| sine, ss fast, bin 21 | 21 | 61.01 dB | 58.95 (1.29), 56.81 dB | +1.59 sd |
+| sine, ss fast, bin 7 | 7 | 59.42 dB | 59.64 (1.12), 57.85 dB | -0.19 sd |
+| sine, tt fast, bin 21 | 21 | 57.44 dB | 58.95 (1.29), 56.81 dB | -1.17 sd |
+| sine, ff fast, bin 21 | 21 | 58.92 dB | 58.95 (1.29), 56.81 dB | -0.02 sd |
+| sine, ff fast, bin 7 | 7 | 59.51 dB | 59.64 (1.12), 57.85 dB | -0.11 sd |
+
+Slow-speed records and tt, fast at bin 7 are running and not yet tabled.
 
 Records of the same kind with the trapezoidal rule, which CI's benches use, read
 1.9 dB below the ideal loop at ss, fast (design review, finding D9): the
