@@ -62,9 +62,12 @@ sine: check-speed
 	signoff sim benches/sine.toml sine --corner $(CORNER) --at speed=$(SPEED_PIN) \
 	  --at tone=21,7 --at record=4096 --at phase=0.7 -j 2 --out build/sine/$(CORNER)_$(SPEED)
 	for tone in 21 7; do \
-	  python3 model/study.py --ideal \
-	    --netlist build/sine/$(CORNER)_$(SPEED)/spec/sine/*_tone_$$tone.0/cells.spice \
-	    --states 200 --length 4096 --tone $$tone || exit 1; \
+	  run=$$(echo build/sine/$(CORNER)_$(SPEED)/spec/sine/*_tone_$$tone.0); \
+	  record=$$(sed -n 's/^sndr_db = //p' $$run/post.log); \
+	  python3 model/study.py --ideal --netlist $$run/cells.spice \
+	    --states 200 --length 4096 --tone $$tone --record-sndr $$record || exit 1; \
+	  python3 model/study.py --fitted $$run/cycles.txt --netlist $$run/cells.spice \
+	    --states 1000 --length 4096 --tone $$tone --record-sndr $$record || exit 1; \
 	done
 
 # -----------------------------------------------------------------------------

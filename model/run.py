@@ -73,13 +73,17 @@ def study_bits(params, capacitors, indices, effects=loop.EFFECTS, bins=sndr.MODE
     settled phase either.
     """
     for index in indices:
-        phase = PHASE
-        if bins.length != sndr.RECORD_LENGTH:
-            phase = float(np.random.default_rng([STATE_SEED, index, 1]).uniform(0.0, 2.0 * np.pi))
-        x = tone(bins.length, bins.tone, phase)
-        bits, _, _ = loop.simulate(x, None if not effects else params, capacitors, noise_seed(index),
-                                   start_state(index), effects)
+        bits, _, _ = loop.simulate(study_input(index, bins), None if not effects else params,
+                                   capacitors, noise_seed(index), start_state(index), effects)
         yield bits
+
+
+def study_input(index, bins):
+    """The tone of start state index in a record of bins' length (see study_bits)."""
+    phase = PHASE
+    if bins.length != sndr.RECORD_LENGTH:
+        phase = float(np.random.default_rng([STATE_SEED, index, 1]).uniform(0.0, 2.0 * np.pi))
+    return tone(bins.length, bins.tone, phase)
 
 
 def run(params, capacitors, effects=loop.EFFECTS, indices=range(RECORDS)):
