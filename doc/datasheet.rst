@@ -163,90 +163,113 @@ The table below gives every row of the specification. The extracted settling
 rows come from the int1 configuration's run, every other row from the jasrez
 configuration's run (build/signoff).
 
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit   | Netlist         | Status                        |
-+===================+================================+=============+==========+========+========+========+=================+===============================+
-| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | extracted INT1, | met, worst at tt speed=1      |
-|                   | 256-cycle average, typical,    | 0.02        |          |        |        |        | other blocks    | vin=-0.3 sample 1             |
-|                   | fast, over mismatch            |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS     | extracted INT1, | met, worst at tt speed=0      |
-|                   | 256-cycle average, both speeds | 0.02        |          |        |        |        | other blocks    | vin=-0.3                      |
-|                   |                                |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| int1_swing        | First integrator peak          | at most 0.6 | 0.2403   | 0.324  | 0.324  | V      | extracted INT1, | met, worst at tt speed=0      |
-|                   | differential output during the |             |          |        |        |        | other blocks    | vin=0.3                       |
-|                   | DC test                        |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| int2_swing        | Second integrator peak         | at most 0.6 | 0.3043   | 0.3637 | 0.393  | V      | extracted INT1, | met, worst at ss speed=0      |
-|                   | differential output during the |             |          |        |        |        | other blocks    | vin=0.3                       |
-|                   | DC test                        |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0      | 3      | cycles | extracted INT1, | met, worst at ff speed=1      |
-|                   | return within +-0.6 V after 50 |             |          |        |        |        | other blocks    | vin=1.2                       |
-|                   | cycles at 1.2 FS, fast         |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles | extracted INT1, | met, worst at ss speed=0      |
-|                   | until the output common modes  |             |          |        |        |        | other blocks    |                               |
-|                   | and both integrators settle    |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.32    | 23.83  | 32.5   | ns     | extracted INT1, | met, worst at ss speed=1      |
-|                   | differential step to 0.1 %,    |             |          |        |        |        | other blocks    | temp=-40                      |
-|                   | fast, both ends of temperature |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| settle_fast       | Extracted first integrator,    | at most 40  | 17.32    | 23.83  | 32.5   | ns     | extracted INT1, | met, worst at ss speed=1      |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks    | temp=-40                      |
-|                   | %, fast, both ends of          |             |          |        |        |        | schematic       |                               |
-|                   | temperature                    |             |          |        |        |        |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| settle_slow       | First integrator, 0.5 V        | at most 160 | 57.02    | 80.48  | 97.34  | ns     | extracted INT1, | met, worst at ss speed=0      |
-|                   | differential step to 0.1 %,    |             |          |        |        |        | other blocks    | temp=85                       |
-|                   | slow, both ends of temperature |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| settle_slow       | Extracted first integrator,    | at most 160 | 57.02    | 80.48  | 97.34  | ns     | extracted INT1, | met, worst at ss speed=0      |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |        | other blocks    | temp=85                       |
-|                   | %, slow, both ends of          |             |          |        |        |        | schematic       |                               |
-|                   | temperature                    |             |          |        |        |        |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61  | 92.37  | deg    | schematic       | met, worst at ff speed=0      |
-|                   | margin in the integrating      |             |          |        |        |        |                 | temp=-40                      |
-|                   | configuration                  |             |          |        |        |        |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81  | 102.2  | deg    | schematic       | met, worst at ss speed=0      |
-|                   | margin, CMFB in hold           |             |          |        |        |        |                 | temp=85                       |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg    | schematic       | met, worst at ff speed=0      |
-|                   | margin in the integrating      |             |          |        |        |        |                 | temp=-40                      |
-|                   | configuration                  |             |          |        |        |        |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg    | schematic       | met, worst at tt speed=1      |
-|                   | margin, CMFB in hold           |             |          |        |        |        |                 | temp=85                       |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| power_fast        | Power from the supply,         | at most 1.8 | 1.388    | 1.388  | 1.388  | mW     | extracted INT1, | met, worst at tt speed=1      |
-|                   | references and bias input,     |             |          |        |        |        | other blocks    | vin=-0.3                      |
-|                   | fast                           |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| power_slow        | Power from the supply,         | at most     | 0.3533   | 0.3533 | 0.3533 | mW     | extracted INT1, | met, worst at tt speed=0      |
-|                   | references and bias input,     | 0.55        |          |        |        |        | other blocks    | vin=0.3                       |
-|                   | slow                           |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.21    | 58.3   | 58.43  | dB     | model (block    | met, worst at ff speed=0      |
-|                   | a third of the band, 65536     |             |          |        |        |        | figures:        |                               |
-|                   | samples                        |             |          |        |        |        | extracted INT1, |                               |
-|                   |                                |             |          |        |        |        | other blocks    |                               |
-|                   |                                |             |          |        |        |        | schematic)      |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.3     | 58.3   | 58.39  | dB     | model (block    | stretch row, missed, worst at |
-|                   |                                |             |          |        |        |        | figures:        | tt speed=1; gates nothing     |
-|                   |                                |             |          |        |        |        | extracted INT1, |                               |
-|                   |                                |             |          |        |        |        | other blocks    |                               |
-|                   |                                |             |          |        |        |        | schematic)      |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
-| agreement         | Model against transistors on   | at most 10  | 0.04796  | 1.423  | 1.423  | %      | model against   | met, worst at tt speed=1      |
-|                   | the first integrator's RMS     |             |          |        |        |        | extracted INT1, |                               |
-|                   | swing                          |             |          |        |        |        | other blocks    |                               |
-|                   |                                |             |          |        |        |        | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+--------+-----------------+-------------------------------+
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit       | Netlist         | Status                         |
++===================+================================+=============+==========+========+========+============+=================+================================+
+| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=1       |
+|                   | 256-cycle average, typical,    | 0.02        |          |        |        |            | other blocks    | vin=-0.3 sample 1              |
+|                   | fast, over mismatch            |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=0       |
+|                   | 256-cycle average, both speeds | 0.02        |          |        |        |            | other blocks    | vin=-0.3                       |
+|                   |                                |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| int1_swing        | First integrator peak          | at most 0.6 | 0.2403   | 0.324  | 0.324  | V          | extracted INT1, | met, worst at tt speed=0       |
+|                   | differential output during the |             |          |        |        |            | other blocks    | vin=0.3                        |
+|                   | DC test                        |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| int2_swing        | Second integrator peak         | at most 0.6 | 0.3043   | 0.3637 | 0.393  | V          | extracted INT1, | met, worst at ss speed=0       |
+|                   | differential output during the |             |          |        |        |            | other blocks    | vin=0.3                        |
+|                   | DC test                        |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ff speed=1       |
+|                   | return within +-0.6 V after 50 |             |          |        |        |            | other blocks    | vin=1.2                        |
+|                   | cycles at 1.2 FS, fast         |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ss speed=0       |
+|                   | until the output common modes  |             |          |        |        |            | other blocks    |                                |
+|                   | and both integrators settle    |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1       |
+|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=-40                       |
+|                   | fast, both ends of temperature |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| settle_fast       | Extracted first integrator,    | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1       |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=-40                       |
+|                   | %, fast, both ends of          |             |          |        |        |            | schematic       |                                |
+|                   | temperature                    |             |          |        |        |            |                 |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| settle_slow       | First integrator, 0.5 V        | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0       |
+|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=85                        |
+|                   | slow, both ends of temperature |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| settle_slow       | Extracted first integrator,    | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0       |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=85                        |
+|                   | %, slow, both ends of          |             |          |        |        |            | schematic       |                                |
+|                   | temperature                    |             |          |        |        |            |                 |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61  | 92.37  | deg        | schematic       | met, worst at ff speed=0       |
+|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                       |
+|                   | configuration                  |             |          |        |        |            |                 |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81  | 102.2  | deg        | schematic       | met, worst at ss speed=0       |
+|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                        |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg        | schematic       | met, worst at ff speed=0       |
+|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                       |
+|                   | configuration                  |             |          |        |        |            |                 |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg        | schematic       | met, worst at tt speed=1       |
+|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                        |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| power_fast        | Power from the supply,         | at most 1.8 | 1.388    | 1.388  | 1.388  | mW         | extracted INT1, | met, worst at tt speed=1       |
+|                   | references and bias input,     |             |          |        |        |            | other blocks    | vin=-0.3                       |
+|                   | fast                           |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| power_slow        | Power from the supply,         | at most     | 0.3533   | 0.3533 | 0.3533 | mW         | extracted INT1, | met, worst at tt speed=0       |
+|                   | references and bias input,     | 0.55        |          |        |        |            | other blocks    | vin=0.3                        |
+|                   | slow                           |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.21    | 58.3   | 58.43  | dB         | model (block    | met, worst at ff speed=0       |
+|                   | a third of the band, 65536     |             |          |        |        |            | figures:        |                                |
+|                   | samples                        |             |          |        |        |            | extracted INT1, |                                |
+|                   |                                |             |          |        |        |            | other blocks    |                                |
+|                   |                                |             |          |        |        |            | schematic)      |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.3     | 58.3   | 58.39  | dB         | model (block    | stretch row, missed, worst at  |
+|                   |                                |             |          |        |        |            | figures:        | tt speed=1; gates nothing      |
+|                   |                                |             |          |        |        |            | extracted INT1, |                                |
+|                   |                                |             |          |        |        |            | other blocks    |                                |
+|                   |                                |             |          |        |        |            | schematic)      |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| agreement         | Model against transistors on   | at most 10  | 0.04796  | 1.423  | 1.423  | %          | model against   | met, worst at tt speed=1       |
+|                   | the first integrator's RMS     |             |          |        |        |            | extracted INT1, |                                |
+|                   | swing                          |             |          |        |        |            | other blocks    |                                |
+|                   |                                |             |          |        |        |            | schematic       |                                |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| decimator_words   | RTL words that differ from the | at most 0   |          |        |        | words      |                 | pending: the decimation filter |
+|                   | bit-true reference,            |             |          |        |        |            |                 | is not built yet: no RTL,      |
+|                   | self-checking bench around the |             |          |        |        |            |                 | bit-true reference or          |
+|                   | model                          |             |          |        |        |            |                 | self-checking bench            |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| decimator_reset   | Clock edges with an unknown or | at most 0   |          |        |        | edges      |                 | pending: the decimation filter |
+|                   | floating data or valid bit     |             |          |        |        |            |                 | is not built yet: no reset     |
+|                   | after a reset, Icarus          |             |          |        |        |            |                 | test in Icarus                 |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| flow_violations   | Routing DRC and antenna        | at most 0   |          |        |        | violations |                 | pending: the decimation filter |
+|                   | violations of the decimator    |             |          |        |        |            |                 | is not built yet: no OpenROAD  |
+|                   | after the stock OpenROAD flow  |             |          |        |        |            |                 | flow script or routed block    |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| flow_slack_slow   | Worst setup or hold slack of   | at least 0  |          |        |        | ns         |                 | pending: the decimation filter |
+|                   | the routed decimator at the    |             |          |        |        |            |                 | is not built yet: no routed    |
+|                   | slow library with a 5 % derate |             |          |        |        |            |                 | block to time at the slow      |
+|                   |                                |             |          |        |        |            |                 | library                        |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
+| flow_slack_fast   | Worst setup or hold slack of   | at least 0  |          |        |        | ns         |                 | pending: the decimation filter |
+|                   | the routed decimator at the    |             |          |        |        |            |                 | is not built yet: no routed    |
+|                   | fast library with a 5 % derate |             |          |        |        |            |                 | block to time at the fast      |
+|                   |                                |             |          |        |        |            |                 | library                        |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
 
 4.2 Rows of the project
 -----------------------
@@ -276,6 +299,12 @@ the model's residual against the transistors, from the same run.
 |                         | transistors, half of the 0.51  |             |        |        |        |        | schematic       |                          |
 |                         | mV that a second Cg unit adds  |             |        |        |        |        |                 |                          |
 |                         | (tt, fast)                     |             |        |        |        |        |                 |                          |
++-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
+| int1_inband_error       | First integrator's per-cycle   | at least 70 | 73.4   | 91.48  | 97.19  | dB     | model against   | met, worst at ss speed=1 |
+|                         | error on transistors, linear   |             |        |        |        |        | extracted INT1, |                          |
+|                         | terms fitted out, referred to  |             |        |        |        |        | other blocks    |                          |
+|                         | the input, in band, below the  |             |        |        |        |        | schematic       |                          |
+|                         | -6 dBFS tone                   |             |        |        |        |        |                 |                          |
 +-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
 | detector_threshold_low  | Detector firing level on       | at least    | 1.065  | 1.065  | 1.136  | V      | schematic       | met, worst at tt speed=1 |
 |                         | \|y2\|, above the 0.998 V peak | 1.02        |        |        |        |        |                 |                          |
@@ -457,25 +486,28 @@ noise seeds and effects. The table below gives the spread.
 The agreement bench runs the whole modulator on transistors (extracted INT1,
 other blocks schematic) and the model on the same -6 dBFS sine, and compares
 the RMS swing of the first integrator. It also prints the RMS residual of each
-cycle's change of y1 against b x - a v - g y2. The table below gives both from
-each run of the bench.
+cycle's change of y1 against b x - a v - g y2, and the in-band power of what is
+left of that residual once its linear terms are fitted out, referred to the
+input, in dB below the signal: the error the transistors add where the loop
+does not shape it. The table below gives the three from each run of the bench.
 
-+---------------------------+----------+-------------+------------+----------+
-| Run                       | Model y1 | Transistor  | Difference | Residual |
-|                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     |
-+===========================+==========+=============+============+==========+
-| spec/agreement/ff_speed_0 | 120.9    | 119.4       | 1.29       | 0.187    |
-+---------------------------+----------+-------------+------------+----------+
-| spec/agreement/ff_speed_1 | 119.8    | 119.8       | 0.05       | 0.193    |
-+---------------------------+----------+-------------+------------+----------+
-| spec/agreement/ss_speed_0 | 119.3    | 120.7       | 1.13       | 0.198    |
-+---------------------------+----------+-------------+------------+----------+
-| spec/agreement/ss_speed_1 | 119.8    | 120.2       | 0.34       | 0.216    |
-+---------------------------+----------+-------------+------------+----------+
-| spec/agreement/tt_speed_0 | 118.7    | 118.6       | 0.08       | 0.157    |
-+---------------------------+----------+-------------+------------+----------+
-| spec/agreement/tt_speed_1 | 119.9    | 121.6       | 1.42       | 0.151    |
-+---------------------------+----------+-------------+------------+----------+
++---------------------------+----------+-------------+------------+----------+------------+
+| Run                       | Model y1 | Transistor  | Difference | Residual | INT1       |
+|                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     | in-band    |
+|                           |          |             |            |          | error (dB) |
++===========================+==========+=============+============+==========+============+
+| spec/agreement/ff_speed_0 | 120.9    | 119.4       | 1.29       | 0.187    | 90.1       |
++---------------------------+----------+-------------+------------+----------+------------+
+| spec/agreement/ff_speed_1 | 119.8    | 119.8       | 0.05       | 0.193    | 96.3       |
++---------------------------+----------+-------------+------------+----------+------------+
+| spec/agreement/ss_speed_0 | 119.3    | 120.7       | 1.13       | 0.198    | 85.3       |
++---------------------------+----------+-------------+------------+----------+------------+
+| spec/agreement/ss_speed_1 | 119.8    | 120.2       | 0.34       | 0.216    | 73.4       |
++---------------------------+----------+-------------+------------+----------+------------+
+| spec/agreement/tt_speed_0 | 118.7    | 118.6       | 0.08       | 0.157    | 97.2       |
++---------------------------+----------+-------------+------------+----------+------------+
+| spec/agreement/tt_speed_1 | 119.9    | 121.6       | 1.42       | 0.151    | 91.5       |
++---------------------------+----------+-------------+------------+----------+------------+
 
 6. Layout of the first integrator
 =================================
@@ -520,7 +552,7 @@ is signed off. The two runs ended as follows.
 
 ::
 
-   SIGNOFF PASS jasrez: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF OPEN jasrez (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals
 
 The table below lists each check of both runs, with its notes on what it did
@@ -537,7 +569,7 @@ not cover.
 |        |                 |        |          | transistor-level benches and by its Python model, not by |
 |        |                 |        |          | Liberty                                                  |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | spec            | pass   | 22 of 22 | dc_typical: the specification names the typical corner   |
+| jasrez | spec            | open   | 23 of 28 | dc_typical: the specification names the typical corner   |
 |        |                 |        | passed   | for this row; clockgen, bias, int2, comparator,          |
 |        |                 |        |          | detector: simulated from the SPICE netlist, with no      |
 |        |                 |        |          | layout extracted; ota1, int1_network, int2_network:      |
@@ -551,14 +583,21 @@ not cover.
 |        |                 |        |          | more: simulated from the SPICE netlist, with no layout   |
 |        |                 |        |          | extracted; stretch row sndr_stretch, missed on the       |
 |        |                 |        |          | schematic: 58.3 dB (at least 64) at tt speed=1; 2 values |
-|        |                 |        |          | from 58.3 to 58.392, 2 outside; detector_quiet: the      |
-|        |                 |        |          | detector's legal-input check is run at typical;          |
-|        |                 |        |          | clockgen, int1_network, int2_network, detector,          |
-|        |                 |        |          | comparator: simulated from the SPICE netlist, with no    |
-|        |                 |        |          | layout extracted; clockgen, detector: simulated from the |
-|        |                 |        |          | SPICE netlist, with no layout extracted; not run, as no  |
-|        |                 |        |          | row uses them: comparator; the project's own commands,   |
-|        |                 |        |          | whose figures are taken as printed: model                |
+|        |                 |        |          | from 58.3 to 58.392, 2 outside; decimator_words: logic   |
+|        |                 |        |          | simulation has no analog corner; the bench runs once;    |
+|        |                 |        |          | decimator_reset: logic simulation has no analog corner;  |
+|        |                 |        |          | the bench runs once; flow_violations: the flow runs once |
+|        |                 |        |          | and reports its routed result; flow_slack_slow: the flow |
+|        |                 |        |          | script times the slow library itself; the analog corners |
+|        |                 |        |          | do not apply; flow_slack_fast: the flow script times the |
+|        |                 |        |          | fast library itself; the analog corners do not apply;    |
+|        |                 |        |          | detector_quiet: the detector's legal-input check is run  |
+|        |                 |        |          | at typical; clockgen, int1_network, int2_network,        |
+|        |                 |        |          | detector, comparator: simulated from the SPICE netlist,  |
+|        |                 |        |          | with no layout extracted; clockgen, detector: simulated  |
+|        |                 |        |          | from the SPICE netlist, with no layout extracted; not    |
+|        |                 |        |          | run, as no row uses them: comparator; the project's own  |
+|        |                 |        |          | commands, whose figures are taken as printed: model      |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | jasrez | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
@@ -612,20 +651,83 @@ runs gave the results below.
 |        |                     |        | in the schematic (parallel ones as one)                 |
 +--------+---------------------+--------+---------------------------------------------------------+
 
+The items below did not pass in these runs.
+
++--------+-----------------+--------+---------------------------------------+-------------------------------------+
+| Run    | Item            | Status | Result                                | Open item                           |
++========+=================+========+=======================================+=====================================+
+| jasrez | decimator_words | fail   | there is no [[bench]] named decimator | the decimation filter is not built  |
+|        |                 |        | yet                                   | yet: no RTL, bit-true reference or  |
+|        |                 |        |                                       | self-checking bench                 |
++--------+-----------------+--------+---------------------------------------+-------------------------------------+
+| jasrez | decimator_reset | fail   | there is no [[bench]] named decimator | the decimation filter is not built  |
+|        |                 |        | yet                                   | yet: no reset test in Icarus        |
++--------+-----------------+--------+---------------------------------------+-------------------------------------+
+| jasrez | flow_violations | fail   | there is no [[bench]] named flow yet  | the decimation filter is not built  |
+|        |                 |        |                                       | yet: no OpenROAD flow script or     |
+|        |                 |        |                                       | routed block                        |
++--------+-----------------+--------+---------------------------------------+-------------------------------------+
+| jasrez | flow_slack_slow | fail   | there is no [[bench]] named flow yet  | the decimation filter is not built  |
+|        |                 |        |                                       | yet: no routed block to time at the |
+|        |                 |        |                                       | slow library                        |
++--------+-----------------+--------+---------------------------------------+-------------------------------------+
+| jasrez | flow_slack_fast | fail   | there is no [[bench]] named flow yet  | the decimation filter is not built  |
+|        |                 |        |                                       | yet: no routed block to time at the |
+|        |                 |        |                                       | fast library                        |
++--------+-----------------+--------+---------------------------------------+-------------------------------------+
+
 The open items below stand in the project's pending list, with the reason given
 there and the state of the row in these runs. No release is cut while one
 stands.
 
-+---------+----------------------------------------------------+--------------------------------+
-| Item    | Reason                                             | In these runs                  |
-+=========+====================================================+================================+
-| ci_cost | .ci/run on a clean clone of revision 5dcb983 took  | a project item, not a sign-off |
-|         | 88.1 min and 676 CPU min on an 8-core 2 GHz        | row                            |
-|         | machine, where each whole-modulator bench took 2.8 |                                |
-|         | to 3.5 times the CPU seconds a cycle of the 217.6  |                                |
-|         | CPU-minute run on the earlier machine (dc, fast:   |                                |
-|         | 3.13 against 1.06 s); the dc bench's 24 runs of    |                                |
-|         | 288 cycles are 373 of the 676 minutes, and the     |                                |
-|         | merged extracted INT1 costs what its schematic     |                                |
-|         | does (design notes 9.3)                            |                                |
-+---------+----------------------------------------------------+--------------------------------+
++-----------------------------+----------------------------------------------------+--------------------------------+
+| Item                        | Reason                                             | In these runs                  |
++=============================+====================================================+================================+
+| ci_cost                     | .ci/run on a clean clone of revision 894bd02 took  | a project item, not a sign-off |
+|                             | 31.1 min and 232.3 CPU min (user plus system) on   | row                            |
+|                             | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
+|                             | that a 2-core machine gives CI in 120 min;         |                                |
+|                             | revision 5dcb983 took 88.1 min and 676 CPU min on  |                                |
+|                             | a slower 8-core 2 GHz machine, where each          |                                |
+|                             | whole-modulator bench took 2.8 to 3.5 times the    |                                |
+|                             | CPU seconds a cycle (dc, fast: 3.13 against 1.06   |                                |
+|                             | s) and the dc bench's 24 runs of 288 cycles were   |                                |
+|                             | 373 of the 676 minutes (design notes 9.3)          |                                |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| ci_trap_decisions           | CI's whole-modulator benches integrate with the    | a project item, not a sign-off |
+|                             | trapezoidal rule, under which the simulator        | row                            |
+|                             | decides against y2 of up to 22 mV in about 60 % of |                                |
+|                             | the cycles with \|y2\| below 25 mV at ss, fast     |                                |
+|                             | (costing 1.6 dB on the ideal loop); Gear's rule,   |                                |
+|                             | which the long-record bench uses, costs 65 % more  |                                |
+|                             | a cycle, and no CI row reads SNDR on the           |                                |
+|                             | transistors (design notes 11.2)                    |                                |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| sndr_stretch                | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
+|                             | reads 58.30 to 58.39 dB at tt against 64 dB (CI    | row                            |
+|                             | run of 894bd02, model with the extracted INT1);    |                                |
+|                             | the ideal second-order one-bit loop at an          |                                |
+|                             | oversampling ratio of 32 reads 58.5 dB, so the row |                                |
+|                             | needs a higher order or more levels                |                                |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| jasrez:spec:decimator_words | the decimation filter is not built yet: no RTL,    | open: there is no [[bench]]    |
+|                             | bit-true reference or self-checking bench          | named decimator yet            |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| jasrez:spec:decimator_reset | the decimation filter is not built yet: no reset   | open: there is no [[bench]]    |
+|                             | test in Icarus                                     | named decimator yet            |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| jasrez:spec:flow_violations | the decimation filter is not built yet: no         | open: there is no [[bench]]    |
+|                             | OpenROAD flow script or routed block               | named flow yet                 |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| jasrez:spec:flow_slack_slow | the decimation filter is not built yet: no routed  | open: there is no [[bench]]    |
+|                             | block to time at the slow library                  | named flow yet                 |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| jasrez:spec:flow_slack_fast | the decimation filter is not built yet: no routed  | open: there is no [[bench]]    |
+|                             | block to time at the fast library                  | named flow yet                 |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| decimator_cic_width         | planted logic fault (a CIC register one bit too    | a project item, not a sign-off |
+|                             | narrow) waits for the decimator it tests           | row                            |
++-----------------------------+----------------------------------------------------+--------------------------------+
+| decimator_cosim             | co-simulation of the decimator with the            | a project item, not a sign-off |
+|                             | transistors in the dc bench waits for the RTL      | row                            |
++-----------------------------+----------------------------------------------------+--------------------------------+

@@ -684,20 +684,22 @@ so they move the loop's coefficients and add no noise: the input sampling,
 charge injection and reference settling land in the linear terms, and
 slewing does not show. With Gear's rule the bits equal the sign of y2 at
 the decision in every cycle but 0 to 11 a record, each of those below
-1 mV where the magnitudes were kept (ff and tt).
+1 mV where the magnitudes were kept (every record but the two at ss, fast).
 
 The second harmonic near -70 dBc with the tone in bin 7 is what the shaped
 noise alone puts in bin 14: the ideal loop's records read -72.0 dBc there
 on average and -68.0 dBc at their 95th percentile, and the Gear records
--70.7 dBc (ss) and -69.0 dBc (ff). With the tone in bin 21, where bin 42
-lies in band too, the ideal loop reads -82.6 dBc on average and the records
--77.9 (ss), -84.4 (ff) and -84.0 dBc (tt).
+-70.7 (ss), -72.6 (tt) and -69.0 dBc (ff) at fast speed and -73.3 to
+-75.6 dBc at slow speed (11.4). With the tone in bin 21, where bin 42 lies
+in band too, the ideal loop reads -82.6 dBc on average and the records
+-77.9 (ss), -84.0 (tt) and -84.4 dBc (ff) at fast speed and -80.3 to
+-81.5 dBc at slow speed.
 
 The circuit is left as it is and the model gains no term. A row of the
 project's own on the agreement bench (int1_inband_error) holds INT1's
 in-band error at 70 dB below the signal at every corner and speed, which
-keeps its cost under 0.4 dB against the loop's 58.5 dB; the CI run of 11.4
-gives its figures.
+keeps its cost under 0.4 dB against the loop's 58.5 dB; the README's
+results table gives its figures from the last CI run.
 
 11.4 Records
 ------------
@@ -709,7 +711,13 @@ by its corner, speed and tone bin; the ideal loop's figures are
 ``model/study.py --ideal`` on the same netlist, 200 records of 4096 cycles.
 Wrong bits are the cycles whose bit differs from the sign of y2 at the
 decision. The last column is the record's distance from the ideal loop's
-mean in its standard deviations.
+mean in its standard deviations. The SNR of the tt and ff records at bin 21
+was not kept from their runs and is shown as --. The first five records ran
+earlier on the same bench and revision, and their cycle files were not
+kept, so 11.5 covers the other seven. With the tone in bin 7
+the calculator's SNR reads a little below its SNDR, because it scales the
+noise of the bins it keeps over the harmonics' bins, where the shaped noise
+is low.
 
 =============== ===== ====== ====== ======= ======= ========= ===== ======================== ======
 Run             Bin   SNDR   SNR    HD2     HD3     INT1 in-  Wrong Ideal loop: mean, sd, p5 Dist.
@@ -717,14 +725,81 @@ Run             Bin   SNDR   SNR    HD2     HD3     INT1 in-  Wrong Ideal loop: 
 =============== ===== ====== ====== ======= ======= ========= ===== ======================== ======
 ss, fast        21    61.01  61.50  -77.9   -68.4   73.5      0     58.95, 1.29, 56.81       +1.59
 ss, fast        7     59.42  59.45  -70.7   -73.6   80.1      3     59.64, 1.12, 57.85       -0.19
-tt, fast        21    57.44  n/a    -84.0   -65.0   96.6      6     58.95, 1.29, 56.81       -1.17
-ff, fast        21    58.92  n/a    -84.4   -65.3   94.5      5     58.95, 1.29, 56.81       -0.02
+tt, fast        21    57.44  --     -84.0   -65.0   96.6      6     58.95, 1.29, 56.81       -1.17
+ff, fast        21    58.92  --     -84.4   -65.3   94.5      5     58.95, 1.29, 56.81       -0.02
 ff, fast        7     59.51  59.80  -69.0   -72.2   94.2      11    59.64, 1.12, 57.85       -0.11
+tt, fast        7     58.15  57.87  -72.6   -76.8   97.2      4     59.64, 1.12, 57.85       -1.33
+ss, slow        21    59.82  61.35  -80.3   -64.2   86.6      3     58.95, 1.29, 56.81       +0.67
+tt, slow        21    58.70  59.44  -81.3   -64.8   91.1      3     58.95, 1.29, 56.81       -0.19
+ff, slow        21    58.99  59.63  -81.5   -65.4   93.6      4     58.95, 1.29, 56.81       +0.03
+ss, slow        7     59.46  59.20  -73.7   -77.6   94.0      1     59.64, 1.12, 57.85       -0.16
+tt, slow        7     58.08  57.83  -73.3   -74.0   88.0      2     59.64, 1.12, 57.85       -1.39
+ff, slow        7     56.55  56.15  -75.6   -76.4   91.4      3     59.64, 1.12, 57.85       -2.76
 =============== ===== ====== ====== ======= ======= ========= ===== ======================== ======
 
-Over the five fast records the mean distance from the ideal loop's mean is
-+0.03 dB, against -0.7 dB over the fifteen trapezoidal records of design
-review finding D9 and -1.9 dB over its four at ss, fast. Every record lies
-within the ideal loop's range for its length (55.23 to 62.81 dB at bin 21,
-57.05 to 62.99 dB at bin 7), and the two at ss, fast and the two at ff,
-fast lie within 1.6 standard deviations of its mean.
+Over the six fast records the mean distance from the ideal loop's mean is
+-0.22 dB, against -0.7 dB over the fifteen trapezoidal records of design
+review finding D9 and -1.9 dB over its four at ss, fast; the two at ss,
+fast and the two at ff, fast lie within 1.6 standard deviations of the
+mean. Over the six slow records it is -0.69 dB, and over all twelve
+-0.46 dB (1.3 standard errors of twelve independent draws). By tone, the
+six records at bin 21 read +0.20 dB from the mean and the six at bin 7
+-1.11 dB, which is 2.4 standard errors if they were independent; they are
+not quite, since every record starts from the same operating point and
+tone phase. One record lies outside the ideal loop's range over 200
+records: ff, slow, bin 7 at 56.55 dB, against 57.05 to 62.99 dB; over 1000
+records of the ideal loop (``model/study.py --ideal --states 1000``) 0.4 %
+read at or below it. 11.5 finds no error in that record's equations that
+would explain it.
+
+11.5 The records' own loops
+---------------------------
+
+``make sine`` also fits both integrators' updates of each record with
+every linear term (``model/fitted.py``: a constant, x now and next, the
+bit, y2, y1 and the DAC feedthrough for INT1; a constant, y1, the bit and
+y2 for INT2), and runs the loop with those coefficients over 1000 start
+states and tone phases (``model/study.py --fitted``, 1000 records of 4096
+cycles). The fitted loop is what the transistors did, less what no linear
+term explains; if a record reads low because of its coefficients (a leak,
+a gain error, a delayed input), its fitted loop reads low too. The seven
+records whose cycles were kept:
+
+=============== ===== ========== ========== ======================== ===========
+Run             Bin   Left, INT1 Left, INT2 Fitted loop: mean, sd,   Share at or
+                      (uV rms)   (uV rms)   1st percentile (dB)      below record
+=============== ===== ========== ========== ======================== ===========
+tt, fast        7     2.2        3.3        59.59, 1.21, 56.79       11.7 %
+ss, slow        21    2.7        3.4        59.02, 1.28, 56.13       73.7 %
+tt, slow        21    3.9        2.6        59.03, 1.25, 55.99       38.2 %
+ff, slow        21    3.5        1.2        59.07, 1.30, 56.01       46.6 %
+ss, slow        7     1.7        3.4        59.58, 1.19, 56.93       46.6 %
+tt, slow        7     3.8        2.7        59.55, 1.21, 56.73       11.9 %
+ff, slow        7     3.5        1.1        59.63, 1.20, 56.76       0.5 %
+=============== ===== ========== ========== ======================== ===========
+
+Every fitted loop reads within 0.12 dB of the ideal loop's mean for its
+tone (58.95 and 59.64 dB over 200 records): INT1's leak (the y1 term) is
+5e-5 to 8e-5 a cycle and INT2's 3e-4 to 6.5e-4, too small to move the
+noise shaping. What no linear term explains is 1.7 to 3.9 uV a cycle on
+INT1 and 1.1 to 3.4 uV on INT2, 86 dB or more below the signal in band
+(11.4). The ff, slow, bin 7 record lies at the 0.5th percentile of its own
+fitted loop: its equations give a loop that converts as the ideal one does,
+and the record is a low draw of it, not a loss that the model leaves out.
+A one-off study not kept in the repository ran each fitted loop from the
+records' own start (lead-in from zero, tone at 0.7 rad) with white errors
+of the fit residuals' size added to each update; the bits left the
+error-free trajectory after a median of 230 to 890 cycles, and the
+records' shares at or below them were 1.5 % (ff, slow, bin 7) to 72.5 %,
+the same picture as above. No second record at ff, slow, bin 7 with
+another tone phase was run.
+
+11.6 Cost
+---------
+
+The long-record bench integrates with Gear's rule and a 2.5 ns maximum
+step at fast speed and 5 ns at slow speed. The seven records of 11.5 ran
+seven at a time on eight 2 GHz cores: 119 to 125 CPU
+minutes each (tt, fast, bin 7: 119; slow records 119 to 125), 2 h 3 min to
+2 h 9 min of wall-clock time, sampled once a minute from the process
+table. The fitted and ideal studies take seconds.

@@ -302,9 +302,12 @@ The table below lists every finding and where it stands.
        +-5 mV correctly, and Gear's rule or a tighter charge tolerance
        removes the wrong decisions. On the ideal loop that rate costs
        1.6 dB. The circuit needs no change and the model no new term: the
-       long-record bench (``make sine``) integrates with Gear's rule, and its
-       records at every corner read within the ideal loop's scatter (design
-       notes 11). INT1's error after its linear terms is 73.5 dB or more
+       long-record bench (``make sine``) integrates with Gear's rule, and
+       eleven of its twelve records, over every corner and both speeds,
+       read within the ideal loop's range for their length; the twelfth
+       (ff, slow, bin 7, 56.55 dB) lies at the 0.5th percentile of the loop
+       fitted to its own cycles, which converts as the ideal loop does
+       (design notes 11.4 and 11.5). INT1's error after its linear terms is 73.5 dB or more
        below the signal in band, and a row of the project's own
        (int1_inband_error) holds it at 70 dB on the agreement bench. CI's
        benches keep the trapezoidal rule for cost, listed as

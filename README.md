@@ -36,12 +36,14 @@ are schematics with junction areas and estimated wire loads. The Python loop
 model (`model/`) takes its block figures from simulations that its own bench
 makes at each corner and speed, and gives the SNDR row.
 
-`signoff run` ends SIGNOFF PASS for the drawn INT1 (int1 configuration) and
-for the whole modulator (jasrez configuration): every row of the
-specification and of the project's own is met (section 2). Only SIGNOFF
-PASS is signed off. `signoff/pending`, which `make test` prints, lists
-what stays open: the decimation filter's five rows, its planted fault and
-its run with the transistors, which wait for the filter (not built yet);
+`signoff run` ends SIGNOFF PASS for the drawn INT1 (int1 configuration).
+For the whole modulator (jasrez configuration) it ends SIGNOFF OPEN: every
+row of the modulator, of the specification and of the project's own, is
+met (section 2), and the five rows of the decimation filter, which is not
+built yet, are open. Only SIGNOFF PASS is signed off. `signoff/pending`,
+which `make test` prints, lists what stays open: the decimation filter's
+five rows, its planted fault and its run with the transistors, which wait
+for the filter;
 the stretch SNDR row, which a second-order one-bit loop cannot reach; CI's
 cost, over what a 2-core machine can give it in CI's 120 minutes
 (section 5); and CI's whole-modulator benches, which integrate with the
@@ -89,7 +91,7 @@ The rows of the project's own, in the same runs:
 | detector_threshold_low, _high | 1.02 to 1.15 V | 1.065 to 1.136 V | schematic | met |
 | bit_margin | 10 ns | 46.2 ns | schematic | met |
 | agreement_residual | 0.25 mV | 0.216 mV (0.151 to 0.216) | model against extracted INT1 | met |
-| int1_inband_error | 70 dB | 73.4 dB (ss fast; agreement bench runs of revision b0e05bb, not yet from CI) | extracted INT1 | met |
+| int1_inband_error | 70 dB | 73.4 dB (ss fast; 73.4 to 97.2 dB over six runs) | extracted INT1 | met |
 
 The extracted DAC bottom plates couple 8.15 fF more into the crossed
 summing nodes than into the direct ones, so y1 carries f v = 0.38 mV of
@@ -133,8 +135,23 @@ give the method, the harmonics and the integrator errors.
 | sine, tt fast, bin 21 | 21 | 57.44 dB | 58.95 (1.29), 56.81 dB | -1.17 sd |
 | sine, ff fast, bin 21 | 21 | 58.92 dB | 58.95 (1.29), 56.81 dB | -0.02 sd |
 | sine, ff fast, bin 7 | 7 | 59.51 dB | 59.64 (1.12), 57.85 dB | -0.11 sd |
+| sine, tt fast, bin 7 | 7 | 58.15 dB | 59.64 (1.12), 57.85 dB | -1.33 sd |
+| sine, ss slow, bin 21 | 21 | 59.82 dB | 58.95 (1.29), 56.81 dB | +0.67 sd |
+| sine, tt slow, bin 21 | 21 | 58.70 dB | 58.95 (1.29), 56.81 dB | -0.19 sd |
+| sine, ff slow, bin 21 | 21 | 58.99 dB | 58.95 (1.29), 56.81 dB | +0.03 sd |
+| sine, ss slow, bin 7 | 7 | 59.46 dB | 59.64 (1.12), 57.85 dB | -0.16 sd |
+| sine, tt slow, bin 7 | 7 | 58.08 dB | 59.64 (1.12), 57.85 dB | -1.39 sd |
+| sine, ff slow, bin 7 | 7 | 56.55 dB | 59.64 (1.12), 57.85 dB | -2.76 sd |
 
-Slow-speed records and tt, fast at bin 7 are running and not yet tabled.
+Over the twelve records the mean distance from the ideal loop's mean is
+-0.46 dB (-0.22 dB at fast speed, -0.69 dB at slow speed). The ff, slow,
+bin 7 record lies below all 200 ideal-loop records; `make sine` also runs
+the loop with the linear equations fitted to each record
+(`model/study.py --fitted`), and that record's own fitted loop reads
+59.63 dB on average over 1000 records, with 0.5 % of them at or below
+56.55 dB: its transistors make the ideal loop's equations to within 3.5 uV
+a cycle, and the record is a low draw of that loop (design notes 11.5). No
+second record there with another tone phase was run.
 
 Records of the same kind with the trapezoidal rule, which CI's benches use, read
 1.9 dB below the ideal loop at ss, fast (design review, finding D9): the
@@ -186,7 +203,7 @@ SIGNOFF PASS means signed off.
 | `make merge-check` | operating points and the int1 step of the merged netlist against Magic's |
 | `make drive` | clock, bit, reset and bias drive figures that the int1 bench's sources stand for |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
-| `make sine SPEED=fast CORNER=ss` | long -6 dBFS sine records on the whole modulator at two tone placements, with the ideal loop's records of the same length, outside CI (about two CPU hours a record at fast speed) |
+| `make sine SPEED=fast CORNER=ss` | long -6 dBFS sine records on the whole modulator at two tone placements, with the ideal loop's records of the same length and those of the loop fitted to each record, outside CI (about two CPU hours a record at either speed) |
 | `make model SPEED=slow CORNER=ss` | block characterisation and the model at one corner and speed, as in CI, then single records over 50 start states |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last sign-off run (needs matplotlib) |
 
@@ -220,17 +237,24 @@ point and settling (`make merge-check`). On the machine of the earlier CI
 runs a 40-cycle dc run at tt, fast took 53.2 CPU s with Magic's netlist,
 33.8 s merged and 31.3 s with the INT1 schematic (design notes 9.1).
 
-The whole CI (`.ci/run` from a clean clone of revision 5dcb983, eight 2 GHz
-cores) took 88.1 minutes of wall-clock time and 676 CPU minutes (user
-plus system), and ended SIGNOFF PASS for both configurations. The dc bench
+The last whole CI (`.ci/run` from a clean clone of revision 894bd02 with
+an empty HOME, on an eight-core AMD EPYC machine with nothing else
+running) took 31.1 minutes of wall-clock time and 232.3 CPU minutes (user
+plus system), exit 0, with int1 SIGNOFF PASS and jasrez SIGNOFF OPEN (23
+of 28 rows met, the five open rows being the decimation filter's). Its
+per-bench times were not summed. On the machine of the table above, the
+whole CI of revision 5dcb983 took 88.1 minutes and 676 CPU minutes and
+ended SIGNOFF PASS for both configurations, before the decimation filter's
+rows were in the lock. There the dc bench
 took 373 CPU minutes (24 runs of 288 cycles, summed run times), the
 agreement bench 95, the overload and start-up benches 69, the int1 bench 34
 in both configurations, the model bench 19, and the remaining benches,
-faults and layout checks the rest. That is over the 200 CPU minutes that a
-2-core machine can give CI in its 120 minutes, so `ci_cost` stays in
-`signoff/pending`. On this machine each whole-modulator bench took 2.8 to
-3.5 times the CPU time a cycle that it took in an earlier CI run on another
-machine, where the whole CI took 217.6 CPU minutes (design notes 9.3).
+faults and layout checks the rest. Both are over the 200 CPU minutes that
+a 2-core machine can give CI in its 120 minutes, so `ci_cost` stays in
+`signoff/pending`. On that machine each whole-modulator bench took 2.8 to
+3.5 times the CPU time a cycle that it took in an earlier CI run on
+another machine, where the whole CI took 217.6 CPU minutes (design notes
+9.3).
 
 ## 6. Files
 
@@ -239,7 +263,7 @@ machine, where the whole CI took 217.6 CPU minutes (design notes 9.3).
 | `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 capacitor array, comparator, detector, clockgen, bias and the top level jasrez |
 | `layout/` | the INT1 capacitor table, its schematic generator, the gdstk layout script, the merge of the extracted netlist and its check, and the picture script |
 | `benches/` | one ngspice deck a bench, the pin drive, and the post script `measure.py` |
-| `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement post script and the start-state study |
+| `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement and sine post scripts, the integrator residuals, the loop fitted to a record and the start-state study |
 | `signoff/` | the jasrez and int1 configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the post scripts, the model and the datasheet script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | the gm/ID table generator and reader |
