@@ -23,6 +23,8 @@ import math
 
 import numpy as np
 
+from model import residual
+
 INT1_TERMS = ("k0", "kx", "kx_next", "kv", "k2", "k1", "kf")
 INT2_TERMS = ("m0", "mc", "mv", "m2")
 MIN_CYCLES = 64
@@ -58,18 +60,11 @@ def check_cycles(x, v, y1, y2):
     return columns
 
 
-def least_squares(change, terms):
-    matrix = np.column_stack([np.ones(change.size)] + list(terms))
-    solution, *_ = np.linalg.lstsq(matrix, change, rcond=None)
-    return solution, change - matrix @ solution
-
-
 def fit(x, v, y1, y2):
     """Both updates' coefficients and the rms of what they leave (V)."""
     x, v, y1, y2 = check_cycles(x, v, y1, y2)
-    int1, left1 = least_squares(y1[1:] - y1[:-1],
-                                (x[:-1], x[1:], v[:-1], y2[:-1], y1[:-1], v[1:] - v[:-1]))
-    int2, left2 = least_squares(y2[1:] - y2[:-1], (y1[:-1], v[:-1], y2[:-1]))
+    int1, left1 = residual.least_squares(y1[1:] - y1[:-1], residual.int1_linear_terms(x, v, y1, y2))
+    int2, left2 = residual.least_squares(y2[1:] - y2[:-1], residual.int2_linear_terms(v, y1, y2))
     coefficients = dict(zip(INT1_TERMS, int1.tolist())) | dict(zip(INT2_TERMS, int2.tolist()))
     coefficients["int1_left_rms_v"] = float(np.sqrt(np.mean(left1 ** 2)))
     coefficients["int2_left_rms_v"] = float(np.sqrt(np.mean(left2 ** 2)))

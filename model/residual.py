@@ -56,15 +56,20 @@ def int2_residual(y1, v, y2, capacitors):
     return (y2[1:] - y2[:-1]) - (c * y1[:-1] - d * v[:-1])
 
 
-def fit_out(residual, terms):
-    """What is left of residual after a least-squares fit of a constant and terms."""
+def least_squares(residual, terms):
+    """Coefficients of a constant and terms fitted to residual, and what is left."""
     residual = np.asarray(residual, dtype=float)
     columns = [np.ones(residual.size)] + [np.asarray(term, dtype=float) for term in terms]
     if any(column.shape != residual.shape for column in columns):
         raise ResidualError("fit terms do not match the residual's length")
     matrix = np.column_stack(columns)
     solution, *_ = np.linalg.lstsq(matrix, residual, rcond=None)
-    return residual - matrix @ solution
+    return solution, residual - matrix @ solution
+
+
+def fit_out(residual, terms):
+    """What is left of residual after a least-squares fit of a constant and terms."""
+    return least_squares(residual, terms)[1]
 
 
 def int1_error(x, v, y1, y2, capacitors):
@@ -92,7 +97,12 @@ def int2_error(x, v, y1, y2, capacitors):
     """INT2's residual with its linear terms fitted out, as y2 sees it."""
     x, v, y1, y2 = cycles(x, v, y1, y2)
     residual = int2_residual(y1, v, y2, capacitors)
-    return fit_out(residual, (y1[:-1], v[:-1], y2[:-1]))
+    return fit_out(residual, int2_linear_terms(v, y1, y2))
+
+
+def int2_linear_terms(v, y1, y2):
+    """The terms of cycle n's INT2 update that add no noise (see int2_error)."""
+    return [y1[:-1], v[:-1], y2[:-1]]
 
 
 # -----------------------------------------------------------------------------
