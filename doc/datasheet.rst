@@ -683,8 +683,8 @@ stands.
 +-----------------------------+----------------------------------------------------+--------------------------------+
 | Item                        | Reason                                             | In these runs                  |
 +=============================+====================================================+================================+
-| ci_cost                     | .ci/run on a clean clone of revision 894bd02 took  | a project item, not a sign-off |
-|                             | 31.1 min and 232.3 CPU min (user plus system) on   | row                            |
+| ci_cost                     | .ci/run on a clean clone of revision b993705 took  | a project item, not a sign-off |
+|                             | 31.6 min and 236.6 CPU min (user plus system) on   | row                            |
 |                             | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
 |                             | that a 2-core machine gives CI in 120 min;         |                                |
 |                             | revision 5dcb983 took 88.1 min and 676 CPU min on  |                                |
@@ -705,7 +705,7 @@ stands.
 +-----------------------------+----------------------------------------------------+--------------------------------+
 | sndr_stretch                | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
 |                             | reads 58.30 to 58.39 dB at tt against 64 dB (CI    | row                            |
-|                             | run of 894bd02, model with the extracted INT1);    |                                |
+|                             | run of b993705, model with the extracted INT1);    |                                |
 |                             | the ideal second-order one-bit loop at an          |                                |
 |                             | oversampling ratio of 32 reads 58.5 dB, so the row |                                |
 |                             | needs a higher order or more levels                |                                |

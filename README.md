@@ -149,8 +149,10 @@ bin 7 record lies below all 200 ideal-loop records; `make sine` also runs
 the loop with the linear equations fitted to each record
 (`model/study.py --fitted`), and that record's own fitted loop reads
 59.63 dB on average over 1000 records, with 0.5 % of them at or below
-56.55 dB: its transistors make the ideal loop's equations to within 3.5 uV
-a cycle, and the record is a low draw of that loop (design notes 11.5). No
+56.55 dB: its transistors follow those fitted equations to within 3.5 uV
+a cycle, the fitted loop converts as the ideal loop does, and the record is
+a low draw of it (design notes 11.5; model, from the record's extracted-INT1
+run). No
 second record there with another tone phase was run.
 
 Records of the same kind with the trapezoidal rule, which CI's benches use, read
@@ -237,9 +239,9 @@ point and settling (`make merge-check`). On the machine of the earlier CI
 runs a 40-cycle dc run at tt, fast took 53.2 CPU s with Magic's netlist,
 33.8 s merged and 31.3 s with the INT1 schematic (design notes 9.1).
 
-The last whole CI (`.ci/run` from a clean clone of revision 894bd02 with
+The last whole CI (`.ci/run` from a clean clone of revision b993705 with
 an empty HOME, on an eight-core AMD EPYC machine with nothing else
-running) took 31.1 minutes of wall-clock time and 232.3 CPU minutes (user
+running) took 31.6 minutes of wall-clock time and 236.6 CPU minutes (user
 plus system), exit 0, with int1 SIGNOFF PASS and jasrez SIGNOFF OPEN (23
 of 28 rows met, the five open rows being the decimation filter's). Its
 per-bench times were not summed. On the machine of the table above, the
