@@ -18,7 +18,7 @@ vin_overload := 1.2
 VIN          ?= $(vin_$(B))
 AT           := --at speed=$(SPEED_PIN) $(if $(VIN),--at vin=$(VIN))
 
-.PHONY: tables bench test crossings drive sine signoff model layout merge-check datasheet check-speed
+.PHONY: tables bench test crossings drive sine signoff model layout merge-check flow flow-png datasheet check-speed decimator taps
 
 # -----------------------------------------------------------------------------
 # Design
@@ -26,7 +26,7 @@ AT           := --at speed=$(SPEED_PIN) $(if $(VIN),--at vin=$(VIN))
 tables:
 	python3 tools/gmid_tables.py --out build/tables
 
-bench: check-speed
+bench: check-speed build/rtl/jasrez_decimator.so
 	signoff sim $(CONFIG) $(B) --corner $(CORNER) $(AT)
 
 check-speed:
@@ -35,13 +35,45 @@ check-speed:
 # -----------------------------------------------------------------------------
 # Verification
 # -----------------------------------------------------------------------------
-test: build/layout/int1_merged.spice
+test: build/layout/int1_merged.spice build/rtl/jasrez_decimator.so
 	@echo "signoff/pending, the open items:"; cat signoff/pending
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Decimation filter against its bit-true reference, with the reset test
+decimator:
+	signoff sim $(CONFIG) decimator --corner tt --out build/decimator
+
+# The dc bench's decimator, built once a checkout by ngspice's vlnggen script
+# with Verilator. vlnggen exits 0 when a step fails and names the library of
+# .sv sources ".so", so the recipe checks the library, then renames it. gcc 12
+# miscompiles under -march=native on some hosts, so the caller's compiler
+# flags are dropped and the compile lines checked; MAKEFLAGS is cleared so
+# that Verilator's make prints them.
+RTL_SOURCES     := $(wildcard rtl/*.sv)
+RTL_INCLUDES    := $(wildcard rtl/*.svh)
+VERILATED       := build/rtl/verilator
+DECIMATOR_PORTS := VL_DATA(8,clk,0,0) VL_DATA(8,rst_n,0,0) VL_DATA(8,bit_in,0,0) VL_DATA(8,valid,0,0) VL_DATA(16,data,15,0)
+
+build/rtl/jasrez_decimator.so: $(RTL_SOURCES) $(RTL_INCLUDES)
+	rm -rf $(VERILATED) $@
+	mkdir -p $(VERILATED)
+	cd $(VERILATED) && env -u CXXFLAGS -u CPPFLAGS -u OPT MAKEFLAGS= \
+	  ngspice -- vlnggen -I$(CURDIR)/rtl --top-module jasrez_decimator \
+	  $(addprefix $(CURDIR)/,$(RTL_SOURCES)) < /dev/null > build.log 2>&1
+	@test -f $(VERILATED)/.so || { cat $(VERILATED)/build.log; echo "decimator library not built"; exit 1; }
+	@grep -q -e "-c -o Vlng__ALL.o" $(VERILATED)/build.log && ! grep -q -e "-march=native" $(VERILATED)/build.log \
+	  || { echo "decimator library: no compile line in $(VERILATED)/build.log, or -march=native"; exit 1; }
+	@test "$$(grep -h VL_DATA $(VERILATED)/_obj_dir/inputs.h $(VERILATED)/_obj_dir/outputs.h | paste -sd' ')" \
+	  = "$(DECIMATOR_PORTS)" || { echo "decimator ports out of the order of the vectors in benches/dc.sp"; exit 1; }
+	mv $(VERILATED)/.so $@
+
+# Half-band taps and the generated files that carry them
+taps:
+	python3 tools/halfband_taps.py
 
 # Each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings:
@@ -94,6 +126,14 @@ merge-check: build/layout/int1_merged.spice
 	    -D int1_netlist=$$netlist --out build/merge_check/$$(basename $$netlist .spice) \
 	    | grep -E "settle_ns|step_v" || exit 1; \
 	done
+
+# Decimation filter through the stock OpenROAD flow on one thread, then its picture
+flow:
+	python3 flow/flow.py
+	$(MAKE) flow-png
+
+flow-png:
+	$${PYTHON_EXE:-python3} flow/layout_png.py
 
 # -----------------------------------------------------------------------------
 # Model and datasheet

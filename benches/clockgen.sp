@@ -85,7 +85,7 @@ cphi2eb phi2eb 0 {load}
 set num_threads=1
 save v(supply) v(span) i(vcell) v(phi1) v(phi1b) v(phi1e) v(phi1eb)
 +    v(phi2) v(phi2b) v(phi2e) v(phi2eb) v(xn1.low) v(xn1.lowb) v(xn1.high)
-+    v(xn1.highb) v(xn2.low) v(xn2.lowb) v(xn2.high) v(xn2.highb)
++    v(xn1.highb) v(xn2.low) v(xn2.lowb) v(xn2.high) v(xn2.highb) v(clk) v(dout)
 run
 
 let supply = v(supply)[0]
@@ -209,6 +209,20 @@ foreach cycle 1 2
   end
 end
 
+* CLK to DOUT at the pins, both bit directions, for the decimator's input
+* delay
+let dout_delay = -1
+foreach cycle 1 2
+  let t_clock = -1
+  let t_dout = -1
+  meas tran t_clock when v(clk)=$&half rise=$cycle from=$&start
+  meas tran t_dout when v(dout)=$&half cross=1 from=$&t_clock
+  if (t_clock gt 0) * (t_dout gt t_clock)
+    let delay_cycle = t_dout - t_clock
+    let dout_delay = (dout_delay + delay_cycle + abs(dout_delay - delay_cycle))/2
+  end
+end
+
 let gap_ns   = gap*1e9
 let early_ns = early*1e9
 let skew_ns  = skew*1e9
@@ -225,6 +239,10 @@ if edge_ok
 end
 if current lt 0
   echo "idd_ua = $&idd_ua"
+end
+if dout_delay gt 0
+  let clk_to_dout_ns = dout_delay*1e9
+  echo "clk_to_dout_ns = $&clk_to_dout_ns"
 end
 if margin lt 1
   let bit_margin_ns = margin*1e9

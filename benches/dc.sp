@@ -15,6 +15,9 @@ Jasrez DC accuracy, swing and power bench
 .param lead  = 32
 .param cycles = {lead + 256}
 
+* Decimator reset released a quarter period into cycle 2, for six words
+.param release = {tper/4 + 2.25*tper}
+
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
@@ -26,7 +29,22 @@ Vip    sip   0 {0.9 + 0.5*vin}
 Vin    sin   0 {0.9 - 0.5*vin}
 Vclk   sclk  0 pulse(0 {vdd} {tper/4} 1n 1n {tper/2 - 1n} {tper})
 Vspd   sspd  0 {speed*vdd}
+Vrstn  srstn 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 Ibias  0     ibias 10u
+
+*------------------------------------------------------------------------------
+* Decimation filter beside the macro, RTL in Verilator
+*------------------------------------------------------------------------------
+Abridge    [clk srstn dout] [dclk drstn dbit] bridge
+.model bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+* The library is built by make (build/rtl/jasrez_decimator.so), from rtl/.
+* Verilator puts the 1-bit valid before the 16-bit bus on the output vector,
+* and the bus most significant bit first.
+Adecimator [dclk drstn dbit]
++          [valid data15 data14 data13 data12 data11 data10 data9 data8
++           data7 data6 data5 data4 data3 data2 data1 data0] decimator
+.model decimator d_cosim simulation="$ROOT/build/rtl/jasrez_decimator.so"
 
 *------------------------------------------------------------------------------
 * Bench parameters, recorded for the post script
@@ -53,6 +71,21 @@ Vplead plead 0 {lead}
 
 .control
 set num_threads=1
+
+* Keep trtol at its default of 7. ngspice drops it to 1 for any XSPICE
+* device, which doubles the run's CPU time, and the bridges only read nodes.
+set xtrtol=7
+
+* A missing library or one older than rtl/ fails the run.
+shell make -q --no-print-directory -C $ROOT build/rtl/jasrez_decimator.so
+if $shellstatus ne 0
+  echo "Error: build/rtl/jasrez_decimator.so is missing or older than rtl/; run make build/rtl/jasrez_decimator.so"
+  quit 1
+end
+
+esave drstn valid data15 data14 data13 data12 data11 data10 data9 data8
++ data7 data6 data5 data4 data3 data2 data1 data0
+
 run
 
 * the averaging window, after the lead-in
@@ -75,6 +108,11 @@ wrdata rst.txt v(xdut.rst)
 
 linearize v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) v(ptper) v(pvin) v(pvdd) v(plead)
 wrdata waves.txt v(dout) v(xdut.rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) v(ptper) v(pvin) v(pvdd) v(plead)
+
+* The decimator's release and words, at their event times. eprint, since
+* eprvcd wrote a VCD that lacked most changes of the data bus.
+eprint drstn valid data15 data14 data13 data12 data11 data10 data9 data8
++ data7 data6 data5 data4 data3 data2 data1 data0 > words.txt
 .endc
 
 .end

@@ -5,9 +5,16 @@
 # =============================================================================
 
 import os
+import re
 import sys
 
 import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from model import decimator  # noqa: E402
 
 
 class WaveError(ValueError):
@@ -129,6 +136,142 @@ def dc_figures(time, dout, rst, y1, y2, period, vin, vdd, lead, rst_time=None):
 
 
 # -----------------------------------------------------------------------------
+# Decimator words from the co-simulation
+# -----------------------------------------------------------------------------
+
+WORD_NODES  = [f"data{bit}" for bit in range(15, -1, -1)]
+SYNC_CYCLES = 2        # from the cycle of the release to the first bit taken
+FIRST_WORD  = 196      # from the cycle of the release to the first word
+STATE       = re.compile(r"[01U][srzu]")
+STATISTIC   = re.compile(r"[A-Za-z][\w /]*:\s+\d+")
+
+
+def read_events(path):
+    """(times, {node: states}) from an ngspice eprint table; a state is 0, 1
+    or -1 for unknown or floating."""
+    if not os.path.exists(path):
+        raise WaveError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle]
+    try:
+        start = lines.index("Time or Step")
+        messages = lines.index("**** Messages ****")
+        statistics = lines.index("**** Statistics ****")
+    except ValueError:
+        raise WaveError(f"{path}: not an eprint table") from None
+    nodes = []
+    for line in lines[start + 1:messages]:
+        if not line:
+            break
+        nodes.append(line.lower())
+    rows = [line for line in lines[start + 1 + len(nodes):messages] if line]
+    if not nodes or not rows:
+        raise WaveError(f"{path}: no nodes or no events")
+
+    # rows
+    times, states = [], []
+    for line in rows:
+        parts = line.split()
+        try:
+            time = float(parts[0])
+        except ValueError:
+            raise WaveError(f"{path}: unparsed row '{line[:60]}'") from None
+        if len(parts) != len(nodes) + 1 or not all(STATE.fullmatch(part) for part in parts[1:]):
+            raise WaveError(f"{path}: unparsed row '{line[:60]}'")
+        times.append(time)
+        states.append([{"0s": 0, "1s": 1, "0r": 0, "1r": 1}.get(part, -1) for part in parts[1:]])
+    times = np.array(times)
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+        raise WaveError(f"{path}: event times do not increase")
+
+    # the simulator's messages and statistics
+    for line in lines[messages + 1:statistics]:
+        if line:
+            raise WaveError(f"{path}: message '{line[:60]}'")
+    for line in lines[statistics + 1:]:
+        if line and not STATISTIC.fullmatch(line):
+            raise WaveError(f"{path}: unparsed line '{line[:60]}'")
+    states = np.array(states)
+    return times, {node: states[:, column] for column, node in enumerate(nodes)}
+
+
+def event_column(events, node):
+    if node not in events[1]:
+        raise WaveError(f"no event node {node}")
+    return events[1][node]
+
+
+def states_at(events, node, instants):
+    """State of a node at each instant: that of its last event at or before it."""
+    times = events[0]
+    rows = np.searchsorted(times, instants, side="right") - 1
+    if np.any(rows < 0):
+        raise WaveError("an instant precedes the first event")
+    return event_column(events, node)[rows]
+
+
+def release_cycle(events, period):
+    """Cycle in which rst_n rises; cycle k spans period/4 + k*period."""
+    times, rst_n = events[0], event_column(events, "drstn")
+    if np.any(rst_n < 0):
+        raise WaveError("rst_n unknown")
+    rises = np.nonzero((rst_n[1:] == 1) & (rst_n[:-1] == 0))[0] + 1
+    if rises.size != 1 or rst_n[0] != 0:
+        raise WaveError(f"rst_n is not released exactly once ({rises.size} rises)")
+    return int(np.floor((times[rises[0]] - period / 4) / period))
+
+
+def rtl_words(events, period, cycles):
+    """{cycle: word} for each cycle whose middle, the falling clock edge, sees valid high."""
+    instants = period / 4 + (np.arange(cycles) + 0.5) * period
+    valid = states_at(events, "valid", instants)
+    if np.any(valid < 0):
+        raise WaveError("valid unknown")
+    words = {}
+    for cycle in np.nonzero(valid == 1)[0]:
+        bits = [int(states_at(events, node, instants[cycle:cycle + 1])[0]) for node in WORD_NODES]
+        if min(bits) < 0:
+            raise WaveError(f"data unknown in cycle {cycle}")
+        value = int("".join(map(str, bits)), 2)
+        words[int(cycle)] = value - (1 << 16) * (value >= 1 << 15)
+    return words
+
+
+def reference_words(bits, release, cycles):
+    """{cycle: word} of the bit-true reference for the words due within the run,
+    from bits[k], DOUT at the falling clock edge of cycle k."""
+    first = release + SYNC_CYCLES
+    if first >= len(bits):
+        raise WaveError(f"no bit after the release in cycle {release}")
+    try:
+        values = decimator.words(np.asarray(bits[first:], dtype=int))
+    except decimator.DecimatorError as error:
+        raise WaveError(f"reference: {error}") from None
+    due = release + FIRST_WORD + decimator.RATIO * np.arange(len(values))
+    return {int(cycle): int(value) for cycle, value in zip(due, values) if cycle < cycles}
+
+
+def cosim_figures(time, dout, period, vdd, cycles, events):
+    """Words of the RTL against the reference fed DOUT at each falling clock edge.
+
+    A mismatch is a word that differs, a due word missing or an extra one, so
+    a word in the wrong cycle counts twice.
+    """
+    instants = period / 4 + (np.arange(cycles) + 0.5) * period
+    bits = (sample(time, dout, instants) > vdd / 2).astype(int)
+    release = release_cycle(events, period)
+    expected = reference_words(bits, release, cycles)
+    got = rtl_words(events, period, cycles)
+    if not expected:
+        raise WaveError(f"no word due within {cycles} cycles of a release in cycle {release}")
+    if not got:
+        raise WaveError("the decimator gave no word")
+    cycles_compared = set(expected) | set(got)
+    mismatches = sum(expected.get(cycle) != got.get(cycle) for cycle in cycles_compared)
+    return {"cosim_words": len(got), "cosim_mismatches": mismatches}
+
+
+# -----------------------------------------------------------------------------
 # Overload recovery and start-up
 # -----------------------------------------------------------------------------
 
@@ -228,21 +371,23 @@ def differential(waves, prefix):
     return column(waves, prefix + "p") - column(waves, prefix + "n")
 
 
-def run_dc(waves, raw):
+def run_dc(waves, raw, events):
     # raw: rst at every simulator time point, written before the waveforms
-    # are resampled
+    # are resampled; events: the decimator's nodes at their event times
     lead = round(parameter(waves, "plead"))
+    time, dout = column(waves, "time"), column(waves, "dout")
+    period, vdd = parameter(waves, "ptper"), parameter(waves, "pvdd")
     figures = dc_figures(
-        column(waves, "time"),
-        column(waves, "dout"),
+        time, dout,
         column(raw, "xdut.rst"),
         differential(waves, "xdut.y1"),
         differential(waves, "xdut.y2"),
-        parameter(waves, "ptper"), parameter(waves, "pvin"), parameter(waves, "pvdd"),
+        period, parameter(waves, "pvin"), vdd,
         lead, rst_time=column(raw, "time"))
     settled = require_lead_in(waves, lead,
                               envelope=(figures["int1_peak_v"], figures["int2_peak_v"]))
-    return figures | {"lead_in_settled_cycles": settled}
+    cosim = cosim_figures(time, dout, period, vdd, lead + WINDOW, events)
+    return figures | {"lead_in_settled_cycles": settled} | cosim
 
 
 def run_overload(waves):
@@ -329,7 +474,8 @@ def main(argv):
     try:
         waves = read_waves(os.path.join(folder, "waves.txt"))
         if argv[1] == "dc":
-            figures = run_dc(waves, read_waves(os.path.join(folder, "rst.txt")))
+            figures = run_dc(waves, read_waves(os.path.join(folder, "rst.txt")),
+                             read_events(os.path.join(folder, "words.txt")))
         else:
             figures = BENCHES[argv[1]](waves)
     except WaveError as error:

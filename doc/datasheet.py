@@ -5,7 +5,8 @@
 # =============================================================================
 
 # Generates doc/datasheet.rst and its plots: plot_spectrum_fast.png,
-# plot_spectrum_slow.png, plot_dc_error.png and plot_int1_step.png.
+# plot_spectrum_slow.png, plot_dc_error.png, plot_int1_step.png and
+# plot_decimator_response.png.
 
 import argparse
 import csv
@@ -23,7 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benches import measure  # noqa: E402
-from model import loop, netlist, run, sndr  # noqa: E402
+from model import decimator, loop, netlist, run, sndr  # noqa: E402
 
 CONFIGURATIONS = ("jasrez", "int1")
 TYPICAL = "tt"
@@ -364,7 +365,7 @@ class Sheet:
             return "not judged in this run"
         if item.get("status") == "pass":
             if key in self.pending:
-                return f"met{worst_at}; still in the pending list (Section 7)"
+                return f"met{worst_at}; still in the pending list (Section 8)"
             return "met" + worst_at
         reason = self.pending.get(key) or item.get("pending")
         if reason:
@@ -488,6 +489,37 @@ def plot_spectrum(entry, speed, path):
                    f"one record: SNDR {record_sndr:.1f} dB")
     save(plt, figure, path)
     return record_sndr, edge
+
+
+def plot_decimator_response(path, period_s=100e-9):
+    plt = pyplot()
+    rate = 1 / period_s
+    edge = rate / 64
+    figure, (whole, band) = plt.subplots(1, 2, figsize=PLOT_SIZE)
+    frequency = np.linspace(1.0, rate / 16, 1200)
+    level = 20 * np.log10(np.maximum(decimator.response(frequency / rate), 1e-9))
+    whole.plot(frequency / 1e3, level, linewidth=0.8)
+    whole.axvspan(0, edge / 1e3, color="tab:green", alpha=0.15)
+    whole.axvline(rate / 32 / 1e3, color="tab:grey", linewidth=0.8, linestyle=":")
+    whole.set_ylim(-120, 5)
+    whole.set_xlim(0, rate / 16 / 1e3)
+    whole.set_xlabel("Frequency (kHz), fast speed")
+    whole.set_ylabel("Response (dB)")
+    whole.set_title("Chain to fs/16 (output rate)")
+    whole.grid(True, linewidth=0.3)
+    frequency = np.linspace(1.0, edge, 400)
+    level = 20 * np.log10(decimator.response(frequency / rate))
+    band.plot(frequency / 1e3, level, linewidth=0.8)
+    droop = -decimator.droop_db(1 / 64)
+    band.axhline(droop, color="tab:red", linewidth=0.8, linestyle="--")
+    band.text(edge / 1e3 * 0.05, droop + 0.05, f"{droop:.2f} dB at the band edge",
+              color="tab:red")
+    band.set_xlim(0, edge / 1e3)
+    band.set_ylim(-1.0, 0.1)
+    band.set_xlabel("Frequency (kHz), fast speed")
+    band.set_title("Band")
+    band.grid(True, linewidth=0.3)
+    save(plt, figure, path)
 
 
 DC_MARKERS = {"tt": "o", "ss": "v", "ff": "^"}
@@ -710,6 +742,20 @@ SOURCES = [
     ["SPEED", "0 or 1.8 V", "500 ohm"],
     ["DOUT", "", "20 fF load"],
 ]
+
+DECIMATOR_PORTS = [
+    ["clk", "1", "input", "Modulator clock, 10 or 2.5 MHz"],
+    ["rst_n", "1", "input", "Asynchronous assert, synchronous release"],
+    ["bit_in", "1", "input", "DOUT, 1 for +1, taken on the falling edge of clk"],
+    ["data", "16", "output", "Two's complement word, 24576 at full scale"],
+    ["valid", "1", "output", "High for one clk period with each new word"],
+]
+
+DECIMATOR_FIGURES = ("fill_periods_max", "releases", "l1_bound", "largest_word",
+                     "full_scale_error_lsb", "mismatched_words", "words_compared",
+                     "sndr_loss_db", "sndr_words_db", "sndr_bits_db", "unknown_outputs",
+                     "edges_checked")
+FLOW_FIGURES = ("cell_count", "area_um2", "slack_slow_ns", "slack_fast_ns", "violations")
 
 MODEL_FIGURES = [
     # label, unit, source, key, scale
@@ -1008,10 +1054,95 @@ class Writer:
             "The drawn INT1 (extracted layout), as checked by the int1 configuration's "
             "sign-off run."))
 
-    # 7 Verification status
+    # 7 Decimation filter
+    def decimator(self, image):
+        sheet = self.sheet
+        logic = read_figures(os.path.join(sheet.build, "jasrez", "spec", "decimator", TYPICAL,
+                                          "command.log"))
+        flow = read_figures(os.path.join(sheet.build, "jasrez", "spec", "flow", TYPICAL,
+                                         "command.log"))
+        for name in DECIMATOR_FIGURES:
+            if name not in logic:
+                raise DatasheetError(f"decimator command.log: no figure {name}")
+        for name in FLOW_FIGURES:
+            if name not in flow:
+                raise DatasheetError(f"flow command.log: no figure {name}")
+        cosim = {name: [entry for suffix in ("", "_high_input", "_samples")
+                        for entry in sheet.entries("jasrez", name + suffix)]
+                 for name in ("cosim_words", "cosim_mismatches")}
+        if not all(cosim.values()):
+            raise DatasheetError("jasrez values.csv: no cosim_words or cosim_mismatches values")
+        delay = decimator.group_delay_bits()
+        self.add(heading("7. Decimation filter"))
+        self.add(paragraph(
+            "The decimation filter turns DOUT into 16-bit words at fs/16, 625 kS/s at fast speed "
+            "and 156.25 kS/s at slow speed, so the band sits at a quarter of the output rate. It "
+            "is synthesisable SystemVerilog (rtl/), clocked by the modulator's CLK, and the same "
+            "design serves both speeds. A fourth-order CIC decimates by 8 in 14-bit registers, "
+            "and a 19-tap half-band FIR decimates by 2 and rounds to 16 bits. The modulator's "
+            "full scale (1 V differential peak) reads 24576 (0.75 x 2^15). There is no "
+            "saturation, because no bitstream can drive a word past the chain's L1 bound."))
+        self.add(paragraph("The filter has the ports below."))
+        self.add(grid_table(["Port", "Width", "Direction", "Function"], DECIMATOR_PORTS,
+                            [7, 5, 9, 60]) + "\n")
+        self.add(paragraph(
+            "The table below gives the chain's designed figures, from the generated taps "
+            "(tools/halfband_taps.py) and model/decimator.py, and what the decimator bench of "
+            "this run measured on the RTL in Icarus."))
+        rows = [
+            ["Passband droop at the band edge", f"{decimator.droop_db(1 / 64):.2f} dB",
+             "designed response"],
+            ["Half-band attenuation from 0.375 of fs/8",
+             f"{decimator.load_taps_table()['stopband_db']:.1f} dB", "generated taps"],
+            ["Group delay", f"{delay:g} periods ({delay * 0.1:.1f} us fast, "
+                            f"{delay * 0.4:.1f} us slow)", "designed response"],
+            ["First valid word after the release of rst_n",
+             f"{fmt(logic['fill_periods_max'])} periods at most over "
+             f"{fmt(logic['releases'])} releases", "decimator bench, reset record"],
+            ["L1 bound of any word", f"{logic['l1_bound']:.0f} "
+                                     f"({logic['l1_bound'] / 2 ** 15:.3f} x 2^15)",
+             "designed response"],
+            ["Largest word of the sign-following records", fmt(logic["largest_word"]),
+             "decimator bench"],
+            ["Settled full-scale words against +-24576", f"{fmt(logic['full_scale_error_lsb'])} LSB",
+             "decimator bench"],
+            ["Words against the bit-true reference",
+             f"{fmt(logic['mismatched_words'])} of {fmt(logic['words_compared'])} differ",
+             "decimator bench"],
+            ["Words' SNDR below the bitstream's (16 model records)",
+             f"{logic['sndr_loss_db']:.3f} dB ({logic['sndr_words_db']:.2f} against "
+             f"{logic['sndr_bits_db']:.2f} dB)", "decimator bench"],
+            ["Clock edges with X or Z on data or valid",
+             f"{fmt(logic['unknown_outputs'])} of {fmt(logic['edges_checked'])}",
+             "decimator bench, every record"],
+            ["Words against the reference with the transistors",
+             f"{fmt(max(e['value'] for e in cosim['cosim_mismatches']))} differ, "
+             f"{fmt(min(e['value'] for e in cosim['cosim_words']))} or more a run over "
+             f"{len(cosim['cosim_words'])} runs", "dc bench (extracted INT1)"],
+            ["Standard cells", fmt(flow["cell_count"]), "flow (sky130hd)"],
+            ["Area", f"{flow['area_um2']:.0f} um2", "flow (sky130hd)"],
+            ["Worst slack, ss 1.60 V -40 C, 5 % derate", f"{flow['slack_slow_ns']:.2f} ns",
+             "flow, routed"],
+            ["Worst slack, ff 1.95 V -40 C, 5 % derate", f"{flow['slack_fast_ns']:.2f} ns",
+             "flow, routed"],
+            ["Routing DRC and antenna violations", fmt(flow["violations"]), "flow, routed"],
+        ]
+        self.add(grid_table(["Figure", "Value", "Source"], rows, [34, 30, 22]) + "\n")
+        self.add(paragraph(
+            "A half-band cannot correct the CIC droop, because its response and its mirror "
+            "about a quarter of its rate add to one, so the droop stands as designed. The fast "
+            "library is the kit's nearest to the 1.98 V maximum, and the 5 % derate covers the "
+            "1.5 % of supply between them."))
+        self.add(figure_block(
+            image,
+            "Designed response of the decimation filter (CIC and half-band) at fast speed; at "
+            "slow speed every frequency is a quarter. Left, to the output rate with the band "
+            "shaded and the output Nyquist frequency dotted; right, the band with its droop."))
+
+    # 8 Verification status
     def status(self, pending):
         sheet = self.sheet
-        self.add(heading("7. Verification status"))
+        self.add(heading("8. Verification status"))
         self.add(paragraph(
             "Each configuration's sign-off run ends in a verdict line, and only SIGNOFF PASS is "
             "signed off. The two runs ended as follows."))
@@ -1154,6 +1285,8 @@ def generate(build, out):
     writer.offsets(offset_rows(sheet))
     writer.model(models, studies, spectra)
     writer.layout(os.path.basename(image))
+    plot_decimator_response(os.path.join(out, "plot_decimator_response.png"))
+    writer.decimator("plot_decimator_response.png")
     writer.status(sheet.pending)
 
     path = os.path.join(out, "datasheet.rst")

@@ -803,3 +803,130 @@ seven at a time on eight 2 GHz cores: 119 to 125 CPU
 minutes each (tt, fast, bin 7: 119; slow records 119 to 125), 2 h 3 min to
 2 h 9 min of wall-clock time, sampled once a minute from the process
 table. The fitted and ideal studies take seconds.
+
+12. Decimation filter
+=====================
+
+Figures in this section come from the decimator bench (RTL in Icarus against
+model/decimator.py) unless a note says otherwise.
+
+12.1 Half-band length
+---------------------
+
+A 15-tap half-band, fitted for the least peak error from 0.375 of fs/8 by
+Lawson's iteration (NumPy, no SciPy), reaches 72.4 dB before rounding and
+70.8 dB with its taps rounded to 12 fractional bits, too close to the 70 dB
+floor. The filter uses 19 taps with 13 fractional bits: 85.4 dB after
+rounding (tools/halfband_taps.py prints it into both generated files).
+
+12.2 Port name
+--------------
+
+The plan's input is named bit, which is a SystemVerilog keyword and does
+not compile. The port is bit_in, with the same function.
+
+12.3 Step record
+----------------
+
+A record of 64 ones then 64 zeros cannot settle: the chain's response is
+173 bits long (29 for the CIC, 144 for the half-band at fs/8). The step
+record uses 64 words of each sign (1024 bits), then 64 words of ones again,
+and the words whose bits all lie in one run read exactly +24576 and -24576.
+
+12.4 Unknown outputs read on every edge
+---------------------------------------
+
+The first reset test counted 131667 unknown outputs in 131667 edges, although
+every word matched the reference. Icarus 13 returned 1 from $isunknown on the
+concatenation of data and valid with every bit known. The testbench now
+compares the XOR reduction of the same bits with 1'bx, which is X exactly
+when a bit is X or Z.
+
+12.5 Planted fault
+------------------
+
+A last integrator one bit narrower broke every record (66049 of 66432 words
+differed), which hides the case the fault is meant for. The planted fault
+narrows the CIC's output register to 13 bits instead: +4096 then reads as
+-4096, only full-scale input reaches it, and 204 words differ, all in the
+full-scale records, while the tone records' SNDR loss is unchanged at
+0.007 dB.
+
+12.6 SNDR loss measure
+----------------------
+
+Over the 16 model records at -6 dBFS, the words read 0.007 dB below the
+bitstream with each bin divided by the chain's designed |H|^2, and 0.38 dB
+above it with a flat response, because the droop lowers the shaped noise
+near the band edge more than the tone. The same records through taps
+rounded to signed 4-bit integers (centre 7) lose 1.10 dB, so the 0.5 dB row
+catches a coarse chain.
+
+12.7 Co-simulation on the dc bench
+----------------------------------
+
+The dc bench runs the RTL beside the transistors through ngspice's d_cosim.
+In Icarus (ivlng) the RTL ran on a second thread that took control at each
+accepted time point, about 46,000 swaps a run, and two pairs of 288-cycle
+runs at tt, fast, +0.3 FS took 4.7 % and 8.0 % more CPU time a cycle with
+the filter than without it, over the 3 % allowed. The bench now loads a
+Verilator model, which runs in the simulator's thread and is evaluated only
+when an input changes. `make build/rtl/jasrez_decimator.so` builds it once a
+checkout through ngspice's vlnggen script in 7.9 to 8.6 CPU s, and the deck
+fails when the library is missing or older than an RTL file.
+
+Four pairs of the same runs, each pair started together on the eight-core
+EPYC machine beside other work, in CPU s a cycle (user plus system):
+
+======  ===============  ==================  ==========
+Pair    With the filter  Without the filter  Difference
+======  ===============  ==================  ==========
+1       0.666            0.702               -5.1 %
+2       0.745            0.750               -0.7 %
+3       0.729            0.696               +4.8 %
+4       0.651            0.655               -0.6 %
+Mean    0.698            0.701               -0.4 %
+======  ===============  ==================  ==========
+
+The spread is the machine's load. The simulator's own counts, the same in
+every run, give the filter 1.07 % more Newton iterations (240129 against
+237577) and 25 more accepted time points (42611 against 42586), and the
+bridges and the model alone, fed a recorded DOUT over 47569 time points,
+run in under 0.2 s. The words are those that Icarus gave at tt, and match
+the reference at tt and ff, fast, +0.3 FS: 6 words and 0 mismatches each.
+
+12.8 Simulator traps of the co-simulation
+-----------------------------------------
+
+Any XSPICE device makes ngspice lower trtol from 7 to 1. The first dc run
+with the filter took 2.5 times the time points and 2.07 times the CPU time;
+the deck sets xtrtol to 7, which is safe because the bridges only read
+nodes. eprvcd wrote a VCD that lacked most changes of the 17 output nodes
+and put some on the wrong identifier, so the words are written by eprint.
+vlnggen exits 0 when Verilator or the compiler fails and names the library
+of .sv sources ".so", so make checks the build log and the port order and
+renames the library. Released after the 32-cycle lead-in, as first planned,
+rst_n leaves room for only 4 words in 288 cycles; the bench releases it a
+quarter period into cycle 2, which gives 6 words (cycles 198 to 278).
+
+12.9 Synthesis of a negated cast
+--------------------------------
+
+The first routed filter ignored its input: Yosys's own SystemVerilog reader
+compiled -W'(1) as +1, so the CIC's input was constant, bit_in and its
+flip-flop were optimised away, and every later step, timing included, was
+clean. Icarus reads the line correctly. The RTL now writes W'(-1), the flow
+reads it with the slang front end, and the flow script simulates the routed
+netlist against the RTL in Icarus on full scale of both signs and a sine,
+and fails on any difference (2388 of 3003 lines differed on the bad
+netlist, none on the present one).
+
+12.10 Routing reports
+---------------------
+
+The router's DRC report is empty when routing is clean, so the flow script
+takes the count from the router log's last violation count as well and
+fails if neither can be read. OpenSTA's max_fanout_violation_count crashes
+unless report_check_types has run first. The fast-library hold slack
+(0.10 ns) sits at the flow's HOLD_SLACK_MARGIN, the worst hold path being the
+removal check from the reset synchroniser to the integrators.

@@ -13,15 +13,15 @@ added S1 and S2. A second review, held when the whole modulator first ran on
 transistors, read the netlists and the plans for the corners, the layout and
 the model (T1 to T6 below). The overload detector, a new mode of the loop,
 then had one fresh review of its part of the plan against the specification alone, before it was
-built (D1 to D4); it worked the loop equations in numpy and simulated no
+built (O1 to O4); it worked the loop equations in numpy and simulated no
 transistor. A third review, held when the whole-modulator configuration first
 passed, ran CI on a clean clone, dc runs with the INT1 schematic and with its
 extracted netlist, long sine records on the transistors and the model's ideal
 loop, and read the drawn INT1, the model and the cost of CI (U1 to U5). A
 fourth review read the plan for the decimation filter and the drawn blocks
 and ran long sine records on the transistors; its finding on those records
-is D9 below, and its findings on the decimation filter and the drawn blocks
-will be entered with those parts. Each finding below keeps its failing case, its severity, the fix
+are D1 to D9 below (the overload detector's review is O1 to O4). D2 and
+D3 are covered once the drawn blocks are built. Each finding below keeps its failing case, its severity, the fix
 or the reason for none, and the run that covers it. No limit of the
 specification was eased.
 
@@ -203,7 +203,7 @@ The table below lists every finding and where it stands.
        and y2. A row of the project's own (agreement_residual) holds it to
        half of what a second Cg unit adds.
      - The agreement bench at every corner and both speeds.
-   * - D1
+   * - O1
      - A 0.8 FS sine in bin 341 drives |y2| up to 0.998 V over 160 records
        with random phase and 10 mV of comparator offset, so a threshold of
        1.0 V +-0.1 V fires at a legal input.
@@ -212,7 +212,7 @@ The table below lists every finding and where it stands.
        0.8 FS.
      - detector bench (threshold_min_v, threshold_max_v) at every corner;
        detector_quiet at +-0.8 FS DC. A sine check waits for the model.
-   * - D2
+   * - O2
      - The comparator offset reaches y2 as sigma/k with
        k = Ca/(Ca + Cb + Cpar), not sigma times k: 67 to 84 mV at 3 sigma
        for a 10 mV comparator.
@@ -221,7 +221,7 @@ The table below lists every finding and where it stands.
        StrongARM (3.9 mV pair sigma), which keeps 3 sigma near 35 mV at
        y2.
      - detector bench over corners; a mismatch run is not made yet.
-   * - D3
+   * - O3
      - The reset gate raises the OTA2 feedback factor from 0.44 to 1 and
        adds a pole of its on-resistance with Cs2 and Cd2, a settling hazard
        in the reset phase that no bench covered.
@@ -229,7 +229,7 @@ The table below lists every finding and where it stands.
      - 8u/8u lvt reset gates; the ota1 and ota2 benches add the reset
        configuration to the margin rows (pm_dm_reset_deg, pm_cm_reset_deg).
      - ota1 and ota2 margin rows in the sign-off run.
-   * - D4
+   * - O4
      - The Ca and Cb bottom switches opened at the fall of phi2, the
        comparator's decision edge, and would inject about 55 mV referred to
        y2.
@@ -288,6 +288,76 @@ The table below lists every finding and where it stands.
        errors at +0.3 and -0.3 FS and the gain error follows from their
        difference, tabled in the datasheet.
      - The datasheet's offset table, generated from the sign-off run.
+   * - D1
+     - The decimator's benches were thought to need a cell or a
+       configuration of kind block, which would time the routed design a
+       second time beside the flow script.
+     - minor
+     - None to the plan. The decimator and flow benches are command
+       benches with no_corners in the whole-modulator configuration, and
+       the logic has no configuration of kind block.
+     - The decimator and flow benches, each run once by ``signoff run``
+       with their rows judged at one corner.
+   * - D2
+     - A drawn macro listed in the whole-modulator configuration makes
+       every whole-modulator bench simulate Magic's flat netlist of the
+       macro, about 60 % more CPU time a cycle.
+     - serious
+     - The macro gets its own configuration with one short row; the
+       whole-modulator configuration keeps the drawn leaves' merged
+       netlists.
+     - Not built yet: the macro is not drawn.
+   * - D3
+     - The netlist reader takes INT2's plates from the subcircuit
+       int2_network, which a drawn, flat INT2 no longer has.
+     - serious
+     - The reader follows the bench's instances and finds each plate by
+       its instance path; a plate read twice with different values fails.
+     - Not built yet: INT2 is not drawn.
+   * - D4
+     - A sinc4 CIC decimating by 8 has a gain of 4096, and +4096 does not
+       fit 13 bits, so 64 ones read as -4096.
+     - serious
+     - 14-bit CIC registers (rtl/jasrez_cic.sv).
+     - The decimator bench's all-ones, all-zeros and step records (settled
+       words exactly +-24576) and the planted fault decimator_cic_width, a
+       13-bit output register, which makes 204 words differ, all in the
+       full-scale records (design notes 12.5).
+   * - D5
+     - The sinc4 droop lowers the shaped noise near the band edge more than
+       the tone, so the words read about 0.4 dB above the bitstream and
+       would hide a real loss of that size.
+     - serious
+     - Each bin of the words' spectrum is divided by the chain's designed
+       \|H\|^2 before scoring, and a row of the project's own
+       (decimator_sndr_loss) holds the loss at 0.5 dB.
+     - The decimator bench over 16 model records: 0.007 dB, against
+       0.38 dB above the bitstream with a flat response; the test with
+       taps rounded to signed 4-bit integers reads 1.10 dB and fails
+       (design notes 12.6).
+   * - D6
+     - With full scale at 0.75 x 2^15 the chain's L1 norm bounds every
+       word below 2^15, so saturation logic could never act.
+     - minor
+     - No saturation logic; the bound is stated in the datasheet.
+     - The sign-following records of the decimator bench: largest word
+       31347, the L1 bound of 31347.4 (0.957 x 2^15).
+   * - D7
+     - A co-simulation at typical alone compares a handful of words.
+     - minor
+     - The RTL rides on every dc run through d_cosim, with rst_n released
+       early enough for 5 or more words a run, and every word is compared.
+     - The rows cosim_mismatches and cosim_words at every corner, speed,
+       input and mismatch sample of the dc bench.
+   * - D8
+     - The pipeline fills in about 187 cycles against a 192-cycle bound,
+       and the kit's fastest sky130hd library is 1.95 V against the 1.98 V
+       maximum.
+     - minor
+     - valid rises within 256 periods of each release; the flow times the
+       fast library with a 5 % derate.
+     - The reset test (24 releases, first valid word 196 periods after
+       each, decimator_fill) and the flow's fast slack (flow_slack_fast).
    * - D9
      - Long -6 dBFS sine records on the whole modulator (4096 cycles after a
        64-cycle lead-in, SNDR by the model's method) read below the ideal

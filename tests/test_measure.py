@@ -122,6 +122,93 @@ def test_dc_figures_short_record_fails():
 
 
 # -----------------------------------------------------------------------------
+# Decimator words
+# -----------------------------------------------------------------------------
+
+# Words and DOUT bits of a dc run at tt, fast, +0.3 FS: rst_n released in
+# cycle 2, six words from cycle 198 on
+WORDS = os.path.join(CASES, "words_good.txt")
+BITS = os.path.join(CASES, "words_bits.txt")
+
+
+def cosim(events, bits=None):
+    if bits is None:
+        bits = [int(line) for line in open(BITS)]
+    time, dout = bitstream_waves(bits)
+    return measure.cosim_figures(time, dout, PERIOD, 1.8, len(bits), events)
+
+
+def edited_words(tmp_path, edit):
+    """The known words file with edit(columns) applied to the rows in which valid is high."""
+    lines = open(WORDS).read().split("\n")
+    for index, line in enumerate(lines):
+        parts = line.split()
+        if len(parts) == 19 and parts[2] == "1s":
+            lines[index] = "    ".join(edit(parts))
+    path = tmp_path / "words.txt"
+    path.write_text("\n".join(lines))
+    return measure.read_events(str(path))
+
+
+def test_cosim_known_words():
+    assert cosim(measure.read_events(WORDS)) == {"cosim_words": 6, "cosim_mismatches": 0}
+
+
+def test_cosim_changed_word(tmp_path):
+    seen = []
+
+    def flip_once(parts):
+        if not seen:
+            seen.append(parts[0])
+            parts[-1] = "1s" if parts[-1] == "0s" else "0s"
+        return parts
+
+    assert cosim(edited_words(tmp_path, flip_once)) == {"cosim_words": 6, "cosim_mismatches": 1}
+
+
+def test_cosim_missing_and_extra_words(tmp_path):
+    def drop_last(parts):
+        if parts[0].startswith("2.7827"):
+            parts[2] = "0s"
+        return parts
+
+    assert cosim(edited_words(tmp_path, drop_last)) == {"cosim_words": 5, "cosim_mismatches": 1}
+    bits = [int(line) for line in open(BITS)]
+    early = bits[16:] + bits[:16]
+    assert cosim(measure.read_events(WORDS), early)["cosim_mismatches"] >= 6
+
+
+def test_cosim_changed_bit():
+    bits = [int(line) for line in open(BITS)]
+    bits[150] = 1 - bits[150]
+    assert cosim(measure.read_events(WORDS), bits)["cosim_mismatches"] >= 1
+
+
+def test_cosim_unreadable_words_fail(tmp_path):
+    with pytest.raises(measure.WaveError, match="unparsed row"):
+        measure.read_events(os.path.join(CASES, "words_garbled.txt"))
+    with pytest.raises(measure.WaveError, match="missing"):
+        measure.read_events(str(tmp_path / "words.txt"))
+    with pytest.raises(measure.WaveError, match="data unknown"):
+        cosim(edited_words(tmp_path, lambda parts: parts[:-1] + ["Us"]))
+    with pytest.raises(measure.WaveError, match="no word"):
+        cosim(edited_words(tmp_path, lambda parts: parts[:2] + ["0s"] + parts[3:]))
+
+
+def test_cosim_message_fails(tmp_path):
+    text = open(WORDS).read().replace("**** Messages ****\n", "**** Messages ****\nWARNING: delay\n")
+    (tmp_path / "words.txt").write_text(text)
+    with pytest.raises(measure.WaveError, match="message"):
+        measure.read_events(str(tmp_path / "words.txt"))
+
+
+def test_cosim_no_word_due_fails():
+    bits = [int(line) for line in open(BITS)][:190]
+    with pytest.raises(measure.WaveError, match="no word due"):
+        cosim(measure.read_events(WORDS), bits)
+
+
+# -----------------------------------------------------------------------------
 # Lead-in
 # -----------------------------------------------------------------------------
 
@@ -298,7 +385,7 @@ def test_main_fails_without_waves(tmp_path, monkeypatch):
 def test_missing_vector_fails():
     waves = measure.read_waves(os.path.join(CASES, "waves_good.txt"))
     with pytest.raises(measure.WaveError):
-        measure.run_dc(waves, waves)
+        measure.run_dc(waves, waves, measure.read_events(WORDS))
 
 
 def test_int1_unsettled_step_fails():
@@ -331,3 +418,13 @@ def test_dc_without_raw_reset_record_fails(tmp_path, monkeypatch):
         (tmp_path / "waves.txt").write_text(source.read())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "dc"]) == 1
+
+
+def test_dc_without_words_fails(tmp_path, monkeypatch, capsys):
+    with open(os.path.join(CASES, "waves_good.txt")) as source:
+        text = source.read()
+    (tmp_path / "waves.txt").write_text(text)
+    (tmp_path / "rst.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "dc"]) == 1
+    assert "words.txt: missing" in capsys.readouterr().err

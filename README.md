@@ -21,7 +21,13 @@ edge, so no active summer is needed.
  CLK ---------> CLOCKGEN --> phi1, phi1e, phi2, phi2e and complements
  IBIAS, SPEED -> BIAS -----> OTA1 (20/5 uA), OTA2 (10/2.5 uA)
  VREFP, VREFN (DAC), VCM (common mode) from the board, decoupled on chip
+ DOUT, CLK ---> DECIMATOR (logic beside the macro) --> data[15:0], valid at fs/16
 ```
+
+The decimation filter beside the macro turns DOUT into 16-bit words at
+fs/16 (625 kS/s fast, 156.25 kS/s slow), so the band sits at a quarter of
+the output rate. A sinc4 CIC decimates by 8 in 14-bit registers and a
+19-tap half-band FIR by 2; full scale reads 24576.
 
 ## 1. Status
 
@@ -179,11 +185,24 @@ the source impedance given here.
 | SPEED | input | 1 fast, 0 slow, static | 500 ohm |
 | DOUT | output | bitstream, 1 when the loop feeds back +1 V | 20 fF load |
 
+The decimation filter (`rtl/jasrez_decimator.sv`) has the ports below. The
+plan's input bit is named `bit_in`, because `bit` is a SystemVerilog
+keyword.
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| clk | 1 | input | modulator clock, 10 or 2.5 MHz |
+| rst_n | 1 | input | asynchronous assert, synchronous release; the first valid word follows 196 periods after the release |
+| bit_in | 1 | input | DOUT, 1 for +1, taken on the falling edge of clk |
+| data | 16 | output | two's complement word, 24576 at the modulator's full scale |
+| valid | 1 | output | high for one clk period with each new word |
+
 ## 4. Use
 
 Sign-off needs `signoff`, the project's sign-off tool, with ngspice 45 and the
-sky130A kit under `$PDK_ROOT`. On a fresh machine with those installed, set up
-and run one bench, then the tests:
+sky130A kit under `$PDK_ROOT`, Verilator and g++ for the dc bench's
+decimator model, and Icarus Verilog for the decimator bench. On a fresh
+machine with those installed, set up and run one bench, then the tests:
 
 ```
 python3 -m pip install numpy pytest gdstk matplotlib && make bench B=int1 SPEED=fast CORNER=tt
@@ -201,12 +220,16 @@ SIGNOFF PASS means signed off.
 | `make tables` | gm/ID against ID/W with gm/gds, fT and Cgg/W for every device type and length of the cells, at two drain voltages and three corners, as CSV files in `build/tables` (reader and lookup in `tools/gmid_tables.py`) |
 | `make bench B=dc SPEED=slow CORNER=ss` | one bench through `signoff sim` (VIN= for dc and overload) |
 | `make test` | prints `signoff/pending`, then pytest and `signoff run` |
+| `make build/rtl/jasrez_decimator.so` | the decimation filter's Verilator model, which the dc bench loads through d_cosim; `make test` and `make bench` build it when an RTL file changes |
 | `make layout` | INT1 GDS from layout/int1.py, extraction through `signoff extract`, the merged netlist, the layout picture |
 | `make merge-check` | operating points and the int1 step of the merged netlist against Magic's |
 | `make drive` | clock, bit, reset and bias drive figures that the int1 bench's sources stand for |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make sine SPEED=fast CORNER=ss` | long -6 dBFS sine records on the whole modulator at two tone placements, with the ideal loop's records of the same length and those of the loop fitted to each record, outside CI (about two CPU hours a record at either speed) |
 | `make model SPEED=slow CORNER=ss` | block characterisation and the model at one corner and speed, as in CI, then single records over 50 start states |
+| `make decimator` | the decimation filter's RTL in Icarus against its bit-true reference: 16 model records at -6 dBFS, full-scale and sign-following records, and the reset test |
+| `make flow` | the decimation filter through the stock OpenROAD flow (sky130hd), timed at the slow and fast libraries, with the picture of the routed block |
+| `make taps` | the half-band taps, written into `rtl/jasrez_halfband_taps.svh` and `model/halfband_taps.json` |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last sign-off run (needs matplotlib) |
 
 ## 5. Simulation cost
@@ -231,6 +254,12 @@ time with no more runs than cores.
 | overload | fast | 2.78 s | 2.30 s | 2.86 s |
 | start-up | fast | 2.30 s | 1.70 s | 1.68 s |
 | start-up | slow | 3.29 s | 2.89 s | 2.60 s |
+
+The dc bench also runs the decimation filter's RTL beside the transistors,
+as a Verilator model that make builds once a checkout in about 8 CPU
+seconds. Four pairs of 288-cycle runs at tt, fast on the eight-core AMD
+EPYC machine read 0.698 CPU s a cycle with the filter and 0.701 s without
+it, within the machine's scatter (design notes 12.7).
 
 Magic extracts the drawn INT1 as 299 MOSFET fingers and 918 MIM units
 against 125 MOSFETs in the schematic. Merged (`layout/merge_fingers.py`),
@@ -264,9 +293,11 @@ another machine, where the whole CI took 217.6 CPU minutes (design notes
 |---|---|
 | `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 capacitor array, comparator, detector, clockgen, bias and the top level jasrez |
 | `layout/` | the INT1 capacitor table, its schematic generator, the gdstk layout script, the merge of the extracted netlist and its check, and the picture script |
-| `benches/` | one ngspice deck a bench, the pin drive, and the post script `measure.py` |
+| `benches/` | one ngspice deck a bench, the pin drive, the post script `measure.py`, and the decimation filter's testbench and its driver |
 | `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement and sine post scripts, the integrator residuals, the loop fitted to a record and the start-state study |
+| `rtl/` | the decimation filter, one SystemVerilog module a file, and its generated taps |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `signoff/` | the jasrez and int1 configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the post scripts, the model and the datasheet script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the gm/ID table generator and reader |
+| `tools/` | the gm/ID table generator and reader, and the half-band tap generator |
 | `doc/` | datasheet and its generator, design review, design notes, plots and the INT1 layout picture |
