@@ -15,8 +15,8 @@ Jasrez DC accuracy, swing and power bench
 .param lead  = 32
 .param cycles = {lead + 256}
 
-* Decimator reset released a quarter period into cycle 2, for six words
-.param release = {tper/4 + 2.25*tper}
+* Decimator reset released on the fall of CLK in cycle 2, for six words
+.param release = {tper/4 + 2.5*tper}
 
 *------------------------------------------------------------------------------
 * Sources

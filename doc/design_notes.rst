@@ -906,10 +906,29 @@ and put some on the wrong identifier, so the words are written by eprint.
 vlnggen exits 0 when Verilator or the compiler fails and names the library
 of .sv sources ".so", so make checks the build log and the port order and
 renames the library. Released after the 32-cycle lead-in, as first planned,
-rst_n leaves room for only 4 words in 288 cycles; the bench releases it a
-quarter period into cycle 2, which gives 6 words (cycles 198 to 278).
+rst_n leaves room for only 4 words in 288 cycles; the bench releases it in
+cycle 2, which gives 6 words (cycles 198 to 278).
 
-12.9 Synthesis of a negated cast
+12.9 A release edge that moved the loop
+---------------------------------------
+
+The first CI run with the co-simulation missed dc_typical: tt, fast,
+-0.3 FS, mismatch sample 3 read -0.3203 FS (error 0.0203 FS, limit 0.02),
+where the deck without the filter reads -0.3125 FS. rst_n then rose a
+quarter period into cycle 2, and its two new breakpoints changed the time
+steps, so the chaotic loop took another path from cycle 15 on, and its
+256-cycle average came out one step of 1/128 FS further off. The edge now
+lies exactly on the fall of CLK in cycle 2, on breakpoints that the clock
+source already has. Rerun together with empty HOME (the sign-off's
+compatibility mode), the six -0.3 FS runs at tt, fast then read as the deck
+without the filter does (-0.3125 FS, and -0.3047 FS for sample 5), and
+sample 3's bits are identical over all 288 cycles, with y1 within 0.2 mV
+rms. The readings move in steps of 1/128 FS with the draw, and the typical
+ones sit one step inside the 0.02 FS limit, so dc_typical has no room for
+a second step; the DC gain of 1.013 from the extracted wiring (9.4) takes
+half of one.
+
+12.10 Synthesis of a negated cast
 --------------------------------
 
 The first routed filter ignored its input: Yosys's own SystemVerilog reader
@@ -921,7 +940,7 @@ netlist against the RTL in Icarus on full scale of both signs and a sine,
 and fails on any difference (2388 of 3003 lines differed on the bad
 netlist, none on the present one).
 
-12.10 Routing reports
+12.11 Routing reports
 ---------------------
 
 The router's DRC report is empty when routing is clean, so the flow script
