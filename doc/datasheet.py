@@ -755,7 +755,8 @@ DECIMATOR_FIGURES = ("fill_periods_max", "releases", "l1_bound", "largest_word",
                      "full_scale_error_lsb", "mismatched_words", "words_compared",
                      "sndr_loss_db", "sndr_words_db", "sndr_bits_db", "unknown_outputs",
                      "edges_checked")
-FLOW_FIGURES = ("cell_count", "area_um2", "slack_slow_ns", "slack_fast_ns", "violations")
+FLOW_FIGURES = ("cell_count", "area_um2", "slack_slow_ns", "slack_fast_ns", "violations",
+                "die_area_um2", "utilisation_pct")
 
 MODEL_FIGURES = [
     # label, unit, source, key, scale
@@ -1055,7 +1056,7 @@ class Writer:
             "sign-off run."))
 
     # 7 Decimation filter
-    def decimator(self, image):
+    def decimator(self, image, layout):
         sheet = self.sheet
         logic = read_figures(os.path.join(sheet.build, "jasrez", "spec", "decimator", TYPICAL,
                                           "command.log"))
@@ -1093,7 +1094,7 @@ class Writer:
             ["Passband droop at the band edge", f"{decimator.droop_db(1 / 64):.2f} dB",
              "designed response"],
             ["Half-band attenuation from 0.375 of fs/8",
-             f"{decimator.load_taps_table()['stopband_db']:.1f} dB", "generated taps"],
+             f"{decimator.load_taps_table()['stopband_db']:.2f} dB", "generated taps"],
             ["Group delay", f"{delay:g} periods ({delay * 0.1:.1f} us fast, "
                             f"{delay * 0.4:.1f} us slow)", "designed response"],
             ["First valid word after the release of rst_n",
@@ -1113,7 +1114,7 @@ class Writer:
              f"{logic['sndr_loss_db']:.3f} dB ({logic['sndr_words_db']:.2f} against "
              f"{logic['sndr_bits_db']:.2f} dB)", "decimator bench"],
             ["Clock edges with X or Z on data or valid",
-             f"{fmt(logic['unknown_outputs'])} of {fmt(logic['edges_checked'])}",
+             f"{logic['unknown_outputs']:.0f} of {logic['edges_checked']:.0f}",
              "decimator bench, every record"],
             ["Words against the reference with the transistors",
              f"{fmt(max(e['value'] for e in cosim['cosim_mismatches']))} differ, "
@@ -1138,6 +1139,12 @@ class Writer:
             "Designed response of the decimation filter (CIC and half-band) at fast speed; at "
             "slow speed every frequency is a quarter. Left, to the output rate with the band "
             "shaded and the output Nyquist frequency dotted; right, the band with its droop."))
+        self.add(paragraph("The figure below shows the routed filter from the flow of this run."))
+        self.add(figure_block(
+            layout,
+            f"The decimation filter routed by the stock OpenROAD flow on sky130hd (metal layers "
+            f"only), {flow['die_area_um2']:.0f} um2 of die at {flow['utilisation_pct']:.0f} % "
+            f"utilisation, from the flow bench of the jasrez run."))
 
     # 8 Verification status
     def status(self, pending):
@@ -1286,7 +1293,8 @@ def generate(build, out):
     writer.model(models, studies, spectra)
     writer.layout(os.path.basename(image))
     plot_decimator_response(os.path.join(out, "plot_decimator_response.png"))
-    writer.decimator("plot_decimator_response.png")
+    require_file(os.path.join(out, "decimator_layout.png"), "make flow draws the filter's picture")
+    writer.decimator("plot_decimator_response.png", "decimator_layout.png")
     writer.status(sheet.pending)
 
     path = os.path.join(out, "datasheet.rst")

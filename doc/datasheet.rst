@@ -163,113 +163,111 @@ The table below gives every row of the specification. The extracted settling
 rows come from the int1 configuration's run, every other row from the jasrez
 configuration's run (build/signoff).
 
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit       | Netlist         | Status                         |
-+===================+================================+=============+==========+========+========+============+=================+================================+
-| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=1       |
-|                   | 256-cycle average, typical,    | 0.02        |          |        |        |            | other blocks    | vin=-0.3 sample 1              |
-|                   | fast, over mismatch            |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=0       |
-|                   | 256-cycle average, both speeds | 0.02        |          |        |        |            | other blocks    | vin=-0.3                       |
-|                   |                                |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| int1_swing        | First integrator peak          | at most 0.6 | 0.2403   | 0.324  | 0.324  | V          | extracted INT1, | met, worst at tt speed=0       |
-|                   | differential output during the |             |          |        |        |            | other blocks    | vin=0.3                        |
-|                   | DC test                        |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| int2_swing        | Second integrator peak         | at most 0.6 | 0.3043   | 0.3637 | 0.393  | V          | extracted INT1, | met, worst at ss speed=0       |
-|                   | differential output during the |             |          |        |        |            | other blocks    | vin=0.3                        |
-|                   | DC test                        |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ff speed=1       |
-|                   | return within +-0.6 V after 50 |             |          |        |        |            | other blocks    | vin=1.2                        |
-|                   | cycles at 1.2 FS, fast         |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ss speed=0       |
-|                   | until the output common modes  |             |          |        |        |            | other blocks    |                                |
-|                   | and both integrators settle    |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1       |
-|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=-40                       |
-|                   | fast, both ends of temperature |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| settle_fast       | Extracted first integrator,    | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1       |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=-40                       |
-|                   | %, fast, both ends of          |             |          |        |        |            | schematic       |                                |
-|                   | temperature                    |             |          |        |        |            |                 |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| settle_slow       | First integrator, 0.5 V        | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0       |
-|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=85                        |
-|                   | slow, both ends of temperature |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| settle_slow       | Extracted first integrator,    | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0       |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=85                        |
-|                   | %, slow, both ends of          |             |          |        |        |            | schematic       |                                |
-|                   | temperature                    |             |          |        |        |            |                 |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61  | 92.37  | deg        | schematic       | met, worst at ff speed=0       |
-|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                       |
-|                   | configuration                  |             |          |        |        |            |                 |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81  | 102.2  | deg        | schematic       | met, worst at ss speed=0       |
-|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                        |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg        | schematic       | met, worst at ff speed=0       |
-|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                       |
-|                   | configuration                  |             |          |        |        |            |                 |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg        | schematic       | met, worst at tt speed=1       |
-|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                        |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| power_fast        | Power from the supply,         | at most 1.8 | 1.388    | 1.388  | 1.388  | mW         | extracted INT1, | met, worst at tt speed=1       |
-|                   | references and bias input,     |             |          |        |        |            | other blocks    | vin=-0.3                       |
-|                   | fast                           |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| power_slow        | Power from the supply,         | at most     | 0.3533   | 0.3533 | 0.3533 | mW         | extracted INT1, | met, worst at tt speed=0       |
-|                   | references and bias input,     | 0.55        |          |        |        |            | other blocks    | vin=0.3                        |
-|                   | slow                           |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.21    | 58.3   | 58.43  | dB         | model (block    | met, worst at ff speed=0       |
-|                   | a third of the band, 65536     |             |          |        |        |            | figures:        |                                |
-|                   | samples                        |             |          |        |        |            | extracted INT1, |                                |
-|                   |                                |             |          |        |        |            | other blocks    |                                |
-|                   |                                |             |          |        |        |            | schematic)      |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.3     | 58.3   | 58.39  | dB         | model (block    | stretch row, missed, worst at  |
-|                   |                                |             |          |        |        |            | figures:        | tt speed=1; gates nothing      |
-|                   |                                |             |          |        |        |            | extracted INT1, |                                |
-|                   |                                |             |          |        |        |            | other blocks    |                                |
-|                   |                                |             |          |        |        |            | schematic)      |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| agreement         | Model against transistors on   | at most 10  | 0.04796  | 1.423  | 1.423  | %          | model against   | met, worst at tt speed=1       |
-|                   | the first integrator's RMS     |             |          |        |        |            | extracted INT1, |                                |
-|                   | swing                          |             |          |        |        |            | other blocks    |                                |
-|                   |                                |             |          |        |        |            | schematic       |                                |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| decimator_words   | RTL words that differ from the | at most 0   |          |        |        | words      |                 | pending: the decimation filter |
-|                   | bit-true reference,            |             |          |        |        |            |                 | is not built yet: no RTL,      |
-|                   | self-checking bench around the |             |          |        |        |            |                 | bit-true reference or          |
-|                   | model                          |             |          |        |        |            |                 | self-checking bench            |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| decimator_reset   | Clock edges with an unknown or | at most 0   |          |        |        | edges      |                 | pending: the decimation filter |
-|                   | floating data or valid bit     |             |          |        |        |            |                 | is not built yet: no reset     |
-|                   | after a reset, Icarus          |             |          |        |        |            |                 | test in Icarus                 |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| flow_violations   | Routing DRC and antenna        | at most 0   |          |        |        | violations |                 | pending: the decimation filter |
-|                   | violations of the decimator    |             |          |        |        |            |                 | is not built yet: no OpenROAD  |
-|                   | after the stock OpenROAD flow  |             |          |        |        |            |                 | flow script or routed block    |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| flow_slack_slow   | Worst setup or hold slack of   | at least 0  |          |        |        | ns         |                 | pending: the decimation filter |
-|                   | the routed decimator at the    |             |          |        |        |            |                 | is not built yet: no routed    |
-|                   | slow library with a 5 % derate |             |          |        |        |            |                 | block to time at the slow      |
-|                   |                                |             |          |        |        |            |                 | library                        |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
-| flow_slack_fast   | Worst setup or hold slack of   | at least 0  |          |        |        | ns         |                 | pending: the decimation filter |
-|                   | the routed decimator at the    |             |          |        |        |            |                 | is not built yet: no routed    |
-|                   | fast library with a 5 % derate |             |          |        |        |            |                 | block to time at the fast      |
-|                   |                                |             |          |        |        |            |                 | library                        |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+--------------------------------+
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit       | Netlist         | Status                        |
++===================+================================+=============+==========+========+========+============+=================+===============================+
+| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=1      |
+|                   | 256-cycle average, typical,    | 0.02        |          |        |        |            | other blocks    | vin=-0.3 sample 1             |
+|                   | fast, over mismatch            |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=0      |
+|                   | 256-cycle average, both speeds | 0.02        |          |        |        |            | other blocks    | vin=-0.3                      |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| int1_swing        | First integrator peak          | at most 0.6 | 0.2549   | 0.3158 | 0.3158 | V          | extracted INT1, | met, worst at tt speed=0      |
+|                   | differential output during the |             |          |        |        |            | other blocks    | vin=-0.3                      |
+|                   | DC test                        |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| int2_swing        | Second integrator peak         | at most 0.6 | 0.3      | 0.3581 | 0.3792 | V          | extracted INT1, | met, worst at ss speed=1      |
+|                   | differential output during the |             |          |        |        |            | other blocks    | vin=0.3                       |
+|                   | DC test                        |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ff speed=1      |
+|                   | return within +-0.6 V after 50 |             |          |        |        |            | other blocks    | vin=1.2                       |
+|                   | cycles at 1.2 FS, fast         |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ss speed=0      |
+|                   | until the output common modes  |             |          |        |        |            | other blocks    |                               |
+|                   | and both integrators settle    |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1      |
+|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=-40                      |
+|                   | fast, both ends of temperature |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_fast       | Extracted first integrator,    | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1      |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=-40                      |
+|                   | %, fast, both ends of          |             |          |        |        |            | schematic       |                               |
+|                   | temperature                    |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_slow       | First integrator, 0.5 V        | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0      |
+|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=85                       |
+|                   | slow, both ends of temperature |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_slow       | Extracted first integrator,    | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0      |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=85                       |
+|                   | %, slow, both ends of          |             |          |        |        |            | schematic       |                               |
+|                   | temperature                    |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61  | 92.37  | deg        | schematic       | met, worst at ff speed=0      |
+|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                      |
+|                   | configuration                  |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81  | 102.2  | deg        | schematic       | met, worst at ss speed=0      |
+|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                       |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg        | schematic       | met, worst at ff speed=0      |
+|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                      |
+|                   | configuration                  |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg        | schematic       | met, worst at tt speed=1      |
+|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                       |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| power_fast        | Power from the supply,         | at most 1.8 | 1.388    | 1.388  | 1.388  | mW         | extracted INT1, | met, worst at tt speed=1      |
+|                   | references and bias input,     |             |          |        |        |            | other blocks    | vin=0.3                       |
+|                   | fast                           |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| power_slow        | Power from the supply,         | at most     | 0.3533   | 0.3533 | 0.3533 | mW         | extracted INT1, | met, worst at tt speed=0      |
+|                   | references and bias input,     | 0.55        |          |        |        |            | other blocks    | vin=-0.3                      |
+|                   | slow                           |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.21    | 58.3   | 58.43  | dB         | model (block    | met, worst at ff speed=0      |
+|                   | a third of the band, 65536     |             |          |        |        |            | figures:        |                               |
+|                   | samples                        |             |          |        |        |            | extracted INT1, |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.3     | 58.3   | 58.39  | dB         | model (block    | stretch row, missed, worst at |
+|                   |                                |             |          |        |        |            | figures:        | tt speed=1; gates nothing     |
+|                   |                                |             |          |        |        |            | extracted INT1, |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| agreement         | Model against transistors on   | at most 10  | 0.04796  | 1.423  | 1.423  | %          | model against   | met, worst at tt speed=1      |
+|                   | the first integrator's RMS     |             |          |        |        |            | extracted INT1, |                               |
+|                   | swing                          |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| decimator_words   | RTL words that differ from the | at most 0   | 0        | 0      | 0      | words      | configured      | met, worst at tt              |
+|                   | bit-true reference,            |             |          |        |        |            |                 |                               |
+|                   | self-checking bench around the |             |          |        |        |            |                 |                               |
+|                   | model                          |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| decimator_reset   | Clock edges with an unknown or | at most 0   | 0        | 0      | 0      | edges      | configured      | met, worst at tt              |
+|                   | floating data or valid bit     |             |          |        |        |            |                 |                               |
+|                   | after a reset, Icarus          |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| flow_violations   | Routing DRC and antenna        | at most 0   | 0        | 0      | 0      | violations | configured      | met, worst at tt              |
+|                   | violations of the decimator    |             |          |        |        |            |                 |                               |
+|                   | after the stock OpenROAD flow  |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| flow_slack_slow   | Worst setup or hold slack of   | at least 0  | 0.123    | 0.123  | 0.123  | ns         | configured      | met, worst at tt              |
+|                   | the routed decimator at the    |             |          |        |        |            |                 |                               |
+|                   | slow library with a 5 % derate |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| flow_slack_fast   | Worst setup or hold slack of   | at least 0  | 0.1      | 0.1    | 0.1    | ns         | configured      | met, worst at tt              |
+|                   | the routed decimator at the    |             |          |        |        |            |                 |                               |
+|                   | fast library with a 5 % derate |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
 
 4.2 Rows of the project
 -----------------------
@@ -277,43 +275,85 @@ configuration's run (build/signoff).
 The project adds the rows below for the overload detector, the bit timing and
 the model's residual against the transistors, from the same run.
 
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
-| Row                     | Description                    | Limit       | Min    | Typ    | Max    | Unit   | Netlist         | Status                   |
-+=========================+================================+=============+========+========+========+========+=================+==========================+
-| detector_quiet          | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets | extracted INT1, | met, worst at tt speed=1 |
-|                         | cycles 64 to 320 of the DC     |             |        |        |        |        | other blocks    | vin=-0.8                 |
-|                         | test at +-0.8 FS, fast         |             |        |        |        |        | schematic       |                          |
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
-| dc_resets               | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets | extracted INT1, | met, worst at tt speed=0 |
-|                         | cycles 64 to 320 of the DC     |             |        |        |        |        | other blocks    | vin=-0.3                 |
-|                         | test at +-0.3 FS, every corner |             |        |        |        |        | schematic       |                          |
-|                         | and speed                      |             |        |        |        |        |                 |                          |
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
-| bit_margin              | Bit at the DAC switch gates    | at least 10 | 46.23  | 47.21  | 197.7  | ns     | schematic       | met, worst at ss speed=1 |
-|                         | before phi1e falls, 1 mV       |             |        |        |        |        |                 |                          |
-|                         | comparator input               |             |        |        |        |        |                 |                          |
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
-| agreement_residual      | RMS of the per-cycle change of | at most     | 0.1514 | 0.1572 | 0.2158 | mV     | model against   | met, worst at ss speed=1 |
-|                         | y1 against b x - a v - g y2 +  | 0.25        |        |        |        |        | extracted INT1, |                          |
-|                         | f (v[n+1] - v[n]) on           |             |        |        |        |        | other blocks    |                          |
-|                         | transistors, half of the 0.51  |             |        |        |        |        | schematic       |                          |
-|                         | mV that a second Cg unit adds  |             |        |        |        |        |                 |                          |
-|                         | (tt, fast)                     |             |        |        |        |        |                 |                          |
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
-| int1_inband_error       | First integrator's per-cycle   | at least 70 | 73.4   | 91.48  | 97.19  | dB     | model against   | met, worst at ss speed=1 |
-|                         | error on transistors, linear   |             |        |        |        |        | extracted INT1, |                          |
-|                         | terms fitted out, referred to  |             |        |        |        |        | other blocks    |                          |
-|                         | the input, in band, below the  |             |        |        |        |        | schematic       |                          |
-|                         | -6 dBFS tone                   |             |        |        |        |        |                 |                          |
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
-| detector_threshold_low  | Detector firing level on       | at least    | 1.065  | 1.065  | 1.136  | V      | schematic       | met, worst at tt speed=1 |
-|                         | \|y2\|, above the 0.998 V peak | 1.02        |        |        |        |        |                 |                          |
-|                         | of a 0.8 FS sine               |             |        |        |        |        |                 |                          |
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
-| detector_threshold_high | Detector firing level on       | at most     | 1.065  | 1.066  | 1.136  | V      | schematic       | met, worst at ff speed=0 |
-|                         | \|y2\|, below the OTA2 output  | 1.15        |        |        |        |        |                 |                          |
-|                         | limit near 1.2 V               |             |        |        |        |        |                 |                          |
-+-------------------------+--------------------------------+-------------+--------+--------+--------+--------+-----------------+--------------------------+
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| Row                         | Description                    | Limit       | Min    | Typ    | Max    | Unit     | Netlist         | Status                   |
++=============================+================================+=============+========+========+========+==========+=================+==========================+
+| detector_quiet              | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets   | extracted INT1, | met, worst at tt speed=1 |
+|                             | cycles 64 to 320 of the DC     |             |        |        |        |          | other blocks    | vin=-0.8                 |
+|                             | test at +-0.8 FS, fast         |             |        |        |        |          | schematic       |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| dc_resets                   | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets   | extracted INT1, | met, worst at tt speed=0 |
+|                             | cycles 64 to 320 of the DC     |             |        |        |        |          | other blocks    | vin=-0.3                 |
+|                             | test at +-0.3 FS, every corner |             |        |        |        |          | schematic       |                          |
+|                             | and speed                      |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| cosim_mismatches            | Decimator RTL words on the     | at most 0   | 0      | 0      | 0      | words    | extracted INT1, | met, worst at tt speed=0 |
+|                             | transistors' DOUT that differ  |             |        |        |        |          | other blocks    | vin=-0.3                 |
+|                             | from the bit-true reference,   |             |        |        |        |          | schematic       |                          |
+|                             | or are missing or extra, DC    |             |        |        |        |          |                 |                          |
+|                             | test at +-0.3 FS, every corner |             |        |        |        |          |                 |                          |
+|                             | and speed                      |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| cosim_mismatches_high_input | As cosim_mismatches, DC test   | at most 0   | 0      | 0      | 0      | words    | extracted INT1, | met, worst at tt speed=1 |
+|                             | at +-0.8 FS, fast              |             |        |        |        |          | other blocks    | vin=-0.8                 |
+|                             |                                |             |        |        |        |          | schematic       |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| cosim_mismatches_samples    | As cosim_mismatches, DC test   | at most 0   | 0      | 0      | 0      | words    | extracted INT1, | met, worst at tt speed=1 |
+|                             | at +-0.3 FS, fast, over the    |             |        |        |        |          | other blocks    | vin=-0.3 sample 1        |
+|                             | dc_typical mismatch samples    |             |        |        |        |          | schematic       |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| cosim_words                 | Decimator words compared in    | at least 5  | 6      | 6      | 6      | words    | extracted INT1, | met, worst at tt speed=0 |
+|                             | one run of the DC test at      |             |        |        |        |          | other blocks    | vin=-0.3                 |
+|                             | +-0.3 FS, every corner and     |             |        |        |        |          | schematic       |                          |
+|                             | speed                          |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| cosim_words_high_input      | As cosim_words, DC test at     | at least 5  | 6      | 6      | 6      | words    | extracted INT1, | met, worst at tt speed=1 |
+|                             | +-0.8 FS, fast                 |             |        |        |        |          | other blocks    | vin=-0.8                 |
+|                             |                                |             |        |        |        |          | schematic       |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| cosim_words_samples         | As cosim_words, DC test at     | at least 5  | 6      | 6      | 6      | words    | extracted INT1, | met, worst at tt speed=1 |
+|                             | +-0.3 FS, fast, over the       |             |        |        |        |          | other blocks    | vin=-0.3 sample 1        |
+|                             | dc_typical mismatch samples    |             |        |        |        |          | schematic       |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| bit_margin                  | Bit at the DAC switch gates    | at least 10 | 46.23  | 47.21  | 197.7  | ns       | schematic       | met, worst at ss speed=1 |
+|                             | before phi1e falls, 1 mV       |             |        |        |        |          |                 |                          |
+|                             | comparator input               |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| agreement_residual          | RMS of the per-cycle change of | at most     | 0.1514 | 0.1572 | 0.2158 | mV       | model against   | met, worst at ss speed=1 |
+|                             | y1 against b x - a v - g y2 +  | 0.25        |        |        |        |          | extracted INT1, |                          |
+|                             | f (v[n+1] - v[n]) on           |             |        |        |        |          | other blocks    |                          |
+|                             | transistors, half of the 0.51  |             |        |        |        |          | schematic       |                          |
+|                             | mV that a second Cg unit adds  |             |        |        |        |          |                 |                          |
+|                             | (tt, fast)                     |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| int1_inband_error           | First integrator's per-cycle   | at least 70 | 73.4   | 91.48  | 97.19  | dB       | model against   | met, worst at ss speed=1 |
+|                             | error on transistors, linear   |             |        |        |        |          | extracted INT1, |                          |
+|                             | terms fitted out, referred to  |             |        |        |        |          | other blocks    |                          |
+|                             | the input, in band, below the  |             |        |        |        |          | schematic       |                          |
+|                             | -6 dBFS tone                   |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| decimator_sndr_loss         | Words' SNDR below the          | at most 0.5 | 0.0074 | 0.0074 | 0.0074 | dB       | configured      | met, worst at tt         |
+|                             | bitstream's, each bin divided  |             |        |        |        |          |                 |                          |
+|                             | by the chain's designed        |             |        |        |        |          |                 |                          |
+|                             | \|H\|^2, 16 model records at   |             |        |        |        |          |                 |                          |
+|                             | -6 dBFS                        |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| decimator_fill              | Releases of rst_n after which  | at most 0   | 0      | 0      | 0      | releases | configured      | met, worst at tt         |
+|                             | valid does not rise within 256 |             |        |        |        |          |                 |                          |
+|                             | periods, Icarus                |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| decimator_full_scale        | Settled words of all ones, all | at most 4   | 0      | 0      | 0      | LSB      | configured      | met, worst at tt         |
+|                             | zeros and 64-word steps        |             |        |        |        |          |                 |                          |
+|                             | against +-24576                |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| detector_threshold_low      | Detector firing level on       | at least    | 1.065  | 1.065  | 1.136  | V        | schematic       | met, worst at tt speed=1 |
+|                             | \|y2\|, above the 0.998 V peak | 1.02        |        |        |        |          |                 |                          |
+|                             | of a 0.8 FS sine               |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
+| detector_threshold_high     | Detector firing level on       | at most     | 1.065  | 1.066  | 1.136  | V        | schematic       | met, worst at ff speed=0 |
+|                             | \|y2\|, below the OTA2 output  | 1.15        |        |        |        |          |                 |                          |
+|                             | limit near 1.2 V               |             |        |        |        |          |                 |                          |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
 
 The figure below shows the DC rows. The sign-off values hold each run's reading
 error, not the reading itself, so the error is plotted against the input.
@@ -544,7 +584,108 @@ the results.
    The drawn INT1 (extracted layout), as checked by the int1 configuration's
    sign-off run.
 
-7. Verification status
+7. Decimation filter
+====================
+
+The decimation filter turns DOUT into 16-bit words at fs/16, 625 kS/s at fast
+speed and 156.25 kS/s at slow speed, so the band sits at a quarter of the
+output rate. It is synthesisable SystemVerilog (rtl/), clocked by the
+modulator's CLK, and the same design serves both speeds. A fourth-order CIC
+decimates by 8 in 14-bit registers, and a 19-tap half-band FIR decimates by 2
+and rounds to 16 bits. The modulator's full scale (1 V differential peak) reads
+24576 (0.75 x 2^15). There is no saturation, because no bitstream can drive a
+word past the chain's L1 bound.
+
+The filter has the ports below.
+
++--------+-------+-----------+--------------------------------------------------+
+| Port   | Width | Direction | Function                                         |
++========+=======+===========+==================================================+
+| clk    | 1     | input     | Modulator clock, 10 or 2.5 MHz                   |
++--------+-------+-----------+--------------------------------------------------+
+| rst_n  | 1     | input     | Asynchronous assert, synchronous release         |
++--------+-------+-----------+--------------------------------------------------+
+| bit_in | 1     | input     | DOUT, 1 for +1, taken on the falling edge of clk |
++--------+-------+-----------+--------------------------------------------------+
+| data   | 16    | output    | Two's complement word, 24576 at full scale       |
++--------+-------+-----------+--------------------------------------------------+
+| valid  | 1     | output    | High for one clk period with each new word       |
++--------+-------+-----------+--------------------------------------------------+
+
+The table below gives the chain's designed figures, from the generated taps
+(tools/halfband_taps.py) and model/decimator.py, and what the decimator bench
+of this run measured on the RTL in Icarus.
+
++------------------------------------+--------------------------------+------------------------+
+| Figure                             | Value                          | Source                 |
++====================================+================================+========================+
+| Passband droop at the band edge    | 0.88 dB                        | designed response      |
++------------------------------------+--------------------------------+------------------------+
+| Half-band attenuation from 0.375   | 85.45 dB                       | generated taps         |
+| of fs/8                            |                                |                        |
++------------------------------------+--------------------------------+------------------------+
+| Group delay                        | 86 periods (8.6 us fast, 34.4  | designed response      |
+|                                    | us slow)                       |                        |
++------------------------------------+--------------------------------+------------------------+
+| First valid word after the release | 196 periods at most over 24    | decimator bench, reset |
+| of rst_n                           | releases                       | record                 |
++------------------------------------+--------------------------------+------------------------+
+| L1 bound of any word               | 31347 (0.957 x 2^15)           | designed response      |
++------------------------------------+--------------------------------+------------------------+
+| Largest word of the sign-following | 31347                          | decimator bench        |
+| records                            |                                |                        |
++------------------------------------+--------------------------------+------------------------+
+| Settled full-scale words against   | 0 LSB                          | decimator bench        |
+| +-24576                            |                                |                        |
++------------------------------------+--------------------------------+------------------------+
+| Words against the bit-true         | 0 of 66432 differ              | decimator bench        |
+| reference                          |                                |                        |
++------------------------------------+--------------------------------+------------------------+
+| Words' SNDR below the bitstream's  | 0.007 dB (58.18 against 58.19  | decimator bench        |
+| (16 model records)                 | dB)                            |                        |
++------------------------------------+--------------------------------+------------------------+
+| Clock edges with X or Z on data or | 0 of 2143138                   | decimator bench, every |
+| valid                              |                                | record                 |
++------------------------------------+--------------------------------+------------------------+
+| Words against the reference with   | 0 differ, 6 or more a run over | dc bench (extracted    |
+| the transistors                    | 24 runs                        | INT1)                  |
++------------------------------------+--------------------------------+------------------------+
+| Standard cells                     | 3406                           | flow (sky130hd)        |
++------------------------------------+--------------------------------+------------------------+
+| Area                               | 37600 um2                      | flow (sky130hd)        |
++------------------------------------+--------------------------------+------------------------+
+| Worst slack, ss 1.60 V -40 C, 5 %  | 0.12 ns                        | flow, routed           |
+| derate                             |                                |                        |
++------------------------------------+--------------------------------+------------------------+
+| Worst slack, ff 1.95 V -40 C, 5 %  | 0.10 ns                        | flow, routed           |
+| derate                             |                                |                        |
++------------------------------------+--------------------------------+------------------------+
+| Routing DRC and antenna violations | 0                              | flow, routed           |
++------------------------------------+--------------------------------+------------------------+
+
+A half-band cannot correct the CIC droop, because its response and its mirror
+about a quarter of its rate add to one, so the droop stands as designed. The
+fast library is the kit's nearest to the 1.98 V maximum, and the 5 % derate
+covers the 1.5 % of supply between them.
+
+.. figure:: plot_decimator_response.png
+   :align: center
+
+   Designed response of the decimation filter (CIC and half-band) at fast
+   speed; at slow speed every frequency is a quarter. Left, to the output rate
+   with the band shaded and the output Nyquist frequency dotted; right, the
+   band with its droop.
+
+The figure below shows the routed filter from the flow of this run.
+
+.. figure:: decimator_layout.png
+   :align: center
+
+   The decimation filter routed by the stock OpenROAD flow on sky130hd (metal
+   layers only), 86424 um2 of die at 45 % utilisation, from the flow bench of
+   the jasrez run.
+
+8. Verification status
 ======================
 
 Each configuration's sign-off run ends in a verdict line, and only SIGNOFF PASS
@@ -552,7 +693,7 @@ is signed off. The two runs ended as follows.
 
 ::
 
-   SIGNOFF OPEN jasrez (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF PASS jasrez: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals
 
 The table below lists each check of both runs, with its notes on what it did
@@ -569,7 +710,7 @@ not cover.
 |        |                 |        |          | transistor-level benches and by its Python model, not by |
 |        |                 |        |          | Liberty                                                  |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | spec            | open   | 23 of 28 | dc_typical: the specification names the typical corner   |
+| jasrez | spec            | pass   | 37 of 37 | dc_typical: the specification names the typical corner   |
 |        |                 |        | passed   | for this row; clockgen, bias, int2, comparator,          |
 |        |                 |        |          | detector: simulated from the SPICE netlist, with no      |
 |        |                 |        |          | layout extracted; ota1, int1_network, int2_network:      |
@@ -592,18 +733,36 @@ not cover.
 |        |                 |        |          | do not apply; flow_slack_fast: the flow script times the |
 |        |                 |        |          | fast library itself; the analog corners do not apply;    |
 |        |                 |        |          | detector_quiet: the detector's legal-input check is run  |
-|        |                 |        |          | at typical; clockgen, int1_network, int2_network,        |
+|        |                 |        |          | at typical; cosim_mismatches_high_input: the dc bench    |
+|        |                 |        |          | runs +-0.8 FS at typical only, for the detector's        |
+|        |                 |        |          | legal-input check; cosim_mismatches_samples: the dc      |
+|        |                 |        |          | bench runs its mismatch samples at typical only;         |
+|        |                 |        |          | cosim_mismatches_samples is 0 in every sample;           |
+|        |                 |        |          | cosim_words_high_input: the dc bench runs +-0.8 FS at    |
+|        |                 |        |          | typical only, for the detector's legal-input check;      |
+|        |                 |        |          | cosim_words_samples: the dc bench runs its mismatch      |
+|        |                 |        |          | samples at typical only; cosim_words_samples is 6 in     |
+|        |                 |        |          | every sample; clockgen, int1_network, int2_network,      |
 |        |                 |        |          | detector, comparator: simulated from the SPICE netlist,  |
-|        |                 |        |          | with no layout extracted; clockgen, detector: simulated  |
-|        |                 |        |          | from the SPICE netlist, with no layout extracted; not    |
-|        |                 |        |          | run, as no row uses them: comparator; the project's own  |
-|        |                 |        |          | commands, whose figures are taken as printed: model      |
+|        |                 |        |          | with no layout extracted; decimator_sndr_loss: logic     |
+|        |                 |        |          | simulation has no analog corner; the bench runs once;    |
+|        |                 |        |          | decimator_fill: logic simulation has no analog corner;   |
+|        |                 |        |          | the bench runs once; decimator_full_scale: logic         |
+|        |                 |        |          | simulation has no analog corner; the bench runs once;    |
+|        |                 |        |          | clockgen, detector: simulated from the SPICE netlist,    |
+|        |                 |        |          | with no layout extracted; not run, as no row uses them:  |
+|        |                 |        |          | comparator; commands that simulate no corner: decimator  |
+|        |                 |        |          | (logic simulation of the decimation filter in Icarus; no |
+|        |                 |        |          | analog corner applies), flow (logic: the flow times the  |
+|        |                 |        |          | slow and fast Liberty libraries itself); the project's   |
+|        |                 |        |          | own commands, whose figures are taken as printed: model, |
+|        |                 |        |          | decimator, flow                                          |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | jasrez | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | jasrez | goals           | n/a    |          | no [[goal]] has a bound                                  |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | faults          | pass   | 2 of 2   |                                                          |
+| jasrez | faults          | pass   | 3 of 3   |                                                          |
 |        |                 |        | passed   |                                                          |
 +--------+-----------------+--------+----------+----------------------------------------------------------+
 | int1   | lock            | pass   | 2 of 2   |                                                          |
@@ -637,97 +796,54 @@ not cover.
 Each planted fault is a deliberate slip applied to a copy of the design. The
 runs gave the results below.
 
-+--------+---------------------+--------+---------------------------------------------------------+
-| Run    | Fault               | Status | Result                                                  |
-+========+=====================+========+=========================================================+
-| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 8 of 12 runs gave no value:  |
-|        |                     |        | at tt speed=0 temp=-40, the measure fca, fcb, fcr found |
-|        |                     |        | nothing, and other figures rest on it                   |
-+--------+---------------------+--------+---------------------------------------------------------+
-| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 54.823 dB (at least 58) at ff      |
-|        |                     |        | speed=1                                                 |
-+--------+---------------------+--------+---------------------------------------------------------+
-| int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14 |
-|        |                     |        | in the schematic (parallel ones as one)                 |
-+--------+---------------------+--------+---------------------------------------------------------+
-
-The items below did not pass in these runs.
-
-+--------+-----------------+--------+---------------------------------------+-------------------------------------+
-| Run    | Item            | Status | Result                                | Open item                           |
-+========+=================+========+=======================================+=====================================+
-| jasrez | decimator_words | fail   | there is no [[bench]] named decimator | the decimation filter is not built  |
-|        |                 |        | yet                                   | yet: no RTL, bit-true reference or  |
-|        |                 |        |                                       | self-checking bench                 |
-+--------+-----------------+--------+---------------------------------------+-------------------------------------+
-| jasrez | decimator_reset | fail   | there is no [[bench]] named decimator | the decimation filter is not built  |
-|        |                 |        | yet                                   | yet: no reset test in Icarus        |
-+--------+-----------------+--------+---------------------------------------+-------------------------------------+
-| jasrez | flow_violations | fail   | there is no [[bench]] named flow yet  | the decimation filter is not built  |
-|        |                 |        |                                       | yet: no OpenROAD flow script or     |
-|        |                 |        |                                       | routed block                        |
-+--------+-----------------+--------+---------------------------------------+-------------------------------------+
-| jasrez | flow_slack_slow | fail   | there is no [[bench]] named flow yet  | the decimation filter is not built  |
-|        |                 |        |                                       | yet: no routed block to time at the |
-|        |                 |        |                                       | slow library                        |
-+--------+-----------------+--------+---------------------------------------+-------------------------------------+
-| jasrez | flow_slack_fast | fail   | there is no [[bench]] named flow yet  | the decimation filter is not built  |
-|        |                 |        |                                       | yet: no routed block to time at the |
-|        |                 |        |                                       | fast library                        |
-+--------+-----------------+--------+---------------------------------------+-------------------------------------+
++--------+---------------------+--------+----------------------------------------------------------+
+| Run    | Fault               | Status | Result                                                   |
++========+=====================+========+==========================================================+
+| jasrez | decimator_cic_width | pass   | caught by spec:decimator_words: 204 words (at most 0) at |
+|        |                     |        | tt                                                       |
++--------+---------------------+--------+----------------------------------------------------------+
+| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 8 of 12 runs gave no value:   |
+|        |                     |        | at tt speed=0 temp=-40, the measure fca, fcb, fcr found  |
+|        |                     |        | nothing, and other figures rest on it                    |
++--------+---------------------+--------+----------------------------------------------------------+
+| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 54.823 dB (at least 58) at ff       |
+|        |                     |        | speed=1                                                  |
++--------+---------------------+--------+----------------------------------------------------------+
+| int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14  |
+|        |                     |        | in the schematic (parallel ones as one)                  |
++--------+---------------------+--------+----------------------------------------------------------+
 
 The open items below stand in the project's pending list, with the reason given
 there and the state of the row in these runs. No release is cut while one
 stands.
 
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| Item                        | Reason                                             | In these runs                  |
-+=============================+====================================================+================================+
-| ci_cost                     | .ci/run on a clean clone of revision b993705 took  | a project item, not a sign-off |
-|                             | 31.6 min and 236.6 CPU min (user plus system) on   | row                            |
-|                             | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
-|                             | that a 2-core machine gives CI in 120 min;         |                                |
-|                             | revision 5dcb983 took 88.1 min and 676 CPU min on  |                                |
-|                             | a slower 8-core 2 GHz machine, where each          |                                |
-|                             | whole-modulator bench took 2.8 to 3.5 times the    |                                |
-|                             | CPU seconds a cycle (dc, fast: 3.13 against 1.06   |                                |
-|                             | s) and the dc bench's 24 runs of 288 cycles were   |                                |
-|                             | 373 of the 676 minutes (design notes 9.3)          |                                |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| ci_trap_decisions           | CI's whole-modulator benches integrate with the    | a project item, not a sign-off |
-|                             | trapezoidal rule, under which the simulator        | row                            |
-|                             | decides against y2 of up to 22 mV in about 60 % of |                                |
-|                             | the cycles with \|y2\| below 25 mV at ss, fast     |                                |
-|                             | (costing 1.6 dB on the ideal loop); Gear's rule,   |                                |
-|                             | which the long-record bench uses, costs 65 % more  |                                |
-|                             | a cycle, and no CI row reads SNDR on the           |                                |
-|                             | transistors (design notes 11.2)                    |                                |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| sndr_stretch                | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
-|                             | reads 58.30 to 58.39 dB at tt against 64 dB (CI    | row                            |
-|                             | run of b993705, model with the extracted INT1);    |                                |
-|                             | the ideal second-order one-bit loop at an          |                                |
-|                             | oversampling ratio of 32 reads 58.5 dB, so the row |                                |
-|                             | needs a higher order or more levels                |                                |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| jasrez:spec:decimator_words | the decimation filter is not built yet: no RTL,    | open: there is no [[bench]]    |
-|                             | bit-true reference or self-checking bench          | named decimator yet            |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| jasrez:spec:decimator_reset | the decimation filter is not built yet: no reset   | open: there is no [[bench]]    |
-|                             | test in Icarus                                     | named decimator yet            |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| jasrez:spec:flow_violations | the decimation filter is not built yet: no         | open: there is no [[bench]]    |
-|                             | OpenROAD flow script or routed block               | named flow yet                 |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| jasrez:spec:flow_slack_slow | the decimation filter is not built yet: no routed  | open: there is no [[bench]]    |
-|                             | block to time at the slow library                  | named flow yet                 |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| jasrez:spec:flow_slack_fast | the decimation filter is not built yet: no routed  | open: there is no [[bench]]    |
-|                             | block to time at the fast library                  | named flow yet                 |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| decimator_cic_width         | planted logic fault (a CIC register one bit too    | a project item, not a sign-off |
-|                             | narrow) waits for the decimator it tests           | row                            |
-+-----------------------------+----------------------------------------------------+--------------------------------+
-| decimator_cosim             | co-simulation of the decimator with the            | a project item, not a sign-off |
-|                             | transistors in the dc bench waits for the RTL      | row                            |
-+-----------------------------+----------------------------------------------------+--------------------------------+
++-------------------+----------------------------------------------------+--------------------------------+
+| Item              | Reason                                             | In these runs                  |
++===================+====================================================+================================+
+| ci_cost           | .ci/run on a clean clone of revision 73310fd took  | a project item, not a sign-off |
+|                   | 32.9 min and 232.3 CPU min (user plus system) on   | row                            |
+|                   | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
+|                   | that a 2-core machine gives CI in 120 min;         |                                |
+|                   | revision 5dcb983 took 88.1 min and 676 CPU min on  |                                |
+|                   | a slower 8-core 2 GHz machine, where each          |                                |
+|                   | whole-modulator bench took 2.8 to 3.5 times the    |                                |
+|                   | CPU seconds a cycle (dc, fast: 3.13 against 1.06   |                                |
+|                   | s) and the dc bench's 24 runs of 288 cycles were   |                                |
+|                   | 373 of the 676 minutes (design notes 9.3)          |                                |
++-------------------+----------------------------------------------------+--------------------------------+
+| ci_trap_decisions | CI's whole-modulator benches integrate with the    | a project item, not a sign-off |
+|                   | trapezoidal rule, under which the simulator        | row                            |
+|                   | decides against y2 of up to 22 mV in about 60 % of |                                |
+|                   | the cycles with \|y2\| below 25 mV at ss, fast     |                                |
+|                   | (costing 1.6 dB on the ideal loop); Gear's rule,   |                                |
+|                   | which the long-record bench uses, costs 65 % more  |                                |
+|                   | a cycle, and no CI row reads SNDR on the           |                                |
+|                   | transistors (design notes 11.2)                    |                                |
++-------------------+----------------------------------------------------+--------------------------------+
+| sndr_stretch      | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
+|                   | reads 58.30 to 58.39 dB at tt against 64 dB (CI    | row                            |
+|                   | run of 73310fd, model with the extracted INT1);    |                                |
+|                   | the ideal second-order one-bit loop at an          |                                |
+|                   | oversampling ratio of 32 reads 58.5 dB, so the row |                                |
+|                   | needs a higher order or more levels                |                                |
++-------------------+----------------------------------------------------+--------------------------------+

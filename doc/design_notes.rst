@@ -816,7 +816,7 @@ model/decimator.py) unless a note says otherwise.
 A 15-tap half-band, fitted for the least peak error from 0.375 of fs/8 by
 Lawson's iteration (NumPy, no SciPy), reaches 72.4 dB before rounding and
 70.8 dB with its taps rounded to 12 fractional bits, too close to the 70 dB
-floor. The filter uses 19 taps with 13 fractional bits: 85.4 dB after
+floor. The filter uses 19 taps with 13 fractional bits: 85.45 dB after
 rounding (tools/halfband_taps.py prints it into both generated files).
 
 12.2 Port name

@@ -348,7 +348,8 @@ The table below lists every finding and where it stands.
      - The RTL rides on every dc run through d_cosim, with rst_n released
        early enough for 5 or more words a run, and every word is compared.
      - The rows cosim_mismatches and cosim_words at every corner, speed,
-       input and mismatch sample of the dc bench.
+       input and mismatch sample of the dc bench: 0 mismatches and 6 words
+       in each of the 24 runs of the CI run of 73310fd.
    * - D8
      - The pipeline fills in about 187 cycles against a 192-cycle bound,
        and the kit's fastest sky130hd library is 1.95 V against the 1.98 V
@@ -357,7 +358,9 @@ The table below lists every finding and where it stands.
      - valid rises within 256 periods of each release; the flow times the
        fast library with a 5 % derate.
      - The reset test (24 releases, first valid word 196 periods after
-       each, decimator_fill) and the flow's fast slack (flow_slack_fast).
+       each, decimator_fill) and the flow's slack with the derate: 0.100 ns
+       at the fast library and 0.123 ns at the slow one, both hold (CI run
+       of 73310fd).
    * - D9
      - Long -6 dBFS sine records on the whole modulator (4096 cycles after a
        64-cycle lead-in, SNDR by the model's method) read below the ideal

@@ -42,19 +42,22 @@ are schematics with junction areas and estimated wire loads. The Python loop
 model (`model/`) takes its block figures from simulations that its own bench
 makes at each corner and speed, and gives the SNDR row.
 
-`signoff run` ends SIGNOFF PASS for the drawn INT1 (int1 configuration).
-For the whole modulator (jasrez configuration) it ends SIGNOFF OPEN: every
-row of the modulator, of the specification and of the project's own, is
-met (section 2), and the five rows of the decimation filter, which is not
-built yet, are open. Only SIGNOFF PASS is signed off. `signoff/pending`,
-which `make test` prints, lists what stays open: the decimation filter's
-five rows, its planted fault and its run with the transistors, which wait
-for the filter;
-the stretch SNDR row, which a second-order one-bit loop cannot reach; CI's
-cost, over what a 2-core machine can give it in CI's 120 minutes
-(section 5); and CI's whole-modulator benches, which integrate with the
-trapezoidal rule, under which the simulator decides some bits against a
-small y2 at ss, fast (section 2). The datasheet is `doc/datasheet.rst`.
+The decimation filter (`rtl/`) is built and matches its bit-true
+reference (`model/decimator.py`) word for word on the model's bitstreams,
+after every reset, and on the transistors' DOUT in every dc run, and the
+stock OpenROAD flow routes it on sky130hd with no violation and positive
+slack at the slow and fast libraries.
+
+`signoff run` ends SIGNOFF PASS for the drawn INT1 (int1 configuration) and
+for the whole modulator with its decimation filter (jasrez configuration):
+every row of the specification and of the project's own is met (section 2).
+Only SIGNOFF PASS is signed off. `signoff/pending`, which `make test`
+prints, lists what stays open: the stretch SNDR row, which a second-order
+one-bit loop cannot reach; CI's cost, over what a 2-core machine can give it
+in CI's 120 minutes (section 5); and CI's whole-modulator benches, which
+integrate with the trapezoidal rule, under which the simulator decides some
+bits against a small y2 at ss, fast (section 2). The datasheet is
+`doc/datasheet.rst`.
 
 ## 2. Results
 
@@ -71,8 +74,8 @@ and "extracted INT1 alone" is the int1 bench. The Margin column is
 |---|---|---|---|---|---|---|
 | dc_typical | 0.02 FS | 0.0125 FS | tt fast, 5 mismatch samples | extracted INT1 | 38 % | met |
 | dc_corners | 0.02 FS | 0.0125 FS | tt slow, vin -0.3 | extracted INT1 | 38 % | met |
-| int1_swing | 0.6 V | 0.324 V | tt slow, vin +0.3 | extracted INT1 | 46 % | met |
-| int2_swing | 0.6 V | 0.393 V | ss slow, vin +0.3 | extracted INT1 | 35 % | met |
+| int1_swing | 0.6 V | 0.316 V | tt slow, vin -0.3 | extracted INT1 | 47 % | met |
+| int2_swing | 0.6 V | 0.379 V | ss fast, vin +0.3 | extracted INT1 | 37 % | met |
 | overload_recovery | 20 cycles | 3 cycles | ff fast, vin +1.2 | extracted INT1 | 85 % | met |
 | startup | 50 cycles | 3 cycles | ss slow | extracted INT1 | 94 % | met |
 | settle_fast | 40 ns | 32.5 ns | ss fast, -40 C | extracted INT1 alone | 19 % | met |
@@ -86,6 +89,11 @@ and "extracted INT1 alone" is the int1 bench. The Margin column is
 | sndr | 58 dB | 58.21 dB | ff slow (58.21 to 58.43 dB over six runs) | model, extracted INT1 | 0.4 % | met |
 | agreement | 10 % | 1.42 % | tt fast | model against extracted INT1 | 86 % | met |
 | sndr_stretch | 64 dB | 58.30 dB | tt fast | model, extracted INT1 | -8.9 % | stretch, missed |
+| decimator_words | 0 words | 0 of 66432 | 16 model records and 5 full-scale records | RTL in Icarus | | met |
+| decimator_reset | 0 edges | 0 of 2143138 | every record, 24 releases | RTL in Icarus | | met |
+| flow_violations | 0 | 0 | routed | sky130hd cells | | met |
+| flow_slack_slow | 0 ns | 0.123 ns (hold; setup 38.8 ns) | ss 1.60 V -40 C, 5 % derate | sky130hd cells, routed | | met |
+| flow_slack_fast | 0 ns | 0.100 ns (hold; setup 40.2 ns) | ff 1.95 V -40 C, 5 % derate | sky130hd cells, routed | | met |
 
 The rows of the project's own, in the same runs:
 
@@ -98,6 +106,11 @@ The rows of the project's own, in the same runs:
 | bit_margin | 10 ns | 46.2 ns | schematic | met |
 | agreement_residual | 0.25 mV | 0.216 mV (0.151 to 0.216) | model against extracted INT1 | met |
 | int1_inband_error | 70 dB | 73.4 dB (ss fast; 73.4 to 97.2 dB over six runs) | extracted INT1 | met |
+| decimator_sndr_loss | 0.5 dB | 0.007 dB (58.18 against 58.19 dB) | RTL in Icarus, 16 model records | met |
+| decimator_fill | 0 releases | 0 (first word 196 periods after each release) | RTL in Icarus | met |
+| decimator_full_scale | 4 LSB | 0 LSB | RTL in Icarus | met |
+| cosim_mismatches (and _high_input, _samples) | 0 words | 0 in 24 runs | RTL beside the extracted INT1, every dc run | met |
+| cosim_words (and _high_input, _samples) | 5 words | 6 in every run | RTL beside the extracted INT1, every dc run | met |
 
 The extracted DAC bottom plates couple 8.15 fF more into the crossed
 summing nodes than into the direct ones, so y1 carries f v = 0.38 mV of
@@ -116,7 +129,9 @@ at both signs and the worse one judged. The model's noise is an estimate
 from `.noise` of the OTAs and kT/C of the sampling capacitors, drawn as
 seeded white noise; ngspice devices are silent in transient.
 
-Three planted faults are `[[fault]]` entries, each caught: OTA1 fold
+Four planted faults are `[[fault]]` entries, each caught: the CIC's
+output register narrowed to 13 bits (decimator_words, 204 words differ,
+all in the full-scale records), OTA1 fold
 cascodes entered at L = 7 um (ota1_pm_dm), Cg entered as two units a side
 in the INT1 array table, so that it is drawn and extracted twice as large
 (sndr, 54.8 to 55.0 dB at every corner and speed), and missing bottom-plate
@@ -268,12 +283,18 @@ point and settling (`make merge-check`). On the machine of the earlier CI
 runs a 40-cycle dc run at tt, fast took 53.2 CPU s with Magic's netlist,
 33.8 s merged and 31.3 s with the INT1 schematic (design notes 9.1).
 
-The last whole CI (`.ci/run` from a clean clone of revision b993705 with
+The last whole CI (`.ci/run` from a clean clone of revision 73310fd with
 an empty HOME, on an eight-core AMD EPYC machine with nothing else
-running) took 31.6 minutes of wall-clock time and 236.6 CPU minutes (user
-plus system), exit 0, with int1 SIGNOFF PASS and jasrez SIGNOFF OPEN (23
-of 28 rows met, the five open rows being the decimation filter's). Its
-per-bench times were not summed. On the machine of the table above, the
+running) took 32.9 minutes of wall-clock time and 232.3 CPU minutes (user
+plus system, as `.ci/run` prints at its end), exit 0, with SIGNOFF PASS
+for both configurations. The decimation filter adds about 7.8 CPU minutes
+of it: the flow 7.0 (421 CPU s on one thread, as the flow bench prints in
+that run), and, timed alone on the same machine, the decimator bench and
+its planted fault about 19 CPU s each and the Verilator model of the dc
+bench about 9 CPU s. Whole-modulator cycles did not grow, and the dc
+bench's CPU time a cycle is unchanged within the machine's scatter. The revision before the filter, b993705, took 31.6 minutes and
+236.6 CPU minutes on the same machine. Per-bench times were not summed.
+On the machine of the table above, the
 whole CI of revision 5dcb983 took 88.1 minutes and 676 CPU minutes and
 ended SIGNOFF PASS for both configurations, before the decimation filter's
 rows were in the lock. There the dc bench
