@@ -3,8 +3,7 @@
 // Decimation filter, bitstream to 16-bit words
 // =============================================================================
 
-// The plan's input bit is named bit_in here, because bit is a SystemVerilog
-// keyword.
+// The bitstream input is bit_in, because bit is a SystemVerilog keyword.
 module jasrez_decimator (
   input  logic        clk,
   input  logic        rst_n,

@@ -25,7 +25,7 @@ import sys
 
 import numpy as np
 
-TAPS       = 19          # 15 to 19 by the plan; 15 taps reach 72 dB unquantised only
+TAPS       = 19          # 15 taps reach 72 dB unquantised only
 FRAC       = 13          # 85 dB after rounding, against 71 dB at 12 bits for 15 taps
 GAIN       = 6           # 24576 / 4096
 STOP       = 0.375       # of fs/8
