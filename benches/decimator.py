@@ -190,20 +190,9 @@ def expected_words(record):
     """{period: word} that the reference gives for every release of the record."""
     expected = {}
     for release, assert_period in record.releases():
-        bits = record.bits[release + 2:assert_period]
-        if len(bits) < decimator.CIC_RATIO:
-            continue
-        for index, word in enumerate(decimator.words(bits)):
-            period = release + decimator.LATENCY + decimator.RATIO * index
-            if period < assert_period:
-                expected[period] = int(word)
+        if assert_period - release - decimator.SYNC_PERIODS >= decimator.CIC_RATIO:
+            expected.update(decimator.due_words(record.bits, release, assert_period))
     return expected
-
-
-def mismatches(expected, words):
-    """Words that differ, are missing or come at another period."""
-    return sum(1 for period, word in expected.items() if words.get(period) != word) + \
-        sum(1 for period in words if period not in expected)
 
 
 def late_releases(record, words):
@@ -237,7 +226,7 @@ def bench(folder):
     def check(record):
         words, edges, unknown = simulate(vvp, record, folder)
         expected = expected_words(record)
-        figures["mismatched_words"] += mismatches(expected, words)
+        figures["mismatched_words"] += decimator.word_mismatches(expected, words)
         figures["words_compared"] += len(expected)
         figures["edges_checked"] += edges
         figures["unknown_outputs"] += unknown

@@ -140,8 +140,6 @@ def dc_figures(time, dout, rst, y1, y2, period, vin, vdd, lead, rst_time=None):
 # -----------------------------------------------------------------------------
 
 WORD_NODES  = [f"data{bit}" for bit in range(15, -1, -1)]
-SYNC_CYCLES = 2        # from the cycle of the release to the first bit taken
-FIRST_WORD  = 196      # from the cycle of the release to the first word
 STATE       = re.compile(r"[01U][srzu]")
 STATISTIC   = re.compile(r"[A-Za-z][\w /]*:\s+\d+")
 
@@ -240,15 +238,12 @@ def rtl_words(events, period, cycles):
 def reference_words(bits, release, cycles):
     """{cycle: word} of the bit-true reference for the words due within the run,
     from bits[k], DOUT at the falling clock edge of cycle k."""
-    first = release + SYNC_CYCLES
-    if first >= len(bits):
+    if release + decimator.SYNC_PERIODS >= len(bits):
         raise WaveError(f"no bit after the release in cycle {release}")
     try:
-        values = decimator.words(np.asarray(bits[first:], dtype=int))
+        return decimator.due_words(np.asarray(bits, dtype=int), release, cycles)
     except decimator.DecimatorError as error:
         raise WaveError(f"reference: {error}") from None
-    due = release + FIRST_WORD + decimator.RATIO * np.arange(len(values))
-    return {int(cycle): int(value) for cycle, value in zip(due, values) if cycle < cycles}
 
 
 def cosim_figures(time, dout, period, vdd, cycles, events):
@@ -266,9 +261,7 @@ def cosim_figures(time, dout, period, vdd, cycles, events):
         raise WaveError(f"no word due within {cycles} cycles of a release in cycle {release}")
     if not got:
         raise WaveError("the decimator gave no word")
-    cycles_compared = set(expected) | set(got)
-    mismatches = sum(expected.get(cycle) != got.get(cycle) for cycle in cycles_compared)
-    return {"cosim_words": len(got), "cosim_mismatches": mismatches}
+    return {"cosim_words": len(got), "cosim_mismatches": decimator.word_mismatches(expected, got)}
 
 
 # -----------------------------------------------------------------------------

@@ -875,8 +875,9 @@ when an input changes. `make build/rtl/jasrez_decimator.so` builds it once a
 checkout through ngspice's vlnggen script in 7.9 to 8.6 CPU s, and the deck
 fails when the library is missing or older than an RTL file.
 
-Four pairs of the same runs, each pair started together on the eight-core
-EPYC machine beside other work, in CPU s a cycle (user plus system):
+Four pairs of the same runs (merged extracted INT1, outside CI), each pair
+started together on the eight-core EPYC machine beside other work, in CPU s
+a cycle (user plus system):
 
 ======  ===============  ==================  ==========
 Pair    With the filter  Without the filter  Difference
@@ -912,9 +913,10 @@ cycle 2, which gives 6 words (cycles 198 to 278).
 12.9 A release edge that moved the loop
 ---------------------------------------
 
-The first CI run with the co-simulation missed dc_typical: tt, fast,
--0.3 FS, mismatch sample 3 read -0.3203 FS (error 0.0203 FS, limit 0.02),
-where the deck without the filter reads -0.3125 FS. rst_n then rose a
+The first CI run with the co-simulation (revision 7f0b08c, merged extracted
+INT1) missed dc_typical: tt, fast, -0.3 FS, mismatch sample 3 read
+-0.3203 FS (error 0.0203 FS, limit 0.02), where the deck without the
+filter reads -0.3125 FS. rst_n then rose a
 quarter period into cycle 2, and its two new breakpoints changed the time
 steps, so the chaotic loop took another path from cycle 15 on, and its
 256-cycle average came out one step of 1/128 FS further off. The edge now

@@ -28,6 +28,7 @@ WORD_WIDTH   = 16
 FULL_SCALE   = 24576          # word at the modulator's full scale, 0.75 x 2^15
 FIRST_OUTPUT = 23             # first CIC output index that ends a valid word
 RATIO        = 2 * CIC_RATIO
+SYNC_PERIODS = 2              # periods from the release of rst_n to the first bit taken
 LATENCY      = 196            # periods from the release of rst_n to the first valid word
 
 TAPS_PATH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "halfband_taps.json")
@@ -136,6 +137,19 @@ def words(bits, taps=None, frac=None, width=CIC_WIDTH):
     return values[index >= FIRST_OUTPUT]
 
 
+def due_words(bits, release, end):
+    """{period: word} of the valid words due before period end, for a release
+    of rst_n in period release; bits[k] is the bit taken in period k."""
+    values = words(np.asarray(bits[release + SYNC_PERIODS:end]))
+    periods = release + LATENCY + RATIO * np.arange(values.size)
+    return {int(period): int(value) for period, value in zip(periods, values) if period < end}
+
+
+def word_mismatches(expected, got):
+    """Words that differ, are missing or come at another period ({period: word} each)."""
+    return sum(expected.get(period) != got.get(period) for period in set(expected) | set(got))
+
+
 def settled_words(run_length):
     """Word indices, from the first valid one, whose bits all lie in the first run."""
     first = FIRST_OUTPUT
@@ -166,10 +180,9 @@ def impulse_response(taps=None, frac=None):
     return np.convolve(sinc, spread)
 
 
-def group_delay_bits(taps=None):
+def group_delay_bits(taps=None, frac=None):
     """Delay of the linear-phase chain at fs, in bits."""
-    length = impulse_response(*(() if taps is None else taps)).size
-    return (length - 1) / 2
+    return (impulse_response(taps, frac).size - 1) / 2
 
 
 def l1_bound(taps=None, frac=None):

@@ -159,12 +159,12 @@ def test_sndr_loss_needs_matching_records():
 
 def test_mismatches():
     expected = {196: 10, 212: -20, 228: 30}
-    assert decimator_bench.mismatches(expected, dict(expected)) == 0
-    assert decimator_bench.mismatches(expected, {196: 10, 212: -21, 228: 30}) == 1
-    assert decimator_bench.mismatches(expected, {196: 10, 228: 30}) == 1
-    assert decimator_bench.mismatches(expected, {**expected, 244: 1}) == 1
-    assert decimator_bench.mismatches(expected, {196: 10, 213: -20, 228: 30}) == 2
-    assert decimator_bench.mismatches(expected, {196: -10, 212: 20, 228: -30}) == 3
+    assert decimator.word_mismatches(expected, dict(expected)) == 0
+    assert decimator.word_mismatches(expected, {196: 10, 212: -21, 228: 30}) == 1
+    assert decimator.word_mismatches(expected, {196: 10, 228: 30}) == 1
+    assert decimator.word_mismatches(expected, {**expected, 244: 1}) == 1
+    assert decimator.word_mismatches(expected, {196: 10, 213: -20, 228: 30}) == 2
+    assert decimator.word_mismatches(expected, {196: -10, 212: 20, 228: -30}) == 3
 
 
 def test_late_releases_both_orders():

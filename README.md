@@ -272,9 +272,10 @@ time with no more runs than cores.
 
 The dc bench also runs the decimation filter's RTL beside the transistors,
 as a Verilator model that make builds once a checkout in about 8 CPU
-seconds. Four pairs of 288-cycle runs at tt, fast on the eight-core AMD
-EPYC machine read 0.698 CPU s a cycle with the filter and 0.701 s without
-it, within the machine's scatter (design notes 12.7).
+seconds. Four pairs of 288-cycle dc runs at tt, fast, +0.3 FS with the
+merged extracted INT1, outside CI on the eight-core AMD EPYC machine,
+read 0.698 CPU s a cycle with the filter and 0.701 s without it, within
+the machine's scatter (design notes 12.7).
 
 Magic extracts the drawn INT1 as 299 MOSFET fingers and 918 MIM units
 against 125 MOSFETs in the schematic. Merged (`layout/merge_fingers.py`),
