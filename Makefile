@@ -105,7 +105,7 @@ sine: check-speed
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
-build/layout/int1.gds: layout/int1.py layout/int1_schematic.py layout/int1_array.txt cells/ota1.spice cells/int1_network.spice
+build/layout/int1.gds: layout/int1.py layout/draw.py layout/int1_schematic.py layout/int1_array.txt cells/ota1.spice cells/int1_network.spice
 	python3 layout/int1_schematic.py
 	python3 layout/int1.py
 
@@ -116,7 +116,7 @@ build/layout/int1_merged.spice: build/layout/int1.gds layout/merge_fingers.py
 	python3 layout/merge_fingers.py build/extracted/int1.spice $@
 
 layout: build/layout/int1_merged.spice
-	$${PYTHON_EXE:-python3} layout/int1_png.py
+	$${PYTHON_EXE:-python3} layout/picture.py int1
 
 # Operating points and the settling step of the merged netlist against Magic's
 merge-check: build/layout/int1_merged.spice

@@ -5,14 +5,15 @@
 # =============================================================================
 
 import argparse
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from kit import kit  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # process, supply, temperature
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.62, -40), "ff": ("ff", 1.98, 85)}
@@ -38,7 +39,7 @@ def deck(merged, fingers, corner, current):
                  "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
                  "continuous/models_fet.spice", "continuous/models_capacitors.spice",
                  f"corners/{process}.spice"):
-        lines.append(f".include {KIT / part}")
+        lines.append(f".include {kit() / 'libs.tech' / 'combined' / part}")
     lines += [subcircuit(merged, "int1_merged"), subcircuit(fingers, "int1_fingers"), f".temp {temp}"]
     ports = ("vinp vinn y2p y2n bit bitb outp outn vrefp vrefn vcm ibias phi1 phi1b phi1e "
              "phi1eb phi2 phi2b phi2e phi2eb rst rstb vdd vss").split()

@@ -17,7 +17,17 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+
+def kit_models():
+    """The kit's combined model folder, from PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not path.is_dir():
+        sys.exit(f"PDK_ROOT={root} holds no sky130A/libs.tech/combined")
+    return path
 
 DEVICES = {
     "nfet_01v8":     "n",
@@ -70,7 +80,8 @@ def header(process):
     parts = [f"continuous/parameters_fet_{process}.spice", "continuous/parameters_res_nom.spice",
              "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", f"corners/{process}.spice"]
-    return "\n".join(lines + [f".include {KIT / part}" for part in parts])
+    kit = kit_models()
+    return "\n".join(lines + [f".include {kit / part}" for part in parts])
 
 
 def instances(lengths):
