@@ -84,32 +84,76 @@ def test_reader_flat_extracted_int1():
     assert flat_caps["b"] == pytest.approx(302.1 / 1000.4, rel=1e-9)
 
 
-def test_reader_prefers_the_extraction_and_needs_the_flat_nets():
-    with open(os.path.join(CASES, "model_loop.spice")) as handle:
-        schematic = handle.read()
-    with open(os.path.join(CASES, "model_loop_flat.spice")) as handle:
-        flat = handle.read()
-    flat_int1 = flat[:flat.index(".ends int1") + len(".ends int1")]
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_reader_follows_the_placed_instances():
+    schematic = read_case("model_loop.spice")
+    flat = read_case("model_loop_flat.spice")
+    flat_int1 = flat[flat.index(".subckt int1 "):flat.index(".ends int1") + len(".ends int1")]
+    # a doubled Cg in the extraction is read, not the schematic's array beside it
     doubled = flat_int1
     for side in "pn":
         doubled = doubled.replace(f"XCg{side}   xnet_top{side}",
                                   f"XCg{side}2  xnet_top{side} xnet_bg{side} sky130_fd_pr__cap_mim_m3_1 "
                                   f"w=1.85 l=2.35\nXCg{side}   xnet_top{side}")
-    both = netlist.parse_capacitors(schematic + doubled)
-    assert both["Cg"] * 1e15 == pytest.approx(20, rel=1e-9)
-    no_mims = ".subckt int1 a b\nXota a b ota1\n.ends int1\n"
-    assert netlist.parse_capacitors(no_mims + schematic)["Cg"] * 1e15 == pytest.approx(10, rel=1e-9)
-    assert netlist.parse_capacitors(flat.replace(flat_int1, doubled))["Cg"] * 1e15 == \
-        pytest.approx(20, rel=1e-9)
-    unprefixed = flat.replace("xnet_", "")
-    with pytest.raises(netlist.NetlistError, match="int1 has no Cs1 on xnet_topp-xnet_bsp"):
-        netlist.parse_capacitors(unprefixed)
+    beside = flat.replace(flat_int1, doubled) + schematic[schematic.index(".SUBCKT int1_array"):
+                                                          schematic.index(".ENDS int1_array") + 16]
+    assert netlist.parse_capacitors(beside)["Cg"] * 1e15 == pytest.approx(20, rel=1e-9)
+    # a MIM in a subcircuit that nothing places is not read
+    unplaced = schematic + ".subckt spare a b\nXC a b sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n.ends spare\n"
+    assert netlist.parse_capacitors(unplaced)["Cg"] * 1e15 == pytest.approx(10, rel=1e-9)
+    # flat nets without the instance prefix are not the network's plates
+    with pytest.raises(netlist.NetlistError, match="no Cs1 between xint1_xnet_topp and xint1_xnet_bsp"):
+        netlist.parse_capacitors(flat.replace("xnet_", ""))
+
+
+def test_reader_flat_extracted_int2():
+    caps = netlist.read_capacitors(os.path.join(CASES, "model_int2_flat.spice"))
+    femto = {name: caps[name] * 1e15 for name in ("Ci1", "Cs1", "Ci2", "Cs2", "Cd2")}
+    assert femto == pytest.approx({"Ci1": 1000, "Cs1": 300, "Ci2": 400.8, "Cs2": 201.2, "Cd2": 100},
+                                  rel=1e-9)
+    assert caps["c"] == pytest.approx(201.2 / 400.8, rel=1e-9)
+    assert caps["d"] == pytest.approx(100 / 400.8, rel=1e-9)
+    # the wiring from a DAC plate to a summing node of INT2 is not INT1's feedthrough
+    assert caps["Cf1"] == 0.0
+
+
+def test_reader_conflicting_duplicate_fails():
+    flat = read_case("model_int2_flat.spice")
+    flat_int2 = flat[flat.index(".subckt int2 "):flat.index(".ends int2") + len(".ends int2")]
+    # the schematic INT2 and its flat extraction under one name
+    schematic = read_case("model_loop.spice")
+    schematic_int2 = schematic[schematic.index(".subckt int2 "):schematic.index(".ends int2") + 10]
+    with pytest.raises(netlist.NetlistError, match="subcircuit int2 defined twice, differently"):
+        netlist.parse_capacitors(flat + "\n" + schematic_int2)
+    # two extractions whose Cs2 differ
+    other = flat_int2.replace("C2   xnet_topp xnet_bsp 1.2f", "C2   xnet_topp xnet_bsp 2.2f")
+    with pytest.raises(netlist.NetlistError, match="subcircuit int2 defined twice, differently"):
+        netlist.parse_capacitors(flat + "\n" + other)
+    # the same extraction twice, as a flattened cell file may repeat a cell, reads once
+    assert netlist.parse_capacitors(flat + "\n" + flat_int2)["Cs2"] * 1e15 == \
+        pytest.approx(201.2, rel=1e-9)
+
+
+def test_reader_lone_block_with_fill():
+    # the flat INT2 of the case with the project's ports, read alone
+    flat = read_case("model_int2_flat.spice")
+    body = flat[flat.index("\n", flat.index(".subckt int2 ")):flat.index(".ends int2") + len(".ends int2")]
+    ports = netlist.subcircuits(netlist.read_text(netlist.CELLS))["int2"][0]
+    lone = f".subckt int2 {' '.join(ports)}" + body
+    with pytest.raises(netlist.NetlistError, match=r"no Ci1 .*xint1 \(int1\)"):
+        netlist.parse_capacitors(lone)
+    caps = netlist.parse_capacitors(lone, fill=True)
+    assert caps["Ci2"] * 1e15 == pytest.approx(400.8, rel=1e-9)
+    assert caps["b"] == pytest.approx(37 / 311, rel=1e-9)
 
 
 def test_reader_dac_feedthrough():
     # 3 fF crossed and 1 fF direct a side: f = 0.25 V x 4 fF / 1000.4 fF
-    with open(os.path.join(CASES, "model_loop_flat.spice")) as handle:
-        flat = handle.read()
+    flat = read_case("model_loop_flat.spice")
     caps = netlist.parse_capacitors(flat)
     assert caps["Cf1"] * 1e15 == pytest.approx(4.0, rel=1e-9)
     assert caps["f"] == pytest.approx(0.25 * 4.0 / 1000.4, rel=1e-9)
@@ -133,8 +177,8 @@ def test_reader_project_cells(design):
 
 
 def test_reader_bad_netlists():
-    with pytest.raises(netlist.NetlistError, match="no .subckt int1 or int1_array"):
-        netlist.read_capacitors(os.path.join(CASES, "model_no_int1_array.spice"))
+    with pytest.raises(netlist.NetlistError, match=r"no Ci1 .*xint1 \(int1\)"):
+        netlist.read_capacitors(os.path.join(CASES, "model_no_int1.spice"))
     with pytest.raises(netlist.NetlistError, match="unparsable w=1,85"):
         netlist.read_capacitors(os.path.join(CASES, "model_garbled_width.spice"))
     with pytest.raises(netlist.NetlistError, match="no such file"):
@@ -144,10 +188,10 @@ def test_reader_bad_netlists():
         text = handle.read()
     lopsided = text.replace("XCgn   topn bgn sky130_fd_pr__cap_mim_m3_1 w=1.85 l=2.35",
                             "XCgn   topn bgn sky130_fd_pr__cap_mim_m3_1 w=1.95 l=2.35")
-    with pytest.raises(netlist.NetlistError, match="Cg on topn-bgn"):
+    with pytest.raises(netlist.NetlistError, match="Cg between xint1_xnet_topn and xint1_xnet_bgn"):
         netlist.parse_capacitors(lopsided)
     no_cd2 = text.replace("XCdp   topp bdp  ", "XCdp   topp bdx  ")
-    with pytest.raises(netlist.NetlistError, match="no Cd2 on topp-bdp"):
+    with pytest.raises(netlist.NetlistError, match="no Cd2 between xint2_xnet_topp and xint2_xnet_bdp"):
         netlist.parse_capacitors(no_cd2)
 
 
@@ -379,10 +423,10 @@ def test_command_line(tmp_path, capsys):
     assert run.main(["--params", str(missing), "--netlist", CELLS]) == 1
     assert run.main(["--params", str(tmp_path / "absent.json"), "--netlist", CELLS]) == 1
     assert run.main(["--params", str(good), "--netlist",
-                     os.path.join(CASES, "model_no_int1_array.spice")]) == 1
+                     os.path.join(CASES, "model_no_int1.spice")]) == 1
     errors = capsys.readouterr().err
     assert "not valid JSON" in errors and "missing parameter period_s" in errors
-    assert "absent.json" in errors and "no .subckt int1 or int1_array" in errors
+    assert "absent.json" in errors and "no Ci1 between xint1_sumn and y1p" in errors
 
     assert run.main(["--params", str(good), "--netlist", CELLS, "--ideal"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())

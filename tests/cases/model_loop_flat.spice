@@ -5,8 +5,14 @@
 * The values of model_loop.spice with the INT1 array flattened into int1, its
 * network nets prefixed by the instance name as the extraction writes them.
 
-.subckt int1 vinp vinn y2p y2n bit bitb outp outn vrefp vrefn vcm ibias phi1 phi1b phi1e phi1eb
-+ phi2 phi2b phi2e phi2eb rst rstb vdd vss
+.subckt jasrez vinp vinn vdd vss
+Xint1 vinp vinn y1p y1n vdd vss int1
+Xint2 y1p y1n y2p y2n vdd vss int2
+Xdet  y2p y2n vdd vss detector
+Cwy1p y1p vss 30f
+.ends jasrez
+
+.subckt int1 vinp vinn outp outn vdd vss
 * Ci1, five units a side on p, one merged device on n
 XCip_1 sumn outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCip_2 sumn outp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -44,9 +50,13 @@ Cw5 xnet_topp vss 3.3e-15
 Cw6 y2n xnet_topp 0.1e-15
 .ends int1
 
+.subckt int2 y1p y1n outp outn vdd vss
+Xota  sump sumn outp outn vdd vss ota2
+Xnet  y1p y1n sump sumn outp outn vdd vss int2_network
+.ends int2
 
-.subckt int2_network y1p y1n sump sumn outp outn topp topn bsp bsn bdp bdn
-+ vdd vss
+
+.subckt int2_network y1p y1n sump sumn outp outn vdd vss
 XCip   sumn outp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=9.85
 XCin   sump outn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=9.85
 XCsp   topp bsp  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -1,10 +1,24 @@
 *******************************************************************************
-* model_no_int1_array.spice
-* Loop capacitors without the first integrator array
+* model_no_int1.spice
+* Loop capacitors without the first integrator
 *******************************************************************************
+* model_loop.spice without int1, int1_network and int1_array: the top level
+* places an INT1 that the text lacks.
 
-.subckt int2_network y1p y1n sump sumn outp outn topp topn bsp bsn bdp bdn
-+ vdd vss
+.subckt jasrez vinp vinn vdd vss
+Xint1 vinp vinn y1p y1n vdd vss int1
+Xint2 y1p y1n y2p y2n vdd vss int2
+Xdet  y2p y2n vdd vss detector
+Cwy1p y1p vss 30f
+.ends jasrez
+
+
+.subckt int2 y1p y1n outp outn vdd vss
+Xota  sump sumn outp outn vdd vss ota2
+Xnet  y1p y1n sump sumn outp outn vdd vss int2_network
+.ends int2
+
+.subckt int2_network y1p y1n sump sumn outp outn vdd vss
 XCip   sumn outp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=9.85
 XCin   sump outn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=9.85
 XCsp   topp bsp  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
