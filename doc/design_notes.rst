@@ -951,3 +951,67 @@ fails if neither can be read. OpenSTA's max_fanout_violation_count crashes
 unless report_check_types has run first. The fast-library hold slack
 (0.10 ns) sits at the flow's HOLD_SLACK_MARGIN, the worst hold path being the
 removal check from the reset synchroniser to the integrators.
+
+13. Drawn INT2 and comparator, INT1 array rewired
+=================================================
+
+13.1 Plate wiring of the first INT1 array
+-----------------------------------------
+
+In the first INT1 array the top-plate track nearest each row edge ran about
+1.2 um of met3 from the bottom plates of the whole row, so each capacitor
+took wiring from whichever units lined that track (9.4), and where the
+track was a summing node, the DAC plates under it gave the crossed coupling
+of 9.5. In the switch rows the topp trunk also ran beside the bsp trunk.
+The array is now wired in two kinds of channel. Each pair of rows shares a
+top channel, where met4 stubs reach the met3 top-plate tracks between two
+vss shields along the row edges, and neighbouring pairs share a bottom
+channel of 5.5 um, where met2 stubs reach the met1 bottom-plate tracks.
+Every stub crosses every track of its channel whatever its net, so every
+unit carries the same wiring. The top-plate spines sit on both sides of the
+gap between the halves, joined by bars over a vss plate, and the met2
+bottom-plate spines between two vss lines in the middle. The block grew
+from 281.5 to 332.5 um in height (69,300 to 81,865 um2).
+
+The attempts, each read with the model's netlist reader on the merged
+extraction (``python3 model/netlist.py build/layout/int1_merged.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Cs1/(Cd1 + Cg)
+     - Cf1
+     - Plate wiring p/n (fF)
+     - settle_ns, ss, fast, 85 C
+   * - 0
+     - first drawing
+     - 1.013
+     - 8.15 fF
+     - Ci1 124.2/125.9, Cs1 21.8/21.7, Cd1 12.4/12.7, Cg 1.16/1.12
+     - 31.1 ns
+   * - 1
+     - channels, identical stubs, shields, split top-plate spines
+     - 0.99897 and 0.99953 by side
+     - 0.090 fF
+     - Ci1 65.7/66.9, Cs1 7.94/7.60, Cd1 7.69/7.41, Cg 0.89/0.49
+     - not run
+   * - 2
+     - topp and topn trunks over their own switches, summing-node spines
+       innermost
+     - 0.99988
+     - 0.069 fF
+     - Ci1 66.0/66.7, Cs1 7.50/7.36, Cd1 7.37/7.23, Cg 0.21/0.19
+     - 32.2 ns
+
+Attempt 1 failed the reader's 1 % match between the sides of Cg: in both
+switch rows the bsp, bdp and bgp tracks crossed under the topp trunk, which
+adds the same 0.35 fF to Cs1, Cd1 and Cg and so a gain error, and the
+innermost top-plate spine sat beside the bgp spine. In attempt 2 the
+wiring per unit is 0.212 fF on Ci1, 0.203 fF on Cs1, 0.205 fF on Cd1 and
+0.2 fF on Cg, and a and b are within 0.09 % of 36/311 and 37/311. The int1
+configuration passes with settle_fast 33.2 ns (ss, -40 C) and settle_slow
+101.3 ns (ss, 85 C), 0.8 ns slower at fast speed than before, from the
+shields on the summing-node tracks; the merged netlist has the same 102
+MOSFET and 15 MIM lines and costs the same 19.1 CPU s an int1 run.
