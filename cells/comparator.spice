@@ -16,17 +16,17 @@ xckn  clk  phi2 vss  vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29  
 *------------------------------------------------------------------------------
 * StrongARM latch
 *------------------------------------------------------------------------------
-xtail tail clk  vss  vss sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2u: sub-ns decision at ss
+xtail tail clk  vss  vss sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=4 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2u: sub-ns decision at ss; nf=4, a finger in each quarter of the pair
 
 * input pair
 xinp  dp   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.32 ps=18.32  $ 8u/0.5u: 3.9 mV pair sigma
 xinn  dn   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  nf=4 ad=2.32  as=2.32  pd=18.32 ps=18.32  $ 8u/0.5u: 3.9 mV pair sigma
 
 * cross-coupled pair
-xlna  outa outb dp   vss sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2u: mismatch under input gain
-xlnb  outb outa dn   vss sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2u: mismatch under input gain
-xlpa  outa outb vdd  vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: regeneration, small output load
-xlpb  outb outa vdd  vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: regeneration, small output load
+xlna  outa outb dp   vss sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=2 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2u: mismatch under input gain; nf=2, cross-quad
+xlnb  outb outa dn   vss sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=2 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 2u: mismatch under input gain; nf=2, cross-quad
+xlpa  outa outb vdd  vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=2 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: regeneration, small output load; nf=2, cross-quad
+xlpb  outb outa vdd  vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=2 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: regeneration, small output load; nf=2, cross-quad
 
 * reset
 xrsa  outa clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 0.5u: precharge well within phi2
@@ -40,9 +40,9 @@ xrpb  dn   clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 
 * Inverters keep the SR latch state off the StrongARM outputs. A NAND latch
 * loaded them unequally by state and gave 2.9 mV of hysteresis.
 xiap  seta outa vdd  vdd sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 0.5u: trip point below mid-rail
-xian  seta outa vss  vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: trip point below mid-rail
+xian  seta outa vss  vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=2 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: trip point below mid-rail; nf=2, crossed rows
 xibp  setb outb vdd  vdd sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ 0.5u: trip point below mid-rail
-xibn  setb outb vss  vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: trip point below mid-rail
+xibn  setb outb vss  vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=2 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1u: trip point below mid-rail; nf=2, crossed rows
 
 *------------------------------------------------------------------------------
 * SR latch
