@@ -8,6 +8,9 @@ SPEED  ?= fast
 CORNER ?= tt
 CONFIG := signoff/jasrez.toml
 
+# Each drawn block alone, then the whole modulator
+CONFIGS := signoff/int1.toml signoff/int2.toml signoff/comparator.toml signoff/jasrez.toml
+
 speed_fast := 1
 speed_slow := 0
 SPEED_PIN  := $(speed_$(SPEED))
@@ -35,11 +38,10 @@ check-speed:
 # -----------------------------------------------------------------------------
 # Verification
 # -----------------------------------------------------------------------------
-test: build/layout/int1_merged.spice build/rtl/jasrez_decimator.so
+test: $(DRAWN:%=build/layout/%_merged.spice) build/rtl/jasrez_decimator.so
 	@echo "signoff/pending, the open items:"; cat signoff/pending
 	python3 -m pytest -q tests
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done
 
@@ -105,18 +107,27 @@ sine: check-speed
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
-build/layout/int1.gds: layout/int1.py layout/draw.py layout/int1_schematic.py layout/int1_array.txt cells/ota1.spice cells/int1_network.spice
+DRAWN := int1 int2 comparator
+
+build/layout/int1.gds: layout/int1.py layout/draw.py layout/array_table.py layout/int1_schematic.py layout/int1_array.txt cells/ota1.spice cells/int1_network.spice
 	python3 layout/int1_schematic.py
 	python3 layout/int1.py
 
+build/layout/int2.gds: layout/int2.py layout/draw.py layout/array_table.py layout/int2_schematic.py layout/int2_array.txt cells/ota2.spice cells/int2_network.spice
+	python3 layout/int2_schematic.py
+	python3 layout/int2.py
+
+build/layout/comparator.gds: layout/comparator.py layout/draw.py cells/comparator.spice
+	python3 layout/comparator.py
+
 # Magic's netlist has a device a finger; the simulated one merges parallel
 # fingers with m and mult, which keep both the current and the mismatch.
-build/layout/int1_merged.spice: build/layout/int1.gds layout/merge_fingers.py
-	signoff extract signoff/int1.toml int1 -D int1_netlist=
-	python3 layout/merge_fingers.py build/extracted/int1.spice $@
+build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $* -D $*_netlist=
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
-layout: build/layout/int1_merged.spice
-	$${PYTHON_EXE:-python3} layout/picture.py int1
+layout: $(DRAWN:%=build/layout/%_merged.spice)
+	for block in $(DRAWN); do $${PYTHON_EXE:-python3} layout/picture.py $$block || exit 1; done
 
 # Operating points and the settling step of the merged netlist against Magic's
 merge-check: build/layout/int1_merged.spice

@@ -435,28 +435,36 @@ def crossing(time, values, level, after, rising):
                  np.interp(-level, [-values[k], -values[k + 1]], [time[k], time[k + 1]]))
 
 
-def run_int1(waves, step=0.5, step_tolerance=0.01, accuracy=1e-3):
+def run_int1(waves, step=0.5, step_tolerance=0.01, accuracy=1e-3, output="y1"):
     # Integration of the step cycle, from the first of phi2 and phi2e to rise until
     # phi2e falls and the top plates open. The final value is taken 0.5 ns
     # before that fall, clear of the switch edge.
     time = column(waves, "time")
     period = parameter(waves, "ptper")
     half = parameter(waves, "pvdd") / 2
-    y1 = differential(waves, "y1")
+    values = differential(waves, output)
     cycle = period / 4 + round(parameter(waves, "pstep")) * period
     begin = min(crossing(time, column(waves, "phi2"), half, cycle, True),
                 crossing(time, column(waves, "phi2e"), half, cycle, True))
     end = crossing(time, column(waves, "phi2e"), half, begin, False) - 0.5e-9
     if end - begin > period / 2 or end <= begin:
         raise WaveError("phi2 of the step cycle not found")
-    settle, final = settle_time(time, y1, begin, end, accuracy * step)
-    step_v = final - float(np.interp(begin, time, y1))
+    settle, final = settle_time(time, values, begin, end, accuracy * step)
+    # The output starts to move once the top-plate switches pass their
+    # threshold, before the phase reaches half supply at ff, so the step is
+    # taken from the value held a quarter period earlier, in phi1.
+    step_v = final - float(np.interp(begin - period / 4, time, values))
     if abs(step_v - step) > step_tolerance:
         raise WaveError(f"output step {step_v:.4f} V, not {step} V")
     return {"settle_ns": settle * 1e9, "step_v": step_v}
 
 
-BENCHES = {"dc": run_dc, "overload": run_overload, "startup": run_startup, "int1": run_int1}
+def run_int2(waves):
+    return run_int1(waves, output="y2")
+
+
+BENCHES = {"dc": run_dc, "overload": run_overload, "startup": run_startup,
+           "int1": run_int1, "int2": run_int2}
 
 
 def main(argv):

@@ -9,15 +9,9 @@
 *------------------------------------------------------------------------------
 * Capacitors, unit 7.76u x 7.76u = 125 fF (Cd2)
 *------------------------------------------------------------------------------
-* Ci2, 4 units
-XCip   sumn outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCin   sump outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* Cs2, 4 units: c = 1
-XCsp   topp bsp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCsn   topn bsn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* Cd2, 1 unit: d = 0.25
-XCdp   topp bdp  sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCdn   topn bdn  sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+* One common-centroid array of units. Per side: Ci2 4 units, Cs2 4 (c = 1),
+* Cd2 1 (d = 0.25).
+Xarray sump sumn outp outn topp topn bsp bsn bdp bdn int2_array
 
 *------------------------------------------------------------------------------
 * Top plates
@@ -29,11 +23,11 @@ XMtvnp topp phi1e  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1
 XMtvpp topp phi1eb vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtvnn topn phi1e  vcm  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtvpn topn phi1eb vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8u lvt / 8u lvt: in the feedback loop, about 2.7 kohm at ss
-XMtsnp topp phi2e  sumn vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtspp topp phi2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtsnn topn phi2e  sump vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMtspn topn phi2eb sump vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 24u lvt / 24u lvt: in the feedback loop, about 0.9 kohm at ss
+XMtsnp topp phi2e  sumn vss sky130_fd_pr__nfet_01v8_lvt w=24  l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMtspp topp phi2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=24  l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMtsnn topn phi2e  sump vss sky130_fd_pr__nfet_01v8_lvt w=24  l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMtspn topn phi2eb sump vdd sky130_fd_pr__pfet_01v8_lvt w=24  l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 *------------------------------------------------------------------------------
 * Input branch, Cs2 samples y1
@@ -43,11 +37,12 @@ XMinnp bsp phi1   y1p  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.
 XMinpp bsp phi1b  y1p  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMinnn bsn phi1   y1n  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMinpn bsn phi1b  y1n  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4u lvt / 4u lvt: bottom plate to vcm in phi2, in series with the top gate
-XMicnp bsp phi2   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMicpp bsp phi2b  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMicnn bsn phi2   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMicpn bsn phi2b  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16u lvt / 16u lvt: bottom plate to vcm in phi2, in series with the top
+* gate; at 4u its 5.4 kohm with Cs2 held the step's tail near 7 ns at ss
+XMicnp bsp phi2   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMicpp bsp phi2b  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMicnn bsn phi2   vcm  vss sky130_fd_pr__nfet_01v8_lvt w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMicpn bsn phi2b  vcm  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 *------------------------------------------------------------------------------
 * DAC gating
@@ -80,15 +75,16 @@ XMhip  high  highb vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 *------------------------------------------------------------------------------
 * DAC branch, Cd2
 *------------------------------------------------------------------------------
-* 1u lvt / 2u: 125 fF; vrefn passes the NMOS, vrefp at 1.15 V the regular PMOS
-XMdlnp bdp low   vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdlpp bdp lowb  vrefn vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdhnp bdp high  vrefp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdhpp bdp highb vrefp vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdlnn bdn low   vrefp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdlpn bdn lowb  vrefp vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdhnn bdn high  vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdhpn bdn highb vrefn vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4u lvt / 8u: 125 fF within a nanosecond at ss; vrefn passes the NMOS, vrefp
+* at 1.15 V the regular PMOS
+XMdlnp bdp low   vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdlpp bdp lowb  vrefn vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdhnp bdp high  vrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdhpp bdp highb vrefp vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdlnn bdn low   vrefp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdlpn bdn lowb  vrefp vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdhnn bdn high  vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdhpn bdn highb vrefn vdd sky130_fd_pr__pfet_01v8     w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *------------------------------------------------------------------------------
 * Overload reset
@@ -100,11 +96,5 @@ XMrsnp sumn rst    outp vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2
 XMrspp sumn rstb   outp vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrsnn sump rst    outn vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMrspn sump rstb   outn vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-*------------------------------------------------------------------------------
-* Wire estimates, summing nodes
-*------------------------------------------------------------------------------
-Cwsp   sump vss 10f
-Cwsn   sumn vss 10f
 
 .ends int2_network

@@ -8,17 +8,18 @@
 *------------------------------------------------------------------------------
 * Bias
 *------------------------------------------------------------------------------
-* 32u/1u: 10 uA from the bias bank, four units of the 8u/1u mirror
-XMpd   pdx    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 24u/1u: 10 uA from the bias bank, three units of the 8u/1u mirror, so
+* every current is a third above four units' to settle the step at ss
+XMpd   pdx    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=24    l=1    ad=6.96 as=6.96 pd=48.58 ps=48.58
 * 24u/0.5u cascode: puts the top-source Vds on the diode so the copies match
 XMpdc  ibias  vbpc   pdx    vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.5  ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 8u/1u: one 2.5 uA unit each for vbn and vbnc, cascoded like the diode
+* 8u/1u: one 3.3 uA unit each for vbn and vbnc, cascoded like the diode
 * Every mirror uses one device bin (W of 7u to 100u, L of 1u) to keep the ratios.
 XMpn   pnx    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpnc  vbn    vbpc   pnx    vdd  sky130_fd_pr__pfet_01v8     w=4.4   l=0.5  ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMpc   pcx    ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMpcc  vbnc   vbpc   pcx    vdd  sky130_fd_pr__pfet_01v8     w=4.4   l=0.5  ad=1.276 as=1.276 pd=9.38 ps=9.38
-* 8u/1u: one 2.5 uA unit, cascoded like the sinks it drives
+* 8u/1u: one 3.3 uA unit, cascoded like the sinks it drives
 XMndc  vbn    vbnc   ndx    vss  sky130_fd_pr__nfet_01v8     w=1.18  l=1    ad=0.3422 as=0.3422 pd=2.94 ps=2.94
 XMnd   ndx    vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Sink cascode bias: the 0.42u/3.2u device runs in triode and sets about
@@ -41,7 +42,7 @@ XMpca  pca    vbpc   vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.7   l=1    ad=0
 *------------------------------------------------------------------------------
 * Input pair and tail
 *------------------------------------------------------------------------------
-* 2 x 80u/1u: 20 units, 54 uA (27 uA of slew each side)
+* 2 x 80u/1u: 20 units, 72 uA (36 uA of slew each side)
 XMt1   tail   vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80    l=1    ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMt2   tail   vbn    vss    vss  sky130_fd_pr__nfet_01v8     w=80    l=1    ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 12u/0.5u lvt: 0.5 mS, 0.2 V left across the tail at ss, -40 C
@@ -51,15 +52,15 @@ XMin   foldp  inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.5  ad=3
 *------------------------------------------------------------------------------
 * Folded cascode
 *------------------------------------------------------------------------------
-* 2 x 100u/1u: 25 units, 62 uA, 15 % above the tail so no fold node collapses
+* 2 x 100u/1u: 25 units, 83 uA, 15 % above the tail so no fold node collapses
 XMsp1  foldp  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=29 as=29 pd=200.58 ps=200.58
 XMsp2  foldp  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=29 as=29 pd=200.58 ps=200.58
 XMsn1  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=29 as=29 pd=200.58 ps=200.58
 XMsn2  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=29 as=29 pd=200.58 ps=200.58
-* 50u/0.5u: 0.1 V overdrive at 30 uA
+* 50u/0.5u: 0.12 V overdrive at 40 uA
 XMcp   outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.5  ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMcn   outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.5  ad=14.5 as=14.5 pd=100.58 ps=100.58
-* 13.5u/1u: 0.13 V overdrive at 30 uA
+* 13.5u/1u: 0.15 V overdrive at 40 uA
 XMkp   outp   vbnc   sinkp  vss  sky130_fd_pr__nfet_01v8     w=13.5  l=1    ad=3.915 as=3.915 pd=27.58 ps=27.58
 XMkn   outn   vbnc   sinkn  vss  sky130_fd_pr__nfet_01v8     w=13.5  l=1    ad=3.915 as=3.915 pd=27.58 ps=27.58
 * 40u/1u fixed and 64u/1u under CMFB: 5 and 8 units, 60 % of the sink steered
@@ -71,9 +72,9 @@ XMgn   sinkn  ctrl   vss    vss  sky130_fd_pr__nfet_01v8     w=64    l=1    ad=1
 *------------------------------------------------------------------------------
 * Output load and limit
 *------------------------------------------------------------------------------
-* 2 x 50 fF: sets the holding-phase crossover below the fold pole
-XCcp   outp   outn   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCcn   outn   outp   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* 2 x 20 fF: sets the holding-phase crossover below the fold pole
+XCcp   outp   outn   sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+XCcn   outn   outp   sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 * 2u/0.35u: limit near +-1.3 V differential at the 25 uA slew current;
 * a larger diode leaks enough at +-0.6 V to lower the gain at 85 C
 XMlp   outn   outn   outp   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

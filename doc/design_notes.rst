@@ -1015,3 +1015,141 @@ configuration passes with settle_fast 33.2 ns (ss, -40 C) and settle_slow
 101.3 ns (ss, 85 C), 0.8 ns slower at fast speed than before, from the
 shields on the summing-node tracks; the merged netlist has the same 102
 MOSFET and 15 MIM lines and costs the same 19.1 CPU s an int1 run.
+
+13.2 INT2 array and wiring
+--------------------------
+
+INT2's capacitors are 18 units of 7.76 um (125 fF) in a table of four rows
+(layout/int2_array.txt): Ci2 and Cs2 in cross-coupled quads about the
+centre column, like units in pairs, and the two Cd2 units in the centre
+column, half a row pitch off the centre. The top-plate stubs of each active
+row reach their own channel and the bottom-plate tabs one shared middle
+channel, so summing-node and bottom-plate tracks never share a channel. In
+the first cut the stubs of both rows met in the middle channel at column 8
+and shorted outp to outn, which LVS caught; row A's tabs now sit 1 um left
+of their unit's centre and row B's 1 um right. Grounded met3 strips that
+touched the dummy plates counted as bottom-plate met3, which needs 1.2 um to
+every other met3 (capm.2b, capm.11); they stand 1.22 um clear and join the
+dummies by met4 bridges.
+
+The first cut read 157 fF on sumn, 140 fF on sump and 139 to 144 fF on the
+outputs, in total to all other nets, and its fast step did not settle
+within phi2 at ss, 85 C. Most of the summing-node load was the two halves
+coupling to each other (sump to sumn 51 fF, topp to topn 45 fF), which a
+differential step sees twice, not the shields. With the p and n halves kept
+apart in the spines and channels, a vss shield only in a channel that also
+carries a bottom-plate net, and the top-plate and reset switches at the
+array end of their rows, sumn read 114 fF and sump to sumn 3.8 fF. The
+extraction then left two groups of dummies and the middle channel's
+shields floating, which the sign-off noted as an operating point found only
+by the transient fallback, and which stopped the whole modulator's
+operating point (singular matrix on the floating net); both end columns of
+dummies now join in met3 across the middle channel and the shields bridge
+to both.
+
+The reader gives Ci2 504.4 fF, Cs2 501.5 fF and Cd2 125.4 fF with their
+wiring (4.4, 1.5 and 0.4 fF), so c = 0.9941 and d = 0.2485 against 1 and
+0.25. Ci2 carries more wiring than Cs2 because its plates meet the reset
+switches across it; the model reads the values as they are.
+
+13.3 INT2 settling
+------------------
+
+The int2 bench holds the drawn INT2 alone with the int1 bench's sources,
+y1 from a source behind 500 ohm for OTA1's closed-loop output, and y2
+loaded by the comparator's input pair and the detector's sampling branch
+drawn as kit devices. Rail references, which make INT1's step, would move
+Cd2 by 2 d vdd (0.81 to 0.99 V), more than the whole step, so the
+references keep their levels, the bit adds d x 1 V and y1 steps by the
+rest. The schematic as first sized missed 40 ns at ss, fast: the 4 um
+bottom-plate switch to vcm (5.4 kohm with Cs2), the 8 um top-plate switch
+and OTA2's gm set a tail near 7.8 ns, and doubling OTA2's current or
+widening one switch alone left it at 6.6 ns. The top-plate switches are now
+24 um a half, the bottom-plate switches to vcm 16 um, the DAC switches
+4 um and 8 um, and OTA2's diode 24 um in place of 32 um, which raises every
+OTA2 current by a third (about 187 uA in all, over the 150 uA that the
+architecture budgets; power_fast stays inside its limit). The output
+compensation capacitors went from 50 fF to 20 fF a side: 25 fF read
+40.1 ns on the extraction, and ota2_pm_dm keeps 61.2 to 62.3 degrees at
+ff, slow, -40 C against 60.
+
+The attempts at ss, fast, 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - sumn, outp (fF)
+     - Extracted
+     - Schematic
+   * - 0
+     - first cut, wider switches, OTA2 a third more current
+     - 157, 139
+     - not settled in phi2
+     - 35.3 ns
+   * - 1
+     - halves apart, shields only beside bottom-plate nets
+     - 114.5, 124
+     - 45.5 ns
+     - 35.3 ns
+   * - 2
+     - compensation 50 to 25 fF a side
+     - 113.6, 124
+     - 40.1 ns
+     - 31.0 ns
+   * - 3
+     - compensation 20 fF, outputs moved in their channels
+     - 113.6, 127.6
+     - 39.3 ns
+     - not run
+
+With the original OTA2 current the schematic alone read 42.3 ns, so the
+current stays. The int2 configuration passes at 39.3 ns (ss, fast, 85 C)
+and 110.5 ns (ss, slow, 85 C), without the tenth of margin that INT1's own
+rows keep; the outp and outn trunks still cross all four device rows, and
+shorter output and summing-node routes are what would buy it back.
+
+The bench's step was read short at ff, 85 C (0.488 V against its 10 mV
+check): the output starts to move once the top-plate switches pass their
+threshold, before phi2e reaches half supply, so the step is now taken
+from the value held a quarter period earlier, in phi1. Over the whole cycle
+the step reads 0.496 V there. On the CI waves of the int1 bench the same
+change moves INT1's readings from 0.5011 to 0.5021 V to 0.5018 to 0.5020 V.
+
+13.4 Comparator layout
+----------------------
+
+The comparator's right half is its left half mirrored with each pair's nets
+swapped. Each matched pair (input, NMOS and PMOS cross-coupled) is split
+over two crossed rows with dummies on every row, whose terminals are all on
+a rail so that LVS drops them; the tail is split over both input rows
+(nf = 4) and the first inverters' NMOS over two rows (nf = 2). Every net of
+a pair has a trunk on each side, at the mirror place of its partner's, and
+partners never run side by side. The SR latch, clock inverter and buffers
+sit in two rows above, mirrored about the clock inverter. The extraction
+reads outa and outb 27.2 and 26.9 fF, dp and dn 23.8 and 23.9 fF, inp and
+inn 13.5 fF each.
+
+The first drawing coupled clk into outa by 1.37 fF and into outb by
+0.87 fF, because the track order ignored the symmetry, and its crossed
+rows held different devices (2 to 8 % pair mismatch); partners' trunks
+side by side coupled outa to outb and dp to dn by about 7 fF. On the
+extraction the offset reads |mean| + 3 sigma of 15.5 mV worst (ss) over
+12 samples, against 8.9 mV on the schematic, and the decision delay at
+1 mV input 2.79 ns at tt and 4.77 ns at ss against 0.84 and 1.36 ns: the
+regenerating nodes carry about three times their devices' own capacitance
+in wiring. The bit still reaches the DAC gates 44.5 ns before phi1e falls
+at ss, fast (bit_margin, 10 ns). Shorter trunks would buy the delay back.
+The comparator_offset bench ramps the input by 2 mV a cycle over +-40 mV,
+then by 0.2 mV a cycle up and down over +-2 mV about the first crossing,
+and reads the offset as the midpoint of the two thresholds, within about
+0.1 mV.
+
+The detector's two level comparators are instances of the same cell. The
+run's cell file then holds the extracted comparator, written first, and
+the detector's schematic copy; ngspice keeps the first definition of a
+subcircuit and ignores the later one with a warning, so the detector's
+comparators run as the extraction as well. The netlist reader follows the
+same rule, and fails only where a later definition would change a plate
+that it reads.

@@ -248,3 +248,67 @@ def guard_ring(cell, kind, x0, y0, x1, y1, width=0.41):
             square(cell, "mcon", x, y, 0.17)
     half = width / 2
     return (x0 - half, y0 - half, x1 + half, y1 + half)
+
+
+# -----------------------------------------------------------------------------
+# Floorplan: rows of devices, their trunks and the port edge
+# -----------------------------------------------------------------------------
+
+def device_rows(cell, rows, parts, start, trunk, reach, order=list):
+    """Rows of devices bottom up, each on its tap rail with a channel of met2
+    tracks above; order arranges a channel's nets, and a None among them
+    leaves a track empty. Returns (stubs, tracks) of each row, the extent of
+    every MIM in the rows and the top of the last channel."""
+    built, blocked, y = [], [], 0.0
+    for kind, names, widest in rows:
+        stubs, top, stop, mims = device_row(cell, y, kind, names, parts, widest, start)
+        blocked += mims
+        rail = taps(cell, y, kind, start, stop)
+        supply = "vss" if kind == "n" else "vdd"
+        box(cell, "met1", min(start, trunk[supply] - 0.2), rail - 0.25, max(stop, trunk[supply] + 0.2), rail + 0.25)
+        via(cell, "met1", "met3", trunk[supply], rail)
+        reach[supply].append(rail)
+        if kind == "p":
+            box(cell, "nwell", start - 0.5, y - 1.8, stop + 0.5, y + top + 0.5)
+
+        nets = order(list(dict.fromkeys(net for net, *_ in stubs)))
+        channel = y + top + 1.0
+        tracks = {net: channel + 0.25 + TRACK * k for k, net in enumerate(nets) if net}
+        for net, x, low in stubs:
+            stub(cell, x, low, tracks[net])
+        built.append((stubs, tracks))
+        y = channel + TRACK * len(nets) + 3.0
+    return built, blocked, y
+
+
+def rise_over_devices(built, trunk, reach, taken, blocked, start):
+    """A met3 trunk for every other net of several rows, on the free 0.8 um
+    slot nearest the middle of its stubs and clear of the rows' MIMs."""
+    xs_of = {}
+    for index, (stubs, _) in enumerate(built):
+        for net, x, _ in stubs:
+            xs_of.setdefault(net, {}).setdefault(index, []).append(x)
+    for net in sorted(xs_of):
+        if net in trunk or len(xs_of[net]) < 2:
+            continue
+        xs = sorted(x for found in xs_of[net].values() for x in found)
+        middle = xs[len(xs) // 2]
+        slots = sorted((start + 0.8 * k for k in range(int((max(xs) - start) / 0.8) + 2)),
+                       key=lambda slot: abs(slot - middle))
+        trunk[net] = next(slot for slot in slots
+                          if all(abs(slot - other) >= 0.8 for other in taken)
+                          and all(not low - 1.8 < slot < high + 1.8 for low, high in blocked))
+        taken.append(trunk[net])
+        reach[net] = []
+
+
+def trunks_to_edge(cell, trunk, reach, ports, bottom=-4.0):
+    """Each trunk in met3 over all it reaches; ports run on to the lower edge
+    and are labelled there."""
+    for net, x in trunk.items():
+        ends = reach[net] + ([bottom] if net in ports else [])
+        if len(ends) < 2:
+            continue
+        box(cell, "met3", x - 0.2, min(ends) - 0.2, x + 0.2, max(ends) + 0.2)
+        if net in ports:
+            label(cell, "met3", net, x, bottom + 0.2)

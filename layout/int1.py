@@ -10,7 +10,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from draw import TRACK, box, device_row, devices, label, mim, square, stub, taps, via  # noqa: E402
+from draw import box, device_rows, devices, mim, rise_over_devices, square, trunks_to_edge  # noqa: E402
 from int1_schematic import PLATES, ROOT, read_array  # noqa: E402
 
 OUT = ROOT / "build" / "layout" / "int1.gds"
@@ -250,44 +250,11 @@ def main():
     trunk |= spines
     reach = {net: [] for net in trunk}
 
-    built, blocked, y = [], [], 0.0
-    for kind, names, widest in rows:
-        stubs, top, stop, mims = device_row(cell, y, kind, names, parts, widest, start)
-        blocked += mims
-        rail = taps(cell, y, kind, start, stop)
-        supply = "vss" if kind == "n" else "vdd"
-        box(cell, "met1", min(start, trunk[supply] - 0.2), rail - 0.25, max(stop, trunk[supply] + 0.2), rail + 0.25)
-        via(cell, "met1", "met3", trunk[supply], rail)
-        reach[supply].append(rail)
-        if kind == "p":
-            box(cell, "nwell", start - 0.5, y - 1.8, stop + 0.5, y + top + 0.5)
-
-        nets = list(dict.fromkeys(net for net, *_ in stubs))
-        channel = y + top + 1.0
-        tracks = {net: channel + 0.25 + TRACK * k for k, net in enumerate(nets)}
-        for net, x, low in stubs:
-            stub(cell, x, low, tracks[net])
-        built.append((stubs, tracks))
-        y = channel + TRACK * len(nets) + 3.0
+    built, blocked, y = device_rows(cell, rows, parts, start, trunk, reach)
 
     # other nets of several rows, topp and topn among them, rise on met3 over their devices
-    xs_of = {}
-    for index, (stubs, _) in enumerate(built):
-        for net, x, _ in stubs:
-            xs_of.setdefault(net, {}).setdefault(index, []).append(x)
     taken = [trunk[net] for net in SPINES if net in trunk] + [shield]
-    for net in sorted(xs_of):
-        if net in trunk or len(xs_of[net]) < 2:
-            continue
-        xs = sorted(x for found in xs_of[net].values() for x in found)
-        middle = xs[len(xs) // 2]
-        slots = sorted((start + 0.8 * k for k in range(int((max(xs) - start) / 0.8) + 2)),
-                       key=lambda slot: abs(slot - middle))
-        trunk[net] = next(slot for slot in slots
-                          if all(abs(slot - other) >= 0.8 for other in taken)
-                          and all(not low - 1.8 < slot < high + 1.8 for low, high in blocked))
-        taken.append(trunk[net])
-        reach[net] = []
+    rise_over_devices(built, trunk, reach, taken, blocked, start)
 
     for stubs, tracks in built:
         for net, track in tracks.items():
@@ -310,14 +277,7 @@ def main():
     low = min(min(reach[net]) for net in SPINES if net not in ("vss", *LINKED))
     box(cell, "met3", shield - 0.2, low - 0.2, shield + 0.2, array_y - 2.0)
 
-    bottom = -4.0
-    for net, x in trunk.items():
-        ends = reach[net] + ([bottom] if net in PORTS else [])
-        if len(ends) < 2:
-            continue
-        box(cell, "met3", x - 0.2, min(ends) - 0.2, x + 0.2, max(ends) + 0.2)
-        if net in PORTS:
-            label(cell, "met3", net, x, bottom + 0.2)
+    trunks_to_edge(cell, trunk, reach, PORTS)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUT)

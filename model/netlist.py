@@ -107,9 +107,9 @@ def logical_lines(text):
     return lines
 
 
-def subcircuits(text):
-    """(ports, body lines) of each .subckt, by name."""
-    bodies = {}
+def definitions(text):
+    """Every distinct (ports, body lines) of each .subckt, in the order read."""
+    found = {}
     stack = []
     for line in logical_lines(text):
         words = line.split()
@@ -122,16 +122,21 @@ def subcircuits(text):
             if not stack:
                 raise NetlistError(".ends without .subckt")
             name, body = stack.pop()
-            # The flattened cell file may repeat a cell; only a conflict matters,
-            # as when a schematic and an extraction of one block both arrive.
-            if name in bodies and bodies[name] != body:
-                raise NetlistError(f"subcircuit {name} defined twice, differently")
-            bodies[name] = body
+            # A cell file may repeat a cell, as a block's child and as a cell
+            # of its own; only a different definition is kept apart.
+            if body not in found.setdefault(name, []):
+                found[name].append(body)
         elif stack:
             stack[-1][1][1].append(line)
     if stack:
         raise NetlistError(f"subcircuit {stack[-1][0]} has no .ends")
-    return bodies
+    return found
+
+
+def subcircuits(text):
+    """(ports, body lines) of each .subckt by name, the first definition of
+    each, as ngspice keeps it and ignores the others."""
+    return {name: bodies[0] for name, bodies in definitions(text).items()}
 
 
 # -----------------------------------------------------------------------------
@@ -262,12 +267,8 @@ def coefficients(capacitors):
     return result
 
 
-def parse_capacitors(text, source="netlist", fill=False):
-    """Loop capacitors (F), coefficients and detector threshold from SPICE text."""
-    bodies = subcircuits(text)
-    project = subcircuits(read_text(CELLS))
-    bodies |= {name: body for name, body in project.items()
-               if name not in bodies and (fill or name == TOP)}
+def plate_values(bodies, source):
+    """Each loop capacitor and the DAC feedthrough, in farads, below the top."""
     try:
         mims, wiring, absent = flatten(bodies)
     except NetlistError as error:
@@ -289,6 +290,28 @@ def parse_capacitors(text, source="netlist", fill=False):
     # the DAC feedthrough, net of crossed and direct pairs
     capacitors["Cf1"] = (sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_CROSSED)
                          - sum(plate_sum(wiring, pair) for pair in FEEDTHROUGH_DIRECT))
+    return capacitors
+
+
+def parse_capacitors(text, source="netlist", fill=False):
+    """Loop capacitors (F), coefficients and detector threshold from SPICE text.
+
+    The simulator keeps the first definition of a subcircuit, and so does the
+    reader; a later, different one that would give another plate value fails.
+    """
+    found = definitions(text)
+    project = subcircuits(read_text(CELLS))
+    bodies = {name: choices[0] for name, choices in found.items()}
+    bodies |= {name: body for name, body in project.items()
+               if name not in bodies and (fill or name == TOP)}
+    capacitors = plate_values(bodies, source)
+    for name, choices in found.items():
+        for other in choices[1:]:
+            values = plate_values(bodies | {name: other}, source)
+            moved = [key for key in capacitors if abs(values[key] - capacitors[key]) > 1e-21]
+            if moved:
+                raise NetlistError(f"{source}: subcircuit {name} defined twice, with different "
+                                   f"{', '.join(moved)}")
     return coefficients(capacitors)
 
 

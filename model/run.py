@@ -146,7 +146,7 @@ def main(argv=None):
                                                  "at the worse sign of the comparator offset")
     parser.add_argument("--params", required=True, help="block figures, flat JSON")
     parser.add_argument("--netlist", required=True, nargs="+",
-                        help="SPICE files or folders holding int1_array, int2_network and detector")
+                        help="SPICE files or folders holding the blocks that the top level places")
     parser.add_argument("--ideal", action="store_true", help="every block effect off")
     args = parser.parse_args(argv)
 

@@ -428,3 +428,44 @@ def test_dc_without_words_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "dc"]) == 1
     assert "words.txt: missing" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Second integrator step
+# -----------------------------------------------------------------------------
+
+def int2_waves(step, tau, y1_tau=None):
+    """step_waves with the step on y2, and y1 stepping apart when y1_tau is given."""
+    waves = step_waves(step, tau)
+    waves["v(y2p)"], waves["v(y2n)"] = waves.pop("v(y1p)"), waves.pop("v(y1n)")
+    if y1_tau is not None:
+        other = step_waves(0.5, y1_tau)
+        waves["v(y1p)"], waves["v(y1n)"] = other["v(y1p)"], other["v(y1n)"]
+    return waves
+
+
+def test_int2_figures_known_answer():
+    figures = measure.run_int2(int2_waves(0.5, 4e-9))
+    assert figures["step_v"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(4 * np.log(1000), rel=0.02)
+
+
+def test_int2_reads_y2_not_y1():
+    figures = measure.run_int2(int2_waves(0.5, 3e-9, y1_tau=6e-9))
+    assert figures["settle_ns"] == pytest.approx(3 * np.log(1000), rel=0.02)
+
+
+def test_int2_rejects_a_step_of_the_wrong_sign():
+    with pytest.raises(measure.WaveError):
+        measure.run_int2(int2_waves(-0.5, 4e-9))
+
+
+def test_int2_without_y2_fails():
+    with pytest.raises(measure.WaveError, match="no vector y2p"):
+        measure.run_int2(step_waves(0.5, 4e-9))
+
+
+def test_main_int2_fails_on_garbled_waves(tmp_path, monkeypatch):
+    (tmp_path / "waves.txt").write_text(open(os.path.join(CASES, "waves_garbled.txt")).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "int2"]) == 1

@@ -124,16 +124,24 @@ def test_reader_flat_extracted_int2():
 def test_reader_conflicting_duplicate_fails():
     flat = read_case("model_int2_flat.spice")
     flat_int2 = flat[flat.index(".subckt int2 "):flat.index(".ends int2") + len(".ends int2")]
-    # the schematic INT2 and its flat extraction under one name
+    # the schematic INT2 after its flat extraction under one name
     schematic = read_case("model_loop.spice")
     schematic_int2 = schematic[schematic.index(".subckt int2 "):schematic.index(".ends int2") + 10]
-    with pytest.raises(netlist.NetlistError, match="subcircuit int2 defined twice, differently"):
-        netlist.parse_capacitors(flat + "\n" + schematic_int2)
-    # two extractions whose Cs2 differ
+    network = schematic[schematic.index(".subckt int2_network"):
+                        schematic.index(".ends int2_network") + len(".ends int2_network")]
+    with pytest.raises(netlist.NetlistError, match="int2 defined twice, with different Ci2, Cs2"):
+        netlist.parse_capacitors(flat + "\n" + schematic_int2 + "\n" + network)
+    # two extractions whose Cs2 differ, in either order
     other = flat_int2.replace("C2   xnet_topp xnet_bsp 1.2f", "C2   xnet_topp xnet_bsp 2.2f")
-    with pytest.raises(netlist.NetlistError, match="subcircuit int2 defined twice, differently"):
+    with pytest.raises(netlist.NetlistError, match="int2 defined twice, with different Cs2"):
         netlist.parse_capacitors(flat + "\n" + other)
-    # the same extraction twice, as a flattened cell file may repeat a cell, reads once
+    with pytest.raises(netlist.NetlistError, match="int2 defined twice, with different Cs2"):
+        netlist.parse_capacitors(flat.replace(flat_int2, other) + "\n" + flat_int2)
+    # a later definition that differs off the plates is ignored, as ngspice ignores it
+    spare = flat_int2.replace("X8   xnet_topp", "X9   vdd vss vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                              "X8   xnet_topp")
+    assert netlist.parse_capacitors(flat + "\n" + spare)["Cs2"] * 1e15 == pytest.approx(201.2, rel=1e-9)
+    # the same extraction twice reads once
     assert netlist.parse_capacitors(flat + "\n" + flat_int2)["Cs2"] * 1e15 == \
         pytest.approx(201.2, rel=1e-9)
 
@@ -433,7 +441,7 @@ def test_command_line(tmp_path, capsys):
     for name in ("sndr_db", "sndr_worst_db", "sndr_best_db", *loop.PARAMETERS, *run.COEFFICIENTS):
         assert name in lines
     assert float(lines["g"]) == pytest.approx(1 / 311, rel=1e-5)
-    assert float(lines["sndr_db"]) == pytest.approx(58.49, abs=0.01)
+    assert float(lines["sndr_db"]) == pytest.approx(58.42, abs=0.01)
     assert lines["resets"] == "0" and lines["ideal"] == "1"
     assert 0.25 < float(lines["y1_peak_v"]) < 0.4 and 0.4 < float(lines["y2_peak_v"]) < 0.55
 

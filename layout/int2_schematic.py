@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# =============================================================================
+# int2_schematic.py
+# Writes the second integrator's MIM unit array schematic from its table
+# =============================================================================
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import array_table  # noqa: E402
+from array_table import write_schematic  # noqa: E402
+from kit import ROOT  # noqa: E402
+
+TABLE = ROOT / "layout" / "int2_array.txt"
+
+PORTS = "sump sumn outp outn topp topn bsp bsn bdp bdn"
+UNIT  = "sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76"
+
+# Top plate first, as the MIM model and LVS want it
+PLATES = {
+    "I": ("sumn", "outp"),
+    "i": ("sump", "outn"),
+    "S": ("topp", "bsp"),
+    "s": ("topn", "bsn"),
+    "D": ("topp", "bdp"),
+    "d": ("topn", "bdn"),
+    "x": ("vss",  "vss"),
+}
+COUNTS = {"I": 4, "S": 4, "D": 1}
+
+
+# -----------------------------------------------------------------------------
+# Table and schematic
+# -----------------------------------------------------------------------------
+
+def read_array(path=TABLE):
+    """Rows of unit letters, bottom row first."""
+    return array_table.read_array(path, PLATES, COUNTS)
+
+
+def main():
+    write_schematic("int2_array", read_array(), PLATES, PORTS, UNIT, "int2_schematic.py")
+
+
+if __name__ == "__main__":
+    main()
