@@ -20,8 +20,10 @@ extracted netlist, long sine records on the transistors and the model's ideal
 loop, and read the drawn INT1, the model and the cost of CI (U1 to U5). A
 fourth review read the plan for the decimation filter and the drawn blocks
 and ran long sine records on the transistors; its finding on those records
-are D1 to D9 below (the overload detector's review is O1 to O4). D2 and
-D3 are covered once the drawn blocks are built. Each finding below keeps its failing case, its severity, the fix
+are D1 to D9 below (the overload detector's review is O1 to O4). D2 is
+covered once the macro is drawn. A fifth review read the extracted INT1,
+the netlist reader and a dc run on it (E1 and E2), before INT2 and the
+comparator were drawn. Each finding below keeps its failing case, its severity, the fix
 or the reason for none, and the run that covers it. No limit of the
 specification was eased.
 
@@ -311,9 +313,13 @@ The table below lists every finding and where it stands.
      - The netlist reader takes INT2's plates from the subcircuit
        int2_network, which a drawn, flat INT2 no longer has.
      - serious
-     - The reader follows the bench's instances and finds each plate by
-       its instance path; a plate read twice with different values fails.
-     - Not built yet: INT2 is not drawn.
+     - The reader follows the instances that the top level places and
+       finds each plate by its instance path; a later definition of a
+       subcircuit that would read a plate differently fails.
+     - tests/test_model.py on a flat INT2 fixture (c = 201.2/400.8 with its
+       wiring) and on conflicting duplicates, which fail in either order;
+       the model bench on the drawn INT2 (58.33 dB at ff, slow, the run of
+       design notes 13.5).
    * - D4
      - A sinc4 CIC decimating by 8 has a gain of 4096, and +4096 does not
        fit 13 bits, so 64 ones read as -4096.
@@ -388,3 +394,27 @@ The table below lists every finding and where it stands.
      - Gear records at ss, tt and ff, both speeds (design notes 11.4 and
        the README); the sndr row on the model; int1_inband_error at every
        corner and speed of the agreement bench.
+   * - E1
+     - The extracted INT1 carries wiring between the plates of its loop
+       capacitors, 2.4 % on Ci1, 3.5 % on Cs1, 2.0 % on Cd1 and 6.9 % on
+       Cg, which sets a DC gain of 1.013: half of a 1/128 FS reading step
+       at 0.3 FS, which the schematic does not have. A 288-cycle dc run at
+       tt, fast, +0.3 FS read 0.3125 FS (error 0.0125 FS against 0.02).
+     - serious
+     - Every unit's stubs cross the same tracks, bottom-plate tracks run in
+       channels of their own, and grounded shields run along the row edges
+       and between top-plate and bottom-plate trunks (design notes 13.1).
+     - The reader on the merged extraction: DC gain 0.99988 with 0.2 fF of
+       wiring per unit on every capacitor; dc runs at tt, fast, +-0.3 FS
+       read 0.0047 FS of error.
+   * - E2
+     - The extracted INT1's DAC bottom plates couple 8.15 fF more into the
+       crossed summing nodes than into the direct ones, where their stubs
+       cross the array's summing-node tracks, so y1 carries 0.38 mV of the
+       next bit.
+     - minor
+     - The model already carries the term (design notes 9.6); the shields
+       of E1 take it to 0.069 fF.
+     - The reader on the merged extraction; the agreement residual,
+       0.13 mV at tt, fast.
+

@@ -159,6 +159,15 @@ def test_reader_lone_block_with_fill():
     assert caps["b"] == pytest.approx(37 / 311, rel=1e-9)
 
 
+def test_report_gain_and_coupling():
+    # b = 302.1, a = 200 and g = 10 over Ci1, 4 fF net crossed coupling
+    caps = netlist.read_capacitors(os.path.join(CASES, "model_loop_flat.spice"))
+    lines = dict(line.split(" = ") for line in run.report(
+        {"y1_peak_v": 0.3, "y2_peak_v": 0.4, "resets": 0}, TYPICAL, caps, False).splitlines())
+    assert float(lines["int1_dc_gain"]) == pytest.approx(302.1 / 210, rel=1e-6)
+    assert float(lines["dac_coupling_ff"]) == pytest.approx(4.0, rel=1e-6)
+
+
 def test_reader_dac_feedthrough():
     # 3 fF crossed and 1 fF direct a side: f = 0.25 V x 4 fF / 1000.4 fF
     flat = read_case("model_loop_flat.spice")
@@ -441,6 +450,8 @@ def test_command_line(tmp_path, capsys):
     for name in ("sndr_db", "sndr_worst_db", "sndr_best_db", *loop.PARAMETERS, *run.COEFFICIENTS):
         assert name in lines
     assert float(lines["g"]) == pytest.approx(1 / 311, rel=1e-5)
+    assert float(lines["int1_dc_gain"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(lines["dac_coupling_ff"]) == 0.0
     assert float(lines["sndr_db"]) == pytest.approx(58.42, abs=0.01)
     assert lines["resets"] == "0" and lines["ideal"] == "1"
     assert 0.25 < float(lines["y1_peak_v"]) < 0.4 and 0.4 < float(lines["y2_peak_v"]) < 0.55
