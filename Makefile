@@ -8,8 +8,9 @@ SPEED  ?= fast
 CORNER ?= tt
 CONFIG := signoff/jasrez.toml
 
-# Each drawn block alone, then the whole modulator
-CONFIGS := signoff/int1.toml signoff/int2.toml signoff/comparator.toml signoff/jasrez.toml
+# Drawn blocks; each alone, then the whole modulator
+DRAWN   := int1 int2 comparator
+CONFIGS := $(DRAWN:%=signoff/%.toml) signoff/jasrez.toml
 
 speed_fast := 1
 speed_slow := 0
@@ -107,8 +108,6 @@ sine: check-speed
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
-DRAWN := int1 int2 comparator
-
 build/layout/int1.gds: layout/int1.py layout/draw.py layout/array_table.py layout/int1_schematic.py layout/int1_array.txt cells/ota1.spice cells/int1_network.spice
 	python3 layout/int1_schematic.py
 	python3 layout/int1.py

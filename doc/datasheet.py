@@ -26,7 +26,22 @@ sys.path.insert(0, ROOT)
 from benches import measure  # noqa: E402
 from model import decimator, loop, netlist, run, sndr  # noqa: E402
 
-CONFIGURATIONS = ("jasrez", "int1")
+CONFIGURATIONS = ("jasrez", "int1", "int2", "comparator")
+
+# Drawn blocks: configuration, name in the text, what its layout matches
+DRAWN = [
+    ("int1", "first integrator (INT1)",
+     "OTA1, its transmission gates and a common-centroid array of 2.75 um MIM units with "
+     "dummies; every unit's stubs cross the same tracks, and grounded shields keep the "
+     "bottom-plate tracks from the summing nodes"),
+    ("int2", "second integrator (INT2)",
+     "OTA2 with its pairs interdigitated, its switches at the array end of their rows, and "
+     "Ci2, Cs2 and Cd2 as 4, 4 and 1 units of 7.76 um in common centroid with a ring of "
+     "dummies on vss"),
+    ("comparator", "comparator",
+     "the input pair and both cross-coupled pairs cross-quadded over mirrored rows with "
+     "dummies, the regenerating nodes on mirrored trunks, the SR latch and buffers above"),
+]
 TYPICAL = "tt"
 SPEED_NAMES = {1: "fast", 0: "slow"}
 STUDY_STATES = 50
@@ -910,9 +925,12 @@ class Writer:
         self.add(grid_table(header, rows, widths) + "\n")
         self.add(heading("4.2 Rows of the project", "-"))
         self.add(paragraph("The project adds the rows below for the overload detector, the bit "
-                           "timing and the model's residual against the transistors, from the "
-                           "same run."))
+                           "timing, the model's residual against the transistors and INT1's "
+                           "extracted coefficients, from the jasrez configuration's run, and "
+                           "each drawn block's own rows from its configuration's run."))
         own = [sheet.row_line("jasrez", row) for row in sheet.configs["jasrez"]["own"]]
+        for name in ("int1", "int2", "comparator"):
+            own += [sheet.row_line(name, row) for row in sheet.configs[name]["own"]]
         self.add(grid_table(header, own, widths) + "\n")
 
     def offsets(self, rows):
@@ -1024,36 +1042,39 @@ class Writer:
                             [28, 10, 11, 10, 9, 10]) + "\n")
 
     # 6 Layout
-    def layout(self, image):
-        report = self.sheet.reports["int1"]
-        checks = report["checks"]
-        self.add(heading("6. Layout of the first integrator"))
+    def layout(self, images):
+        self.add(heading("6. Layout of the drawn blocks"))
         self.add(paragraph(
-            "The first integrator (INT1) is drawn: OTA1, its transmission gates and a "
-            "common-centroid MIM capacitor array. The int1 configuration's sign-off run "
-            "checks it with DRC, LVS and extraction, and simulates the extracted INT1 alone in "
-            "the int1 bench, fed by bench sources that stand for the other blocks. The whole-"
-            "modulator benches simulate the same extracted INT1. The table below gives the "
-            "results."))
-        figures = report["figures"]
-        for key in ("int1.area_um2", "int1.wiring_fF"):
-            if key not in figures:
-                raise DatasheetError(f"int1 report.json: no figure {key}")
-        rows = [["Area", f"{figures['int1.area_um2']:.0f} um2 "
-                         f"({figures['int1.area_um2'] * 1e-6:.4f} mm2)", ""]]
-        for name, label in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "Extraction")):
-            check = checks.get(name)
-            if check is None:
-                raise DatasheetError(f"int1 report.json: no {name} check")
-            texts = [f"{item['name']}: {self.sheet.clean(item['text'])}"
-                     for item in check.get("items", [])]
-            rows.append([label, f"{check['status']}; " + "; ".join(texts),
-                         "; ".join(self.sheet.clean(note) for note in check.get("notes", []))])
-        self.add(grid_table(["Check", "Result", "Notes"], rows, [10, 34, 40]) + "\n")
-        self.add(figure_block(
-            image,
-            "The drawn INT1 (extracted layout), as checked by the int1 configuration's "
-            "sign-off run."))
+            "Three blocks are drawn, each by a short script of its own. Each block's own "
+            "configuration checks it with DRC in KLayout and Magic, LVS and extraction, and "
+            "judges its own rows on the extracted block alone, fed by bench sources that stand "
+            "for the other blocks. Magic's netlist of each, with parallel fingers and units "
+            "merged, is what every whole-modulator bench simulates. The other blocks are "
+            "schematics with estimated wire loads. The table below gives each drawn block's "
+            "checks."))
+        rows = []
+        for name, title, _ in DRAWN:
+            report = self.sheet.reports[name]
+            figures = report["figures"]
+            for key in (f"{name}.area_um2", f"{name}.wiring_fF"):
+                if key not in figures:
+                    raise DatasheetError(f"{name} report.json: no figure {key}")
+            rows.append([title, "Area", f"{figures[f'{name}.area_um2']:.0f} um2, "
+                         f"{figures[f'{name}.wiring_fF']:.0f} fF of wiring", ""])
+            for check_name, label in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "Extraction")):
+                check = report["checks"].get(check_name)
+                if check is None:
+                    raise DatasheetError(f"{name} report.json: no {check_name} check")
+                texts = [f"{item['name']}: {self.sheet.clean(item['text'])}"
+                         for item in check.get("items", [])]
+                rows.append(["", label, f"{check['status']}; " + "; ".join(texts),
+                             "; ".join(self.sheet.clean(note) for note in check.get("notes", []))])
+        self.add(grid_table(["Block", "Check", "Result", "Notes"], rows, [14, 10, 34, 34]) + "\n")
+        for (name, title, matching), image in zip(DRAWN, images):
+            self.add(paragraph(f"The {title} matches {matching}."))
+            self.add(figure_block(
+                image, f"The drawn {title} (extracted layout), as checked by the {name} "
+                       f"configuration's sign-off run."))
 
     # 7 Decimation filter
     def decimator(self, image, layout):
@@ -1230,8 +1251,9 @@ def generate(build, out):
     if not os.path.isdir(build):
         raise DatasheetError(f"{build}: no sign-off output; {RUN_FIRST}")
     sheet = Sheet(build)
-    image = require_file(os.path.join(out, "int1_layout.png"),
-                         "make layout draws the INT1 picture")
+    images = [require_file(os.path.join(out, f"{name}_layout.png"),
+                           "make layout draws the drawn blocks' pictures")
+              for name, _, _ in DRAWN]
     models = model_runs(sheet)
 
     step_place = (STEP_RUN[0], {key: float(value) for key, value in STEP_RUN[1].items()})
@@ -1280,8 +1302,8 @@ def generate(build, out):
     drawn = ", ".join(cell.upper() for cell in step["extracted"])
     simulated = (f"extracted {drawn}, alone with bench sources" if drawn else "schematic")
     writer.add(paragraph(
-        f"The figure below shows the settling step of INT1 in the int1 configuration at ss, "
-        f"fast speed and 85 C"
+        "The figure below shows the settling step of INT1 in the int1 configuration at ss, "
+        "fast speed and 85 C"
         + (", its worst settle_fast run." if settle[0]["value"] == worst else ".")))
     writer.add(figure_block(
         "plot_int1_step.png",
@@ -1291,7 +1313,7 @@ def generate(build, out):
         f"(limit {limit:g} ns)."))
     writer.offsets(offset_rows(sheet))
     writer.model(models, studies, spectra)
-    writer.layout(os.path.basename(image))
+    writer.layout([os.path.basename(image) for image in images])
     plot_decimator_response(os.path.join(out, "plot_decimator_response.png"))
     require_file(os.path.join(out, "decimator_layout.png"), "make flow draws the filter's picture")
     writer.decimator("plot_decimator_response.png", "decimator_layout.png")

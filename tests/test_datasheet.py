@@ -48,7 +48,7 @@ def test_garbled_values_fail(tmp_path):
         datasheet.read_values(os.path.join(CASES, "datasheet_values_garbled.csv"))
 
     build = tmp_path / "signoff"
-    for name in ("jasrez", "int1"):
+    for name in datasheet.CONFIGURATIONS:
         (build / name / "spec").mkdir(parents=True)
         shutil.copy(os.path.join(CASES, "datasheet_report.json"), build / name / "report.json")
         shutil.copy(os.path.join(CASES, "datasheet_values_garbled.csv"),
