@@ -177,9 +177,14 @@ def setting(text):
         return None
 
 
+STATISTIC = re.compile(r",\s*(3sigma|sigma|mean|sigma/mean) of (\d+) samples$")
+
+
 def parse_where(text):
-    """(corner, settings) of a values.csv place such as 'tt speed=1 vin=-0.3 sample 3'."""
-    words = text.split()
+    """(corner, settings) of a values.csv place such as 'tt speed=1 vin=-0.3 sample 3',
+    or 'tt speed=1, 3sigma of 12 samples' for a row judged on a statistic."""
+    statistic = STATISTIC.search(text)
+    words = text[:statistic.start()].split() if statistic else text.split()
     if not words:
         raise DatasheetError("empty place in values.csv")
     settings = {}
@@ -198,6 +203,8 @@ def parse_where(text):
             raise DatasheetError(f"place '{text}': {key} is not a number")
         settings[key] = setting(value)
         index += 1
+    if statistic:
+        settings[statistic.group(1)] = float(statistic.group(2))
     return words[0], settings
 
 
@@ -252,7 +259,12 @@ class Runs:
         return matches[0]
 
     def where(self, bench, where):
-        return self.find(bench, *parse_where(where))
+        corner, settings = parse_where(where)
+        # a row judged on a statistic of its samples stands on the first
+        # sample's folder, which holds the same netlists as the others
+        if any(settings.pop(name, None) for name in ("3sigma", "sigma", "mean", "sigma/mean")):
+            settings["sample"] = 1.0
+        return self.find(bench, corner, settings)
 
     def name(self, path):
         return os.path.relpath(path, self.folder)

@@ -15,8 +15,8 @@ ratio of 32, from one macro.
 
 The loop is a cascade of resonators with distributed feedback. Two delaying
 integrators sample on phi1 and integrate on phi2. The one-bit DAC feeds both
-integrators, and a 18 fF capacitor (Cg) from the second integrator back into
-the first places the NTF zero pair at 0.59 of the band edge, so the loop needs
+integrators, and a 17 fF capacitor (Cg) from the second integrator back into
+the first places the NTF zero pair at 0.58 of the band edge, so the loop needs
 no active summer. A StrongARM comparator with an SR latch makes the bit, a
 clock generator makes the non-overlapping phases, and a cascoded mirror bank
 biases both folded-cascode OTAs from IBIAS. An overload detector resets both
@@ -26,25 +26,25 @@ V.
 The capacitors below set the loop coefficients. They are read from the netlist
 of the typical model run.
 
-+------------+-----------+-------+------------------------+-----------+
-| Integrator | Capacitor | fF    | Coefficient            | Value     |
-+============+===========+=======+========================+===========+
-| INT1       | Ci1       | 5355  | a = Cd1/Ci1            | 0.1154    |
-+------------+-----------+-------+------------------------+-----------+
-|            | Cs1       | 644.1 | b = Cs1/Ci1            | 0.1203    |
-+------------+-----------+-------+------------------------+-----------+
-|            | Cd1       | 617.9 | g = Cg/Ci1             | 0.003357  |
-+------------+-----------+-------+------------------------+-----------+
-|            | Cg        | 17.98 | f (DAC feedthrough, V) | 0.0003805 |
-+------------+-----------+-------+------------------------+-----------+
-|            | Cf1       | 8.15  |                        |           |
-+------------+-----------+-------+------------------------+-----------+
-| INT2       | Ci2       | 499.9 | c = Cs2/Ci2            | 1         |
-+------------+-----------+-------+------------------------+-----------+
-|            | Cs2       | 499.9 | d = Cd2/Ci2            | 0.2503    |
-+------------+-----------+-------+------------------------+-----------+
-|            | Cd2       | 125.1 |                        |           |
-+------------+-----------+-------+------------------------+-----------+
++------------+-----------+---------+------------------------+-----------+
+| Integrator | Capacitor | fF      | Coefficient            | Value     |
++============+===========+=========+========================+===========+
+| INT1       | Ci1       | 5297    | a = Cd1/Ci1            | 0.1157    |
++------------+-----------+---------+------------------------+-----------+
+|            | Cs1       | 629.8   | b = Cs1/Ci1            | 0.1189    |
++------------+-----------+---------+------------------------+-----------+
+|            | Cd1       | 612.9   | g = Cg/Ci1             | 0.003215  |
++------------+-----------+---------+------------------------+-----------+
+|            | Cg        | 17.03   | f (DAC feedthrough, V) | 3.276e-06 |
++------------+-----------+---------+------------------------+-----------+
+|            | Cf1       | 0.06941 |                        |           |
++------------+-----------+---------+------------------------+-----------+
+| INT2       | Ci2       | 504.4   | c = Cs2/Ci2            | 0.9941    |
++------------+-----------+---------+------------------------+-----------+
+|            | Cs2       | 501.5   | d = Cd2/Ci2            | 0.2485    |
++------------+-----------+---------+------------------------+-----------+
+|            | Cd2       | 125.4   |                        |           |
++------------+-----------+---------+------------------------+-----------+
 
 Cf1 is the wiring capacitance from the DAC bottom plates to INT1's summing
 nodes, crossed pairs less direct pairs, in the extracted INT1 (none in the
@@ -163,197 +163,278 @@ The table below gives every row of the specification. The extracted settling
 rows come from the int1 configuration's run, every other row from the jasrez
 configuration's run (build/signoff).
 
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit       | Netlist         | Status                        |
-+===================+================================+=============+==========+========+========+============+=================+===============================+
-| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=1      |
-|                   | 256-cycle average, typical,    | 0.02        |          |        |        |            | other blocks    | vin=-0.3 sample 1             |
-|                   | fast, over mismatch            |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted INT1, | met, worst at tt speed=0      |
-|                   | 256-cycle average, both speeds | 0.02        |          |        |        |            | other blocks    | vin=-0.3                      |
-|                   |                                |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| int1_swing        | First integrator peak          | at most 0.6 | 0.2549   | 0.3158 | 0.3158 | V          | extracted INT1, | met, worst at tt speed=0      |
-|                   | differential output during the |             |          |        |        |            | other blocks    | vin=-0.3                      |
-|                   | DC test                        |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| int2_swing        | Second integrator peak         | at most 0.6 | 0.3      | 0.3581 | 0.3792 | V          | extracted INT1, | met, worst at ss speed=1      |
-|                   | differential output during the |             |          |        |        |            | other blocks    | vin=0.3                       |
-|                   | DC test                        |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ff speed=1      |
-|                   | return within +-0.6 V after 50 |             |          |        |        |            | other blocks    | vin=1.2                       |
-|                   | cycles at 1.2 FS, fast         |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles     | extracted INT1, | met, worst at ss speed=0      |
-|                   | until the output common modes  |             |          |        |        |            | other blocks    |                               |
-|                   | and both integrators settle    |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| settle_fast       | First integrator, 0.5 V        | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1      |
-|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=-40                      |
-|                   | fast, both ends of temperature |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| settle_fast       | Extracted first integrator,    | at most 40  | 17.32    | 23.83  | 32.5   | ns         | extracted INT1, | met, worst at ss speed=1      |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=-40                      |
-|                   | %, fast, both ends of          |             |          |        |        |            | schematic       |                               |
-|                   | temperature                    |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| settle_slow       | First integrator, 0.5 V        | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0      |
-|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=85                       |
-|                   | slow, both ends of temperature |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| settle_slow       | Extracted first integrator,    | at most 160 | 57.02    | 80.48  | 97.34  | ns         | extracted INT1, | met, worst at ss speed=0      |
-|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=85                       |
-|                   | %, slow, both ends of          |             |          |        |        |            | schematic       |                               |
-|                   | temperature                    |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61  | 92.37  | deg        | schematic       | met, worst at ff speed=0      |
-|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                      |
-|                   | configuration                  |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81  | 102.2  | deg        | schematic       | met, worst at ss speed=0      |
-|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                       |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 66.05    | 67.22  | 75.35  | deg        | schematic       | met, worst at ff speed=0      |
-|                   | margin in the integrating      |             |          |        |        |            |                 | temp=-40                      |
-|                   | configuration                  |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.93    | 87.93  | 91.84  | deg        | schematic       | met, worst at tt speed=1      |
-|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                       |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| power_fast        | Power from the supply,         | at most 1.8 | 1.388    | 1.388  | 1.388  | mW         | extracted INT1, | met, worst at tt speed=1      |
-|                   | references and bias input,     |             |          |        |        |            | other blocks    | vin=0.3                       |
-|                   | fast                           |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| power_slow        | Power from the supply,         | at most     | 0.3533   | 0.3533 | 0.3533 | mW         | extracted INT1, | met, worst at tt speed=0      |
-|                   | references and bias input,     | 0.55        |          |        |        |            | other blocks    | vin=-0.3                      |
-|                   | slow                           |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.21    | 58.3   | 58.43  | dB         | model (block    | met, worst at ff speed=0      |
-|                   | a third of the band, 65536     |             |          |        |        |            | figures:        |                               |
-|                   | samples                        |             |          |        |        |            | extracted INT1, |                               |
-|                   |                                |             |          |        |        |            | other blocks    |                               |
-|                   |                                |             |          |        |        |            | schematic)      |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.3     | 58.3   | 58.39  | dB         | model (block    | stretch row, missed, worst at |
-|                   |                                |             |          |        |        |            | figures:        | tt speed=1; gates nothing     |
-|                   |                                |             |          |        |        |            | extracted INT1, |                               |
-|                   |                                |             |          |        |        |            | other blocks    |                               |
-|                   |                                |             |          |        |        |            | schematic)      |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| agreement         | Model against transistors on   | at most 10  | 0.04796  | 1.423  | 1.423  | %          | model against   | met, worst at tt speed=1      |
-|                   | the first integrator's RMS     |             |          |        |        |            | extracted INT1, |                               |
-|                   | swing                          |             |          |        |        |            | other blocks    |                               |
-|                   |                                |             |          |        |        |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| decimator_words   | RTL words that differ from the | at most 0   | 0        | 0      | 0      | words      | configured      | met, worst at tt              |
-|                   | bit-true reference,            |             |          |        |        |            |                 |                               |
-|                   | self-checking bench around the |             |          |        |        |            |                 |                               |
-|                   | model                          |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| decimator_reset   | Clock edges with an unknown or | at most 0   | 0        | 0      | 0      | edges      | configured      | met, worst at tt              |
-|                   | floating data or valid bit     |             |          |        |        |            |                 |                               |
-|                   | after a reset, Icarus          |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| flow_violations   | Routing DRC and antenna        | at most 0   | 0        | 0      | 0      | violations | configured      | met, worst at tt              |
-|                   | violations of the decimator    |             |          |        |        |            |                 |                               |
-|                   | after the stock OpenROAD flow  |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| flow_slack_slow   | Worst setup or hold slack of   | at least 0  | 0.123    | 0.123  | 0.123  | ns         | configured      | met, worst at tt              |
-|                   | the routed decimator at the    |             |          |        |        |            |                 |                               |
-|                   | slow library with a 5 % derate |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| flow_slack_fast   | Worst setup or hold slack of   | at least 0  | 0.1      | 0.1    | 0.1    | ns         | configured      | met, worst at tt              |
-|                   | the routed decimator at the    |             |          |        |        |            |                 |                               |
-|                   | fast library with a 5 % derate |             |          |        |        |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| Row               | Description                    | Limit       | Min      | Typ      | Max      | Unit       | Netlist         | Status                        |
++===================+================================+=============+==========+==========+==========+============+=================+===============================+
+| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125   | 0.0125   | FS         | extracted       | met, worst at tt speed=1      |
+|                   | 256-cycle average, typical,    | 0.02        |          |          |          |            | COMPARATOR,     | vin=-0.3 sample 3             |
+|                   | fast, over mismatch            |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.003125 | 0.004687 | 0.004687 | FS         | extracted       | met, worst at tt speed=0      |
+|                   | 256-cycle average, both speeds | 0.02        |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
+|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| int1_swing        | First integrator peak          | at most 0.6 | 0.2631   | 0.3287   | 0.3287   | V          | extracted       | met, worst at tt speed=0      |
+|                   | differential output during the |             |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
+|                   | DC test                        |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| int2_swing        | Second integrator peak         | at most 0.6 | 0.341    | 0.3879   | 0.4028   | V          | extracted       | met, worst at ss speed=1      |
+|                   | differential output during the |             |          |          |          |            | COMPARATOR,     | vin=0.3                       |
+|                   | DC test                        |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0        | 2        | cycles     | extracted       | met, worst at ss speed=1      |
+|                   | return within +-0.6 V after 50 |             |          |          |          |            | COMPARATOR,     | vin=1.2                       |
+|                   | cycles at 1.2 FS, fast         |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0        | 3        | cycles     | extracted       | met, worst at ss speed=0      |
+|                   | until the output common modes  |             |          |          |          |            | COMPARATOR,     |                               |
+|                   | and both integrators settle    |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| settle_fast       | First integrator, 0.5 V        | at most 40  | 18.52    | 25.13    | 33.2     | ns         | extracted INT1, | met, worst at ss speed=1      |
+|                   | differential step to 0.1 %,    |             |          |          |          |            | other blocks    | temp=-40                      |
+|                   | fast, both ends of temperature |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| settle_fast       | Extracted first integrator,    | at most 40  | 18.52    | 25.13    | 33.2     | ns         | extracted INT1, | met, worst at ss speed=1      |
+|                   | 0.5 V differential step to 0.1 |             |          |          |          |            | other blocks    | temp=-40                      |
+|                   | %, fast, both ends of          |             |          |          |          |            | schematic       |                               |
+|                   | temperature                    |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| settle_slow       | First integrator, 0.5 V        | at most 160 | 61.82    | 84.88    | 101.3    | ns         | extracted INT1, | met, worst at ss speed=0      |
+|                   | differential step to 0.1 %,    |             |          |          |          |            | other blocks    | temp=85                       |
+|                   | slow, both ends of temperature |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| settle_slow       | Extracted first integrator,    | at most 160 | 61.82    | 84.88    | 101.3    | ns         | extracted INT1, | met, worst at ss speed=0      |
+|                   | 0.5 V differential step to 0.1 |             |          |          |          |            | other blocks    | temp=85                       |
+|                   | %, slow, both ends of          |             |          |          |          |            | schematic       |                               |
+|                   | temperature                    |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61    | 92.17    | deg        | schematic       | met, worst at ff speed=0      |
+|                   | margin in the integrating      |             |          |          |          |            |                 | temp=-40                      |
+|                   | configuration                  |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81    | 102.1    | deg        | schematic       | met, worst at ss speed=0      |
+|                   | margin, CMFB in hold           |             |          |          |          |            |                 | temp=85                       |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 62.3     | 63.34    | 72.4     | deg        | extracted       | met, worst at ff speed=0      |
+|                   | margin in the integrating      |             |          |          |          |            | COMPARATOR,     | temp=-40                      |
+|                   | configuration                  |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.32    | 87.32    | 91.01    | deg        | extracted       | met, worst at tt speed=1      |
+|                   | margin, CMFB in hold           |             |          |          |          |            | COMPARATOR,     | temp=85                       |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| power_fast        | Power from the supply,         | at most 1.8 | 1.51     | 1.51     | 1.51     | mW         | extracted       | met, worst at tt speed=1      |
+|                   | references and bias input,     |             |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
+|                   | fast                           |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| power_slow        | Power from the supply,         | at most     | 0.3839   | 0.384    | 0.384    | mW         | extracted       | met, worst at tt speed=0      |
+|                   | references and bias input,     | 0.55        |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
+|                   | slow                           |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.18    | 58.39    | 58.49    | dB         | model (block    | met, worst at ff speed=1      |
+|                   | a third of the band, 65536     |             |          |          |          |            | figures:        |                               |
+|                   | samples                        |             |          |          |          |            | extracted       |                               |
+|                   |                                |             |          |          |          |            | COMPARATOR,     |                               |
+|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.39    | 58.39    | 58.44    | dB         | model (block    | stretch row, missed, worst at |
+|                   |                                |             |          |          |          |            | figures:        | tt speed=0; gates nothing     |
+|                   |                                |             |          |          |          |            | extracted       |                               |
+|                   |                                |             |          |          |          |            | COMPARATOR,     |                               |
+|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| agreement         | Model against transistors on   | at most 10  | 0.067    | 0.9766   | 3.218    | %          | model against   | met, worst at ff speed=0      |
+|                   | the first integrator's RMS     |             |          |          |          |            | extracted       |                               |
+|                   | swing                          |             |          |          |          |            | COMPARATOR,     |                               |
+|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
+|                   |                                |             |          |          |          |            | other blocks    |                               |
+|                   |                                |             |          |          |          |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| decimator_words   | RTL words that differ from the | at most 0   | 0        | 0        | 0        | words      | configured      | met, worst at tt              |
+|                   | bit-true reference,            |             |          |          |          |            |                 |                               |
+|                   | self-checking bench around the |             |          |          |          |            |                 |                               |
+|                   | model                          |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| decimator_reset   | Clock edges with an unknown or | at most 0   | 0        | 0        | 0        | edges      | configured      | met, worst at tt              |
+|                   | floating data or valid bit     |             |          |          |          |            |                 |                               |
+|                   | after a reset, Icarus          |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| flow_violations   | Routing DRC and antenna        | at most 0   | 0        | 0        | 0        | violations | configured      | met, worst at tt              |
+|                   | violations of the decimator    |             |          |          |          |            |                 |                               |
+|                   | after the stock OpenROAD flow  |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| flow_slack_slow   | Worst setup or hold slack of   | at least 0  | 0.123    | 0.123    | 0.123    | ns         | configured      | met, worst at tt              |
+|                   | the routed decimator at the    |             |          |          |          |            |                 |                               |
+|                   | slow library with a 5 % derate |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
+| flow_slack_fast   | Worst setup or hold slack of   | at least 0  | 0.1      | 0.1      | 0.1      | ns         | configured      | met, worst at tt              |
+|                   | the routed decimator at the    |             |          |          |          |            |                 |                               |
+|                   | fast library with a 5 % derate |             |          |          |          |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
 
 4.2 Rows of the project
 -----------------------
 
-The project adds the rows below for the overload detector, the bit timing and
-the model's residual against the transistors, from the same run.
+The project adds the rows below for the overload detector, the bit timing, the
+model's residual against the transistors and INT1's extracted coefficients,
+from the jasrez configuration's run, and each drawn block's own rows from its
+configuration's run.
 
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| Row                         | Description                    | Limit       | Min    | Typ    | Max    | Unit     | Netlist         | Status                   |
-+=============================+================================+=============+========+========+========+==========+=================+==========================+
-| detector_quiet              | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets   | extracted INT1, | met, worst at tt speed=1 |
-|                             | cycles 64 to 320 of the DC     |             |        |        |        |          | other blocks    | vin=-0.8                 |
-|                             | test at +-0.8 FS, fast         |             |        |        |        |          | schematic       |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| dc_resets                   | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets   | extracted INT1, | met, worst at tt speed=0 |
-|                             | cycles 64 to 320 of the DC     |             |        |        |        |          | other blocks    | vin=-0.3                 |
-|                             | test at +-0.3 FS, every corner |             |        |        |        |          | schematic       |                          |
-|                             | and speed                      |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| cosim_mismatches            | Decimator RTL words on the     | at most 0   | 0      | 0      | 0      | words    | extracted INT1, | met, worst at tt speed=0 |
-|                             | transistors' DOUT that differ  |             |        |        |        |          | other blocks    | vin=-0.3                 |
-|                             | from the bit-true reference,   |             |        |        |        |          | schematic       |                          |
-|                             | or are missing or extra, DC    |             |        |        |        |          |                 |                          |
-|                             | test at +-0.3 FS, every corner |             |        |        |        |          |                 |                          |
-|                             | and speed                      |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| cosim_mismatches_high_input | As cosim_mismatches, DC test   | at most 0   | 0      | 0      | 0      | words    | extracted INT1, | met, worst at tt speed=1 |
-|                             | at +-0.8 FS, fast              |             |        |        |        |          | other blocks    | vin=-0.8                 |
-|                             |                                |             |        |        |        |          | schematic       |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| cosim_mismatches_samples    | As cosim_mismatches, DC test   | at most 0   | 0      | 0      | 0      | words    | extracted INT1, | met, worst at tt speed=1 |
-|                             | at +-0.3 FS, fast, over the    |             |        |        |        |          | other blocks    | vin=-0.3 sample 1        |
-|                             | dc_typical mismatch samples    |             |        |        |        |          | schematic       |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| cosim_words                 | Decimator words compared in    | at least 5  | 6      | 6      | 6      | words    | extracted INT1, | met, worst at tt speed=0 |
-|                             | one run of the DC test at      |             |        |        |        |          | other blocks    | vin=-0.3                 |
-|                             | +-0.3 FS, every corner and     |             |        |        |        |          | schematic       |                          |
-|                             | speed                          |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| cosim_words_high_input      | As cosim_words, DC test at     | at least 5  | 6      | 6      | 6      | words    | extracted INT1, | met, worst at tt speed=1 |
-|                             | +-0.8 FS, fast                 |             |        |        |        |          | other blocks    | vin=-0.8                 |
-|                             |                                |             |        |        |        |          | schematic       |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| cosim_words_samples         | As cosim_words, DC test at     | at least 5  | 6      | 6      | 6      | words    | extracted INT1, | met, worst at tt speed=1 |
-|                             | +-0.3 FS, fast, over the       |             |        |        |        |          | other blocks    | vin=-0.3 sample 1        |
-|                             | dc_typical mismatch samples    |             |        |        |        |          | schematic       |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| bit_margin                  | Bit at the DAC switch gates    | at least 10 | 46.23  | 47.21  | 197.7  | ns       | schematic       | met, worst at ss speed=1 |
-|                             | before phi1e falls, 1 mV       |             |        |        |        |          |                 |                          |
-|                             | comparator input               |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| agreement_residual          | RMS of the per-cycle change of | at most     | 0.1514 | 0.1572 | 0.2158 | mV       | model against   | met, worst at ss speed=1 |
-|                             | y1 against b x - a v - g y2 +  | 0.25        |        |        |        |          | extracted INT1, |                          |
-|                             | f (v[n+1] - v[n]) on           |             |        |        |        |          | other blocks    |                          |
-|                             | transistors, half of the 0.51  |             |        |        |        |          | schematic       |                          |
-|                             | mV that a second Cg unit adds  |             |        |        |        |          |                 |                          |
-|                             | (tt, fast)                     |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| int1_inband_error           | First integrator's per-cycle   | at least 70 | 73.4   | 91.48  | 97.19  | dB       | model against   | met, worst at ss speed=1 |
-|                             | error on transistors, linear   |             |        |        |        |          | extracted INT1, |                          |
-|                             | terms fitted out, referred to  |             |        |        |        |          | other blocks    |                          |
-|                             | the input, in band, below the  |             |        |        |        |          | schematic       |                          |
-|                             | -6 dBFS tone                   |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| decimator_sndr_loss         | Words' SNDR below the          | at most 0.5 | 0.0074 | 0.0074 | 0.0074 | dB       | configured      | met, worst at tt         |
-|                             | bitstream's, each bin divided  |             |        |        |        |          |                 |                          |
-|                             | by the chain's designed        |             |        |        |        |          |                 |                          |
-|                             | \|H\|^2, 16 model records at   |             |        |        |        |          |                 |                          |
-|                             | -6 dBFS                        |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| decimator_fill              | Releases of rst_n after which  | at most 0   | 0      | 0      | 0      | releases | configured      | met, worst at tt         |
-|                             | valid does not rise within 256 |             |        |        |        |          |                 |                          |
-|                             | periods, Icarus                |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| decimator_full_scale        | Settled words of all ones, all | at most 4   | 0      | 0      | 0      | LSB      | configured      | met, worst at tt         |
-|                             | zeros and 64-word steps        |             |        |        |        |          |                 |                          |
-|                             | against +-24576                |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| detector_threshold_low      | Detector firing level on       | at least    | 1.065  | 1.065  | 1.136  | V        | schematic       | met, worst at tt speed=1 |
-|                             | \|y2\|, above the 0.998 V peak | 1.02        |        |        |        |          |                 |                          |
-|                             | of a 0.8 FS sine               |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
-| detector_threshold_high     | Detector firing level on       | at most     | 1.065  | 1.066  | 1.136  | V        | schematic       | met, worst at ff speed=0 |
-|                             | \|y2\|, below the OTA2 output  | 1.15        |        |        |        |          |                 |                          |
-|                             | limit near 1.2 V               |             |        |        |        |          |                 |                          |
-+-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+--------------------------+
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| Row                         | Description                    | Limit       | Min    | Typ    | Max    | Unit     | Netlist         | Status                    |
++=============================+================================+=============+========+========+========+==========+=================+===========================+
+| detector_quiet              | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets   | extracted       | met, worst at tt speed=1  |
+|                             | cycles 64 to 320 of the DC     |             |        |        |        |          | COMPARATOR,     | vin=-0.8                  |
+|                             | test at +-0.8 FS, fast         |             |        |        |        |          | INT1, INT2,     |                           |
+|                             |                                |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| dc_resets                   | Overload detector resets over  | at most 0   | 0      | 0      | 0      | resets   | extracted       | met, worst at tt speed=0  |
+|                             | cycles 64 to 320 of the DC     |             |        |        |        |          | COMPARATOR,     | vin=-0.3                  |
+|                             | test at +-0.3 FS, every corner |             |        |        |        |          | INT1, INT2,     |                           |
+|                             | and speed                      |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| cosim_mismatches            | Decimator RTL words on the     | at most 0   | 0      | 0      | 0      | words    | extracted       | met, worst at tt speed=0  |
+|                             | transistors' DOUT that differ  |             |        |        |        |          | COMPARATOR,     | vin=-0.3                  |
+|                             | from the bit-true reference,   |             |        |        |        |          | INT1, INT2,     |                           |
+|                             | or are missing or extra, DC    |             |        |        |        |          | other blocks    |                           |
+|                             | test at +-0.3 FS, every corner |             |        |        |        |          | schematic       |                           |
+|                             | and speed                      |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| cosim_mismatches_high_input | As cosim_mismatches, DC test   | at most 0   | 0      | 0      | 0      | words    | extracted       | met, worst at tt speed=1  |
+|                             | at +-0.8 FS, fast              |             |        |        |        |          | COMPARATOR,     | vin=-0.8                  |
+|                             |                                |             |        |        |        |          | INT1, INT2,     |                           |
+|                             |                                |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| cosim_mismatches_samples    | As cosim_mismatches, DC test   | at most 0   | 0      | 0      | 0      | words    | extracted       | met, worst at tt speed=1  |
+|                             | at +-0.3 FS, fast, over the    |             |        |        |        |          | COMPARATOR,     | vin=-0.3 sample 1         |
+|                             | dc_typical mismatch samples    |             |        |        |        |          | INT1, INT2,     |                           |
+|                             |                                |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| cosim_words                 | Decimator words compared in    | at least 5  | 6      | 6      | 6      | words    | extracted       | met, worst at tt speed=0  |
+|                             | one run of the DC test at      |             |        |        |        |          | COMPARATOR,     | vin=-0.3                  |
+|                             | +-0.3 FS, every corner and     |             |        |        |        |          | INT1, INT2,     |                           |
+|                             | speed                          |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| cosim_words_high_input      | As cosim_words, DC test at     | at least 5  | 6      | 6      | 6      | words    | extracted       | met, worst at tt speed=1  |
+|                             | +-0.8 FS, fast                 |             |        |        |        |          | COMPARATOR,     | vin=-0.8                  |
+|                             |                                |             |        |        |        |          | INT1, INT2,     |                           |
+|                             |                                |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| cosim_words_samples         | As cosim_words, DC test at     | at least 5  | 6      | 6      | 6      | words    | extracted       | met, worst at tt speed=1  |
+|                             | +-0.3 FS, fast, over the       |             |        |        |        |          | COMPARATOR,     | vin=-0.3 sample 1         |
+|                             | dc_typical mismatch samples    |             |        |        |        |          | INT1, INT2,     |                           |
+|                             |                                |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| bit_margin                  | Bit at the DAC switch gates    | at least 10 | 44.41  | 46.6   | 197.4  | ns       | extracted       | met, worst at ss speed=1  |
+|                             | before phi1e falls, 1 mV       |             |        |        |        |          | COMPARATOR,     |                           |
+|                             | comparator input               |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| agreement_residual          | RMS of the per-cycle change of | at most     | 0.1077 | 0.1316 | 0.1488 | mV       | model against   | met, worst at ss speed=1  |
+|                             | y1 against b x - a v - g y2 +  | 0.25        |        |        |        |          | extracted       |                           |
+|                             | f (v[n+1] - v[n]) on           |             |        |        |        |          | COMPARATOR,     |                           |
+|                             | transistors, half of the 0.51  |             |        |        |        |          | INT1, INT2,     |                           |
+|                             | mV that a second Cg unit adds  |             |        |        |        |          | other blocks    |                           |
+|                             | (tt, fast)                     |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| int1_dc_gain                | Cs1/(Cd1 + Cg) of the          | at least    | 0.9999 | 0.9999 | 0.9999 |          | model (block    | met, worst at tt speed=0  |
+|                             | extracted INT1 with its plate  | 0.998, at   |        |        |        |          | figures:        |                           |
+|                             | wiring, as the model reads it, | most 1.002  |        |        |        |          | extracted       |                           |
+|                             | within 0.2 % of one            |             |        |        |        |          | COMPARATOR,     |                           |
+|                             |                                |             |        |        |        |          | INT1, INT2,     |                           |
+|                             |                                |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic)      |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| int1_dac_coupling           | Extracted wiring from INT1's   | at least    | 0.0694 | 0.0694 | 0.0694 | fF       | model (block    | met, worst at tt speed=0  |
+|                             | DAC bottom plates into the     | -1, at most |        |        |        |          | figures:        |                           |
+|                             | crossed summing nodes less the | 1           |        |        |        |          | extracted       |                           |
+|                             | direct ones                    |             |        |        |        |          | COMPARATOR,     |                           |
+|                             |                                |             |        |        |        |          | INT1, INT2,     |                           |
+|                             |                                |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic)      |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| int1_inband_error           | First integrator's per-cycle   | at least 70 | 71.72  | 89.66  | 92.96  | dB       | model against   | met, worst at ss speed=1  |
+|                             | error on transistors, linear   |             |        |        |        |          | extracted       |                           |
+|                             | terms fitted out, referred to  |             |        |        |        |          | COMPARATOR,     |                           |
+|                             | the input, in band, below the  |             |        |        |        |          | INT1, INT2,     |                           |
+|                             | -6 dBFS tone                   |             |        |        |        |          | other blocks    |                           |
+|                             |                                |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| decimator_sndr_loss         | Words' SNDR below the          | at most 0.5 | 0.0049 | 0.0049 | 0.0049 | dB       | configured      | met, worst at tt          |
+|                             | bitstream's, each bin divided  |             |        |        |        |          |                 |                           |
+|                             | by the chain's designed        |             |        |        |        |          |                 |                           |
+|                             | \|H\|^2, 16 model records at   |             |        |        |        |          |                 |                           |
+|                             | -6 dBFS                        |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| decimator_fill              | Releases of rst_n after which  | at most 0   | 0      | 0      | 0      | releases | configured      | met, worst at tt          |
+|                             | valid does not rise within 256 |             |        |        |        |          |                 |                           |
+|                             | periods, Icarus                |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| decimator_full_scale        | Settled words of all ones, all | at most 4   | 0      | 0      | 0      | LSB      | configured      | met, worst at tt          |
+|                             | zeros and 64-word steps        |             |        |        |        |          |                 |                           |
+|                             | against +-24576                |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| detector_threshold_low      | Detector firing level on       | at least    | 1.06   | 1.06   | 1.131  | V        | schematic       | met, worst at tt speed=1  |
+|                             | \|y2\|, above the 0.998 V peak | 1.02        |        |        |        |          |                 |                           |
+|                             | of a 0.8 FS sine               |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| detector_threshold_high     | Detector firing level on       | at most     | 1.06   | 1.061  | 1.131  | V        | schematic       | met, worst at ff speed=0  |
+|                             | \|y2\|, below the OTA2 output  | 1.15        |        |        |        |          |                 |                           |
+|                             | limit near 1.2 V               |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| settle_fast_margin          | Extracted first integrator,    | at most 36  | 18.52  | 25.13  | 33.2   | ns       | extracted INT1, | met, worst at ss speed=1  |
+|                             | 0.5 V step to 0.1 %, fast,     |             |        |        |        |          | other blocks    | temp=-40                  |
+|                             | with 10 % margin on 40 ns      |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| settle_slow_margin          | Extracted first integrator,    | at most 144 | 61.82  | 84.88  | 101.3  | ns       | extracted INT1, | met, worst at ss speed=0  |
+|                             | 0.5 V step to 0.1 %, slow,     |             |        |        |        |          | other blocks    | temp=85                   |
+|                             | with 10 % margin on 160 ns     |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| int2_settle_fast            | Extracted second integrator,   | at most 40  | 22.58  | 32.68  | 39.34  | ns       | extracted INT2, | met, worst at ss speed=1  |
+|                             | 0.5 V differential step to 0.1 |             |        |        |        |          | other blocks    | temp=85                   |
+|                             | %, fast, both ends of          |             |        |        |        |          | schematic       |                           |
+|                             | temperature                    |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| int2_settle_slow            | Extracted second integrator,   | at most 160 | 66.2   | 96.77  | 110.5  | ns       | extracted INT2, | met, worst at ss speed=0  |
+|                             | 0.5 V differential step to 0.1 |             |        |        |        |          | other blocks    | temp=85                   |
+|                             | %, slow, both ends of          |             |        |        |        |          | schematic       |                           |
+|                             | temperature                    |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| comparator_offset           | Extracted comparator alone,    | at least    | -15.45 | 14.52  | 14.71  | mV       | extracted       | met, worst at ss speed=1, |
+|                             | input-referred offset,         | -30, at     |        |        |        |          | COMPARATOR,     | 3sigma of 12 samples      |
+|                             | \|mean\| + 3 sigma of 12       | most 30     |        |        |        |          | other blocks    |                           |
+|                             | fixed-seed mismatch samples,   |             |        |        |        |          | schematic       |                           |
+|                             | fast                           |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
 
 The figure below shows the DC rows. The sign-off values hold each run's reading
 error, not the reading itself, so the error is plotted against the input.
@@ -377,7 +458,7 @@ ss, fast speed and 85 C.
    INT1 step of 0.5 V differential in the int1 bench, from the int1 run
    spec/int1/ss_speed_1_temp_85 (extracted INT1, alone with bench sources).
    Left, y1 over the step cycle with phi2e; right, the distance from the final
-   value during phi2e, settling to 0.1 % in 31.1 ns (limit 40 ns).
+   value during phi2e, settling to 0.1 % in 32.2 ns (limit 40 ns).
 
 4.3 Offset and gain error
 -------------------------
@@ -390,19 +471,24 @@ is 1 V differential, and one step of the 256-cycle reading is 1/128 FS (7.8
 mV), which bounds the resolution of both figures. The table below gives each
 sample.
 
-+--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
-| Sample | Reading at +0.3 FS | Reading at -0.3 FS | Offset (mV) | Gain error (%) | Netlist                                |
-+========+====================+====================+=============+================+========================================+
-| 1      | 0.31250            | -0.31250           | 0.00        | 4.17           | extracted INT1, other blocks schematic |
-+--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
-| 2      | 0.31250            | -0.31250           | 0.00        | 4.17           | extracted INT1, other blocks schematic |
-+--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
-| 3      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, other blocks schematic |
-+--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
-| 4      | 0.31250            | -0.31250           | 0.00        | 4.17           | extracted INT1, other blocks schematic |
-+--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
-| 5      | 0.31250            | -0.30469           | 3.91        | 2.86           | extracted INT1, other blocks schematic |
-+--------+--------------------+--------------------+-------------+----------------+----------------------------------------+
++--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
+| Sample | Reading at +0.3 FS | Reading at -0.3 FS | Offset (mV) | Gain error (%) | Netlist                                 |
++========+====================+====================+=============+================+=========================================+
+| 1      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
+|        |                    |                    |             |                | blocks schematic                        |
++--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
+| 2      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
+|        |                    |                    |             |                | blocks schematic                        |
++--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
+| 3      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, INT2, COMPARATOR, other |
+|        |                    |                    |             |                | blocks schematic                        |
++--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
+| 4      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, INT2, COMPARATOR, other |
+|        |                    |                    |             |                | blocks schematic                        |
++--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
+| 5      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
+|        |                    |                    |             |                | blocks schematic                        |
++--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
 
 5. Model
 ========
@@ -437,48 +523,48 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 +==========================+========+=========+=========+=========+=========+=========+=========+
 | Clock period             | ns     | 100     | 400     | 100     | 400     | 100     | 400     |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| Time left in phi2 after  | ns     | 45.75   | 194     | 44.25   | 193     | 46.75   | 196     |
+| Time left in phi2 after  | ns     | 45.25   | 194     | 44      | 193     | 46.5    | 195     |
 | the kick                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | OTA1 DC gain             | dB     | 72.86   | 71.36   | 72.52   | 70.57   | 72.52   | 71.25   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 time constant       | ns     | 1.655   | 5.305   | 2.96    | 6.468   | 1.519   | 4.998   |
+| OTA1 time constant       | ns     | 1.854   | 5.857   | 3.105   | 7.013   | 1.77    | 5.759   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 slew rate           | V/us   | 84.9    | 23.73   | 79.02   | 22.09   | 94.11   | 25.95   |
+| OTA1 slew rate           | V/us   | 79.17   | 21.5    | 73.66   | 20      | 84.74   | 23.2    |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 output limit        | V      | 1.482   | 1.276   | 1.456   | 1.332   | 1.48    | 1.217   |
+| OTA1 output limit        | V      | 1.482   | 1.289   | 1.456   | 1.332   | 1.479   | 1.224   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 DC gain             | dB     | 70.38   | 66.87   | 69.93   | 65.61   | 70.63   | 67.37   |
+| OTA2 DC gain             | dB     | 70.31   | 67.83   | 69.94   | 66.75   | 70.51   | 68.3    |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 time constant       | ns     | 2.411   | 5.058   | 4.003   | 6.68    | 2.307   | 5.625   |
+| OTA2 time constant       | ns     | 2.292   | 4.964   | 2.47    | 5.024   | 2.392   | 5.814   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 slew rate           | V/us   | 70.2    | 18.93   | 61.42   | 17.01   | 77.87   | 21.26   |
+| OTA2 slew rate           | V/us   | 81.71   | 21.93   | 74.18   | 20.45   | 87.4    | 23.74   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 output limit        | V      | 1.413   | 1.204   | 1.429   | 1.287   | 1.377   | 1.116   |
+| OTA2 output limit        | V      | 1.501   | 1.247   | 1.457   | 1.288   | 1.474   | 1.171   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| Comparator offset        | mV     | 8.518   | 8.559   | 8.773   | 8.558   | 8.486   | 8.559   |
+| Comparator offset        | mV     | 15.2    | 15.37   | 15.45   | 15.37   | 15.16   | 15.07   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Comparator hysteresis    | mV     | 0.2225  | 0.2244  | 0.2225  | 0.2244  | 0.2225  | 0.2244  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 noise,              | uV rms | 346.7   | 313.3   | 308.1   | 268.5   | 404.1   | 364.8   |
+| INT1 noise,              | uV rms | 349.8   | 316.2   | 310.9   | 271     | 407.6   | 368.1   |
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT2 noise,              | uV rms | 275.4   | 245.9   | 226.7   | 204.6   | 318.4   | 283.1   |
+| INT2 noise,              | uV rms | 304.9   | 268     | 251     | 223.1   | 354.8   | 310.5   |
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, 16 start states    | dB     | 58.3    | 58.39   | 58.43   | 58.37   | 58.26   | 58.21   |
+| SNDR, 16 start states    | dB     | 58.44   | 58.39   | 58.34   | 58.49   | 58.18   | 58.33   |
 | averaged                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, worst single       | dB     | 57.6    | 58.02   | 57.8    | 57.73   | 57.5    | 57.73   |
+| SNDR, worst single       | dB     | 57.88   | 58      | 57.73   | 57.85   | 57.74   | 57.83   |
 | record                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, best single record | dB     | 58.77   | 58.95   | 58.83   | 59.11   | 58.76   | 58.66   |
+| SNDR, best single record | dB     | 59.05   | 58.95   | 58.75   | 58.8    | 58.53   | 59      |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 peak                | V      | 0.3235  | 0.3239  | 0.324   | 0.3225  | 0.3239  | 0.3217  |
+| INT1 peak                | V      | 0.3226  | 0.3213  | 0.3214  | 0.322   | 0.3218  | 0.3212  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT2 peak                | V      | 0.4929  | 0.4958  | 0.4952  | 0.4914  | 0.4947  | 0.4889  |
+| INT2 peak                | V      | 0.4968  | 0.4906  | 0.4923  | 0.4913  | 0.4911  | 0.4914  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Overload resets          |        | 0       | 0       | 0       | 0       | 0       | 0       |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -494,9 +580,9 @@ noise seeds and effects. The table below gives the spread.
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 | Corner  | Run                   | States | Min (dB) | Mean (dB) | Max (dB) | Judged (dB) |
 +=========+=======================+========+==========+===========+==========+=============+
-| tt fast | spec/model/tt_speed_1 | 50     | 57.84    | 58.42     | 59.39    | 58.30       |
+| tt fast | spec/model/tt_speed_1 | 50     | 57.85    | 58.38     | 58.91    | 58.44       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
-| tt slow | spec/model/tt_speed_0 | 50     | 57.70    | 58.39     | 59.03    | 58.39       |
+| tt slow | spec/model/tt_speed_0 | 50     | 57.81    | 58.42     | 58.95    | 58.39       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 
 5.3 Spectra
@@ -508,7 +594,7 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, fast speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_1: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (156.25 kHz). This record reads 58.6 dB SNDR
+   is the band edge at fs/64 (156.25 kHz). This record reads 58.3 dB SNDR
    (model).
 
 .. figure:: plot_spectrum_slow.png
@@ -517,7 +603,7 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, slow speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_0: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (39.06 kHz). This record reads 58.1 dB SNDR
+   is the band edge at fs/64 (39.06 kHz). This record reads 58.3 dB SNDR
    (model).
 
 5.4 Agreement with the transistors
@@ -536,53 +622,113 @@ does not shape it. The table below gives the three from each run of the bench.
 |                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     | in-band    |
 |                           |          |             |            |          | error (dB) |
 +===========================+==========+=============+============+==========+============+
-| spec/agreement/ff_speed_0 | 120.9    | 119.4       | 1.29       | 0.187    | 90.1       |
+| spec/agreement/ff_speed_0 | 118.8    | 122.7       | 3.22       | 0.136    | 91.3       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ff_speed_1 | 119.8    | 119.8       | 0.05       | 0.193    | 96.3       |
+| spec/agreement/ff_speed_1 | 119.4    | 119.4       | 0.07       | 0.137    | 89.8       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ss_speed_0 | 119.3    | 120.7       | 1.13       | 0.198    | 85.3       |
+| spec/agreement/ss_speed_0 | 118.2    | 121.6       | 2.73       | 0.108    | 85.9       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ss_speed_1 | 119.8    | 120.2       | 0.34       | 0.216    | 73.4       |
+| spec/agreement/ss_speed_1 | 121.3    | 121.5       | 0.24       | 0.149    | 71.7       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/tt_speed_0 | 118.7    | 118.6       | 0.08       | 0.157    | 97.2       |
+| spec/agreement/tt_speed_0 | 119.7    | 120.1       | 0.29       | 0.132    | 89.7       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/tt_speed_1 | 119.9    | 121.6       | 1.42       | 0.151    | 91.5       |
+| spec/agreement/tt_speed_1 | 118.9    | 120.1       | 0.98       | 0.130    | 93.0       |
 +---------------------------+----------+-------------+------------+----------+------------+
 
-6. Layout of the first integrator
-=================================
+6. Layout of the drawn blocks
+=============================
 
-The first integrator (INT1) is drawn: OTA1, its transmission gates and a
-common-centroid MIM capacitor array. The int1 configuration's sign-off run
-checks it with DRC, LVS and extraction, and simulates the extracted INT1 alone
-in the int1 bench, fed by bench sources that stand for the other blocks. The
-whole-modulator benches simulate the same extracted INT1. The table below gives
-the results.
+Three blocks are drawn, each by a short script of its own. Each block's own
+configuration checks it with DRC in KLayout and Magic, LVS and extraction, and
+judges its own rows on the extracted block alone, fed by bench sources that
+stand for the other blocks. Magic's netlist of each, with parallel fingers and
+units merged, is what every whole-modulator bench simulates. The other blocks
+are schematics with estimated wire loads. The table below gives each drawn
+block's checks.
 
-+------------+----------------------------------------+-----------------------------------------+
-| Check      | Result                                 | Notes                                   |
-+============+========================================+=========================================+
-| Area       | 69300 um2 (0.0693 mm2)                 |                                         |
-+------------+----------------------------------------+-----------------------------------------+
-| DRC        | pass; int1: no violation               | not laid out, so not checked: ota1,     |
-|            |                                        | int1_network, int1_array; density rules |
-|            |                                        | run only on cells with density = true;  |
-|            |                                        | antenna rules are not run               |
-+------------+----------------------------------------+-----------------------------------------+
-| LVS        | pass; int1: 901 devices and 24         | not laid out, so not checked: ota1,     |
-|            | ports match                            | int1_network, int1_array                |
-+------------+----------------------------------------+-----------------------------------------+
-| Extraction | pass; int1: 3958 fF and 0              | not laid out, so not checked: ota1,     |
-|            | resistors of wiring in                 | int1_network, int1_array; wire          |
-|            | build/signoff/int1/netlists/int1.spice | resistance is extracted only where      |
-|            |                                        | parasitics = "rc"                       |
-+------------+----------------------------------------+-----------------------------------------+
++------------+------------+----------------------------------------------------+------------------------------------+
+| Block      | Check      | Result                                             | Notes                              |
++============+============+====================================================+====================================+
+| first      | Area       | 81865 um2, 4376 fF of wiring                       |                                    |
+| integrator |            |                                                    |                                    |
+| (INT1)     |            |                                                    |                                    |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | DRC        | pass; int1: no violation                           | not laid out, so not checked:      |
+|            |            |                                                    | ota1, int1_network, int1_array;    |
+|            |            |                                                    | density rules run only on cells    |
+|            |            |                                                    | with density = true; antenna rules |
+|            |            |                                                    | are not run                        |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | LVS        | pass; int1: 901 devices and 24                     | not laid out, so not checked:      |
+|            |            | ports match                                        | ota1, int1_network, int1_array     |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | Extraction | pass; int1: 4376 fF and 0                          | not laid out, so not checked:      |
+|            |            | resistors of wiring in                             | ota1, int1_network, int1_array;    |
+|            |            | build/signoff/int1/netlists/int1.spice             | wire resistance is extracted only  |
+|            |            |                                                    | where parasitics = "rc"            |
++------------+------------+----------------------------------------------------+------------------------------------+
+| second     | Area       | 30724 um2, 2085 fF of wiring                       |                                    |
+| integrator |            |                                                    |                                    |
+| (INT2)     |            |                                                    |                                    |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | DRC        | pass; int2: no violation                           | not laid out, so not checked:      |
+|            |            |                                                    | ota2, int2_network, int2_array;    |
+|            |            |                                                    | density rules run only on cells    |
+|            |            |                                                    | with density = true; antenna rules |
+|            |            |                                                    | are not run                        |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | LVS        | pass; int2: 121 devices and 22                     | not laid out, so not checked:      |
+|            |            | ports match                                        | ota2, int2_network, int2_array     |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | Extraction | pass; int2: 2085 fF and 0                          | not laid out, so not checked:      |
+|            |            | resistors of wiring in                             | ota2, int2_network, int2_array;    |
+|            |            | build/signoff/int2/netlists/int2.spice             | wire resistance is extracted only  |
+|            |            |                                                    | where parasitics = "rc"            |
++------------+------------+----------------------------------------------------+------------------------------------+
+| comparator | Area       | 1440 um2, 229 fF of wiring                         |                                    |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | DRC        | pass; comparator: no violation                     | density rules run only on cells    |
+|            |            |                                                    | with density = true; antenna rules |
+|            |            |                                                    | are not run                        |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | LVS        | pass; comparator: 35 devices and 8                 |                                    |
+|            |            | ports match                                        |                                    |
++------------+------------+----------------------------------------------------+------------------------------------+
+|            | Extraction | pass; comparator: 229.1 fF and 0                   | wire resistance is extracted only  |
+|            |            | resistors of wiring in                             | where parasitics = "rc"            |
+|            |            | build/signoff/comparator/netlists/comparator.spice |                                    |
++------------+------------+----------------------------------------------------+------------------------------------+
+
+The first integrator (INT1) matches OTA1, its transmission gates and a
+common-centroid array of 2.75 um MIM units with dummies; every unit's stubs
+cross the same tracks, and grounded shields keep the bottom-plate tracks from
+the summing nodes.
 
 .. figure:: int1_layout.png
    :align: center
 
-   The drawn INT1 (extracted layout), as checked by the int1 configuration's
-   sign-off run.
+   The drawn first integrator (INT1) (extracted layout), as checked by the int1
+   configuration's sign-off run.
+
+The second integrator (INT2) matches OTA2 with its pairs interdigitated, its
+switches at the array end of their rows, and Ci2, Cs2 and Cd2 as 4, 4 and 1
+units of 7.76 um in common centroid with a ring of dummies on vss.
+
+.. figure:: int2_layout.png
+   :align: center
+
+   The drawn second integrator (INT2) (extracted layout), as checked by the
+   int2 configuration's sign-off run.
+
+The comparator matches the input pair and both cross-coupled pairs
+cross-quadded over mirrored rows with dummies, the regenerating nodes on
+mirrored trunks, the SR latch and buffers above.
+
+.. figure:: comparator_layout.png
+   :align: center
+
+   The drawn comparator (extracted layout), as checked by the comparator
+   configuration's sign-off run.
 
 7. Decimation filter
 ====================
@@ -641,7 +787,7 @@ of this run measured on the RTL in Icarus.
 | Words against the bit-true         | 0 of 66432 differ              | decimator bench        |
 | reference                          |                                |                        |
 +------------------------------------+--------------------------------+------------------------+
-| Words' SNDR below the bitstream's  | 0.007 dB (58.18 against 58.19  | decimator bench        |
+| Words' SNDR below the bitstream's  | 0.005 dB (58.41 against 58.42  | decimator bench        |
 | (16 model records)                 | dB)                            |                        |
 +------------------------------------+--------------------------------+------------------------+
 | Clock edges with X or Z on data or | 0 of 2143138                   | decimator bench, every |
@@ -695,103 +841,154 @@ is signed off. The two runs ended as follows.
 
    SIGNOFF PASS jasrez: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals
+   SIGNOFF PASS int2: 5 passed; not applicable: lef, rebuilt, goals, faults
+   SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults
 
 The table below lists each check of both runs, with its notes on what it did
 not cover.
 
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| Run    | Check           | Status | Items    | Notes                                                    |
-+========+=================+========+==========+==========================================================+
-| jasrez | lock            | pass   | 2 of 2   |                                                          |
-|        |                 |        | passed   |                                                          |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | logic, liberty, | n/a    |          | no Liberty is given, and [[spec]] rows judge the model:  |
-|        | arcs, reference |        |          | the modulator is an analog macro; its rows are judged by |
-|        |                 |        |          | transistor-level benches and by its Python model, not by |
-|        |                 |        |          | Liberty                                                  |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | spec            | pass   | 37 of 37 | dc_typical: the specification names the typical corner   |
-|        |                 |        | passed   | for this row; clockgen, bias, int2, comparator,          |
-|        |                 |        |          | detector: simulated from the SPICE netlist, with no      |
-|        |                 |        |          | layout extracted; ota1, int1_network, int2_network:      |
-|        |                 |        |          | simulated from the SPICE netlist, with no layout         |
-|        |                 |        |          | extracted; ota2, int2_network, int1_network, comparator, |
-|        |                 |        |          | detector: simulated from the SPICE netlist, with no      |
-|        |                 |        |          | layout extracted; power_fast: the specification names    |
-|        |                 |        |          | the typical corner for power; power_slow: the            |
-|        |                 |        |          | specification names the typical corner for power;        |
-|        |                 |        |          | clockgen, bias, ota1, int1_network, int1_array and 3     |
-|        |                 |        |          | more: simulated from the SPICE netlist, with no layout   |
-|        |                 |        |          | extracted; stretch row sndr_stretch, missed on the       |
-|        |                 |        |          | schematic: 58.3 dB (at least 64) at tt speed=1; 2 values |
-|        |                 |        |          | from 58.3 to 58.392, 2 outside; decimator_words: logic   |
-|        |                 |        |          | simulation has no analog corner; the bench runs once;    |
-|        |                 |        |          | decimator_reset: logic simulation has no analog corner;  |
-|        |                 |        |          | the bench runs once; flow_violations: the flow runs once |
-|        |                 |        |          | and reports its routed result; flow_slack_slow: the flow |
-|        |                 |        |          | script times the slow library itself; the analog corners |
-|        |                 |        |          | do not apply; flow_slack_fast: the flow script times the |
-|        |                 |        |          | fast library itself; the analog corners do not apply;    |
-|        |                 |        |          | detector_quiet: the detector's legal-input check is run  |
-|        |                 |        |          | at typical; cosim_mismatches_high_input: the dc bench    |
-|        |                 |        |          | runs +-0.8 FS at typical only, for the detector's        |
-|        |                 |        |          | legal-input check; cosim_mismatches_samples: the dc      |
-|        |                 |        |          | bench runs its mismatch samples at typical only;         |
-|        |                 |        |          | cosim_mismatches_samples is 0 in every sample;           |
-|        |                 |        |          | cosim_words_high_input: the dc bench runs +-0.8 FS at    |
-|        |                 |        |          | typical only, for the detector's legal-input check;      |
-|        |                 |        |          | cosim_words_samples: the dc bench runs its mismatch      |
-|        |                 |        |          | samples at typical only; cosim_words_samples is 6 in     |
-|        |                 |        |          | every sample; clockgen, int1_network, int2_network,      |
-|        |                 |        |          | detector, comparator: simulated from the SPICE netlist,  |
-|        |                 |        |          | with no layout extracted; decimator_sndr_loss: logic     |
-|        |                 |        |          | simulation has no analog corner; the bench runs once;    |
-|        |                 |        |          | decimator_fill: logic simulation has no analog corner;   |
-|        |                 |        |          | the bench runs once; decimator_full_scale: logic         |
-|        |                 |        |          | simulation has no analog corner; the bench runs once;    |
-|        |                 |        |          | clockgen, detector: simulated from the SPICE netlist,    |
-|        |                 |        |          | with no layout extracted; not run, as no row uses them:  |
-|        |                 |        |          | comparator; commands that simulate no corner: decimator  |
-|        |                 |        |          | (logic simulation of the decimation filter in Icarus; no |
-|        |                 |        |          | analog corner applies), flow (logic: the flow times the  |
-|        |                 |        |          | slow and fast Liberty libraries itself); the project's   |
-|        |                 |        |          | own commands, whose figures are taken as printed: model, |
-|        |                 |        |          | decimator, flow                                          |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | goals           | n/a    |          | no [[goal]] has a bound                                  |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez | faults          | pass   | 3 of 3   |                                                          |
-|        |                 |        | passed   |                                                          |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | lock            | pass   | 2 of 2   |                                                          |
-|        |                 |        | passed   |                                                          |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | drc             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        | passed   | int1_array; density rules run only on cells with density |
-|        |                 |        |          | = true; antenna rules are not run                        |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | lvs             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        | passed   | int1_array                                               |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | pex             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        | passed   | int1_array; wire resistance is extracted only where      |
-|        |                 |        |          | parasitics = "rc"                                        |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | lef             | n/a    |          | not laid out, so not checked: ota1, int1_network,        |
-|        |                 |        |          | int1_array; no block is handed over with a LEF           |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | spec            | pass   | 5 of 5   | decks with kit devices that are in no layout: int1 (21); |
-|        |                 |        | passed   | mismatch was not simulated                               |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | goals           | n/a    |          | no [[goal]] has a bound                                  |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
-| int1   | faults          | pass   | 1 of 1   |                                                          |
-|        |                 |        | passed   |                                                          |
-+--------+-----------------+--------+----------+----------------------------------------------------------+
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| Run        | Check           | Status | Items    | Notes                                                    |
++============+=================+========+==========+==========================================================+
+| jasrez     | lock            | pass   | 2 of 2   |                                                          |
+|            |                 |        | passed   |                                                          |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez     | logic, liberty, | n/a    |          | no Liberty is given, and [[spec]] rows judge the model:  |
+|            | arcs, reference |        |          | the modulator is an analog macro; its rows are judged by |
+|            |                 |        |          | transistor-level benches and by its Python model, not by |
+|            |                 |        |          | Liberty                                                  |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez     | spec            | pass   | 39 of 39 | dc_typical: the specification names the typical corner   |
+|            |                 |        | passed   | for this row; clockgen, bias, detector: simulated from   |
+|            |                 |        |          | the SPICE netlist, with no layout extracted; ota1,       |
+|            |                 |        |          | int1_network, int2_network: simulated from the SPICE     |
+|            |                 |        |          | netlist, with no layout extracted; ota2, int2_network,   |
+|            |                 |        |          | int1_network, detector: simulated from the SPICE         |
+|            |                 |        |          | netlist, with no layout extracted; power_fast: the       |
+|            |                 |        |          | specification names the typical corner for power;        |
+|            |                 |        |          | power_slow: the specification names the typical corner   |
+|            |                 |        |          | for power; clockgen, bias, ota1, int1_network,           |
+|            |                 |        |          | int1_array and 4 more: simulated from the SPICE netlist, |
+|            |                 |        |          | with no layout extracted; stretch row sndr_stretch,      |
+|            |                 |        |          | missed on the schematic: 58.386 dB (at least 64) at tt   |
+|            |                 |        |          | speed=0; 2 values from 58.386 to 58.442, 2 outside;      |
+|            |                 |        |          | decimator_words: logic simulation has no analog corner;  |
+|            |                 |        |          | the bench runs once; decimator_reset: logic simulation   |
+|            |                 |        |          | has no analog corner; the bench runs once;               |
+|            |                 |        |          | flow_violations: the flow runs once and reports its      |
+|            |                 |        |          | routed result; flow_slack_slow: the flow script times    |
+|            |                 |        |          | the slow library itself; the analog corners do not       |
+|            |                 |        |          | apply; flow_slack_fast: the flow script times the fast   |
+|            |                 |        |          | library itself; the analog corners do not apply;         |
+|            |                 |        |          | detector_quiet: the detector's legal-input check is run  |
+|            |                 |        |          | at typical; cosim_mismatches_high_input: the dc bench    |
+|            |                 |        |          | runs +-0.8 FS at typical only, for the detector's        |
+|            |                 |        |          | legal-input check; cosim_mismatches_samples: the dc      |
+|            |                 |        |          | bench runs its mismatch samples at typical only;         |
+|            |                 |        |          | cosim_mismatches_samples is 0 in every sample;           |
+|            |                 |        |          | cosim_words_high_input: the dc bench runs +-0.8 FS at    |
+|            |                 |        |          | typical only, for the detector's legal-input check;      |
+|            |                 |        |          | cosim_words_samples: the dc bench runs its mismatch      |
+|            |                 |        |          | samples at typical only; cosim_words_samples is 6 in     |
+|            |                 |        |          | every sample; clockgen, int1_network, int2_network,      |
+|            |                 |        |          | detector: simulated from the SPICE netlist, with no      |
+|            |                 |        |          | layout extracted; decimator_sndr_loss: logic simulation  |
+|            |                 |        |          | has no analog corner; the bench runs once;               |
+|            |                 |        |          | decimator_fill: logic simulation has no analog corner;   |
+|            |                 |        |          | the bench runs once; decimator_full_scale: logic         |
+|            |                 |        |          | simulation has no analog corner; the bench runs once;    |
+|            |                 |        |          | clockgen, detector: simulated from the SPICE netlist,    |
+|            |                 |        |          | with no layout extracted; not run, as no row uses them:  |
+|            |                 |        |          | comparator; commands that simulate no corner: decimator  |
+|            |                 |        |          | (logic simulation of the decimation filter in Icarus; no |
+|            |                 |        |          | analog corner applies), flow (logic: the flow times the  |
+|            |                 |        |          | slow and fast Liberty libraries itself); the project's   |
+|            |                 |        |          | own commands, whose figures are taken as printed: model, |
+|            |                 |        |          | decimator, flow                                          |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez     | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez     | goals           | n/a    |          | no [[goal]] has a bound                                  |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| jasrez     | faults          | pass   | 3 of 3   |                                                          |
+|            |                 |        | passed   |                                                          |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | lock            | pass   | 2 of 2   |                                                          |
+|            |                 |        | passed   |                                                          |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | drc             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
+|            |                 |        | passed   | int1_array; density rules run only on cells with density |
+|            |                 |        |          | = true; antenna rules are not run                        |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | lvs             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
+|            |                 |        | passed   | int1_array                                               |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | pex             | pass   | 1 of 1   | not laid out, so not checked: ota1, int1_network,        |
+|            |                 |        | passed   | int1_array; wire resistance is extracted only where      |
+|            |                 |        |          | parasitics = "rc"                                        |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | lef             | n/a    |          | not laid out, so not checked: ota1, int1_network,        |
+|            |                 |        |          | int1_array; no block is handed over with a LEF           |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | spec            | pass   | 5 of 5   | decks with kit devices that are in no layout: int1 (21); |
+|            |                 |        | passed   | mismatch was not simulated                               |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | goals           | n/a    |          | no [[goal]] has a bound                                  |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int1       | faults          | pass   | 1 of 1   |                                                          |
+|            |                 |        | passed   |                                                          |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | lock            | pass   | 1 of 1   | this configuration includes no locked \*.limits.toml, so |
+|            |                 |        | passed   | its limits are its own                                   |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | drc             | pass   | 1 of 1   | not laid out, so not checked: ota2, int2_network,        |
+|            |                 |        | passed   | int2_array; density rules run only on cells with density |
+|            |                 |        |          | = true; antenna rules are not run                        |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | lvs             | pass   | 1 of 1   | not laid out, so not checked: ota2, int2_network,        |
+|            |                 |        | passed   | int2_array                                               |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | pex             | pass   | 1 of 1   | not laid out, so not checked: ota2, int2_network,        |
+|            |                 |        | passed   | int2_array; wire resistance is extracted only where      |
+|            |                 |        |          | parasitics = "rc"                                        |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | lef             | n/a    |          | not laid out, so not checked: ota2, int2_network,        |
+|            |                 |        |          | int2_array; no block is handed over with a LEF           |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | spec            | pass   | 3 of 3   | decks with kit devices that are in no layout: int2 (40); |
+|            |                 |        | passed   | mismatch was not simulated                               |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | goals           | n/a    |          | no [[goal]] has a bound                                  |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| int2       | faults          | n/a    |          | no [[fault]] is listed for this run                      |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | lock            | pass   | 1 of 1   | this configuration includes no locked \*.limits.toml, so |
+|            |                 |        | passed   | its limits are its own                                   |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | drc             | pass   | 1 of 1   | density rules run only on cells with density = true;     |
+|            |                 |        | passed   | antenna rules are not run                                |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | lvs             | pass   | 1 of 1   |                                                          |
+|            |                 |        | passed   |                                                          |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | pex             | pass   | 1 of 1   | wire resistance is extracted only where parasitics =     |
+|            |                 |        | passed   | "rc"                                                     |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | lef             | n/a    |          | no block is handed over with a LEF                       |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | spec            | pass   | 2 of 2   |                                                          |
+|            |                 |        | passed   |                                                          |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | goals           | n/a    |          | no [[goal]] has a bound                                  |
++------------+-----------------+--------+----------+----------------------------------------------------------+
+| comparator | faults          | n/a    |          | no [[fault]] is listed for this run                      |
++------------+-----------------+--------+----------+----------------------------------------------------------+
 
 Each planted fault is a deliberate slip applied to a copy of the design. The
 runs gave the results below.
@@ -802,11 +999,11 @@ runs gave the results below.
 | jasrez | decimator_cic_width | pass   | caught by spec:decimator_words: 204 words (at most 0) at |
 |        |                     |        | tt                                                       |
 +--------+---------------------+--------+----------------------------------------------------------+
-| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 8 of 12 runs gave no value:   |
+| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 7 of 12 runs gave no value:   |
 |        |                     |        | at tt speed=0 temp=-40, the measure fca, fcb, fcr found  |
 |        |                     |        | nothing, and other figures rest on it                    |
 +--------+---------------------+--------+----------------------------------------------------------+
-| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 54.823 dB (at least 58) at ff       |
+| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.152 dB (at least 58) at tt       |
 |        |                     |        | speed=1                                                  |
 +--------+---------------------+--------+----------------------------------------------------------+
 | int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14  |

@@ -1153,3 +1153,43 @@ subcircuit and ignores the later one with a warning, so the detector's
 comparators run as the extraction as well. The netlist reader follows the
 same rule, and fails only where a later definition would change a plate
 that it reads.
+
+13.5 The whole modulator with three drawn leaves
+------------------------------------------------
+
+With INT1, INT2 and the comparator extracted and merged in every
+whole-modulator bench, the CI run of revision 18f7c44 ended SIGNOFF PASS
+for all four configurations. Against the CI run of 73310fd (first INT1
+drawing, INT2 and comparator schematic) the dc readings improved from
+0.0125 to 0.0047 FS at every corner and speed, with two dc_typical
+mismatch samples still one 1/128 FS step further out (0.0125 FS at
+-0.3 FS, samples 3 and 4); the worst model SNDR went from 58.21 dB (ff,
+slow) to 58.18 dB (ff, fast); the agreement bench's residual from 0.216
+to 0.149 mV and its error from 1.42 to 3.22 % (ff, slow); and
+int1_inband_error from 73.4 to 71.7 dB at ss, fast. The model's
+comparator offset, |mean| + 3 sigma of twelve samples of the extracted
+comparator, is 15.0 to 15.5 mV against 8.5 to 8.8 mV on the schematic,
+which the loop gain makes negligible. power_fast went from 1.39 to
+1.51 mW with OTA2's larger current (13.3). The model bench's block decks
+load OTA1 with INT2's network and simulate OTA2 alone, so its cell list
+names ota2, int2_network and int2_array beside the drawn int2.
+
+Before the shields of INT2's middle channel reached vss (13.2), every
+whole-modulator operating point failed on a singular matrix at the
+floating net, and the model bench failed on the comparator defined twice;
+both were found in single runs before CI.
+
+The CPU seconds of a whole-modulator cycle were measured on paired
+288-cycle dc runs at tt, fast, +0.3 FS (README, Section 5): INT2 alone
+adds 4.4 % and the comparator alone 6.4 % to the same modulator with
+their schematics, and both together 14.9 %, within the 10 % a leaf that
+the architecture allows for each but not for the pair, because the
+extracted comparator stands for the detector's two level comparators as
+well. Against the first INT1 drawing with both schematics, the revision
+costs 9.5 % more with two runs at a time and 16.7 % more with eight. The
+CI run took 54.1 minutes and 337.8 CPU minutes on the machine that had
+run revision 73310fd in 32.9 minutes and 232.3 CPU minutes that morning;
+the old revision's dc runs themselves took about 38 % longer in the
+afternoon, so most of the difference is the machine's. Shorter trunks in
+the comparator and shorter summing-node and output routes in INT2 are the
+next things that would cut both the delay and the cost.

@@ -100,6 +100,13 @@ def test_folder_and_place_agree():
     assert datasheet.parse_folder("notes", corners) is None
 
 
+def test_place_of_a_statistic():
+    assert datasheet.parse_where("ss speed=1, 3sigma of 12 samples") == \
+        ("ss", {"speed": 1.0, "3sigma": 12.0})
+    with pytest.raises(datasheet.DatasheetError, match="is not a number"):
+        datasheet.parse_where("ss speed=fast, 3sigma of 12 samples")
+
+
 # -----------------------------------------------------------------------------
 # Offset and gain error
 # -----------------------------------------------------------------------------

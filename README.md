@@ -33,14 +33,18 @@ the output rate. A sinc4 CIC decimates by 8 in 14-bit registers and a
 
 The whole modulator runs on transistors at every corner, with an overload
 detector that resets both integrators for one cycle when |y2| passes about
-1.1 V. The first integrator (INT1) is drawn: zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, an LVS match, and the extracted INT1
-(Magic's netlist with its parallel fingers and MIM units merged) is what
-every bench simulates, alone in the int1 bench and inside the whole modulator
-in the dc, overload, start-up, agreement and model benches. The other blocks
-are schematics with junction areas and estimated wire loads. The Python loop
-model (`model/`) takes its block figures from simulations that its own bench
-makes at each corner and speed, and gives the SNDR row.
+1.1 V. Three blocks are drawn: the first integrator (INT1), the second
+integrator (INT2) and the comparator. Each has zero DRC errors in the kit's
+KLayout deck and in Magic's full rules and an LVS match, and its own
+configuration judges its own rows on the extracted block alone (section 6).
+Magic's netlist of each, with parallel fingers and units merged, is what
+every whole-modulator bench simulates (the dc, overload, start-up,
+agreement and model benches). The clock generator, bias bank and overload
+detector are schematics with junction areas and estimated wire loads, and
+the top level keeps its estimated wire loads between blocks. The Python
+loop model (`model/`) takes its block figures from simulations that its own
+bench makes at each corner and speed, reads the loop capacitors from the
+same netlists, and gives the SNDR row.
 
 The decimation filter (`rtl/`) is built and matches its bit-true
 reference (`model/decimator.py`) word for word on the model's bitstreams,
@@ -48,9 +52,10 @@ after every reset, and on the transistors' DOUT in every dc run, and the
 stock OpenROAD flow routes it on sky130hd with no violation and positive
 slack at the slow and fast libraries.
 
-`signoff run` ends SIGNOFF PASS for the drawn INT1 (int1 configuration) and
-for the whole modulator with its decimation filter (jasrez configuration):
-every row of the specification and of the project's own is met (section 2).
+`signoff run` ends SIGNOFF PASS for each drawn block (int1, int2 and
+comparator configurations) and for the whole modulator with its
+decimation filter (jasrez configuration): every row of the specification
+and of the project's own is met (section 2).
 Only SIGNOFF PASS is signed off. `signoff/pending`, which `make test`
 prints, lists what stays open: the stretch SNDR row, which a second-order
 one-bit loop cannot reach; CI's cost, over what a 2-core machine can give it
@@ -64,31 +69,32 @@ bits against a small y2 at ss, fast (section 2). The datasheet is
 The table below gives the worst figure of each row of the specification over
 the corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 85 C) from the
 `signoff run` of each configuration in `.ci/run` on a clean clone of this
-revision. The Netlist column says what was simulated: "extracted INT1" is
-the extracted INT1 among the other blocks' schematics, which signoff's own
-table reports as met on the schematic because those blocks have no layout,
-and "extracted INT1 alone" is the int1 bench. The Margin column is
-(limit - worst) / limit, with the sign that makes a met row positive.
+revision. The Netlist column says what was simulated: "three drawn" is the
+extracted INT1, INT2 and comparator among the other blocks' schematics,
+which signoff's own table reports as met on the schematic because those
+blocks have no layout, and "extracted INT1 alone" is the int1 bench. The
+Margin column is (limit - worst) / limit, with the sign that makes a met
+row positive.
 
 | Row | Limit | Worst | Where | Netlist | Margin | Status |
 |---|---|---|---|---|---|---|
-| dc_typical | 0.02 FS | 0.0125 FS | tt fast, 5 mismatch samples | extracted INT1 | 38 % | met |
-| dc_corners | 0.02 FS | 0.0125 FS | tt slow, vin -0.3 | extracted INT1 | 38 % | met |
-| int1_swing | 0.6 V | 0.316 V | tt slow, vin -0.3 | extracted INT1 | 47 % | met |
-| int2_swing | 0.6 V | 0.379 V | ss fast, vin +0.3 | extracted INT1 | 37 % | met |
-| overload_recovery | 20 cycles | 3 cycles | ff fast, vin +1.2 | extracted INT1 | 85 % | met |
-| startup | 50 cycles | 3 cycles | ss slow | extracted INT1 | 94 % | met |
-| settle_fast | 40 ns | 32.5 ns | ss fast, -40 C | extracted INT1 alone | 19 % | met |
-| settle_slow | 160 ns | 97.3 ns | ss slow, 85 C | extracted INT1 alone | 39 % | met |
+| dc_typical | 0.02 FS | 0.0125 FS | tt fast, vin -0.3, mismatch samples 3 and 4 | three drawn | 38 % | met |
+| dc_corners | 0.02 FS | 0.0047 FS | every corner and speed | three drawn | 77 % | met |
+| int1_swing | 0.6 V | 0.329 V | tt slow, vin -0.3 | three drawn | 45 % | met |
+| int2_swing | 0.6 V | 0.403 V | ss fast, vin +0.3 | three drawn | 33 % | met |
+| overload_recovery | 20 cycles | 2 cycles | ss fast, vin +1.2 | three drawn | 90 % | met |
+| startup | 50 cycles | 3 cycles | ss slow | three drawn | 94 % | met |
+| settle_fast | 40 ns | 33.2 ns | ss fast, -40 C | extracted INT1 alone | 17 % | met |
+| settle_slow | 160 ns | 101.3 ns | ss slow, 85 C | extracted INT1 alone | 37 % | met |
 | ota1_pm_dm | 60 deg | 78.7 deg | ff slow, -40 C | schematic | 31 % | met |
 | ota1_pm_cm | 50 deg | 94.7 deg | ss slow, 85 C | schematic | 89 % | met |
-| ota2_pm_dm | 60 deg | 66.0 deg | ff slow, -40 C | schematic | 10 % | met |
-| ota2_pm_cm | 50 deg | 87.9 deg | tt fast, 85 C | schematic | 76 % | met |
-| power_fast | 1.8 mW | 1.39 mW | tt fast | extracted INT1 | 23 % | met |
-| power_slow | 0.55 mW | 0.353 mW | tt slow | extracted INT1 | 36 % | met |
-| sndr | 58 dB | 58.21 dB | ff slow (58.21 to 58.43 dB over six runs) | model, extracted INT1 | 0.4 % | met |
-| agreement | 10 % | 1.42 % | tt fast | model against extracted INT1 | 86 % | met |
-| sndr_stretch | 64 dB | 58.30 dB | tt fast | model, extracted INT1 | -8.9 % | stretch, missed |
+| ota2_pm_dm | 60 deg | 62.3 deg | ff slow, -40 C | schematic | 4 % | met |
+| ota2_pm_cm | 50 deg | 87.3 deg | tt fast, 85 C | schematic | 75 % | met |
+| power_fast | 1.8 mW | 1.51 mW | tt fast | three drawn | 16 % | met |
+| power_slow | 0.55 mW | 0.384 mW | tt slow | three drawn | 30 % | met |
+| sndr | 58 dB | 58.18 dB | ff fast (58.18 to 58.49 dB over six runs) | model, three drawn | 0.3 % | met |
+| agreement | 10 % | 3.22 % | ff slow | model against three drawn | 68 % | met |
+| sndr_stretch | 64 dB | 58.39 dB | tt slow | model, three drawn | -8.8 % | stretch, missed |
 | decimator_words | 0 words | 0 of 66432 | 16 model records and 5 full-scale records | RTL in Icarus | | met |
 | decimator_reset | 0 edges | 0 of 2143138 | every record, 24 releases | RTL in Icarus | | met |
 | flow_violations | 0 | 0 | routed | sky130hd cells | | met |
@@ -99,32 +105,37 @@ The rows of the project's own, in the same runs:
 
 | Row | Limit | Worst | Netlist | Status |
 |---|---|---|---|---|
-| settle_fast_margin | 36 ns | 32.5 ns | extracted INT1 alone | met |
-| settle_slow_margin | 144 ns | 97.3 ns | extracted INT1 alone | met |
-| dc_resets, detector_quiet | 0 resets | 0 | extracted INT1 | met |
-| detector_threshold_low, _high | 1.02 to 1.15 V | 1.065 to 1.136 V | schematic | met |
-| bit_margin | 10 ns | 46.2 ns | schematic | met |
-| agreement_residual | 0.25 mV | 0.216 mV (0.151 to 0.216) | model against extracted INT1 | met |
-| int1_inband_error | 70 dB | 73.4 dB (ss fast; 73.4 to 97.2 dB over six runs) | extracted INT1 | met |
-| decimator_sndr_loss | 0.5 dB | 0.007 dB (58.18 against 58.19 dB) | RTL in Icarus, 16 model records | met |
+| settle_fast_margin | 36 ns | 33.2 ns | extracted INT1 alone | met |
+| settle_slow_margin | 144 ns | 101.3 ns | extracted INT1 alone | met |
+| int2_settle_fast | 40 ns | 39.3 ns (ss, 85 C) | extracted INT2 alone | met |
+| int2_settle_slow | 160 ns | 110.5 ns (ss, 85 C) | extracted INT2 alone | met |
+| comparator_offset | 30 mV | 15.5 mV (ss; 14.7 to 15.5 mV) | extracted comparator alone, 12 samples a corner | met |
+| int1_dc_gain | 0.998 to 1.002 | 0.99987 | model reader, extracted INT1 | met |
+| int1_dac_coupling | -1 to 1 fF | 0.069 fF | model reader, extracted INT1 | met |
+| dc_resets, detector_quiet | 0 resets | 0 | three drawn | met |
+| detector_threshold_low, _high | 1.02 to 1.15 V | 1.060 to 1.131 V | detector schematic with the extracted comparator | met |
+| bit_margin | 10 ns | 44.4 ns | clock generator schematic, extracted comparator | met |
+| agreement_residual | 0.25 mV | 0.149 mV (0.108 to 0.149) | model against three drawn | met |
+| int1_inband_error | 70 dB | 71.7 dB (ss fast; 71.7 to 93.0 dB over six runs) | three drawn | met |
+| decimator_sndr_loss | 0.5 dB | 0.005 dB (58.41 against 58.42 dB) | RTL in Icarus, 16 model records | met |
 | decimator_fill | 0 releases | 0 (first word 196 periods after each release) | RTL in Icarus | met |
 | decimator_full_scale | 4 LSB | 0 LSB | RTL in Icarus | met |
-| cosim_mismatches (and _high_input, _samples) | 0 words | 0 in 24 runs | RTL beside the extracted INT1, every dc run | met |
-| cosim_words (and _high_input, _samples) | 5 words | 6 in every run | RTL beside the extracted INT1, every dc run | met |
+| cosim_mismatches (and _high_input, _samples) | 0 words | 0 in 24 runs | RTL beside the three drawn, every dc run | met |
+| cosim_words (and _high_input, _samples) | 5 words | 6 in every run | RTL beside the three drawn, every dc run | met |
 
-The extracted DAC bottom plates couple 8.15 fF more into the crossed
-summing nodes than into the direct ones, so y1 carries f v = 0.38 mV of
-the bit that the DAC holds at the end of phi1, where INT2 samples it. The
-model reads that wiring from the extraction and carries the term, and the
-agreement residual takes its change from cycle to cycle; without it the
-residual read 0.42 to 0.55 mV (design notes 9.5 and 9.6). The same
-extraction adds wiring between each loop capacitor's plates, which the
-model reads; it leaves a DC gain of 1.013 (design notes 9.4), tabled per
-mismatch sample in the datasheet with the untrimmed offset.
+The extracted INT1's DAC bottom plates now couple 0.069 fF more into the
+crossed summing nodes than into the direct ones, against 8.15 fF in the
+first drawing, and its DC gain reads 0.99987 against 1.013 (design notes
+13.1). The model reads both from the extraction and carries the
+feedthrough term, so y1 carries f v = 3.3 uV of the bit that the DAC
+holds at the end of phi1. The detector's two level comparators are
+instances of the comparator cell, and ngspice keeps the first definition
+of a subcircuit, which in every run's cell file is the extraction, so
+they run as the extracted comparator too (design notes 13.4).
 
 The sndr row is judged on the SNDR of the noise power averaged over 16 fixed
 start states, because one record is a chaotic draw, with the comparator
-offset (|mean| + 3 sigma of twelve seeded mismatch samples, 8.5 to 8.8 mV)
+offset (|mean| + 3 sigma of twelve seeded mismatch samples of the extracted comparator, 15.0 to 15.5 mV)
 at both signs and the worse one judged. The model's noise is an estimate
 from `.noise` of the OTAs and kT/C of the sampling capacitors, drawn as
 seeded white noise; ngspice devices are silent in transient.
@@ -134,8 +145,9 @@ output register narrowed to 13 bits (decimator_words, 204 words differ,
 all in the full-scale records), OTA1 fold
 cascodes entered at L = 7 um (ota1_pm_dm), Cg entered as two units a side
 in the INT1 array table, so that it is drawn and extracted twice as large
-(sndr, 54.8 to 55.0 dB at every corner and speed), and missing bottom-plate
-vias on the lower rows of the INT1 capacitor array (LVS).
+(sndr, 55.15 to 55.23 dB at every corner and speed), and the bottom-plate
+via left out on the lower row of each bottom-plate channel of the INT1
+array (LVS). None is aimed at INT2 or the comparator.
 
 ### Transistor sine records
 
@@ -236,7 +248,7 @@ SIGNOFF PASS means signed off.
 | `make bench B=dc SPEED=slow CORNER=ss` | one bench through `signoff sim` (VIN= for dc and overload) |
 | `make test` | prints `signoff/pending`, then pytest and `signoff run` |
 | `make build/rtl/jasrez_decimator.so` | the decimation filter's Verilator model, which the dc bench loads through d_cosim; `make test` and `make bench` build it when an RTL file changes |
-| `make layout` | INT1 GDS from layout/int1.py, extraction through `signoff extract`, the merged netlist, the layout picture |
+| `make layout` | the GDS of each drawn block (INT1, INT2, comparator) from its script in `layout/`, extraction through `signoff extract`, the merged netlist, the layout pictures |
 | `make merge-check` | operating points and the int1 step of the merged netlist against Magic's |
 | `make drive` | clock, bit, reset and bias drive figures that the int1 bench's sources stand for |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
@@ -252,74 +264,106 @@ SIGNOFF PASS means signed off.
 Each run of a bench is one ngspice thread. The whole-modulator benches use
 the KLU solver, a 2.5 ns maximum step at fast speed and 5 ns at slow speed,
 and a 32-cycle lead-in that their post scripts check against the start-up
-row's criteria. The table below gives the CPU seconds a cycle of each
-whole-modulator bench on one machine (eight 2 GHz cores): the mean over the
-runs of the sign-off run in CI with the extracted INT1, eight runs at a
-time, and single 40-cycle runs at tt of the same benches (the start-up
-bench with its supply ramp before them) with the extracted INT1 and with
-the INT1 schematic, seven runs at a time. A run's time is its wall-clock
-time with no more runs than cores.
+row's criteria. A drawn block must cost its schematic's CPU time a cycle
+within 10 % (architecture, Section 8). The table below gives the CPU
+seconds of one 288-cycle dc run at tt, fast, +0.3 FS, outside CI on the
+eight-core AMD EPYC machine, with the drawn blocks listed or left
+schematic in a copy of the jasrez configuration, the runs of each line
+side by side and nothing else running.
 
-| Bench | Speed | Extracted INT1, CI | Extracted INT1, 40 cycles | INT1 schematic, 40 cycles |
-|---|---|---|---|---|
-| dc | fast | 3.13 s | 2.81 s | 2.82 s |
-| dc | slow | 3.57 s | 3.34 s | 3.69 s |
-| agreement | fast | 3.17 s | 3.49 s | 3.00 s |
-| agreement | slow | 3.44 s | 3.81 s | 3.24 s |
-| overload | fast | 2.78 s | 2.30 s | 2.86 s |
-| start-up | fast | 2.30 s | 1.70 s | 1.68 s |
-| start-up | slow | 3.29 s | 2.89 s | 2.60 s |
+| Whole modulator | Runs at a time | CPU s | Against the line above it |
+|---|---|---|---|
+| extracted INT1, INT2 and comparator schematic (new sizes) | 4 | 281.0 | |
+| extracted INT1 and INT2 | 4 | 293.5 | +4.4 % |
+| extracted INT1 and comparator | 4 | 299.0 | +6.4 % against the first line |
+| extracted INT1, INT2 and comparator | 4 | 322.8 | +14.9 % against the first line |
+| revision d1fdfa7 (first INT1 drawing, INT2 and comparator schematic) | 2 | 219.9 | |
+| this revision, three drawn | 2 | 240.9 | +9.5 % |
+| revision d1fdfa7, four copies | 8 | 404.6 (mean) | |
+| this revision, three drawn, four copies | 8 | 472.1 (mean) | +16.7 % |
 
-The dc bench also runs the decimation filter's RTL beside the transistors,
-as a Verilator model that make builds once a checkout in about 8 CPU
-seconds. Four pairs of 288-cycle dc runs at tt, fast, +0.3 FS with the
-merged extracted INT1, outside CI on the eight-core AMD EPYC machine,
-read 0.698 CPU s a cycle with the filter and 0.701 s without it, within
-the machine's scatter (design notes 12.7).
+Each drawn leaf alone stays within 10 % of its schematic (INT2 4.4 %,
+the comparator 6.4 %), but the two together cost 15 % more than their
+schematics, the extracted comparator standing for the detector's two
+level comparators as well (design notes 13.4), and the runs slow further
+with eight at a time. Magic extracts INT1 as 299 MOSFET fingers and 918
+MIM units, INT2 as 185 fingers and 50 units and the comparator as 72
+fingers (22 of them dummies); merged (`layout/merge_fingers.py`), they
+have 102, 94 and 38 MOSFETs.
 
-Magic extracts the drawn INT1 as 299 MOSFET fingers and 918 MIM units
-against 125 MOSFETs in the schematic. Merged (`layout/merge_fingers.py`),
-it has 102 MOSFETs and 15 capacitor instances, with the same operating
-point and settling (`make merge-check`). On the machine of the earlier CI
-runs a 40-cycle dc run at tt, fast took 53.2 CPU s with Magic's netlist,
-33.8 s merged and 31.3 s with the INT1 schematic (design notes 9.1).
+The last whole CI (`.ci/run` from a clean clone of revision 18f7c44 with
+an empty HOME, on the eight-core AMD EPYC machine) took 54.1 minutes of
+wall-clock time and 337.8 CPU minutes (user plus system, as `.ci/run`
+prints at its end), exit 0, with SIGNOFF PASS for all four
+configurations. The same machine ran the CI of revision 73310fd in the
+morning of the same day in 32.9 minutes and 232.3 CPU minutes; in the
+afternoon the runs of d1fdfa7 above took 1.41 CPU s a cycle with eight at
+a time, where that CI's dc runs had taken 1.02 s, so the machine itself
+had slowed by about 38 %. The seconds a cycle of each whole-modulator
+bench in CI (`tools/run_cost.py` on the run's folders, eight runs at a
+time) were:
 
-The last whole CI (`.ci/run` from a clean clone of revision 73310fd with
-an empty HOME, on an eight-core AMD EPYC machine with nothing else
-running) took 32.9 minutes of wall-clock time and 232.3 CPU minutes (user
-plus system, as `.ci/run` prints at its end), exit 0, with SIGNOFF PASS
-for both configurations. The decimation filter adds about 7.8 CPU minutes
-of it: the flow 7.0 (421 CPU s on one thread, as the flow bench prints in
-that run), and, timed alone on the same machine, the decimator bench and
-its planted fault about 19 CPU s each and the Verilator model of the dc
-bench about 9 CPU s. Whole-modulator cycles did not grow, and the dc
-bench's CPU time a cycle is unchanged within the machine's scatter. The revision before the filter, b993705, took 31.6 minutes and
-236.6 CPU minutes on the same machine. Per-bench times were not summed.
-On the machine of the table above, the
-whole CI of revision 5dcb983 took 88.1 minutes and 676 CPU minutes and
-ended SIGNOFF PASS for both configurations, before the decimation filter's
-rows were in the lock. There the dc bench
-took 373 CPU minutes (24 runs of 288 cycles, summed run times), the
-agreement bench 95, the overload and start-up benches 69, the int1 bench 34
-in both configurations, the model bench 19, and the remaining benches,
-faults and layout checks the rest. Both are over the 200 CPU minutes that
-a 2-core machine can give CI in its 120 minutes, so `ci_cost` stays in
-`signoff/pending`. On that machine each whole-modulator bench took 2.8 to
-3.5 times the CPU time a cycle that it took in an earlier CI run on
-another machine, where the whole CI took 217.6 CPU minutes (design notes
-9.3).
+| Bench | Speed | Revision 73310fd, morning | Revision 18f7c44, afternoon |
+|---|---|---|---|
+| dc | fast | 1.02 s | 1.81 s |
+| dc | slow | 1.39 s | 1.91 s |
+| agreement | fast | 0.92 s | 1.49 s |
+| agreement | slow | 1.06 s | 1.77 s |
+| overload | fast | 0.79 s | 1.42 s |
+| start-up | fast | 0.68 s | 0.94 s |
+| start-up | slow | 0.95 s | 1.32 s |
 
-## 6. Files
+The int2 and comparator configurations add about 3 minutes of wall-clock
+time. Whole-modulator cycles did not grow. Scaled by the machine's
+slowdown, the morning's CI would have taken about 320 CPU minutes in the
+afternoon, so this revision costs about 6 % more in all. On the slower
+2 GHz machine of earlier runs, where revision 5dcb983 took 88.1 minutes
+and 676 CPU minutes, that gives an estimate of 93 minutes or more (not a
+run there), at the edge of the 100 minutes that the architecture allows,
+and the CPU time is well over the 200 CPU minutes that a 2-core machine
+can give CI in its 120 minutes, so `ci_cost` stays in `signoff/pending`
+(design notes 13.5).
+
+## 6. Drawn blocks
+
+Each drawn block has a short gdstk script in `layout/` that places its own
+devices for the matching it needs and draws its own wires, with the device,
+via, tap and floorplan helpers of `layout/draw.py`. Magic extracts it, and
+`layout/merge_fingers.py` merges the fingers and units that share every
+net, so that a drawn block costs about what its schematic does a cycle.
+The table below gives the matching of each block and the rows that its own
+configuration judges on the extracted block alone (CI run, extracted
+layout).
+
+| Block | Matching | Own rows, worst | Merged netlist |
+|---|---|---|---|
+| INT1 | OTA1 and a common-centroid array of 2.75 um MIM units with dummies; every unit's stubs cross the same tracks, and grounded shields keep the bottom-plate tracks from the summing-node tracks | settle_fast 33.2 ns, settle_slow 101.3 ns (ss, 85 C) | 102 MOSFETs, 15 MIM groups |
+| INT2 | OTA2 with its pairs interdigitated, switches at the array end of their rows, Ci2, Cs2 and Cd2 as 4, 4 and 1 units of 7.76 um in common centroid with a ring of dummies on vss | int2_settle_fast 39.3 ns, int2_settle_slow 110.5 ns (ss, 85 C) | 94 MOSFETs, 13 MIM groups |
+| Comparator | input pair and both cross-coupled pairs cross-quadded over mirrored rows with dummies, the regenerating nodes on mirrored trunks, latch and buffers above | comparator_offset, \|mean\| + 3 sigma over 12 samples: 15.5 mV (ss) | 38 MOSFETs |
+
+![INT1](doc/int1_layout.png)
+![INT2](doc/int2_layout.png)
+![Comparator](doc/comparator_layout.png)
+
+The model's netlist reader follows the instances that the top level places
+and reads each loop capacitor by its instance path, so the flat extractions
+give the same plates as the schematics. On the extraction INT1's DC gain
+Cs1/(Cd1 + Cg) reads 0.99988 and the crossed-minus-direct wiring from its
+DAC plates into its summing nodes 0.069 fF (rows int1_dc_gain and
+int1_dac_coupling); INT2 reads c = 0.9941 and d = 0.2485 against 1 and
+0.25, the wiring of its reset switches on Ci2.
+
+## 7. Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 capacitor array, comparator, detector, clockgen, bias and the top level jasrez |
-| `layout/` | the INT1 capacitor table, its schematic generator, the gdstk layout script, the merge of the extracted netlist and its check, and the picture script |
+| `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 and INT2 capacitor arrays, comparator, detector, clockgen, bias and the top level jasrez |
+| `layout/` | one gdstk script a drawn block and the device, via, tap and floorplan helpers that they share, the capacitor tables and their schematic generators, the merge of an extracted netlist and its check, and the picture script |
 | `benches/` | one ngspice deck a bench, the pin drive, the post script `measure.py`, and the decimation filter's testbench and its driver |
 | `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement and sine post scripts, the integrator residuals, the loop fitted to a record and the start-state study |
 | `rtl/` | the decimation filter, one SystemVerilog module a file, and its generated taps |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
-| `signoff/` | the jasrez and int1 configurations, the locked limits and the pending list |
+| `signoff/` | the jasrez configuration, one configuration a drawn block (int1, int2, comparator) with the corners they share, the locked limits and the pending list |
 | `tests/` | pytest tests of the post scripts, the model and the datasheet script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | the gm/ID table generator and reader, and the half-band tap generator |
-| `doc/` | datasheet and its generator, design review, design notes, plots and the INT1 layout picture |
+| `tools/` | the gm/ID table generator and reader, the half-band tap generator, and the seconds a cycle of a sign-off run's whole-modulator benches |
+| `doc/` | datasheet and its generator, design review, design notes, plots and the pictures of the drawn blocks |
