@@ -1070,7 +1070,7 @@ widening one switch alone left it at 6.6 ns. The top-plate switches are now
 OTA2 current by a third (about 187 uA in all, over the 150 uA that the
 architecture budgets; power_fast stays inside its limit). The output
 compensation capacitors went from 50 fF to 20 fF a side: 25 fF read
-40.1 ns on the extraction, and ota2_pm_dm keeps 61.2 to 62.3 degrees at
+40.1 ns on the extraction, and ota2_pm_dm keeps 62.3 degrees (CI run) at
 ff, slow, -40 C against 60.
 
 The attempts at ss, fast, 85 C:
