@@ -1,8 +1,6 @@
-#!/usr/bin/env python3
 # =============================================================================
 # draw.py
-# Device, via, tap and guard-ring helpers that every block's layout script
-# shares; each script places its own devices and draws its own wires
+# Device, via, tap and floorplan helpers that the block scripts share
 # =============================================================================
 
 import math
@@ -223,31 +221,6 @@ def taps(cell, y, kind, start, stop):
         square(cell, "mcon", start + 0.2 + 0.5 * k, centre, 0.17)
     box(cell, "li", start + 0.03, centre - 0.165, stop - 0.03, centre + 0.165)
     return centre
-
-
-
-
-def guard_ring(cell, kind, x0, y0, x1, y1, width=0.41):
-    """A closed substrate (kind "n" devices inside) or well (kind "p") tap
-    ring on li and met1, its inner edge on the box given; returns the met1
-    ring's centre line as (x0, y0, x1, y1)."""
-    implant = "psdm" if kind == "n" else "nsdm"
-    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
-    for a, b, c, d in ((outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
-                       (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)):
-        box(cell, "tap", a, b, c, d)
-        box(cell, implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-        box(cell, "li", a + 0.03, b + 0.03, c - 0.03, d - 0.03)
-        box(cell, "met1", a, b, c, d)
-        horizontal = c - a > d - b
-        run = (c - a) if horizontal else (d - b)
-        for k in range(int((run - 0.4) / 0.5) + 1):
-            x = a + 0.2 + 0.5 * k if horizontal else (a + c) / 2
-            y = (b + d) / 2 if horizontal else b + 0.2 + 0.5 * k
-            square(cell, "licon", x, y, 0.17)
-            square(cell, "mcon", x, y, 0.17)
-    half = width / 2
-    return (x0 - half, y0 - half, x1 + half, y1 + half)
 
 
 # -----------------------------------------------------------------------------
