@@ -255,6 +255,7 @@ def coefficients(capacitors):
     result["g"] = result["Cg"] / result["Ci1"]
     result["c"] = result["Cs2"] / result["Ci2"]
     result["d"] = result["Cd2"] / result["Ci2"]
+    result["int1_dc_gain"] = result["b"] / (result["a"] + result["g"])
     result["detector_threshold_v"] = result["Cb"] / result["Ca"] * REFERENCE_V
     # y1 at the end of phi1 carries f v of the bit that the DAC plates hold:
     # the summing nodes stay put, so Ci1 takes the charge that the plates'
@@ -300,10 +301,11 @@ def parse_capacitors(text, source="netlist", fill=False):
     reader; a later, different one that would give another plate value fails.
     """
     found = definitions(text)
-    project = subcircuits(read_text(CELLS))
     bodies = {name: choices[0] for name, choices in found.items()}
-    bodies |= {name: body for name, body in project.items()
-               if name not in bodies and (fill or name == TOP)}
+    if fill or TOP not in bodies:
+        project = subcircuits(read_text(CELLS))
+        bodies |= {name: body for name, body in project.items()
+                   if name not in bodies and (fill or name == TOP)}
     capacitors = plate_values(bodies, source)
     for name, choices in found.items():
         for other in choices[1:]:
@@ -341,7 +343,7 @@ def main(argv=None):
     print(f"Cf1  = {capacitors['Cf1'] * 1e15:.3f} fF")
     for name in ("a", "b", "g", "c", "d", "f"):
         print(f"{name:<4} = {capacitors[name]:.6f}")
-    print(f"gain = {capacitors['b'] / (capacitors['a'] + capacitors['g']):.6f}")
+    print(f"gain = {capacitors['int1_dc_gain']:.6f}")
     return 0
 
 

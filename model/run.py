@@ -140,7 +140,7 @@ def report(figures, params, capacitors, ideal):
     lines += [f"{name} = {capacitors[name]:.6g}" for name in COEFFICIENTS]
     # INT1's DC gain and the DAC plates' crossed-minus-direct wiring into its
     # summing nodes, as the extraction carries them
-    lines += [f"int1_dc_gain = {capacitors['b'] / (capacitors['a'] + capacitors['g']):.6f}",
+    lines += [f"int1_dc_gain = {capacitors['int1_dc_gain']:.6f}",
               f"dac_coupling_ff = {capacitors['Cf1'] * 1e15:.4f}"]
     return "\n".join(lines)
 
