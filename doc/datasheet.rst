@@ -1017,16 +1017,19 @@ stands.
 +-------------------+----------------------------------------------------+--------------------------------+
 | Item              | Reason                                             | In these runs                  |
 +===================+====================================================+================================+
-| ci_cost           | .ci/run on a clean clone of revision 73310fd took  | a project item, not a sign-off |
-|                   | 32.9 min and 232.3 CPU min (user plus system) on   | row                            |
-|                   | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
-|                   | that a 2-core machine gives CI in 120 min;         |                                |
-|                   | revision 5dcb983 took 88.1 min and 676 CPU min on  |                                |
-|                   | a slower 8-core 2 GHz machine, where each          |                                |
-|                   | whole-modulator bench took 2.8 to 3.5 times the    |                                |
-|                   | CPU seconds a cycle (dc, fast: 3.13 against 1.06   |                                |
-|                   | s) and the dc bench's 24 runs of 288 cycles were   |                                |
-|                   | 373 of the 676 minutes (design notes 9.3)          |                                |
+| ci_cost           | .ci/run on a clean clone of revision 18f7c44 took  | a project item, not a sign-off |
+|                   | 54.1 min and 337.8 CPU min (user plus system) on   | row                            |
+|                   | an 8-core AMD EPYC machine that ran the same runs  |                                |
+|                   | about 38 % slower than in the morning, when        |                                |
+|                   | revision 73310fd took 32.9 min and 232.3 CPU min;  |                                |
+|                   | both are over the 200 CPU min that a 2-core        |                                |
+|                   | machine gives CI in 120 min. The three drawn       |                                |
+|                   | leaves cost 9.5 to 16.7 % more a whole-modulator   |                                |
+|                   | cycle than the first INT1 drawing with the INT2    |                                |
+|                   | and comparator schematics, INT2 4.4 % and the      |                                |
+|                   | comparator 6.4 % alone; revision 5dcb983 took 88.1 |                                |
+|                   | min and 676 CPU min on a slower 8-core 2 GHz       |                                |
+|                   | machine (README, Section 5; design notes 13.5)     |                                |
 +-------------------+----------------------------------------------------+--------------------------------+
 | ci_trap_decisions | CI's whole-modulator benches integrate with the    | a project item, not a sign-off |
 |                   | trapezoidal rule, under which the simulator        | row                            |
@@ -1038,9 +1041,28 @@ stands.
 |                   | transistors (design notes 11.2)                    |                                |
 +-------------------+----------------------------------------------------+--------------------------------+
 | sndr_stretch      | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
-|                   | reads 58.30 to 58.39 dB at tt against 64 dB (CI    | row                            |
-|                   | run of 73310fd, model with the extracted INT1);    |                                |
-|                   | the ideal second-order one-bit loop at an          |                                |
-|                   | oversampling ratio of 32 reads 58.5 dB, so the row |                                |
-|                   | needs a higher order or more levels                |                                |
+|                   | reads 58.39 to 58.44 dB at tt against 64 dB (CI    | row                            |
+|                   | run of 18f7c44, model with the extracted INT1,     |                                |
+|                   | INT2 and comparator); the ideal second-order       |                                |
+|                   | one-bit loop at an oversampling ratio of 32 reads  |                                |
+|                   | 58.5 dB, so the row needs a higher order or more   |                                |
+|                   | levels                                             |                                |
++-------------------+----------------------------------------------------+--------------------------------+
+| clockgen_layout   | not drawn yet: the clock generator is simulated as | a project item, not a sign-off |
+|                   | its schematic with estimated wire loads in every   | row                            |
+|                   | whole-modulator bench (architecture, Section 11)   |                                |
++-------------------+----------------------------------------------------+--------------------------------+
+| bias_layout       | not drawn yet: the bias bank is simulated as its   | a project item, not a sign-off |
+|                   | schematic with estimated wire loads in every       | row                            |
+|                   | whole-modulator bench (architecture, Section 11)   |                                |
++-------------------+----------------------------------------------------+--------------------------------+
+| detector_layout   | not drawn yet: the overload detector is simulated  | a project item, not a sign-off |
+|                   | as its schematic, with the extracted comparator as | row                            |
+|                   | its two level comparators (architecture, Section   |                                |
+|                   | 11)                                                |                                |
++-------------------+----------------------------------------------------+--------------------------------+
+| macro_layout      | not drawn yet: no placed macro, supply rings,      | a project item, not a sign-off |
+|                   | decoupling, edge pins or LEF, and no configuration | row                            |
+|                   | judging the extracted macro's start-up row         |                                |
+|                   | (architecture, Section 11)                         |                                |
 +-------------------+----------------------------------------------------+--------------------------------+

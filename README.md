@@ -61,8 +61,9 @@ prints, lists what stays open: the stretch SNDR row, which a second-order
 one-bit loop cannot reach; CI's cost, over what a 2-core machine can give it
 in CI's 120 minutes (section 5); and CI's whole-modulator benches, which
 integrate with the trapezoidal rule, under which the simulator decides some
-bits against a small y2 at ss, fast (section 2). The datasheet is
-`doc/datasheet.rst`.
+bits against a small y2 at ss, fast (section 2); and the layouts not yet
+drawn, of the clock generator, the bias bank, the overload detector and the
+macro. The datasheet is `doc/datasheet.rst`.
 
 ## 2. Results
 
