@@ -1177,7 +1177,11 @@ names ota2, int2_network and int2_array beside the drawn int2.
 Before the shields of INT2's middle channel reached vss (13.2), every
 whole-modulator operating point failed on a singular matrix at the
 floating net, and the model bench failed on the comparator defined twice;
-both were found in single runs before CI.
+both were found in single runs before CI. The first CI run of the change
+(revision 0732f59) stopped after 0.3 minutes with no drawn block built:
+make expands a rule's prerequisites when it reads the rule, and the list
+of drawn blocks was defined below the test rule, so the rule named none.
+The list now stands at the top of the Makefile.
 
 The CPU seconds of a whole-modulator cycle were measured on paired
 288-cycle dc runs at tt, fast, +0.3 FS (README, Section 5): INT2 alone
