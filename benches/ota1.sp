@@ -108,28 +108,62 @@ Rset   set    ctrl   {huge}
 *------------------------------------------------------------------------------
 * Differential loop, broken at the OTA inputs
 *------------------------------------------------------------------------------
-* The test voltage sits between summing node and gate, where the gate side
-* has by far the higher impedance.
+* The gate side loads the summing node as much as the summing node loads the
+* output, so a voltage ratio alone misreads the loop. Each configuration has
+* a copy with a series voltage injected at the break and a copy with a current
+* injected into the gate side, and the return ratio combines the two. Each
+* copy's CMFB switches sit in the phase of its configuration.
+
+* Integrating
 XIa    iba    sink
-Xa     ipa ina opa ona vcm iba phi1 phi1b phi2 phi2b vdd 0 ota1
+Xa     ipa ina opa ona vcm iba 0 vdd vdd 0 vdd 0 ota1
 XRa    xa.ctrl xa.vbn opa ona vcm servo
 XNa    spa sna opa ona vcm vdd integrating
 vja1   ipa    spa    dc 0 ac 0.5
 vja2   ina    sna    dc 0 ac -0.5
 
+XIi    ibi    sink
+Xi     ipi ini opi oni vcm ibi 0 vdd vdd 0 vdd 0 ota1
+XRi    xi.ctrl xi.vbn opi oni vcm servo
+XNi    spi sni opi oni vcm vdd integrating
+vxi1   ipi    spi    dc 0
+vxi2   ini    sni    dc 0
+ixi1   0      ipi    dc 0 ac 0.5
+ixi2   0      ini    dc 0 ac -0.5
+
+* Holding
 XIb    ibb    sink
-Xb     ipb inb opb onb vcm ibb phi1 phi1b phi2 phi2b vdd 0 ota1
+Xb     ipb inb opb onb vcm ibb vdd 0 0 vdd vdd 0 ota1
 XRb    xb.ctrl xb.vbn opb onb vcm servo
 XNb    spb snb opb onb vcm vdd holding
 vjb1   ipb    spb    dc 0 ac 0.5
 vjb2   inb    snb    dc 0 ac -0.5
 
+XIj    ibj    sink
+Xj     ipj inj opj onj vcm ibj vdd 0 0 vdd vdd 0 ota1
+XRj    xj.ctrl xj.vbn opj onj vcm servo
+XNj    spj snj opj onj vcm vdd holding
+vxj1   ipj    spj    dc 0
+vxj2   inj    snj    dc 0
+ixj1   0      ipj    dc 0 ac 0.5
+ixj2   0      inj    dc 0 ac -0.5
+
+* Resetting
 XIm    ibm    sink
-Xm     ipm inm opm onm vcm ibm phi1 phi1b phi2 phi2b vdd 0 ota1
+Xm     ipm inm opm onm vcm ibm 0 vdd vdd 0 vdd 0 ota1
 XRm    xm.ctrl xm.vbn opm onm vcm servo
 XNm    spm snm opm onm vcm vdd resetting
 vjm1   ipm    spm    dc 0 ac 0.5
 vjm2   inm    snm    dc 0 ac -0.5
+
+XIn    ibn    sink
+Xn     ipn inn opn onn vcm ibn 0 vdd vdd 0 vdd 0 ota1
+XRn    xn.ctrl xn.vbn opn onn vcm servo
+XNn    spn snn opn onn vcm vdd resetting
+vxn1   ipn    spn    dc 0
+vxn2   inn    snn    dc 0
+ixn1   0      ipn    dc 0 ac 0.5
+ixn2   0      inn    dc 0 ac -0.5
 
 *------------------------------------------------------------------------------
 * Common-mode loop, broken at the CMFB control node
@@ -229,16 +263,27 @@ set num_threads=1
 * Operating point
 op
 let offset = 1000*(v(opg) - v(ong))
-* twelve copies share the supply
-let idd = -1e6*i(vsup)/12
+* fifteen copies share the supply
+let idd = -1e6*i(vsup)/15
 echo "offset_mv = $&offset"
 echo "idd_ua = $&idd"
 
 * Loop gains
 ac dec 40 100 10g
-let tda = -(v(spa) - v(sna))/(v(ipa) - v(ina))
-let tdb = -(v(spb) - v(snb))/(v(ipb) - v(inb))
-let tdr = -(v(spm) - v(snm))/(v(ipm) - v(inm))
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv the voltage ratio and
+* Ti the current into the summing node over the current into the gates
+let tva = -(v(spa) - v(sna))/(v(ipa) - v(ina))
+let tvb = -(v(spb) - v(snb))/(v(ipb) - v(inb))
+let tvr = -(v(spm) - v(snm))/(v(ipm) - v(inm))
+let iya = i(vxi1) - i(vxi2)
+let iyb = i(vxj1) - i(vxj2)
+let iyr = i(vxn1) - i(vxn2)
+let tia = iya/(1 - iya)
+let tib = iyb/(1 - iyb)
+let tir = iyr/(1 - iyr)
+let tda = (tva*tia - 1)/(tva + tia + 2)
+let tdb = (tvb*tib - 1)/(tvb + tib + 2)
+let tdr = (tvr*tir - 1)/(tvr + tir + 2)
 let tca = -((v(opc) + v(onc))/(2*v(xc.ctrl))) * (2*v(xd.ctrl)/(v(opd) + v(ond)))
 let tcb = -((v(ope) + v(one))/(2*v(xe.ctrl))) * (2*v(xf.ctrl)/(v(opf) + v(onf)))
 let tcr = -((v(opp) + v(onp))/(2*v(xp.ctrl))) * (2*v(xq.ctrl)/(v(opq) + v(onq)))
