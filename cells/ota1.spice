@@ -70,13 +70,14 @@ XMsn4  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=47    l=1    ad=1
 XMsn5  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=47    l=1    ad=13.63 as=13.63 pd=94.58 ps=94.58
 XMsn6  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=47    l=1    ad=13.63 as=13.63 pd=94.58 ps=94.58
 XMsn7  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=47    l=1    ad=13.63 as=13.63 pd=94.58 ps=94.58
-* 3 x 84u/0.7u: 0.1 V overdrive; fold pole above three times the phi1 crossover
-XMcp1  outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.7  ad=24.36 as=24.36 pd=168.58 ps=168.58
-XMcp2  outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.7  ad=24.36 as=24.36 pd=168.58 ps=168.58
-XMcp3  outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.7  ad=24.36 as=24.36 pd=168.58 ps=168.58
-XMcn1  outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.7  ad=24.36 as=24.36 pd=168.58 ps=168.58
-XMcn2  outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.7  ad=24.36 as=24.36 pd=168.58 ps=168.58
-XMcn3  outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.7  ad=24.36 as=24.36 pd=168.58 ps=168.58
+* 3 x 84u/0.5u: 0.1 V overdrive; the short channel puts the fold pole near
+* 1 GHz at ss, -40 C, five times the phi1 crossover
+XMcp1  outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.5  ad=24.36 as=24.36 pd=168.58 ps=168.58
+XMcp2  outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.5  ad=24.36 as=24.36 pd=168.58 ps=168.58
+XMcp3  outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.5  ad=24.36 as=24.36 pd=168.58 ps=168.58
+XMcn1  outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.5  ad=24.36 as=24.36 pd=168.58 ps=168.58
+XMcn2  outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.5  ad=24.36 as=24.36 pd=168.58 ps=168.58
+XMcn3  outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=84    l=0.5  ad=24.36 as=24.36 pd=168.58 ps=168.58
 * 48u/1u: 0.13 V overdrive at 110 uA
 XMkp   outp   vbnc   sinkp  vss  sky130_fd_pr__nfet_01v8     w=48    l=1    ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMkn   outn   vbnc   sinkn  vss  sky130_fd_pr__nfet_01v8     w=48    l=1    ad=13.92 as=13.92 pd=96.58 ps=96.58

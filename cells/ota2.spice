@@ -57,9 +57,10 @@ XMsp1  foldp  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=2
 XMsp2  foldp  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=29 as=29 pd=200.58 ps=200.58
 XMsn1  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=29 as=29 pd=200.58 ps=200.58
 XMsn2  foldn  ibias  vdd    vdd  sky130_fd_pr__pfet_01v8     w=100   l=1    ad=29 as=29 pd=200.58 ps=200.58
-* 50u/0.5u: 0.12 V overdrive at 40 uA
-XMcp   outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.5  ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMcn   outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.5  ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 50u/0.4u: the short channel keeps the fold pole (190 MHz) 2.4 times above
+* the phi1 crossover at ff, slow, -40 C
+XMcp   outp   vbpc   foldp  vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.4  ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMcn   outn   vbpc   foldn  vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.4  ad=14.5 as=14.5 pd=100.58 ps=100.58
 * 13.5u/1u: 0.15 V overdrive at 40 uA
 XMkp   outp   vbnc   sinkp  vss  sky130_fd_pr__nfet_01v8     w=13.5  l=1    ad=3.915 as=3.915 pd=27.58 ps=27.58
 XMkn   outn   vbnc   sinkn  vss  sky130_fd_pr__nfet_01v8     w=13.5  l=1    ad=3.915 as=3.915 pd=27.58 ps=27.58

@@ -65,11 +65,59 @@ common mode settles in about 10 cycles.
 2.6 Phase margin in the holding phase
 -------------------------------------
 
-A longer PMOS cascode (0.7 um) lowered the fold pole and cut the phi1 margin
-of OTA1 to 50 degrees at ss and -40 C. The phi1 configuration, with Ci1
-alone in feedback, is the lower margin, as the review predicted. The cascode
-went back to 0.5 um, and capacitors across the outputs set the phi1
-crossover.
+In phi1 each OTA has its integrating capacitor alone in feedback, a feedback
+factor near 0.8 and the highest crossover of its three configurations.
+Capacitors across the outputs set that crossover below the fold pole. The
+ota benches first broke the loop at the OTA inputs with a series voltage
+alone, on the assumption that the gates load the summing node far less
+than the summing node loads the output. OTA1's input pair (four 80/1 um lvt
+devices) does not, and the voltage ratio read 88.3 degrees in phi1 at ss,
+fast, -40 C where the return ratio is 58.65 degrees at 180 MHz. OTA2 read
+62.3 degrees (CI run of 18f7c44) against a return ratio of 59.64 degrees
+at ff, slow, -40 C. The benches now take the return ratio by Middlebrook's
+double injection, a copy with a series voltage and a copy with a current injected into the gate
+side, in the integrating, holding and reset configurations, each with its
+CMFB switches in the phase of its configuration.
+
+The phi1 crossover lay too near the fold pole, which the gate capacitance of
+OTA1's 84u/0.7u PMOS cascodes set. The attempts on OTA1 (phi1, ss, fast,
+-40 C, ota1 bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Margin
+     - Least DC gain
+   * - 160 fF across the outputs in place of 120 fF
+     - 61.2 deg
+     - not run
+   * - 200 fF across the outputs
+     - 63.5 deg
+     - not run
+   * - cascodes 60u/0.5u
+     - 66.7 deg
+     - 69.2 dB (ss, fast, 85 C)
+   * - cascodes 72u/0.6u
+     - 62.8 deg
+     - 69.3 dB
+   * - cascodes 56u/0.7u
+     - 61.2 deg
+     - 67.5 dB
+   * - cascodes 84u/0.5u
+     - 65.2 deg
+     - 70.2 dB
+
+The output capacitors lower every crossover, and INT1's step had 2.8 ns of
+room against the margin row, so they were left at 120 fF. A narrower
+cascode lost gain at either length, down to or under the 70 dB budget. The cascodes are now 84u/0.5u, the same
+width at a shorter length: the OTA's transconductance falls by 3 dB at
+1.02 GHz in place of 665 MHz (ss, fast, -40 C), and the extracted INT1
+settles in 33.3 ns at ss, fast, -40 C against 33.2 ns before. OTA2's
+50u/0.5u cascodes went to 0.4 um, for 63.3 degrees worst (ff, slow, -40 C).
+At 0.35, 0.42 and 0.45 um they gave 65.3, 62.5 and 61.4 degrees, with the
+extracted INT2 settling in 39.64, 39.54 and 39.44 ns at ss, fast, 85 C
+against 39.34 ns before and 40 ns allowed; 0.4 um reads 39.54 ns.
 
 2.7 Output limit
 ----------------
@@ -297,7 +345,7 @@ window of the detector_threshold rows.
 7. Crossings
 ============
 
-Each block's shortest bench was run once on the schematic at the crossings
+Each block's shortest bench was run once at the crossings
 of the specification's ranges beyond the three locked corners
 (``make crossings``, configuration benches/crossings.toml, both speeds,
 and both ends of temperature where a row asks for them). The corners are
@@ -305,7 +353,10 @@ ff transistors at 1.62 V and 85 C (ff low supply), ss transistors at
 1.62 V and -40 C with low resistors and capacitors (ss low passives), and ff
 transistors at 1.98 V and 85 C with high resistors and capacitors (ff high
 passives). The table below gives the worst figure over the runs of each
-corner. The run took 11 minutes on five cores.
+corner. The int1, ota1 and ota2 rows come from a run with the present
+OTAs, in which the int1 bench holds the extracted INT1 and the ota2 bench
+has the extracted comparator on its outputs; the other rows come from the
+first run, on the schematic, which took 11 minutes on five cores.
 
 .. list-table::
    :header-rows: 1
@@ -316,34 +367,34 @@ corner. The run took 11 minutes on five cores.
      - ff high passives
      - Limit
    * - int1 settle_ns, fast
-     - 24.5
-     - 24.7
-     - 25.8 (see below)
+     - 26.6
+     - 25.6
+     - 28.2
      - 40
    * - int1 settle_ns, slow
-     - 88.1
-     - 71.0
-     - 96.2
+     - 86.5
+     - 78.9
+     - 95.4
      - 160
    * - ota1 pm_dm_deg
-     - 81.8
-     - 83.7
-     - 79.9
+     - 71.1
+     - 63.3
+     - 69.4
      - 60
    * - ota1 pm_cm_deg
-     - 95.1
-     - 96.8
-     - 93.3
+     - 94.5
+     - 96.2
+     - 92.8
      - 50
    * - ota2 pm_dm_deg
-     - 67.3
-     - 65.8
-     - 69.1
+     - 65.6
+     - 65.5
+     - 66.6
      - 60
    * - ota2 pm_cm_deg
-     - 88.6
-     - 90.2
-     - 86.5
+     - 87.3
+     - 88.9
+     - 85.8
      - 50
    * - clockgen gap_ns
      - 1.88
@@ -1069,9 +1120,8 @@ widening one switch alone left it at 6.6 ns. The top-plate switches are now
 4 um and 8 um, and OTA2's diode 24 um in place of 32 um, which raises every
 OTA2 current by a third (about 187 uA in all, over the 150 uA that the
 architecture budgets; power_fast stays inside its limit). The output
-compensation capacitors went from 50 fF to 20 fF a side: 25 fF read
-40.1 ns on the extraction, and ota2_pm_dm keeps 62.3 degrees (CI run) at
-ff, slow, -40 C against 60.
+compensation capacitors went from 50 fF to 20 fF a side, because 25 fF read
+40.1 ns on the extraction. Note 2.6 gives OTA2's phase margin with them.
 
 The attempts at ss, fast, 85 C:
 

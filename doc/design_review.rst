@@ -23,7 +23,8 @@ and ran long sine records on the transistors; its finding on those records
 are D1 to D9 below (the overload detector's review is O1 to O4). D2 is
 covered once the macro is drawn. A fifth review read the extracted INT1,
 the netlist reader and a dc run on it (E1 and E2), before INT2 and the
-comparator were drawn. Each finding below keeps its failing case, its severity, the fix
+comparator were drawn. A later check of the OTA benches' loop break found
+M1. Each finding below keeps its failing case, its severity, the fix
 or the reason for none, and the run that covers it. No limit of the
 specification was eased.
 
@@ -417,4 +418,11 @@ The table below lists every finding and where it stands.
        of E1 take it to 0.069 fF.
      - The reader on the merged extraction; the agreement residual,
        0.13 mV at tt, fast.
+   * - M1
+     - The voltage-only loop break read phi1 margins high; return ratios
+       are 58.65 deg (OTA1, ss, fast, -40 C) and 59.64 deg (OTA2, ff,
+       slow, -40 C).
+     - serious
+     - Double injection; shorter fold cascodes (design notes 2.6).
+     - ota1, ota2 benches.
 

@@ -144,7 +144,7 @@ seeded white noise; ngspice devices are silent in transient.
 Four planted faults are `[[fault]]` entries, each caught: the CIC's
 output register narrowed to 13 bits (decimator_words, 204 words differ,
 all in the full-scale records), OTA1 fold
-cascodes entered at L = 7 um (ota1_pm_dm), Cg entered as two units a side
+cascodes entered at L = 5 um (ota1_pm_dm), Cg entered as two units a side
 in the INT1 array table, so that it is drawn and extracted twice as large
 (sndr, 55.15 to 55.23 dB at every corner and speed), and the bottom-plate
 via left out on the lower row of each bottom-plate channel of the INT1
