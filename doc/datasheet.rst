@@ -163,136 +163,139 @@ The table below gives every row of the specification. The extracted settling
 rows come from the int1 configuration's run, every other row from the jasrez
 configuration's run (build/signoff).
 
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| Row               | Description                    | Limit       | Min      | Typ      | Max      | Unit       | Netlist         | Status                        |
-+===================+================================+=============+==========+==========+==========+============+=================+===============================+
-| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125   | 0.0125   | FS         | extracted       | met, worst at tt speed=1      |
-|                   | 256-cycle average, typical,    | 0.02        |          |          |          |            | COMPARATOR,     | vin=-0.3 sample 3             |
-|                   | fast, over mismatch            |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.003125 | 0.004687 | 0.004687 | FS         | extracted       | met, worst at tt speed=0      |
-|                   | 256-cycle average, both speeds | 0.02        |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
-|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| int1_swing        | First integrator peak          | at most 0.6 | 0.2631   | 0.3287   | 0.3287   | V          | extracted       | met, worst at tt speed=0      |
-|                   | differential output during the |             |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
-|                   | DC test                        |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| int2_swing        | Second integrator peak         | at most 0.6 | 0.341    | 0.3879   | 0.4028   | V          | extracted       | met, worst at ss speed=1      |
-|                   | differential output during the |             |          |          |          |            | COMPARATOR,     | vin=0.3                       |
-|                   | DC test                        |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 0        | 2        | cycles     | extracted       | met, worst at ss speed=1      |
-|                   | return within +-0.6 V after 50 |             |          |          |          |            | COMPARATOR,     | vin=1.2                       |
-|                   | cycles at 1.2 FS, fast         |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0        | 3        | cycles     | extracted       | met, worst at ss speed=0      |
-|                   | until the output common modes  |             |          |          |          |            | COMPARATOR,     |                               |
-|                   | and both integrators settle    |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| settle_fast       | First integrator, 0.5 V        | at most 40  | 18.52    | 25.13    | 33.2     | ns         | extracted INT1, | met, worst at ss speed=1      |
-|                   | differential step to 0.1 %,    |             |          |          |          |            | other blocks    | temp=-40                      |
-|                   | fast, both ends of temperature |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| settle_fast       | Extracted first integrator,    | at most 40  | 18.52    | 25.13    | 33.2     | ns         | extracted INT1, | met, worst at ss speed=1      |
-|                   | 0.5 V differential step to 0.1 |             |          |          |          |            | other blocks    | temp=-40                      |
-|                   | %, fast, both ends of          |             |          |          |          |            | schematic       |                               |
-|                   | temperature                    |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| settle_slow       | First integrator, 0.5 V        | at most 160 | 61.82    | 84.88    | 101.3    | ns         | extracted INT1, | met, worst at ss speed=0      |
-|                   | differential step to 0.1 %,    |             |          |          |          |            | other blocks    | temp=85                       |
-|                   | slow, both ends of temperature |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| settle_slow       | Extracted first integrator,    | at most 160 | 61.82    | 84.88    | 101.3    | ns         | extracted INT1, | met, worst at ss speed=0      |
-|                   | 0.5 V differential step to 0.1 |             |          |          |          |            | other blocks    | temp=85                       |
-|                   | %, slow, both ends of          |             |          |          |          |            | schematic       |                               |
-|                   | temperature                    |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 78.73    | 81.61    | 92.17    | deg        | schematic       | met, worst at ff speed=0      |
-|                   | margin in the integrating      |             |          |          |          |            |                 | temp=-40                      |
-|                   | configuration                  |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.7     | 94.81    | 102.1    | deg        | schematic       | met, worst at ss speed=0      |
-|                   | margin, CMFB in hold           |             |          |          |          |            |                 | temp=85                       |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 62.3     | 63.34    | 72.4     | deg        | extracted       | met, worst at ff speed=0      |
-|                   | margin in the integrating      |             |          |          |          |            | COMPARATOR,     | temp=-40                      |
-|                   | configuration                  |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 87.32    | 87.32    | 91.01    | deg        | extracted       | met, worst at tt speed=1      |
-|                   | margin, CMFB in hold           |             |          |          |          |            | COMPARATOR,     | temp=85                       |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| power_fast        | Power from the supply,         | at most 1.8 | 1.51     | 1.51     | 1.51     | mW         | extracted       | met, worst at tt speed=1      |
-|                   | references and bias input,     |             |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
-|                   | fast                           |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| power_slow        | Power from the supply,         | at most     | 0.3839   | 0.384    | 0.384    | mW         | extracted       | met, worst at tt speed=0      |
-|                   | references and bias input,     | 0.55        |          |          |          |            | COMPARATOR,     | vin=-0.3                      |
-|                   | slow                           |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.18    | 58.39    | 58.49    | dB         | model (block    | met, worst at ff speed=1      |
-|                   | a third of the band, 65536     |             |          |          |          |            | figures:        |                               |
-|                   | samples                        |             |          |          |          |            | extracted       |                               |
-|                   |                                |             |          |          |          |            | COMPARATOR,     |                               |
-|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic)      |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.39    | 58.39    | 58.44    | dB         | model (block    | stretch row, missed, worst at |
-|                   |                                |             |          |          |          |            | figures:        | tt speed=0; gates nothing     |
-|                   |                                |             |          |          |          |            | extracted       |                               |
-|                   |                                |             |          |          |          |            | COMPARATOR,     |                               |
-|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic)      |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| agreement         | Model against transistors on   | at most 10  | 0.067    | 0.9766   | 3.218    | %          | model against   | met, worst at ff speed=0      |
-|                   | the first integrator's RMS     |             |          |          |          |            | extracted       |                               |
-|                   | swing                          |             |          |          |          |            | COMPARATOR,     |                               |
-|                   |                                |             |          |          |          |            | INT1, INT2,     |                               |
-|                   |                                |             |          |          |          |            | other blocks    |                               |
-|                   |                                |             |          |          |          |            | schematic       |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| decimator_words   | RTL words that differ from the | at most 0   | 0        | 0        | 0        | words      | configured      | met, worst at tt              |
-|                   | bit-true reference,            |             |          |          |          |            |                 |                               |
-|                   | self-checking bench around the |             |          |          |          |            |                 |                               |
-|                   | model                          |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| decimator_reset   | Clock edges with an unknown or | at most 0   | 0        | 0        | 0        | edges      | configured      | met, worst at tt              |
-|                   | floating data or valid bit     |             |          |          |          |            |                 |                               |
-|                   | after a reset, Icarus          |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| flow_violations   | Routing DRC and antenna        | at most 0   | 0        | 0        | 0        | violations | configured      | met, worst at tt              |
-|                   | violations of the decimator    |             |          |          |          |            |                 |                               |
-|                   | after the stock OpenROAD flow  |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| flow_slack_slow   | Worst setup or hold slack of   | at least 0  | 0.123    | 0.123    | 0.123    | ns         | configured      | met, worst at tt              |
-|                   | the routed decimator at the    |             |          |          |          |            |                 |                               |
-|                   | slow library with a 5 % derate |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
-| flow_slack_fast   | Worst setup or hold slack of   | at least 0  | 0.1      | 0.1      | 0.1      | ns         | configured      | met, worst at tt              |
-|                   | the routed decimator at the    |             |          |          |          |            |                 |                               |
-|                   | fast library with a 5 % derate |             |          |          |          |            |                 |                               |
-+-------------------+--------------------------------+-------------+----------+----------+----------+------------+-----------------+-------------------------------+
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit       | Netlist         | Status                        |
++===================+================================+=============+==========+========+========+============+=================+===============================+
+| dc_typical        | DC reading error at +-0.3 FS,  | at most     | 0.003125 | 0.0125 | 0.0125 | FS         | extracted       | met, worst at tt speed=1      |
+|                   | 256-cycle average, typical,    | 0.02        |          |        |        |            | COMPARATOR,     | vin=-0.3 sample 3             |
+|                   | fast, over mismatch            |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| dc_corners        | DC reading error at +-0.3 FS,  | at most     | 0.004687 | 0.0125 | 0.0125 | FS         | extracted       | met, worst at tt speed=0      |
+|                   | 256-cycle average, both speeds | 0.02        |          |        |        |            | COMPARATOR,     | vin=-0.3                      |
+|                   |                                |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| int1_swing        | First integrator peak          | at most 0.6 | 0.2615   | 0.3201 | 0.3201 | V          | extracted       | met, worst at tt speed=0      |
+|                   | differential output during the |             |          |        |        |            | COMPARATOR,     | vin=-0.3                      |
+|                   | DC test                        |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| int2_swing        | Second integrator peak         | at most 0.6 | 0.3261   | 0.3806 | 0.4009 | V          | extracted       | met, worst at ss speed=1      |
+|                   | differential output during the |             |          |        |        |            | COMPARATOR,     | vin=0.3                       |
+|                   | DC test                        |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| overload_recovery | Cycles for both integrators to | at most 20  | 0        | 13     | 13     | cycles     | extracted       | met, worst at tt speed=1      |
+|                   | return within +-0.6 V after 50 |             |          |        |        |            | COMPARATOR,     | vin=-1.2                      |
+|                   | cycles at 1.2 FS, fast         |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| startup           | Cycles after the supply ramp   | at most 50  | 0        | 0      | 3      | cycles     | extracted       | met, worst at ss speed=0      |
+|                   | until the output common modes  |             |          |        |        |            | COMPARATOR,     |                               |
+|                   | and both integrators settle    |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_fast       | First integrator, 0.5 V        | at most 40  | 19.32    | 25.93  | 33.3   | ns         | extracted INT1, | met, worst at ss speed=1      |
+|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=-40                      |
+|                   | fast, both ends of temperature |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_fast       | Extracted first integrator,    | at most 40  | 19.32    | 25.93  | 33.3   | ns         | extracted INT1, | met, worst at ss speed=1      |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=-40                      |
+|                   | %, fast, both ends of          |             |          |        |        |            | schematic       |                               |
+|                   | temperature                    |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_slow       | First integrator, 0.5 V        | at most 160 | 64.22    | 86.08  | 101.3  | ns         | extracted INT1, | met, worst at ss speed=0      |
+|                   | differential step to 0.1 %,    |             |          |        |        |            | other blocks    | temp=85                       |
+|                   | slow, both ends of temperature |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| settle_slow       | Extracted first integrator,    | at most 160 | 64.22    | 86.08  | 101.3  | ns         | extracted INT1, | met, worst at ss speed=0      |
+|                   | 0.5 V differential step to 0.1 |             |          |        |        |            | other blocks    | temp=85                       |
+|                   | %, slow, both ends of          |             |          |        |        |            | schematic       |                               |
+|                   | temperature                    |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota1_pm_dm        | OTA1 differential loop phase   | at least 60 | 65.15    | 69.13  | 75.54  | deg        | schematic       | met, worst at ss speed=1      |
+|                   | margin (return ratio), worst   |             |          |        |        |            |                 | temp=-40                      |
+|                   | of the integrating (phi2),     |             |          |        |        |            |                 |                               |
+|                   | holding (phi1) and reset       |             |          |        |        |            |                 |                               |
+|                   | configurations                 |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota1_pm_cm        | OTA1 common-mode loop phase    | at least 50 | 94.19    | 94.25  | 104.2  | deg        | schematic       | met, worst at ss speed=0      |
+|                   | margin, CMFB in hold           |             |          |        |        |            |                 | temp=85                       |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota2_pm_dm        | OTA2 differential loop phase   | at least 60 | 63.29    | 65.05  | 75.24  | deg        | extracted       | met, worst at ff speed=0      |
+|                   | margin (return ratio), worst   |             |          |        |        |            | COMPARATOR,     | temp=-40                      |
+|                   | of the integrating (phi2),     |             |          |        |        |            | other blocks    |                               |
+|                   | holding (phi1) and reset       |             |          |        |        |            | schematic       |                               |
+|                   | configurations                 |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| ota2_pm_cm        | OTA2 common-mode loop phase    | at least 50 | 86.97    | 86.98  | 90.36  | deg        | extracted       | met, worst at ss speed=0      |
+|                   | margin, CMFB in hold           |             |          |        |        |            | COMPARATOR,     | temp=85                       |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| power_fast        | Power from the supply,         | at most 1.8 | 1.517    | 1.517  | 1.517  | mW         | extracted       | met, worst at tt speed=1      |
+|                   | references and bias input,     |             |          |        |        |            | COMPARATOR,     | vin=-0.3                      |
+|                   | fast                           |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| power_slow        | Power from the supply,         | at most     | 0.3876   | 0.3876 | 0.3876 | mW         | extracted       | met, worst at tt speed=0      |
+|                   | references and bias input,     | 0.55        |          |        |        |            | COMPARATOR,     | vin=-0.3                      |
+|                   | slow                           |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.2     | 58.33  | 58.51  | dB         | model (block    | met, worst at ff speed=1      |
+|                   | a third of the band, 65536     |             |          |        |        |            | figures:        |                               |
+|                   | samples                        |             |          |        |        |            | extracted       |                               |
+|                   |                                |             |          |        |        |            | COMPARATOR,     |                               |
+|                   |                                |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.33    | 58.33  | 58.36  | dB         | model (block    | stretch row, missed, worst at |
+|                   |                                |             |          |        |        |            | figures:        | tt speed=0; gates nothing     |
+|                   |                                |             |          |        |        |            | extracted       |                               |
+|                   |                                |             |          |        |        |            | COMPARATOR,     |                               |
+|                   |                                |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic)      |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| agreement         | Model against transistors on   | at most 10  | 0.1485   | 2.978  | 3.307  | %          | model against   | met, worst at ss speed=1      |
+|                   | the first integrator's RMS     |             |          |        |        |            | extracted       |                               |
+|                   | swing                          |             |          |        |        |            | COMPARATOR,     |                               |
+|                   |                                |             |          |        |        |            | INT1, INT2,     |                               |
+|                   |                                |             |          |        |        |            | other blocks    |                               |
+|                   |                                |             |          |        |        |            | schematic       |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| decimator_words   | RTL words that differ from the | at most 0   | 0        | 0      | 0      | words      | configured      | met, worst at tt              |
+|                   | bit-true reference,            |             |          |        |        |            |                 |                               |
+|                   | self-checking bench around the |             |          |        |        |            |                 |                               |
+|                   | model                          |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| decimator_reset   | Clock edges with an unknown or | at most 0   | 0        | 0      | 0      | edges      | configured      | met, worst at tt              |
+|                   | floating data or valid bit     |             |          |        |        |            |                 |                               |
+|                   | after a reset, Icarus          |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| flow_violations   | Routing DRC and antenna        | at most 0   | 0        | 0      | 0      | violations | configured      | met, worst at tt              |
+|                   | violations of the decimator    |             |          |        |        |            |                 |                               |
+|                   | after the stock OpenROAD flow  |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| flow_slack_slow   | Worst setup or hold slack of   | at least 0  | 0.123    | 0.123  | 0.123  | ns         | configured      | met, worst at tt              |
+|                   | the routed decimator at the    |             |          |        |        |            |                 |                               |
+|                   | slow library with a 5 % derate |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
+| flow_slack_fast   | Worst setup or hold slack of   | at least 0  | 0.1      | 0.1    | 0.1    | ns         | configured      | met, worst at tt              |
+|                   | the routed decimator at the    |             |          |        |        |            |                 |                               |
+|                   | fast library with a 5 % derate |             |          |        |        |            |                 |                               |
++-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
 
 4.2 Rows of the project
 -----------------------
@@ -359,12 +362,22 @@ configuration's run.
 |                             | comparator input               |             |        |        |        |          | other blocks    |                           |
 |                             |                                |             |        |        |        |          | schematic       |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| agreement_residual          | RMS of the per-cycle change of | at most     | 0.1077 | 0.1316 | 0.1488 | mV       | model against   | met, worst at ss speed=1  |
+| agreement_residual          | RMS of the per-cycle change of | at most     | 0.1067 | 0.1303 | 0.149  | mV       | model against   | met, worst at ss speed=1  |
 |                             | y1 against b x - a v - g y2 +  | 0.25        |        |        |        |          | extracted       |                           |
 |                             | f (v[n+1] - v[n]) on           |             |        |        |        |          | COMPARATOR,     |                           |
 |                             | transistors, half of the 0.51  |             |        |        |        |          | INT1, INT2,     |                           |
 |                             | mV that a second Cg unit adds  |             |        |        |        |          | other blocks    |                           |
 |                             | (tt, fast)                     |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| ota1_pm_dm_holding          | OTA1 differential return ratio | at least 60 | 65.15  | 69.13  | 75.54  | deg      | schematic       | met, worst at ss speed=1  |
+|                             | with Ci1 alone in feedback and |             |        |        |        |          |                 | temp=-40                  |
+|                             | INT2 sampling y1 (phi1), the   |             |        |        |        |          |                 |                           |
+|                             | highest feedback factor        |             |        |        |        |          |                 |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| ota2_pm_dm_holding          | OTA2 differential return ratio | at least 60 | 63.29  | 65.05  | 75.24  | deg      | extracted       | met, worst at ff speed=0  |
+|                             | with Ci2 alone in feedback and |             |        |        |        |          | COMPARATOR,     | temp=-40                  |
+|                             | INT1's Cg sampling y2 (phi1),  |             |        |        |        |          | other blocks    |                           |
+|                             | the highest feedback factor    |             |        |        |        |          | schematic       |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
 | int1_dc_gain                | Cs1/(Cd1 + Cg) of the          | at least    | 0.9999 | 0.9999 | 0.9999 |          | model (block    | met, worst at tt speed=0  |
 |                             | extracted INT1 with its plate  | 0.998, at   |        |        |        |          | figures:        |                           |
@@ -382,7 +395,7 @@ configuration's run.
 |                             |                                |             |        |        |        |          | other blocks    |                           |
 |                             |                                |             |        |        |        |          | schematic)      |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| int1_inband_error           | First integrator's per-cycle   | at least 70 | 71.72  | 89.66  | 92.96  | dB       | model against   | met, worst at ss speed=1  |
+| int1_inband_error           | First integrator's per-cycle   | at least 70 | 72.88  | 92.44  | 95.3   | dB       | model against   | met, worst at ss speed=1  |
 |                             | error on transistors, linear   |             |        |        |        |          | extracted       |                           |
 |                             | terms fitted out, referred to  |             |        |        |        |          | COMPARATOR,     |                           |
 |                             | the input, in band, below the  |             |        |        |        |          | INT1, INT2,     |                           |
@@ -411,20 +424,20 @@ configuration's run.
 |                             | \|y2\|, below the OTA2 output  | 1.15        |        |        |        |          |                 |                           |
 |                             | limit near 1.2 V               |             |        |        |        |          |                 |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| settle_fast_margin          | Extracted first integrator,    | at most 36  | 18.52  | 25.13  | 33.2   | ns       | extracted INT1, | met, worst at ss speed=1  |
+| settle_fast_margin          | Extracted first integrator,    | at most 36  | 19.32  | 25.93  | 33.3   | ns       | extracted INT1, | met, worst at ss speed=1  |
 |                             | 0.5 V step to 0.1 %, fast,     |             |        |        |        |          | other blocks    | temp=-40                  |
 |                             | with 10 % margin on 40 ns      |             |        |        |        |          | schematic       |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| settle_slow_margin          | Extracted first integrator,    | at most 144 | 61.82  | 84.88  | 101.3  | ns       | extracted INT1, | met, worst at ss speed=0  |
+| settle_slow_margin          | Extracted first integrator,    | at most 144 | 64.22  | 86.08  | 101.3  | ns       | extracted INT1, | met, worst at ss speed=0  |
 |                             | 0.5 V step to 0.1 %, slow,     |             |        |        |        |          | other blocks    | temp=85                   |
 |                             | with 10 % margin on 160 ns     |             |        |        |        |          | schematic       |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| int2_settle_fast            | Extracted second integrator,   | at most 40  | 22.58  | 32.68  | 39.34  | ns       | extracted INT2, | met, worst at ss speed=1  |
+| int2_settle_fast            | Extracted second integrator,   | at most 40  | 22.78  | 32.98  | 39.54  | ns       | extracted INT2, | met, worst at ss speed=1  |
 |                             | 0.5 V differential step to 0.1 |             |        |        |        |          | other blocks    | temp=85                   |
 |                             | %, fast, both ends of          |             |        |        |        |          | schematic       |                           |
 |                             | temperature                    |             |        |        |        |          |                 |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| int2_settle_slow            | Extracted second integrator,   | at most 160 | 66.2   | 96.77  | 110.5  | ns       | extracted INT2, | met, worst at ss speed=0  |
+| int2_settle_slow            | Extracted second integrator,   | at most 160 | 66.2   | 96.77  | 109.7  | ns       | extracted INT2, | met, worst at ss speed=0  |
 |                             | 0.5 V differential step to 0.1 |             |        |        |        |          | other blocks    | temp=85                   |
 |                             | %, slow, both ends of          |             |        |        |        |          | schematic       |                           |
 |                             | temperature                    |             |        |        |        |          |                 |                           |
@@ -458,7 +471,7 @@ ss, fast speed and 85 C.
    INT1 step of 0.5 V differential in the int1 bench, from the int1 run
    spec/int1/ss_speed_1_temp_85 (extracted INT1, alone with bench sources).
    Left, y1 over the step cycle with phi2e; right, the distance from the final
-   value during phi2e, settling to 0.1 % in 32.2 ns (limit 40 ns).
+   value during phi2e, settling to 0.1 % in 32.7 ns (limit 40 ns).
 
 4.3 Offset and gain error
 -------------------------
@@ -474,19 +487,19 @@ sample.
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
 | Sample | Reading at +0.3 FS | Reading at -0.3 FS | Offset (mV) | Gain error (%) | Netlist                                 |
 +========+====================+====================+=============+================+=========================================+
-| 1      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
+| 1      | 0.31250            | -0.30469           | 3.91        | 2.86           | extracted INT1, INT2, COMPARATOR, other |
 |        |                    |                    |             |                | blocks schematic                        |
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
 | 2      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
 |        |                    |                    |             |                | blocks schematic                        |
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
-| 3      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, INT2, COMPARATOR, other |
+| 3      | 0.29688            | -0.31250           | -7.81       | 1.56           | extracted INT1, INT2, COMPARATOR, other |
 |        |                    |                    |             |                | blocks schematic                        |
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
-| 4      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, INT2, COMPARATOR, other |
+| 4      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
 |        |                    |                    |             |                | blocks schematic                        |
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
-| 5      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
+| 5      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, INT2, COMPARATOR, other |
 |        |                    |                    |             |                | blocks schematic                        |
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
 
@@ -523,48 +536,48 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 +==========================+========+=========+=========+=========+=========+=========+=========+
 | Clock period             | ns     | 100     | 400     | 100     | 400     | 100     | 400     |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| Time left in phi2 after  | ns     | 45.25   | 194     | 44      | 193     | 46.5    | 195     |
+| Time left in phi2 after  | ns     | 45.5    | 194     | 44      | 193     | 46.5    | 195     |
 | the kick                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 DC gain             | dB     | 72.86   | 71.36   | 72.52   | 70.57   | 72.52   | 71.25   |
+| OTA1 DC gain             | dB     | 72.89   | 71.9    | 72.08   | 70.69   | 73.26   | 72.17   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 time constant       | ns     | 1.854   | 5.857   | 3.105   | 7.013   | 1.77    | 5.759   |
+| OTA1 time constant       | ns     | 2.007   | 6.147   | 3.166   | 7.1     | 1.943   | 6.124   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 slew rate           | V/us   | 79.17   | 21.5    | 73.66   | 20      | 84.74   | 23.2    |
+| OTA1 slew rate           | V/us   | 78.32   | 22.09   | 70.87   | 19.89   | 83.9    | 23.07   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 output limit        | V      | 1.482   | 1.289   | 1.456   | 1.332   | 1.479   | 1.224   |
+| OTA1 output limit        | V      | 1.486   | 1.291   | 1.458   | 1.334   | 1.482   | 1.226   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 DC gain             | dB     | 70.31   | 67.83   | 69.94   | 66.75   | 70.51   | 68.3    |
+| OTA2 DC gain             | dB     | 68.36   | 66.45   | 68.36   | 65.6    | 68.05   | 66.52   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 time constant       | ns     | 2.292   | 4.964   | 2.47    | 5.024   | 2.392   | 5.814   |
+| OTA2 time constant       | ns     | 2.322   | 4.942   | 2.451   | 5.015   | 2.419   | 5.821   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 slew rate           | V/us   | 81.71   | 21.93   | 74.18   | 20.45   | 87.4    | 23.74   |
+| OTA2 slew rate           | V/us   | 81.46   | 22.44   | 73.9    | 20.86   | 89.3    | 24.35   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 output limit        | V      | 1.501   | 1.247   | 1.457   | 1.288   | 1.474   | 1.171   |
+| OTA2 output limit        | V      | 1.501   | 1.247   | 1.459   | 1.288   | 1.473   | 1.171   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Comparator offset        | mV     | 15.2    | 15.37   | 15.45   | 15.37   | 15.16   | 15.07   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Comparator hysteresis    | mV     | 0.2225  | 0.2244  | 0.2225  | 0.2244  | 0.2225  | 0.2244  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 noise,              | uV rms | 349.8   | 316.2   | 310.9   | 271     | 407.6   | 368.1   |
+| INT1 noise,              | uV rms | 341.6   | 311.7   | 300.7   | 267.3   | 397.2   | 362     |
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT2 noise,              | uV rms | 304.9   | 268     | 251     | 223.1   | 354.8   | 310.5   |
+| INT2 noise,              | uV rms | 303.7   | 267.6   | 249.8   | 222.7   | 353.4   | 310     |
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, 16 start states    | dB     | 58.44   | 58.39   | 58.34   | 58.49   | 58.18   | 58.33   |
+| SNDR, 16 start states    | dB     | 58.36   | 58.33   | 58.28   | 58.51   | 58.2    | 58.42   |
 | averaged                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, worst single       | dB     | 57.88   | 58      | 57.73   | 57.85   | 57.74   | 57.83   |
+| SNDR, worst single       | dB     | 57.9    | 57.71   | 57.74   | 58.09   | 57.45   | 57.85   |
 | record                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, best single record | dB     | 59.05   | 58.95   | 58.75   | 58.8    | 58.53   | 59      |
+| SNDR, best single record | dB     | 58.81   | 59.05   | 58.78   | 59.07   | 59.04   | 58.87   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 peak                | V      | 0.3226  | 0.3213  | 0.3214  | 0.322   | 0.3218  | 0.3212  |
+| INT1 peak                | V      | 0.3217  | 0.3218  | 0.3221  | 0.3215  | 0.3213  | 0.3213  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT2 peak                | V      | 0.4968  | 0.4906  | 0.4923  | 0.4913  | 0.4911  | 0.4914  |
+| INT2 peak                | V      | 0.493   | 0.4942  | 0.4954  | 0.4921  | 0.4926  | 0.4908  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Overload resets          |        | 0       | 0       | 0       | 0       | 0       | 0       |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -580,9 +593,9 @@ noise seeds and effects. The table below gives the spread.
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 | Corner  | Run                   | States | Min (dB) | Mean (dB) | Max (dB) | Judged (dB) |
 +=========+=======================+========+==========+===========+==========+=============+
-| tt fast | spec/model/tt_speed_1 | 50     | 57.85    | 58.38     | 58.91    | 58.44       |
+| tt fast | spec/model/tt_speed_1 | 50     | 57.61    | 58.31     | 58.87    | 58.36       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
-| tt slow | spec/model/tt_speed_0 | 50     | 57.81    | 58.42     | 58.95    | 58.39       |
+| tt slow | spec/model/tt_speed_0 | 50     | 57.71    | 58.39     | 59.21    | 58.33       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 
 5.3 Spectra
@@ -603,7 +616,7 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, slow speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_0: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (39.06 kHz). This record reads 58.3 dB SNDR
+   is the band edge at fs/64 (39.06 kHz). This record reads 58.7 dB SNDR
    (model).
 
 5.4 Agreement with the transistors
@@ -622,17 +635,17 @@ does not shape it. The table below gives the three from each run of the bench.
 |                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     | in-band    |
 |                           |          |             |            |          | error (dB) |
 +===========================+==========+=============+============+==========+============+
-| spec/agreement/ff_speed_0 | 118.8    | 122.7       | 3.22       | 0.136    | 91.3       |
+| spec/agreement/ff_speed_0 | 117.4    | 117.6       | 0.19       | 0.133    | 88.9       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ff_speed_1 | 119.4    | 119.4       | 0.07       | 0.137    | 89.8       |
+| spec/agreement/ff_speed_1 | 120.7    | 122.6       | 1.60       | 0.135    | 95.3       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ss_speed_0 | 118.2    | 121.6       | 2.73       | 0.108    | 85.9       |
+| spec/agreement/ss_speed_0 | 120.2    | 120.0       | 0.15       | 0.107    | 86.6       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ss_speed_1 | 121.3    | 121.5       | 0.24       | 0.149    | 71.7       |
+| spec/agreement/ss_speed_1 | 122.3    | 118.3       | 3.31       | 0.149    | 72.9       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/tt_speed_0 | 119.7    | 120.1       | 0.29       | 0.132    | 89.7       |
+| spec/agreement/tt_speed_0 | 124.3    | 120.7       | 2.98       | 0.130    | 94.3       |
 +---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/tt_speed_1 | 118.9    | 120.1       | 0.98       | 0.130    | 93.0       |
+| spec/agreement/tt_speed_1 | 118.9    | 120.2       | 1.11       | 0.129    | 92.4       |
 +---------------------------+----------+-------------+------------+----------+------------+
 
 6. Layout of the drawn blocks
@@ -649,7 +662,7 @@ block's checks.
 +------------+------------+----------------------------------------------------+------------------------------------+
 | Block      | Check      | Result                                             | Notes                              |
 +============+============+====================================================+====================================+
-| first      | Area       | 81865 um2, 4376 fF of wiring                       |                                    |
+| first      | Area       | 81865 um2, 4357 fF of wiring                       |                                    |
 | integrator |            |                                                    |                                    |
 | (INT1)     |            |                                                    |                                    |
 +------------+------------+----------------------------------------------------+------------------------------------+
@@ -662,12 +675,12 @@ block's checks.
 |            | LVS        | pass; int1: 901 devices and 24                     | not laid out, so not checked:      |
 |            |            | ports match                                        | ota1, int1_network, int1_array     |
 +------------+------------+----------------------------------------------------+------------------------------------+
-|            | Extraction | pass; int1: 4376 fF and 0                          | not laid out, so not checked:      |
+|            | Extraction | pass; int1: 4357 fF and 0                          | not laid out, so not checked:      |
 |            |            | resistors of wiring in                             | ota1, int1_network, int1_array;    |
 |            |            | build/signoff/int1/netlists/int1.spice             | wire resistance is extracted only  |
 |            |            |                                                    | where parasitics = "rc"            |
 +------------+------------+----------------------------------------------------+------------------------------------+
-| second     | Area       | 30724 um2, 2085 fF of wiring                       |                                    |
+| second     | Area       | 30724 um2, 2083 fF of wiring                       |                                    |
 | integrator |            |                                                    |                                    |
 | (INT2)     |            |                                                    |                                    |
 +------------+------------+----------------------------------------------------+------------------------------------+
@@ -680,7 +693,7 @@ block's checks.
 |            | LVS        | pass; int2: 121 devices and 22                     | not laid out, so not checked:      |
 |            |            | ports match                                        | ota2, int2_network, int2_array     |
 +------------+------------+----------------------------------------------------+------------------------------------+
-|            | Extraction | pass; int2: 2085 fF and 0                          | not laid out, so not checked:      |
+|            | Extraction | pass; int2: 2083 fF and 0                          | not laid out, so not checked:      |
 |            |            | resistors of wiring in                             | ota2, int2_network, int2_array;    |
 |            |            | build/signoff/int2/netlists/int2.spice             | wire resistance is extracted only  |
 |            |            |                                                    | where parasitics = "rc"            |
@@ -858,7 +871,7 @@ not cover.
 |            |                 |        |          | transistor-level benches and by its Python model, not by |
 |            |                 |        |          | Liberty                                                  |
 +------------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez     | spec            | pass   | 39 of 39 | dc_typical: the specification names the typical corner   |
+| jasrez     | spec            | pass   | 41 of 41 | dc_typical: the specification names the typical corner   |
 |            |                 |        | passed   | for this row; clockgen, bias, detector: simulated from   |
 |            |                 |        |          | the SPICE netlist, with no layout extracted; ota1,       |
 |            |                 |        |          | int1_network, int2_network: simulated from the SPICE     |
@@ -870,8 +883,8 @@ not cover.
 |            |                 |        |          | for power; clockgen, bias, ota1, int1_network,           |
 |            |                 |        |          | int1_array and 4 more: simulated from the SPICE netlist, |
 |            |                 |        |          | with no layout extracted; stretch row sndr_stretch,      |
-|            |                 |        |          | missed on the schematic: 58.386 dB (at least 64) at tt   |
-|            |                 |        |          | speed=0; 2 values from 58.386 to 58.442, 2 outside;      |
+|            |                 |        |          | missed on the schematic: 58.327 dB (at least 64) at tt   |
+|            |                 |        |          | speed=0; 2 values from 58.327 to 58.36, 2 outside;       |
 |            |                 |        |          | decimator_words: logic simulation has no analog corner;  |
 |            |                 |        |          | the bench runs once; decimator_reset: logic simulation   |
 |            |                 |        |          | has no analog corner; the bench runs once;               |
@@ -999,11 +1012,10 @@ runs gave the results below.
 | jasrez | decimator_cic_width | pass   | caught by spec:decimator_words: 204 words (at most 0) at |
 |        |                     |        | tt                                                       |
 +--------+---------------------+--------+----------------------------------------------------------+
-| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: 7 of 12 runs gave no value:   |
-|        |                     |        | at tt speed=0 temp=-40, the measure fca, fcb, fcr found  |
-|        |                     |        | nothing, and other figures rest on it                    |
+| jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: -18.6083 deg (at least 60) at |
+|        |                     |        | ss speed=1 temp=-40                                      |
 +--------+---------------------+--------+----------------------------------------------------------+
-| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.152 dB (at least 58) at tt       |
+| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.151 dB (at least 58) at ss       |
 |        |                     |        | speed=1                                                  |
 +--------+---------------------+--------+----------------------------------------------------------+
 | int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14  |
@@ -1017,19 +1029,20 @@ stands.
 +-------------------+----------------------------------------------------+--------------------------------+
 | Item              | Reason                                             | In these runs                  |
 +===================+====================================================+================================+
-| ci_cost           | .ci/run on a clean clone of revision 18f7c44 took  | a project item, not a sign-off |
-|                   | 54.1 min and 337.8 CPU min (user plus system) on   | row                            |
-|                   | an 8-core AMD EPYC machine that ran the same runs  |                                |
-|                   | about 38 % slower than in the morning, when        |                                |
-|                   | revision 73310fd took 32.9 min and 232.3 CPU min;  |                                |
-|                   | both are over the 200 CPU min that a 2-core        |                                |
-|                   | machine gives CI in 120 min. The three drawn       |                                |
-|                   | leaves cost 9.5 to 16.7 % more a whole-modulator   |                                |
-|                   | cycle than the first INT1 drawing with the INT2    |                                |
-|                   | and comparator schematics, INT2 4.4 % and the      |                                |
-|                   | comparator 6.4 % alone; revision 5dcb983 took 88.1 |                                |
-|                   | min and 676 CPU min on a slower 8-core 2 GHz       |                                |
-|                   | machine (README, Section 5; design notes 13.5)     |                                |
+| ci_cost           | .ci/run on a clean clone of revision 7cf656e took  | a project item, not a sign-off |
+|                   | 41.5 min and 290.5 CPU min (user plus system) on   | row                            |
+|                   | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
+|                   | that a 2-core machine gives CI in 120 min;         |                                |
+|                   | revision 18f7c44 took 54.1 min and 337.8 CPU min   |                                |
+|                   | there on a slower afternoon, and 73310fd, before   |                                |
+|                   | INT2 and the comparator were drawn, 32.9 min and   |                                |
+|                   | 232.3 CPU min. The three drawn leaves cost 9.5 to  |                                |
+|                   | 16.7 % more a whole-modulator cycle than the first |                                |
+|                   | INT1 drawing with the INT2 and comparator          |                                |
+|                   | schematics, INT2 4.4 % and the comparator 6.4 %    |                                |
+|                   | alone; revision 5dcb983 took 88.1 min and 676 CPU  |                                |
+|                   | min on a slower 8-core 2 GHz machine (README,      |                                |
+|                   | Section 5; design notes 13.5)                      |                                |
 +-------------------+----------------------------------------------------+--------------------------------+
 | ci_trap_decisions | CI's whole-modulator benches integrate with the    | a project item, not a sign-off |
 |                   | trapezoidal rule, under which the simulator        | row                            |
@@ -1041,8 +1054,8 @@ stands.
 |                   | transistors (design notes 11.2)                    |                                |
 +-------------------+----------------------------------------------------+--------------------------------+
 | sndr_stretch      | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
-|                   | reads 58.39 to 58.44 dB at tt against 64 dB (CI    | row                            |
-|                   | run of 18f7c44, model with the extracted INT1,     |                                |
+|                   | reads 58.33 to 58.36 dB at tt against 64 dB (CI    | row                            |
+|                   | run of 7cf656e, model with the extracted INT1,     |                                |
 |                   | INT2 and comparator); the ideal second-order       |                                |
 |                   | one-bit loop at an oversampling ratio of 32 reads  |                                |
 |                   | 58.5 dB, so the row needs a higher order or more   |                                |

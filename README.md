@@ -79,23 +79,23 @@ row positive.
 
 | Row | Limit | Worst | Where | Netlist | Margin | Status |
 |---|---|---|---|---|---|---|
-| dc_typical | 0.02 FS | 0.0125 FS | tt fast, vin -0.3, mismatch samples 3 and 4 | three drawn | 38 % | met |
-| dc_corners | 0.02 FS | 0.0047 FS | every corner and speed | three drawn | 77 % | met |
-| int1_swing | 0.6 V | 0.329 V | tt slow, vin -0.3 | three drawn | 45 % | met |
-| int2_swing | 0.6 V | 0.403 V | ss fast, vin +0.3 | three drawn | 33 % | met |
-| overload_recovery | 20 cycles | 2 cycles | ss fast, vin +1.2 | three drawn | 90 % | met |
+| dc_typical | 0.02 FS | 0.0125 FS | tt fast, mismatch samples 3 and 5 at vin -0.3 and 1 at vin +0.3 | three drawn | 38 % | met |
+| dc_corners | 0.02 FS | 0.0125 FS | tt slow, vin -0.3 (0.0047 FS in every other run) | three drawn | 38 % | met |
+| int1_swing | 0.6 V | 0.320 V | tt slow, vin -0.3 | three drawn | 47 % | met |
+| int2_swing | 0.6 V | 0.401 V | ss fast, vin +0.3 | three drawn | 33 % | met |
+| overload_recovery | 20 cycles | 13 cycles | tt fast, vin -1.2 | three drawn | 35 % | met |
 | startup | 50 cycles | 3 cycles | ss slow | three drawn | 94 % | met |
-| settle_fast | 40 ns | 33.2 ns | ss fast, -40 C | extracted INT1 alone | 17 % | met |
+| settle_fast | 40 ns | 33.3 ns | ss fast, -40 C | extracted INT1 alone | 17 % | met |
 | settle_slow | 160 ns | 101.3 ns | ss slow, 85 C | extracted INT1 alone | 37 % | met |
-| ota1_pm_dm | 60 deg | 78.7 deg | ff slow, -40 C | schematic | 31 % | met |
-| ota1_pm_cm | 50 deg | 94.7 deg | ss slow, 85 C | schematic | 89 % | met |
-| ota2_pm_dm | 60 deg | 62.3 deg | ff slow, -40 C | schematic | 4 % | met |
-| ota2_pm_cm | 50 deg | 87.3 deg | tt fast, 85 C | schematic | 75 % | met |
-| power_fast | 1.8 mW | 1.51 mW | tt fast | three drawn | 16 % | met |
-| power_slow | 0.55 mW | 0.384 mW | tt slow | three drawn | 30 % | met |
-| sndr | 58 dB | 58.18 dB | ff fast (58.18 to 58.49 dB over six runs) | model, three drawn | 0.3 % | met |
-| agreement | 10 % | 3.22 % | ff slow | model against three drawn | 68 % | met |
-| sndr_stretch | 64 dB | 58.39 dB | tt slow | model, three drawn | -8.8 % | stretch, missed |
+| ota1_pm_dm | 60 deg | 65.2 deg | ss fast, -40 C, holding (phi1) | schematic | 8.6 % | met |
+| ota1_pm_cm | 50 deg | 94.2 deg | ss slow, 85 C | schematic | 88 % | met |
+| ota2_pm_dm | 60 deg | 63.3 deg | ff slow, -40 C, holding (phi1) | schematic, extracted comparator on y2 | 5.5 % | met |
+| ota2_pm_cm | 50 deg | 87.0 deg | ss slow, 85 C | schematic, extracted comparator on y2 | 74 % | met |
+| power_fast | 1.8 mW | 1.52 mW | tt fast | three drawn | 16 % | met |
+| power_slow | 0.55 mW | 0.388 mW | tt slow | three drawn | 30 % | met |
+| sndr | 58 dB | 58.20 dB | ff fast (58.20 to 58.51 dB over six runs) | model, three drawn | 0.3 % | met |
+| agreement | 10 % | 3.31 % | ss fast | model against three drawn | 67 % | met |
+| sndr_stretch | 64 dB | 58.33 dB | tt slow | model, three drawn | -8.9 % | stretch, missed |
 | decimator_words | 0 words | 0 of 66432 | 16 model records and 5 full-scale records | RTL in Icarus | | met |
 | decimator_reset | 0 edges | 0 of 2143138 | every record, 24 releases | RTL in Icarus | | met |
 | flow_violations | 0 | 0 | routed | sky130hd cells | | met |
@@ -106,23 +106,36 @@ The rows of the project's own, in the same runs:
 
 | Row | Limit | Worst | Netlist | Status |
 |---|---|---|---|---|
-| settle_fast_margin | 36 ns | 33.2 ns | extracted INT1 alone | met |
+| settle_fast_margin | 36 ns | 33.3 ns | extracted INT1 alone | met |
 | settle_slow_margin | 144 ns | 101.3 ns | extracted INT1 alone | met |
-| int2_settle_fast | 40 ns | 39.3 ns (ss, 85 C) | extracted INT2 alone | met |
-| int2_settle_slow | 160 ns | 110.5 ns (ss, 85 C) | extracted INT2 alone | met |
-| comparator_offset | 30 mV | 15.5 mV (ss; 14.7 to 15.5 mV) | extracted comparator alone, 12 samples a corner | met |
+| int2_settle_fast | 40 ns | 39.5 ns (ss, 85 C) | extracted INT2 alone | met |
+| int2_settle_slow | 160 ns | 109.7 ns (ss, 85 C) | extracted INT2 alone | met |
+| comparator_offset | 30 mV | 15.5 mV (ss; 14.3 to 15.5 mV) | extracted comparator alone, 12 samples a corner | met |
 | int1_dc_gain | 0.998 to 1.002 | 0.99987 | model reader, extracted INT1 | met |
 | int1_dac_coupling | -1 to 1 fF | 0.069 fF | model reader, extracted INT1 | met |
+| ota1_pm_dm_holding | 60 deg | 65.2 deg (ss fast, -40 C) | schematic | met |
+| ota2_pm_dm_holding | 60 deg | 63.3 deg (ff slow, -40 C) | schematic, extracted comparator on y2 | met |
 | dc_resets, detector_quiet | 0 resets | 0 | three drawn | met |
 | detector_threshold_low, _high | 1.02 to 1.15 V | 1.060 to 1.131 V | detector schematic with the extracted comparator | met |
 | bit_margin | 10 ns | 44.4 ns | clock generator schematic, extracted comparator | met |
-| agreement_residual | 0.25 mV | 0.149 mV (0.108 to 0.149) | model against three drawn | met |
-| int1_inband_error | 70 dB | 71.7 dB (ss fast; 71.7 to 93.0 dB over six runs) | three drawn | met |
+| agreement_residual | 0.25 mV | 0.149 mV (0.107 to 0.149) | model against three drawn | met |
+| int1_inband_error | 70 dB | 72.9 dB (ss fast; 72.9 to 95.3 dB over six runs) | three drawn | met |
 | decimator_sndr_loss | 0.5 dB | 0.005 dB (58.41 against 58.42 dB) | RTL in Icarus, 16 model records | met |
 | decimator_fill | 0 releases | 0 (first word 196 periods after each release) | RTL in Icarus | met |
 | decimator_full_scale | 4 LSB | 0 LSB | RTL in Icarus | met |
 | cosim_mismatches (and _high_input, _samples) | 0 words | 0 in 24 runs | RTL beside the three drawn, every dc run | met |
 | cosim_words (and _high_input, _samples) | 5 words | 6 in every run | RTL beside the three drawn, every dc run | met |
+
+The margin rows of both OTAs are the differential return ratio, taken by
+double injection at the OTA inputs, worst of the integrating (phi2),
+holding (phi1) and reset configurations. The holding configuration, with
+the integrating capacitor alone in feedback, sets both (design notes 2.6).
+The overload row reads 13 cycles at tt, fast, vin -1.2: after the input
+stepped to +0.5 FS, y2 rose to 0.97 V, below the detector's threshold, and
+took that long to return within 0.6 V. The model with the same run's
+tt, fast block figures, read at the end of each phi1, gives 0 to 13 cycles
+over 400 start states for the same input, 13 in about one start state in
+eight, so the figure is one draw of the loop's trajectory.
 
 The extracted INT1's DAC bottom plates now couple 0.069 fF more into the
 crossed summing nodes than into the direct ones, against 8.15 fF in the
@@ -292,37 +305,38 @@ MIM units, INT2 as 185 fingers and 50 units and the comparator as 72
 fingers (22 of them dummies); merged (`layout/merge_fingers.py`), they
 have 102, 94 and 38 MOSFETs.
 
-The last whole CI (`.ci/run` from a clean clone of revision 18f7c44 with
-an empty HOME, on the eight-core AMD EPYC machine) took 54.1 minutes of
-wall-clock time and 337.8 CPU minutes (user plus system, as `.ci/run`
+The last whole CI (`.ci/run` from a clean clone of revision 7cf656e with
+an empty HOME, on the eight-core AMD EPYC machine) took 41.5 minutes of
+wall-clock time and 290.5 CPU minutes (user plus system, as `.ci/run`
 prints at its end), exit 0, with SIGNOFF PASS for all four
-configurations. The same machine ran the CI of revision 73310fd in the
-morning of the same day in 32.9 minutes and 232.3 CPU minutes; in the
-afternoon the runs of d1fdfa7 above took 1.41 CPU s a cycle with eight at
-a time, where that CI's dc runs had taken 1.02 s, so the machine itself
-had slowed by about 38 %. The seconds a cycle of each whole-modulator
-bench in CI (`tools/run_cost.py` on the run's folders, eight runs at a
-time) were:
+configurations. The same machine ran the CI of revision 18f7c44, with the
+same blocks drawn, in 54.1 minutes and 337.8 CPU minutes on an afternoon
+when it ran about 38 % slower, and that of revision 73310fd, before INT2
+and the comparator were drawn, in 32.9 minutes and 232.3 CPU minutes. The
+seconds a cycle of each whole-modulator bench in CI (`tools/run_cost.py`
+on the run's folders, eight runs at a time) were:
 
-| Bench | Speed | Revision 73310fd, morning | Revision 18f7c44, afternoon |
-|---|---|---|---|
-| dc | fast | 1.02 s | 1.81 s |
-| dc | slow | 1.39 s | 1.91 s |
-| agreement | fast | 0.92 s | 1.49 s |
-| agreement | slow | 1.06 s | 1.77 s |
-| overload | fast | 0.79 s | 1.42 s |
-| start-up | fast | 0.68 s | 0.94 s |
-| start-up | slow | 0.95 s | 1.32 s |
+| Bench | Speed | Revision 73310fd | Revision 18f7c44, slow afternoon | Revision 7cf656e |
+|---|---|---|---|---|
+| dc | fast | 1.02 s | 1.81 s | 1.13 s |
+| dc | slow | 1.39 s | 1.91 s | 1.33 s |
+| agreement | fast | 0.92 s | 1.49 s | 1.14 s |
+| agreement | slow | 1.06 s | 1.77 s | 1.29 s |
+| overload | fast | 0.79 s | 1.42 s | 0.99 s |
+| start-up | fast | 0.68 s | 0.94 s | 0.82 s |
+| start-up | slow | 0.95 s | 1.32 s | 1.22 s |
 
 The int2 and comparator configurations add about 3 minutes of wall-clock
-time. Whole-modulator cycles did not grow. Scaled by the machine's
-slowdown, the morning's CI would have taken about 320 CPU minutes in the
-afternoon, so this revision costs about 6 % more in all. On the slower
-2 GHz machine of earlier runs, where revision 5dcb983 took 88.1 minutes
-and 676 CPU minutes, that gives an estimate of 93 minutes or more (not a
-run there), at the edge of the 100 minutes that the architecture allows,
-and the CPU time is well over the 200 CPU minutes that a 2-core machine
-can give CI in its 120 minutes, so `ci_cost` stays in `signoff/pending`
+time. Whole-modulator cycles did not grow. The machine's speed moves from
+one run to the next, so CPU minutes of runs on different days compare
+revisions only roughly: this run's dc cycles at fast speed cost 11 % more
+than those of 73310fd, in line with the 9.5 to 16.7 % that the drawn
+leaves add in the paired runs above. On the slower 2 GHz machine of earlier
+runs, where revision 5dcb983 took 88.1 minutes and 676 CPU minutes, the
+estimate with the three drawn leaves is 93 minutes or more (not a run
+there), at the edge of the 100 minutes that the architecture allows, and
+the CPU time is well over the 200 CPU minutes that a 2-core machine can
+give CI in its 120 minutes, so `ci_cost` stays in `signoff/pending`
 (design notes 13.5).
 
 ## 6. Drawn blocks
@@ -338,8 +352,8 @@ layout).
 
 | Block | Matching | Own rows, worst | Merged netlist |
 |---|---|---|---|
-| INT1 | OTA1 and a common-centroid array of 2.75 um MIM units with dummies; every unit's stubs cross the same tracks, and grounded shields keep the bottom-plate tracks from the summing-node tracks | settle_fast 33.2 ns, settle_slow 101.3 ns (ss, 85 C) | 102 MOSFETs, 15 MIM groups |
-| INT2 | OTA2 with its pairs interdigitated, switches at the array end of their rows, Ci2, Cs2 and Cd2 as 4, 4 and 1 units of 7.76 um in common centroid with a ring of dummies on vss | int2_settle_fast 39.3 ns, int2_settle_slow 110.5 ns (ss, 85 C) | 94 MOSFETs, 13 MIM groups |
+| INT1 | OTA1 and a common-centroid array of 2.75 um MIM units with dummies; every unit's stubs cross the same tracks, and grounded shields keep the bottom-plate tracks from the summing-node tracks | settle_fast 33.3 ns, settle_slow 101.3 ns (ss, 85 C) | 102 MOSFETs, 15 MIM groups |
+| INT2 | OTA2 with its pairs interdigitated, switches at the array end of their rows, Ci2, Cs2 and Cd2 as 4, 4 and 1 units of 7.76 um in common centroid with a ring of dummies on vss | int2_settle_fast 39.5 ns, int2_settle_slow 109.7 ns (ss, 85 C) | 94 MOSFETs, 13 MIM groups |
 | Comparator | input pair and both cross-coupled pairs cross-quadded over mirrored rows with dummies, the regenerating nodes on mirrored trunks, latch and buffers above | comparator_offset, \|mean\| + 3 sigma over 12 samples: 15.5 mV (ss) | 38 MOSFETs |
 
 ![INT1](doc/int1_layout.png)
