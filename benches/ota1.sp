@@ -108,8 +108,8 @@ Rset   set    ctrl   {huge}
 *------------------------------------------------------------------------------
 * Differential loop, broken at the OTA inputs
 *------------------------------------------------------------------------------
-* The gate side loads the summing node as much as the summing node loads the
-* output, so a voltage ratio alone misreads the loop. Each configuration has
+* The input pair's gates load the summing node, so a voltage ratio alone
+* misreads the loop. Each configuration has
 * a copy with a series voltage injected at the break and a copy with a current
 * injected into the gate side, and the return ratio combines the two. Each
 * copy's CMFB switches sit in the phase of its configuration.
@@ -271,7 +271,8 @@ echo "idd_ua = $&idd"
 * Loop gains
 ac dec 40 100 10g
 * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv the voltage ratio and
-* Ti the current into the summing node over the current into the gates
+* Ti the current into the summing node over the current into the gates, out
+* of the 1 A difference current injected
 let tva = -(v(spa) - v(sna))/(v(ipa) - v(ina))
 let tvb = -(v(spb) - v(snb))/(v(ipb) - v(inb))
 let tvr = -(v(spm) - v(snm))/(v(ipm) - v(inm))

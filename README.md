@@ -379,6 +379,6 @@ int1_dac_coupling); INT2 reads c = 0.9941 and d = 0.2485 against 1 and
 | `rtl/` | the decimation filter, one SystemVerilog module a file, and its generated taps |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `signoff/` | the jasrez configuration, one configuration a drawn block (int1, int2, comparator) with the corners they share, the locked limits and the pending list |
-| `tests/` | pytest tests of the post scripts, the model and the datasheet script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the post scripts, the model, the OTA benches' return ratio on a known loop and the datasheet script, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | the gm/ID table generator and reader, the half-band tap generator, and the seconds a cycle of a sign-off run's whole-modulator benches |
 | `doc/` | datasheet and its generator, design review, design notes, plots and the pictures of the drawn blocks |
