@@ -109,10 +109,10 @@ Rset   set    ctrl   {huge}
 * Differential loop, broken at the OTA inputs
 *------------------------------------------------------------------------------
 * The input pair's gates load the summing node, so a voltage ratio alone
-* misreads the loop. Each configuration has
-* a copy with a series voltage injected at the break and a copy with a current
-* injected into the gate side, and the return ratio combines the two. Each
-* copy's CMFB switches sit in the phase of its configuration.
+* misreads the loop. Each configuration has a copy with a series voltage
+* injected at the break and a copy with a current injected into the gate
+* side, and the return ratio combines the two. Each copy's CMFB switches sit
+* in the phase of its configuration.
 
 * Integrating
 XIa    iba    sink

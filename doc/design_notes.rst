@@ -75,9 +75,10 @@ devices) does not, and the voltage ratio read 88.3 degrees in phi1 at ss,
 fast, -40 C where the return ratio is 58.65 degrees at 180 MHz. OTA2 read
 62.3 degrees (CI run of 18f7c44) against a return ratio of 59.64 degrees
 at ff, slow, -40 C. The benches now take the return ratio by Middlebrook's
-double injection, a copy with a series voltage and a copy with a current injected into the gate
-side, in the integrating, holding and reset configurations, each with its
-CMFB switches in the phase of its configuration.
+double injection, a copy with a series voltage and a copy with a current
+injected into the gate side, in the integrating, holding and reset
+configurations, each with its CMFB switches in the phase of its
+configuration.
 
 The phi1 crossover lay too near the fold pole, which the gate capacitance of
 OTA1's 84u/0.7u PMOS cascodes set. The attempts on OTA1 (phi1, ss, fast,
