@@ -9,7 +9,7 @@ Jasrez model agreement bench
 .include $ROOT/benches/pins.spice
 
 .param tper  = {100n + 300n*(1 - speed)}
-* The post script fails a run whose loop has not settled by the end of the
+* The bench's command fails a run whose loop has not settled by the end of the
 * lead-in, by the start-up row's criteria.
 .param lead  = 32
 .param ftone = {341/(65536*tper)}
@@ -29,19 +29,23 @@ Vspd   sspd  0 {speed*vdd}
 Ibias  0     ibias 10u
 
 *------------------------------------------------------------------------------
-* Bench parameters, recorded for the post script
+* Bench parameters, recorded for the command
 *------------------------------------------------------------------------------
 Vptper ptper 0 {tper}
 Vplead plead 0 {lead}
 Vpvdd  pvdd  0 {vdd}
 
 *------------------------------------------------------------------------------
-* Run and waveforms for the post script
+* Run and waveforms for the command
 *------------------------------------------------------------------------------
 .save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vinp) v(vinn) v(vcm)
 + v(ptper) v(plead) v(pvdd)
-* The sparse KLU solver and the maximum step of the dc bench
+* The sparse KLU solver and the maximum step of the dc bench. Gear
+* integration, because the bits are read against y2: with the trapezoidal
+* rule the comparator decided against y2 of up to 20 mV at ss (design notes,
+* section 11.2).
 .option klu
+.option method=gear
 .param tmax  = {2.5n + 2.5n*(1 - speed)}
 .tran {tper/40} {(lead + 256)*tper + tper/4} 0 {tmax}
 

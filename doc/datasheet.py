@@ -1027,31 +1027,40 @@ class Writer:
 
         self.add(heading("5.4 Agreement with the transistors", "-"))
         self.add(paragraph(
-            "The agreement bench runs the whole modulator on transistors (extracted INT1, other "
-            "blocks schematic) and the "
-            "model on the same -6 dBFS sine, and compares the RMS swing of the first "
-            "integrator. It also prints the RMS residual of each cycle's change of y1 against "
-            "b x - a v - g y2, and the in-band power of what is left of that residual once its "
-            "linear terms are fitted out, referred to the input, in dB below the signal: the "
-            "error the transistors add where the loop does not shape it. The table below gives "
-            "the three from each run of the bench."))
+            "The agreement bench runs the whole modulator on transistors (the drawn blocks "
+            "extracted, the others schematic) and the model on the same -6 dBFS sine, and "
+            "compares the RMS swing of the first integrator. It also prints the RMS residual of "
+            "each cycle's change of y1 against b x - a v - g y2, and the in-band power of what is "
+            "left of that residual once its linear terms are fitted out, referred to the input, "
+            "in dB below the signal: the error the transistors add where the loop does not shape "
+            "it. Each bit is read against the y2 it was decided on. A bit that kept the previous "
+            "one against the sign of y2 sets the comparator's hysteresis in the loop, the least "
+            "full width that explains every such bit, and the model's SNDR is run again with it "
+            "where it exceeds the comparator's own (row sndr_in_loop). The table below gives these "
+            "figures from each run of the bench."))
         rows = []
         for corner, settings, path in sheet.runs["jasrez"].bench("agreement"):
-            printed = read_figures(os.path.join(path, "post.log"))
+            printed = read_figures(os.path.join(path, "command.log"))
             needed = ("int1_rms_model_v", "int1_rms_transistors_v", "int1_rms_error_pct",
-                      "int1_residual_mv", "int1_inband_db")
+                      "int1_residual_mv", "int1_inband_db", "decisions_toward_previous",
+                      "decision_hysteresis_mv", "sndr_db")
             missing = [name for name in needed if name not in printed]
             if missing:
-                raise DatasheetError(f"{path}/post.log: no {', '.join(missing)}")
+                raise DatasheetError(f"{path}/command.log: no {', '.join(missing)}")
             rows.append([sheet.runs["jasrez"].name(path),
                          f"{printed['int1_rms_model_v'] * 1e3:.1f}",
                          f"{printed['int1_rms_transistors_v'] * 1e3:.1f}",
                          f"{printed['int1_rms_error_pct']:.2f}",
                          f"{printed['int1_residual_mv']:.3f}",
-                         f"{printed['int1_inband_db']:.1f}"])
+                         f"{printed['int1_inband_db']:.1f}",
+                         f"{printed['decisions_toward_previous']:.0f}",
+                         f"{printed['decision_hysteresis_mv']:.2f}",
+                         f"{printed['sndr_db']:.2f}"])
         self.add(grid_table(["Run", "Model y1 (mV rms)", "Transistor y1 (mV rms)",
-                             "Difference (%)", "Residual (mV)", "INT1 in-band error (dB)"], rows,
-                            [28, 10, 11, 10, 9, 10]) + "\n")
+                             "Difference (%)", "Residual (mV)", "INT1 in-band error (dB)",
+                             "Bits kept against y2", "Hysteresis in the loop (mV)",
+                             "Model SNDR with it (dB)"], rows,
+                            [28, 10, 11, 10, 9, 10, 9, 11, 10]) + "\n")
 
     # 6 Layout
     def layout(self, images):

@@ -13,9 +13,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benches import measure  # noqa: E402
-from model import loop, netlist, residual  # noqa: E402
+from model import characterise, loop, netlist, residual, run  # noqa: E402
 
 WINDOW = 256
+DECK = os.path.join(ROOT, "benches", "agreement.sp")
 
 
 def cycle_samples(waves, window=WINDOW):
@@ -36,6 +37,49 @@ def cycle_samples(waves, window=WINDOW):
     y1 = measure.sample(time, measure.differential(waves, "xdut.y1"), state)
     y2 = measure.sample(time, measure.differential(waves, "xdut.y2"), state)
     return lead, x, np.where(bits, 1.0, -1.0), y1, y2
+
+
+def decided_y2(waves, window=WINDOW):
+    """y2 of every cycle as CLK starts to rise, just before phi2 falls and the
+    comparator evaluates it."""
+    time = measure.column(waves, "time")
+    period = measure.parameter(waves, "ptper")
+    lead = int(round(measure.parameter(waves, "plead")))
+    start = period / 4 + np.arange(lead + window) * period
+    return measure.sample(time, measure.differential(waves, "xdut.y2"), start)
+
+
+def decisions(lead, v, y2):
+    """Each bit of the window against the y2 it was decided on.
+
+    A bit that follows the previous one against the sign of y2 is what a
+    threshold shifted toward the previous bit gives; the hysteresis is the
+    least full width of such a shift that explains every one of them. A bit
+    against both y2 and the previous bit has no such explanation and is
+    counted apart.
+    """
+    v, y2 = np.asarray(v, dtype=float), np.asarray(y2, dtype=float)
+    if v.shape != y2.shape or v.ndim != 1 or not 0 < lead < len(v):
+        raise measure.WaveError("bits and y2 differ in length, or the lead-in leaves no window")
+    if not (np.all(np.isfinite(y2)) and np.all(np.abs(v) == 1)):
+        raise measure.WaveError("y2 not finite, or a bit other than +-1")
+    bit, previous, level = v[lead:], v[lead - 1:-1], y2[lead:]
+    against = bit * level < 0
+    toward = against & (bit == previous)
+    return {
+        "decision_hysteresis_mv": 2e3 * float(np.max(np.abs(level[toward]), initial=0.0)),
+        "decisions_toward_previous": int(np.count_nonzero(toward)),
+        "decisions_against_both": int(np.count_nonzero(against & ~toward)),
+    }
+
+
+def in_loop_model(env, capacitors, hysteresis_mv):
+    """The sndr row's model with the comparator's hysteresis raised to what
+    its decisions in the loop show, where that is the larger."""
+    params, _ = characterise.characterise(env)
+    params["comparator_hysteresis_v"] = max(params["comparator_hysteresis_v"], 1e-3 * hysteresis_mv)
+    figures = run.judged(params, capacitors)
+    return {"sndr_db": figures["sndr_db"], "comparator_hysteresis_v": params["comparator_hysteresis_v"]}
 
 
 def rms(values):
@@ -82,13 +126,19 @@ def agreement(lead, x, v, y1, y2, capacitors):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        waves = measure.read_waves(os.path.join(folder, "waves.txt"))
+        env = characterise.environment()
+        with open(DECK) as handle:
+            characterise.simulate("run", handle.read().replace("$ROOT", ROOT), env)
+        waves = measure.read_waves(os.path.join(env["folder"], "waves.txt"))
         settled = measure.require_lead_in(waves, round(measure.parameter(waves, "plead")))
-        capacitors = netlist.read_capacitors(os.path.join(folder, "cells.spice"))
-        figures = agreement(*cycle_samples(waves), capacitors) | {"lead_in_settled_cycles": settled}
-    except (measure.WaveError, loop.ModelError, netlist.NetlistError, residual.ResidualError) as error:
+        capacitors = netlist.read_capacitors(env["netlist"])
+        lead, x, v, y1, y2 = cycle_samples(waves)
+        figures = agreement(lead, x, v, y1, y2, capacitors) | {"lead_in_settled_cycles": settled}
+        figures |= decisions(lead, v, decided_y2(waves))
+        figures |= in_loop_model(env, capacitors, figures["decision_hysteresis_mv"])
+    except (measure.WaveError, loop.ModelError, netlist.NetlistError, residual.ResidualError,
+            characterise.CharacterisationError, OSError) as error:
         print(f"agreement.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -59,9 +59,9 @@ and of the project's own is met (section 2).
 Only SIGNOFF PASS is signed off. `signoff/pending`, which `make test`
 prints, lists what stays open: the stretch SNDR row, which a second-order
 one-bit loop cannot reach; CI's cost, over what a 2-core machine can give it
-in CI's 120 minutes (section 5); and CI's whole-modulator benches, which
-integrate with the trapezoidal rule, under which the simulator decides some
-bits against a small y2 at ss, fast (section 2); and the layouts not yet
+in CI's 120 minutes (section 5); CI's dc, overload and start-up benches,
+which integrate with the trapezoidal rule, under which the simulator decides
+some bits against a small y2 at ss, fast (section 2); and the layouts not yet
 drawn, of the clock generator, the bias bank, the overload detector and the
 macro. The datasheet is `doc/datasheet.rst`.
 
@@ -375,7 +375,7 @@ int1_dac_coupling); INT2 reads c = 0.9941 and d = 0.2485 against 1 and
 | `cells/` | ota1, ota2, int1 and int2 with their networks, the generated INT1 and INT2 capacitor arrays, comparator, detector, clockgen, bias and the top level jasrez |
 | `layout/` | one gdstk script a drawn block and the device, via, tap and floorplan helpers that they share, the capacitor tables and their schematic generators, the merge of an extracted netlist and its check, and the picture script |
 | `benches/` | one ngspice deck a bench, the pin drive, the post script `measure.py`, and the decimation filter's testbench and its driver |
-| `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement and sine post scripts, the integrator residuals, the loop fitted to a record and the start-state study |
+| `model/` | loop equations, SNDR calculator, netlist reader, block characterisation with its decks, the agreement bench's command, the sine post script, the integrator residuals, the loop fitted to a record and the start-state study |
 | `rtl/` | the decimation filter, one SystemVerilog module a file, and its generated taps |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `signoff/` | the jasrez configuration, one configuration a drawn block (int1, int2, comparator) with the corners they share, the locked limits and the pending list |
