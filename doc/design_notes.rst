@@ -268,6 +268,43 @@ the phase-margin rows keep 78.7 degrees or more (ota1 bench, every
 corner). Project rows of 36 and 144 ns in the int1 configuration hold the
 margin.
 
+4.4 Decisions shifted toward the previous bit
+--------------------------------------------
+
+With the drawn INT2 in the loop, the comparator kept the previous bit
+against the sign of y2 in 1 to 8 cycles of each 256-cycle run (whole
+modulator, Gear's rule, 1 ns maximum step at fast speed and 4 ns at slow
+speed, +-0.3 FS), at |y2| up to 6.0 mV at ff, fast, 4.4 mV at ss, fast and
+6.3 mV at tt, slow, and never against both y2 and the previous bit. The
+agreement bench read 1 to 4 such bits a run on its sine, a hysteresis in
+the loop of 5.1 to 14.6 mV against the comparator's own 0.22 mV, and the
+model with it 57.97 dB at ff, slow (row sndr_in_loop).
+
+Cause: y2 moved toward the previous bit while the comparator decided. Read
+against the fall of phi2, y2 moved toward the previous bit by up to
+10.4 mV on average within the first nanosecond at ff, fast (6.6 mV at ss,
+fast, 10.7 mV at tt, slow) and was back within 1 mV a fifth of a period
+later. With the comparator fed from an ideal copy of y2 and the detector's
+inputs on vcm (a diagnostic netlist), 9 mV of it remained, all of it set
+by the previous bit. In the extracted INT2 the trunks of the DAC gating nets
+ran 0.9 um beside the output trunks: 3.82 fF from highb to outp and
+3.46 fF from lowb to outn. One of the two rises as phi2 falls, the one
+that the previous bit had held low, and kicks its output. With those two
+capacitors taken out of that netlist, y2 moved by about 1 mV, away from
+the previous bit.
+
+Fix: the trunks of low, lowb, high and highb keep 12 um from the output
+trunks (at 3.2 um, highb still coupled 1.76 fF into outp).
+highb couples 1.03 fF into outp and 0.60 fF into outn, and lowb 0.82 fF
+into outp and 0.61 fF into outn. y2 now moves toward the previous bit by up
+to 3.0 mV on average in the first nanosecond at ff, fast and 2.0 mV at ss,
+fast. In six dc runs at fast speed (ff, ss and tt, +-0.3 FS, the same
+settings) two bits went against y2, at 0.17 and 0.14 mV. The agreement
+bench reads a hysteresis in the loop of 0 to 1.22 mV and sndr_in_loop
+58.19 to 58.43 dB (signoff sim, every corner and speed). The block's area,
+device count and int2 rows are unchanged (int2_settle_fast 39.54 ns, int2
+configuration).
+
 5. Benches
 ==========
 

@@ -24,9 +24,10 @@ are D1 to D9 below (the overload detector's review is O1 to O4). D2 is
 covered once the macro is drawn. A fifth review read the extracted INT1,
 the netlist reader and a dc run on it (E1 and E2), before INT2 and the
 comparator were drawn. A later check of the OTA benches' loop break found
-M1. Each finding below keeps its failing case, its severity, the fix
-or the reason for none, and the run that covers it. No limit of the
-specification was eased.
+M1, and a reading of the comparator's decisions in the loop found M2. Each
+finding below keeps its failing case, its severity, the fix or the reason
+for none, and the run that covers it. No limit of the specification was
+eased.
 
 2. Findings
 ===========
@@ -425,4 +426,10 @@ The table below lists every finding and where it stands.
      - serious
      - Double injection; shorter fold cascodes (design notes 2.6).
      - ota1, ota2 benches.
-
+   * - M2
+     - INT2's DAC gating trunks beside its outputs moved y2 toward the
+       previous bit while the comparator decided: 14.6 mV hysteresis in
+       the loop, 57.97 dB at ff, slow.
+     - serious
+     - Trunks 12 um away (design notes 4.4).
+     - agreement bench, sndr_in_loop.

@@ -254,9 +254,12 @@ def device_rows(cell, rows, parts, start, trunk, reach, order=list):
     return built, blocked, y
 
 
-def rise_over_devices(built, trunk, reach, taken, blocked, start):
+def rise_over_devices(built, trunk, reach, taken, blocked, start, apart=((), (), 0.0)):
     """A met3 trunk for every other net of several rows, on the free 0.8 um
-    slot nearest the middle of its stubs and clear of the rows' MIMs."""
+    slot nearest the middle of its stubs and clear of the rows' MIMs. apart
+    is (nets, quiet nets, distance): those nets keep that far from the quiet
+    nets' trunks."""
+    noisy, quiet, distance = apart
     xs_of = {}
     for index, (stubs, _) in enumerate(built):
         for net, x, _ in stubs:
@@ -270,6 +273,7 @@ def rise_over_devices(built, trunk, reach, taken, blocked, start):
                        key=lambda slot: abs(slot - middle))
         trunk[net] = next(slot for slot in slots
                           if all(abs(slot - other) >= 0.8 for other in taken)
+                          and (net not in noisy or all(abs(slot - trunk[other]) >= distance for other in quiet))
                           and all(not low - 1.8 < slot < high + 1.8 for low, high in blocked))
         taken.append(trunk[net])
         reach[net] = []

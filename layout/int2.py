@@ -254,8 +254,12 @@ def main():
 
     built, blocked, y = device_rows(cell, rows, parts, start, trunk, reach, channel_order)
 
-    # other nets of several rows rise on met3 over their devices
-    rise_over_devices(built, trunk, reach, [trunk[net] for net in spined], blocked, start)
+    # Other nets of several rows rise on met3 over their devices. The DAC
+    # gating nets swing as phi2 falls, while the comparator decides on y2,
+    # so their trunks keep 12 um from the outputs: one beside an output
+    # moved y2 by 10 mV toward the previous bit.
+    rise_over_devices(built, trunk, reach, [trunk[net] for net in spined], blocked, start,
+                      apart=(["low", "lowb", "high", "highb"], ["outp", "outn"], 12.0))
     for net in spined:
         if any(low - 1.8 < trunk[net] < high + 1.8 for low, high in blocked):
             sys.exit(f"the {net} spine runs over a MIM of the rows")
