@@ -178,13 +178,13 @@ configuration's run (build/signoff).
 |                   |                                |             |          |        |        |            | other blocks    |                               |
 |                   |                                |             |          |        |        |            | schematic       |                               |
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| int1_swing        | First integrator peak          | at most 0.6 | 0.2615   | 0.3201 | 0.3201 | V          | extracted       | met, worst at tt speed=0      |
+| int1_swing        | First integrator peak          | at most 0.6 | 0.2495   | 0.3193 | 0.3193 | V          | extracted       | met, worst at tt speed=0      |
 |                   | differential output during the |             |          |        |        |            | COMPARATOR,     | vin=-0.3                      |
 |                   | DC test                        |             |          |        |        |            | INT1, INT2,     |                               |
 |                   |                                |             |          |        |        |            | other blocks    |                               |
 |                   |                                |             |          |        |        |            | schematic       |                               |
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| int2_swing        | Second integrator peak         | at most 0.6 | 0.3261   | 0.3806 | 0.4009 | V          | extracted       | met, worst at ss speed=1      |
+| int2_swing        | Second integrator peak         | at most 0.6 | 0.3267   | 0.3788 | 0.3924 | V          | extracted       | met, worst at ss speed=1      |
 |                   | differential output during the |             |          |        |        |            | COMPARATOR,     | vin=0.3                       |
 |                   | DC test                        |             |          |        |        |            | INT1, INT2,     |                               |
 |                   |                                |             |          |        |        |            | other blocks    |                               |
@@ -240,19 +240,19 @@ configuration's run (build/signoff).
 |                   |                                |             |          |        |        |            | other blocks    |                               |
 |                   |                                |             |          |        |        |            | schematic       |                               |
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| power_fast        | Power from the supply,         | at most 1.8 | 1.517    | 1.517  | 1.517  | mW         | extracted       | met, worst at tt speed=1      |
+| power_fast        | Power from the supply,         | at most 1.8 | 1.518    | 1.518  | 1.518  | mW         | extracted       | met, worst at tt speed=1      |
 |                   | references and bias input,     |             |          |        |        |            | COMPARATOR,     | vin=-0.3                      |
 |                   | fast                           |             |          |        |        |            | INT1, INT2,     |                               |
 |                   |                                |             |          |        |        |            | other blocks    |                               |
 |                   |                                |             |          |        |        |            | schematic       |                               |
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| power_slow        | Power from the supply,         | at most     | 0.3876   | 0.3876 | 0.3876 | mW         | extracted       | met, worst at tt speed=0      |
+| power_slow        | Power from the supply,         | at most     | 0.3878   | 0.3879 | 0.3879 | mW         | extracted       | met, worst at tt speed=0      |
 |                   | references and bias input,     | 0.55        |          |        |        |            | COMPARATOR,     | vin=-0.3                      |
 |                   | slow                           |             |          |        |        |            | INT1, INT2,     |                               |
 |                   |                                |             |          |        |        |            | other blocks    |                               |
 |                   |                                |             |          |        |        |            | schematic       |                               |
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.2     | 58.33  | 58.51  | dB         | model (block    | met, worst at ff speed=1      |
+| sndr              | Model SNDR, -6 dBFS tone near  | at least 58 | 58.24    | 58.38  | 58.43  | dB         | model (block    | met, worst at ff speed=1      |
 |                   | a third of the band, 65536     |             |          |        |        |            | figures:        |                               |
 |                   | samples                        |             |          |        |        |            | extracted       |                               |
 |                   |                                |             |          |        |        |            | COMPARATOR,     |                               |
@@ -260,15 +260,15 @@ configuration's run (build/signoff).
 |                   |                                |             |          |        |        |            | other blocks    |                               |
 |                   |                                |             |          |        |        |            | schematic)      |                               |
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.33    | 58.33  | 58.36  | dB         | model (block    | stretch row, missed, worst at |
-|                   |                                |             |          |        |        |            | figures:        | tt speed=0; gates nothing     |
+| sndr_stretch      | Model SNDR at typical, stretch | at least 64 | 58.38    | 58.38  | 58.38  | dB         | model (block    | stretch row, missed, worst at |
+|                   |                                |             |          |        |        |            | figures:        | tt speed=1; gates nothing     |
 |                   |                                |             |          |        |        |            | extracted       |                               |
 |                   |                                |             |          |        |        |            | COMPARATOR,     |                               |
 |                   |                                |             |          |        |        |            | INT1, INT2,     |                               |
 |                   |                                |             |          |        |        |            | other blocks    |                               |
 |                   |                                |             |          |        |        |            | schematic)      |                               |
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
-| agreement         | Model against transistors on   | at most 10  | 0.1485   | 2.978  | 3.307  | %          | model against   | met, worst at ss speed=1      |
+| agreement         | Model against transistors on   | at most 10  | 0.4249   | 2.211  | 2.211  | %          | model against   | met, worst at tt speed=1      |
 |                   | the first integrator's RMS     |             |          |        |        |            | extracted       |                               |
 |                   | swing                          |             |          |        |        |            | COMPARATOR,     |                               |
 |                   |                                |             |          |        |        |            | INT1, INT2,     |                               |
@@ -362,12 +362,20 @@ configuration's run.
 |                             | comparator input               |             |        |        |        |          | other blocks    |                           |
 |                             |                                |             |        |        |        |          | schematic       |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| agreement_residual          | RMS of the per-cycle change of | at most     | 0.1067 | 0.1303 | 0.149  | mV       | model against   | met, worst at ss speed=1  |
+| agreement_residual          | RMS of the per-cycle change of | at most     | 0.1077 | 0.1174 | 0.1353 | mV       | model against   | met, worst at ss speed=1  |
 |                             | y1 against b x - a v - g y2 +  | 0.25        |        |        |        |          | extracted       |                           |
 |                             | f (v[n+1] - v[n]) on           |             |        |        |        |          | COMPARATOR,     |                           |
 |                             | transistors, half of the 0.51  |             |        |        |        |          | INT1, INT2,     |                           |
 |                             | mV that a second Cg unit adds  |             |        |        |        |          | other blocks    |                           |
 |                             | (tt, fast)                     |             |        |        |        |          | schematic       |                           |
++-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
+| sndr_in_loop                | Model SNDR as the sndr row     | at least 58 | 58.19  | 58.19  | 58.43  | dB       | model against   | met, worst at tt speed=1  |
+|                             | reads it, with the             |             |        |        |        |          | extracted       |                           |
+|                             | comparator's hysteresis raised |             |        |        |        |          | COMPARATOR,     |                           |
+|                             | to what its decisions in the   |             |        |        |        |          | INT1, INT2,     |                           |
+|                             | whole-modulator sine show      |             |        |        |        |          | other blocks    |                           |
+|                             | (bits against y2, toward the   |             |        |        |        |          | schematic       |                           |
+|                             | previous bit)                  |             |        |        |        |          |                 |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
 | ota1_pm_dm_holding          | OTA1 differential return ratio | at least 60 | 65.15  | 69.13  | 75.54  | deg      | schematic       | met, worst at ss speed=1  |
 |                             | with Ci1 alone in feedback and |             |        |        |        |          |                 | temp=-40                  |
@@ -395,7 +403,7 @@ configuration's run.
 |                             |                                |             |        |        |        |          | other blocks    |                           |
 |                             |                                |             |        |        |        |          | schematic)      |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| int1_inband_error           | First integrator's per-cycle   | at least 70 | 72.88  | 92.44  | 95.3   | dB       | model against   | met, worst at ss speed=1  |
+| int1_inband_error           | First integrator's per-cycle   | at least 70 | 73.12  | 85.28  | 101.6  | dB       | model against   | met, worst at ss speed=1  |
 |                             | error on transistors, linear   |             |        |        |        |          | extracted       |                           |
 |                             | terms fitted out, referred to  |             |        |        |        |          | COMPARATOR,     |                           |
 |                             | the input, in band, below the  |             |        |        |        |          | INT1, INT2,     |                           |
@@ -437,7 +445,7 @@ configuration's run.
 |                             | %, fast, both ends of          |             |        |        |        |          | schematic       |                           |
 |                             | temperature                    |             |        |        |        |          |                 |                           |
 +-----------------------------+--------------------------------+-------------+--------+--------+--------+----------+-----------------+---------------------------+
-| int2_settle_slow            | Extracted second integrator,   | at most 160 | 66.2   | 96.77  | 109.7  | ns       | extracted INT2, | met, worst at ss speed=0  |
+| int2_settle_slow            | Extracted second integrator,   | at most 160 | 66.2   | 96.77  | 110.1  | ns       | extracted INT2, | met, worst at ss speed=0  |
 |                             | 0.5 V differential step to 0.1 |             |        |        |        |          | other blocks    | temp=85                   |
 |                             | %, slow, both ends of          |             |        |        |        |          | schematic       |                           |
 |                             | temperature                    |             |        |        |        |          |                 |                           |
@@ -499,7 +507,7 @@ sample.
 | 4      | 0.30469            | -0.30469           | 0.00        | 1.56           | extracted INT1, INT2, COMPARATOR, other |
 |        |                    |                    |             |                | blocks schematic                        |
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
-| 5      | 0.30469            | -0.31250           | -3.91       | 2.86           | extracted INT1, INT2, COMPARATOR, other |
+| 5      | 0.29688            | -0.30469           | -3.91       | 0.26           | extracted INT1, INT2, COMPARATOR, other |
 |        |                    |                    |             |                | blocks schematic                        |
 +--------+--------------------+--------------------+-------------+----------------+-----------------------------------------+
 
@@ -541,19 +549,19 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | OTA1 DC gain             | dB     | 72.89   | 71.9    | 72.08   | 70.69   | 73.26   | 72.17   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 time constant       | ns     | 2.007   | 6.147   | 3.166   | 7.1     | 1.943   | 6.124   |
+| OTA1 time constant       | ns     | 2.007   | 6.148   | 3.169   | 7.102   | 1.943   | 6.129   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 slew rate           | V/us   | 78.32   | 22.09   | 70.87   | 19.89   | 83.9    | 23.07   |
+| OTA1 slew rate           | V/us   | 78.3    | 22.09   | 70.9    | 19.89   | 83.84   | 23.07   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA1 output limit        | V      | 1.486   | 1.291   | 1.458   | 1.334   | 1.482   | 1.226   |
+| OTA1 output limit        | V      | 1.486   | 1.292   | 1.457   | 1.334   | 1.482   | 1.224   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | OTA2 DC gain             | dB     | 68.36   | 66.45   | 68.36   | 65.6    | 68.05   | 66.52   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 time constant       | ns     | 2.322   | 4.942   | 2.451   | 5.015   | 2.419   | 5.821   |
+| OTA2 time constant       | ns     | 2.27    | 4.864   | 2.457   | 4.854   | 2.392   | 5.692   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 slew rate           | V/us   | 81.46   | 22.44   | 73.9    | 20.86   | 89.3    | 24.35   |
+| OTA2 slew rate           | V/us   | 81.64   | 22.6    | 75.25   | 20.51   | 89.7    | 24.55   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| OTA2 output limit        | V      | 1.501   | 1.247   | 1.459   | 1.288   | 1.473   | 1.171   |
+| OTA2 output limit        | V      | 1.504   | 1.241   | 1.458   | 1.286   | 1.469   | 1.161   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Comparator offset        | mV     | 15.2    | 15.37   | 15.45   | 15.37   | 15.16   | 15.07   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -567,17 +575,17 @@ is per sample over the whole Nyquist band, so 1/32 of its power falls in band.
 | input-referred, per      |        |         |         |         |         |         |         |
 | sample                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, 16 start states    | dB     | 58.36   | 58.33   | 58.28   | 58.51   | 58.2    | 58.42   |
+| SNDR, 16 start states    | dB     | 58.38   | 58.38   | 58.43   | 58.37   | 58.24   | 58.3    |
 | averaged                 |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, worst single       | dB     | 57.9    | 57.71   | 57.74   | 58.09   | 57.45   | 57.85   |
+| SNDR, worst single       | dB     | 57.88   | 57.85   | 57.84   | 57.91   | 57.73   | 57.48   |
 | record                   |        |         |         |         |         |         |         |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| SNDR, best single record | dB     | 58.81   | 59.05   | 58.78   | 59.07   | 59.04   | 58.87   |
+| SNDR, best single record | dB     | 58.71   | 58.84   | 58.83   | 58.89   | 58.82   | 58.74   |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT1 peak                | V      | 0.3217  | 0.3218  | 0.3221  | 0.3215  | 0.3213  | 0.3213  |
+| INT1 peak                | V      | 0.3214  | 0.3221  | 0.3216  | 0.3219  | 0.3223  | 0.3224  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
-| INT2 peak                | V      | 0.493   | 0.4942  | 0.4954  | 0.4921  | 0.4926  | 0.4908  |
+| INT2 peak                | V      | 0.4919  | 0.4921  | 0.4918  | 0.4934  | 0.4945  | 0.4949  |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
 | Overload resets          |        | 0       | 0       | 0       | 0       | 0       | 0       |
 +--------------------------+--------+---------+---------+---------+---------+---------+---------+
@@ -593,9 +601,9 @@ noise seeds and effects. The table below gives the spread.
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 | Corner  | Run                   | States | Min (dB) | Mean (dB) | Max (dB) | Judged (dB) |
 +=========+=======================+========+==========+===========+==========+=============+
-| tt fast | spec/model/tt_speed_1 | 50     | 57.61    | 58.31     | 58.87    | 58.36       |
+| tt fast | spec/model/tt_speed_1 | 50     | 57.66    | 58.44     | 59.22    | 58.38       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
-| tt slow | spec/model/tt_speed_0 | 50     | 57.71    | 58.39     | 59.21    | 58.33       |
+| tt slow | spec/model/tt_speed_0 | 50     | 57.77    | 58.44     | 59.01    | 58.38       |
 +---------+-----------------------+--------+----------+-----------+----------+-------------+
 
 5.3 Spectra
@@ -607,7 +615,7 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, fast speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_1: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (156.25 kHz). This record reads 58.3 dB SNDR
+   is the band edge at fs/64 (156.25 kHz). This record reads 58.7 dB SNDR
    (model).
 
 .. figure:: plot_spectrum_slow.png
@@ -616,37 +624,42 @@ noise seeds and effects. The table below gives the spread.
    Model output spectrum at tt, slow speed, from the block figures and netlist
    of the jasrez run spec/model/tt_speed_0: one record of 65536 samples from
    start state 0 and noise seed 0, Hann window, -6 dBFS tone. The dashed line
-   is the band edge at fs/64 (39.06 kHz). This record reads 58.7 dB SNDR
+   is the band edge at fs/64 (39.06 kHz). This record reads 58.8 dB SNDR
    (model).
 
 5.4 Agreement with the transistors
 ----------------------------------
 
-The agreement bench runs the whole modulator on transistors (extracted INT1,
-other blocks schematic) and the model on the same -6 dBFS sine, and compares
-the RMS swing of the first integrator. It also prints the RMS residual of each
-cycle's change of y1 against b x - a v - g y2, and the in-band power of what is
-left of that residual once its linear terms are fitted out, referred to the
-input, in dB below the signal: the error the transistors add where the loop
-does not shape it. The table below gives the three from each run of the bench.
+The agreement bench runs the whole modulator on transistors (the drawn blocks
+extracted, the others schematic) and the model on the same -6 dBFS sine, and
+compares the RMS swing of the first integrator. It also prints the RMS residual
+of each cycle's change of y1 against b x - a v - g y2, and the in-band power of
+what is left of that residual once its linear terms are fitted out, referred to
+the input, in dB below the signal: the error the transistors add where the loop
+does not shape it. Each bit is read against the y2 it was decided on. A bit
+that kept the previous one against the sign of y2 sets the comparator's
+hysteresis in the loop, the least full width that explains every such bit, and
+the model's SNDR is run again with it where it exceeds the comparator's own
+(row sndr_in_loop). The table below gives these figures from each run of the
+bench.
 
-+---------------------------+----------+-------------+------------+----------+------------+
-| Run                       | Model y1 | Transistor  | Difference | Residual | INT1       |
-|                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     | in-band    |
-|                           |          |             |            |          | error (dB) |
-+===========================+==========+=============+============+==========+============+
-| spec/agreement/ff_speed_0 | 117.4    | 117.6       | 0.19       | 0.133    | 88.9       |
-+---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ff_speed_1 | 120.7    | 122.6       | 1.60       | 0.135    | 95.3       |
-+---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ss_speed_0 | 120.2    | 120.0       | 0.15       | 0.107    | 86.6       |
-+---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/ss_speed_1 | 122.3    | 118.3       | 3.31       | 0.149    | 72.9       |
-+---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/tt_speed_0 | 124.3    | 120.7       | 2.98       | 0.130    | 94.3       |
-+---------------------------+----------+-------------+------------+----------+------------+
-| spec/agreement/tt_speed_1 | 118.9    | 120.2       | 1.11       | 0.129    | 92.4       |
-+---------------------------+----------+-------------+------------+----------+------------+
++---------------------------+----------+-------------+------------+----------+------------+-----------+-------------+------------+
+| Run                       | Model y1 | Transistor  | Difference | Residual | INT1       | Bits kept | Hysteresis  | Model SNDR |
+|                           | (mV rms) | y1 (mV rms) | (%)        | (mV)     | in-band    | against   | in the loop | with it    |
+|                           |          |             |            |          | error (dB) | y2        | (mV)        | (dB)       |
++===========================+==========+=============+============+==========+============+===========+=============+============+
+| spec/agreement/ff_speed_0 | 120.1    | 119.6       | 0.46       | 0.127    | 92.2       | 0         | 0.00        | 58.30      |
++---------------------------+----------+-------------+------------+----------+------------+-----------+-------------+------------+
+| spec/agreement/ff_speed_1 | 119.0    | 119.5       | 0.42       | 0.121    | 101.6      | 0         | 0.00        | 58.24      |
++---------------------------+----------+-------------+------------+----------+------------+-----------+-------------+------------+
+| spec/agreement/ss_speed_0 | 117.6    | 119.8       | 1.83       | 0.108    | 86.2       | 1         | 0.18        | 58.37      |
++---------------------------+----------+-------------+------------+----------+------------+-----------+-------------+------------+
+| spec/agreement/ss_speed_1 | 118.3    | 119.3       | 0.90       | 0.135    | 73.1       | 0         | 0.00        | 58.43      |
++---------------------------+----------+-------------+------------+----------+------------+-----------+-------------+------------+
+| spec/agreement/tt_speed_0 | 118.8    | 119.6       | 0.73       | 0.117    | 85.3       | 0         | 0.00        | 58.38      |
++---------------------------+----------+-------------+------------+----------+------------+-----------+-------------+------------+
+| spec/agreement/tt_speed_1 | 116.7    | 119.3       | 2.21       | 0.114    | 99.8       | 1         | 1.22        | 58.19      |
++---------------------------+----------+-------------+------------+----------+------------+-----------+-------------+------------+
 
 6. Layout of the drawn blocks
 =============================
@@ -680,7 +693,7 @@ block's checks.
 |            |            | build/signoff/int1/netlists/int1.spice             | wire resistance is extracted only  |
 |            |            |                                                    | where parasitics = "rc"            |
 +------------+------------+----------------------------------------------------+------------------------------------+
-| second     | Area       | 30724 um2, 2083 fF of wiring                       |                                    |
+| second     | Area       | 30724 um2, 2100 fF of wiring                       |                                    |
 | integrator |            |                                                    |                                    |
 | (INT2)     |            |                                                    |                                    |
 +------------+------------+----------------------------------------------------+------------------------------------+
@@ -693,7 +706,7 @@ block's checks.
 |            | LVS        | pass; int2: 121 devices and 22                     | not laid out, so not checked:      |
 |            |            | ports match                                        | ota2, int2_network, int2_array     |
 +------------+------------+----------------------------------------------------+------------------------------------+
-|            | Extraction | pass; int2: 2083 fF and 0                          | not laid out, so not checked:      |
+|            | Extraction | pass; int2: 2100 fF and 0                          | not laid out, so not checked:      |
 |            |            | resistors of wiring in                             | ota2, int2_network, int2_array;    |
 |            |            | build/signoff/int2/netlists/int2.spice             | wire resistance is extracted only  |
 |            |            |                                                    | where parasitics = "rc"            |
@@ -871,7 +884,7 @@ not cover.
 |            |                 |        |          | transistor-level benches and by its Python model, not by |
 |            |                 |        |          | Liberty                                                  |
 +------------+-----------------+--------+----------+----------------------------------------------------------+
-| jasrez     | spec            | pass   | 41 of 41 | dc_typical: the specification names the typical corner   |
+| jasrez     | spec            | pass   | 42 of 42 | dc_typical: the specification names the typical corner   |
 |            |                 |        | passed   | for this row; clockgen, bias, detector: simulated from   |
 |            |                 |        |          | the SPICE netlist, with no layout extracted; ota1,       |
 |            |                 |        |          | int1_network, int2_network: simulated from the SPICE     |
@@ -883,8 +896,8 @@ not cover.
 |            |                 |        |          | for power; clockgen, bias, ota1, int1_network,           |
 |            |                 |        |          | int1_array and 4 more: simulated from the SPICE netlist, |
 |            |                 |        |          | with no layout extracted; stretch row sndr_stretch,      |
-|            |                 |        |          | missed on the schematic: 58.327 dB (at least 64) at tt   |
-|            |                 |        |          | speed=0; 2 values from 58.327 to 58.36, 2 outside;       |
+|            |                 |        |          | missed on the schematic: 58.377 dB (at least 64) at tt   |
+|            |                 |        |          | speed=1; 2 values from 58.377 to 58.382, 2 outside;      |
 |            |                 |        |          | decimator_words: logic simulation has no analog corner;  |
 |            |                 |        |          | the bench runs once; decimator_reset: logic simulation   |
 |            |                 |        |          | has no analog corner; the bench runs once;               |
@@ -917,7 +930,7 @@ not cover.
 |            |                 |        |          | analog corner applies), flow (logic: the flow times the  |
 |            |                 |        |          | slow and fast Liberty libraries itself); the project's   |
 |            |                 |        |          | own commands, whose figures are taken as printed: model, |
-|            |                 |        |          | decimator, flow                                          |
+|            |                 |        |          | agreement, decimator, flow                               |
 +------------+-----------------+--------+----------+----------------------------------------------------------+
 | jasrez     | rebuilt         | n/a    |          | no [[rebuilt]] view is listed                            |
 +------------+-----------------+--------+----------+----------------------------------------------------------+
@@ -1015,8 +1028,8 @@ runs gave the results below.
 | jasrez | ota1_cascode_length | pass   | caught by spec:ota1_pm_dm: -18.6083 deg (at least 60) at |
 |        |                     |        | ss speed=1 temp=-40                                      |
 +--------+---------------------+--------+----------------------------------------------------------+
-| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.151 dB (at least 58) at ss       |
-|        |                     |        | speed=1                                                  |
+| jasrez | int1_double_cg      | pass   | caught by spec:sndr: 55.182 dB (at least 58) at ff       |
+|        |                     |        | speed=0                                                  |
 +--------+---------------------+--------+----------------------------------------------------------+
 | int1   | int1_lower_row_via  | pass   | caught by lvs:int1: cap_mim_m3_1: 398 in the layout, 14  |
 |        |                     |        | in the schematic (parallel ones as one)                  |
@@ -1029,37 +1042,39 @@ stands.
 +-------------------+----------------------------------------------------+--------------------------------+
 | Item              | Reason                                             | In these runs                  |
 +===================+====================================================+================================+
-| ci_cost           | .ci/run on a clean clone of revision 7cf656e took  | a project item, not a sign-off |
-|                   | 41.5 min and 290.5 CPU min (user plus system) on   | row                            |
+| ci_cost           | .ci/run on a clean clone of revision 099bbcc took  | a project item, not a sign-off |
+|                   | 38.5 min and 278.6 CPU min (user plus system) on   | row                            |
 |                   | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
-|                   | that a 2-core machine gives CI in 120 min;         |                                |
-|                   | revision 18f7c44 took 54.1 min and 337.8 CPU min   |                                |
-|                   | there on a slower afternoon, and 73310fd, before   |                                |
-|                   | INT2 and the comparator were drawn, 32.9 min and   |                                |
-|                   | 232.3 CPU min. The three drawn leaves cost 9.5 to  |                                |
-|                   | 16.7 % more a whole-modulator cycle than the first |                                |
-|                   | INT1 drawing with the INT2 and comparator          |                                |
-|                   | schematics, INT2 4.4 % and the comparator 6.4 %    |                                |
-|                   | alone; revision 5dcb983 took 88.1 min and 676 CPU  |                                |
-|                   | min on a slower 8-core 2 GHz machine (README,      |                                |
-|                   | Section 5; design notes 13.5)                      |                                |
+|                   | that a 2-core machine gives CI in 120 min, the     |                                |
+|                   | agreement bench's Gear integration and block       |                                |
+|                   | characterisation about 24 CPU min of it; revision  |                                |
+|                   | 7cf656e took 41.5 min and 290.5 CPU min there,     |                                |
+|                   | 18f7c44 took 54.1 min and 337.8 CPU min there on a |                                |
+|                   | slower afternoon, and 73310fd, before INT2 and the |                                |
+|                   | comparator were drawn, 32.9 min and 232.3 CPU min. |                                |
+|                   | The three drawn leaves cost 9.5 to 16.7 % more a   |                                |
+|                   | whole-modulator cycle than the first INT1 drawing  |                                |
+|                   | with the INT2 and comparator schematics, INT2 4.4  |                                |
+|                   | % and the comparator 6.4 % alone; revision 5dcb983 |                                |
+|                   | took 88.1 min and 676 CPU min on a slower 8-core 2 |                                |
+|                   | GHz machine (README, Section 5; design notes 13.5) |                                |
 +-------------------+----------------------------------------------------+--------------------------------+
-| ci_trap_decisions | CI's whole-modulator benches integrate with the    | a project item, not a sign-off |
-|                   | trapezoidal rule, under which the simulator        | row                            |
-|                   | decides against y2 of up to 22 mV in about 60 % of |                                |
-|                   | the cycles with \|y2\| below 25 mV at ss, fast     |                                |
-|                   | (costing 1.6 dB on the ideal loop); Gear's rule,   |                                |
-|                   | which the long-record bench uses, costs 65 % more  |                                |
-|                   | a cycle, and no CI row reads SNDR on the           |                                |
-|                   | transistors (design notes 11.2)                    |                                |
+| ci_trap_decisions | CI's dc, overload and start-up benches integrate   | a project item, not a sign-off |
+|                   | with the trapezoidal rule, under which the         | row                            |
+|                   | simulator decides against y2 of up to 22 mV in     |                                |
+|                   | about 60 % of the cycles with \|y2\| below 25 mV   |                                |
+|                   | at ss, fast (costing 1.6 dB on the ideal loop);    |                                |
+|                   | Gear's rule, which the agreement bench (where the  |                                |
+|                   | bits are read against y2) and the long-record      |                                |
+|                   | bench use, costs 65 % more a cycle (design notes   |                                |
+|                   | 11.2)                                              |                                |
 +-------------------+----------------------------------------------------+--------------------------------+
 | sndr_stretch      | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
-|                   | reads 58.33 to 58.36 dB at tt against 64 dB (CI    | row                            |
-|                   | run of 7cf656e, model with the extracted INT1,     |                                |
-|                   | INT2 and comparator); the ideal second-order       |                                |
-|                   | one-bit loop at an oversampling ratio of 32 reads  |                                |
-|                   | 58.5 dB, so the row needs a higher order or more   |                                |
-|                   | levels                                             |                                |
+|                   | reads 58.38 dB at tt against 64 dB (CI run of      | row                            |
+|                   | 099bbcc, model with the extracted INT1, INT2 and   |                                |
+|                   | comparator); the ideal second-order one-bit loop   |                                |
+|                   | at an oversampling ratio of 32 reads 58.5 dB, so   |                                |
+|                   | the row needs a higher order or more levels        |                                |
 +-------------------+----------------------------------------------------+--------------------------------+
 | clockgen_layout   | not drawn yet: the clock generator is simulated as | a project item, not a sign-off |
 |                   | its schematic with estimated wire loads in every   | row                            |

@@ -751,10 +751,12 @@ the repository) a decision turned against y2 in 60 % of the cycles with
 wrong decisions; below 12 mV it read 58.61 dB, and below 25 mV 57.36 dB
 (242 wrong bits a record), and a random bit there 57.64 dB. A 60 % rate up
 to 25 mV costs 1.6 dB, which is the loss the trapezoidal records showed at
-ss, fast. The long-record bench therefore integrates with Gear's rule. CI's
-whole-modulator benches keep the trapezoidal rule: Gear costs 65 % more a
-cycle in the reruns above, and no CI row reads SNDR on the transistors;
-this stays open as ci_trap_decisions in the pending list.
+ss, fast. The long-record bench therefore integrates with Gear's rule, and
+so does the agreement bench, which reads the bits against y2 (4.4). CI's
+dc, overload and start-up benches keep the trapezoidal rule: Gear costs
+65 % more a cycle in the reruns above, and their rows read the integrators'
+states rather than SNDR; this stays open as ci_trap_decisions in the
+pending list.
 
 11.3 Integrator errors and settling
 -----------------------------------

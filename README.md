@@ -81,8 +81,8 @@ row positive.
 |---|---|---|---|---|---|---|
 | dc_typical | 0.02 FS | 0.0125 FS | tt fast, mismatch samples 3 and 5 at vin -0.3 and 1 at vin +0.3 | three drawn | 38 % | met |
 | dc_corners | 0.02 FS | 0.0125 FS | tt slow, vin -0.3 (0.0047 FS in every other run) | three drawn | 38 % | met |
-| int1_swing | 0.6 V | 0.320 V | tt slow, vin -0.3 | three drawn | 47 % | met |
-| int2_swing | 0.6 V | 0.401 V | ss fast, vin +0.3 | three drawn | 33 % | met |
+| int1_swing | 0.6 V | 0.319 V | tt slow, vin -0.3 | three drawn | 47 % | met |
+| int2_swing | 0.6 V | 0.392 V | ss fast, vin +0.3 | three drawn | 35 % | met |
 | overload_recovery | 20 cycles | 13 cycles | tt fast, vin -1.2 | three drawn | 35 % | met |
 | startup | 50 cycles | 3 cycles | ss slow | three drawn | 94 % | met |
 | settle_fast | 40 ns | 33.3 ns | ss fast, -40 C | extracted INT1 alone | 17 % | met |
@@ -93,9 +93,9 @@ row positive.
 | ota2_pm_cm | 50 deg | 87.0 deg | ss slow, 85 C | schematic, extracted comparator on y2 | 74 % | met |
 | power_fast | 1.8 mW | 1.52 mW | tt fast | three drawn | 16 % | met |
 | power_slow | 0.55 mW | 0.388 mW | tt slow | three drawn | 30 % | met |
-| sndr | 58 dB | 58.20 dB | ff fast (58.20 to 58.51 dB over six runs) | model, three drawn | 0.3 % | met |
-| agreement | 10 % | 3.31 % | ss fast | model against three drawn | 67 % | met |
-| sndr_stretch | 64 dB | 58.33 dB | tt slow | model, three drawn | -8.9 % | stretch, missed |
+| sndr | 58 dB | 58.24 dB | ff fast (58.24 to 58.43 dB over six runs) | model, three drawn | 0.4 % | met |
+| agreement | 10 % | 2.21 % | tt fast | model against three drawn | 78 % | met |
+| sndr_stretch | 64 dB | 58.38 dB | tt fast | model, three drawn | -8.8 % | stretch, missed |
 | decimator_words | 0 words | 0 of 66432 | 16 model records and 5 full-scale records | RTL in Icarus | | met |
 | decimator_reset | 0 edges | 0 of 2143138 | every record, 24 releases | RTL in Icarus | | met |
 | flow_violations | 0 | 0 | routed | sky130hd cells | | met |
@@ -109,7 +109,7 @@ The rows of the project's own, in the same runs:
 | settle_fast_margin | 36 ns | 33.3 ns | extracted INT1 alone | met |
 | settle_slow_margin | 144 ns | 101.3 ns | extracted INT1 alone | met |
 | int2_settle_fast | 40 ns | 39.5 ns (ss, 85 C) | extracted INT2 alone | met |
-| int2_settle_slow | 160 ns | 109.7 ns (ss, 85 C) | extracted INT2 alone | met |
+| int2_settle_slow | 160 ns | 110.1 ns (ss, 85 C) | extracted INT2 alone | met |
 | comparator_offset | 30 mV | 15.5 mV (ss; 14.3 to 15.5 mV) | extracted comparator alone, 12 samples a corner | met |
 | int1_dc_gain | 0.998 to 1.002 | 0.99987 | model reader, extracted INT1 | met |
 | int1_dac_coupling | -1 to 1 fF | 0.069 fF | model reader, extracted INT1 | met |
@@ -118,8 +118,9 @@ The rows of the project's own, in the same runs:
 | dc_resets, detector_quiet | 0 resets | 0 | three drawn | met |
 | detector_threshold_low, _high | 1.02 to 1.15 V | 1.060 to 1.131 V | detector schematic with the extracted comparator | met |
 | bit_margin | 10 ns | 44.4 ns | clock generator schematic, extracted comparator | met |
-| agreement_residual | 0.25 mV | 0.149 mV (0.107 to 0.149) | model against three drawn | met |
-| int1_inband_error | 70 dB | 72.9 dB (ss fast; 72.9 to 95.3 dB over six runs) | three drawn | met |
+| agreement_residual | 0.25 mV | 0.135 mV (0.108 to 0.135) | model against three drawn | met |
+| sndr_in_loop | 58 dB | 58.19 dB (tt fast; 58.19 to 58.43 dB, hysteresis in the loop 0 to 1.22 mV) | model against three drawn | met |
+| int1_inband_error | 70 dB | 73.1 dB (ss fast; 73.1 to 101.6 dB over six runs) | three drawn | met |
 | decimator_sndr_loss | 0.5 dB | 0.005 dB (58.41 against 58.42 dB) | RTL in Icarus, 16 model records | met |
 | decimator_fill | 0 releases | 0 (first word 196 periods after each release) | RTL in Icarus | met |
 | decimator_full_scale | 4 LSB | 0 LSB | RTL in Icarus | met |
@@ -149,10 +150,22 @@ they run as the extracted comparator too (design notes 13.4).
 
 The sndr row is judged on the SNDR of the noise power averaged over 16 fixed
 start states, because one record is a chaotic draw, with the comparator
-offset (|mean| + 3 sigma of twelve seeded mismatch samples of the extracted comparator, 15.0 to 15.5 mV)
+offset (|mean| + 3 sigma of twelve seeded mismatch samples of the extracted comparator, 15.1 to 15.5 mV)
 at both signs and the worse one judged. The model's noise is an estimate
 from `.noise` of the OTAs and kT/C of the sampling capacitors, drawn as
 seeded white noise; ngspice devices are silent in transient.
+
+The agreement bench reads each bit against the y2 it was decided on, as CLK
+starts to rise, with Gear's rule. A bit that kept the previous one against
+the sign of y2 is what a threshold shifted toward the previous bit gives,
+and the least full width that explains every such bit is the comparator's
+hysteresis in the loop. The bench then characterises the blocks as the
+model bench does and runs the model with that hysteresis where it exceeds
+the comparator's own 0.22 mV (row sndr_in_loop). In this run one bit a run
+at most kept the previous one against y2, at tt, fast (0.61 mV) and ss,
+slow (0.09 mV). While the DAC gating trunks of INT2 ran beside its outputs,
+the same bench read 5.1 to 14.6 mV and 57.97 dB at ff, slow (design notes
+4.4).
 
 Four planted faults are `[[fault]]` entries, each caught: the CIC's
 output register narrowed to 13 bits (decimator_words, 204 words differ,
@@ -202,7 +215,8 @@ a low draw of it (design notes 11.5; model, from the record's extracted-INT1
 run). No
 second record there with another tone phase was run.
 
-Records of the same kind with the trapezoidal rule, which CI's benches use, read
+Records of the same kind with the trapezoidal rule, which CI's dc, overload and
+start-up benches use, read
 1.9 dB below the ideal loop at ss, fast (design review, finding D9): the
 simulator decided against y2 of up to 22 mV there, which costs 1.6 dB on
 the ideal loop (design notes 11.2). INT1's error after its linear terms,
@@ -305,39 +319,43 @@ MIM units, INT2 as 185 fingers and 50 units and the comparator as 72
 fingers (22 of them dummies); merged (`layout/merge_fingers.py`), they
 have 102, 94 and 38 MOSFETs.
 
-The last whole CI (`.ci/run` from a clean clone of revision 7cf656e with
-an empty HOME, on the eight-core AMD EPYC machine) took 41.5 minutes of
-wall-clock time and 290.5 CPU minutes (user plus system, as `.ci/run`
+The last whole CI (`.ci/run` from a clean clone of revision 099bbcc with
+an empty HOME, on the eight-core AMD EPYC machine) took 38.5 minutes of
+wall-clock time and 278.6 CPU minutes (user plus system, as `.ci/run`
 prints at its end), exit 0, with SIGNOFF PASS for all four
-configurations. The same machine ran the CI of revision 18f7c44, with the
-same blocks drawn, in 54.1 minutes and 337.8 CPU minutes on an afternoon
-when it ran about 38 % slower, and that of revision 73310fd, before INT2
-and the comparator were drawn, in 32.9 minutes and 232.3 CPU minutes. The
+configurations. The same machine ran the CI of revision 7cf656e in 41.5
+minutes and 290.5 CPU minutes, that of revision 18f7c44, with the same
+blocks drawn, in 54.1 minutes and 337.8 CPU minutes on an afternoon when
+it ran about 38 % slower, and that of revision 73310fd, before INT2 and
+the comparator were drawn, in 32.9 minutes and 232.3 CPU minutes. The
 seconds a cycle of each whole-modulator bench in CI (`tools/run_cost.py`
 on the run's folders, eight runs at a time) were:
 
-| Bench | Speed | Revision 73310fd | Revision 18f7c44, slow afternoon | Revision 7cf656e |
-|---|---|---|---|---|
-| dc | fast | 1.02 s | 1.81 s | 1.13 s |
-| dc | slow | 1.39 s | 1.91 s | 1.33 s |
-| agreement | fast | 0.92 s | 1.49 s | 1.14 s |
-| agreement | slow | 1.06 s | 1.77 s | 1.29 s |
-| overload | fast | 0.79 s | 1.42 s | 0.99 s |
-| start-up | fast | 0.68 s | 0.94 s | 0.82 s |
-| start-up | slow | 0.95 s | 1.32 s | 1.22 s |
+| Bench | Speed | Revision 73310fd | Revision 18f7c44, slow afternoon | Revision 7cf656e | Revision 099bbcc |
+|---|---|---|---|---|---|
+| dc | fast | 1.02 s | 1.81 s | 1.13 s | 0.97 s |
+| dc | slow | 1.39 s | 1.91 s | 1.33 s | 1.13 s |
+| agreement | fast | 0.92 s | 1.49 s | 1.14 s | 1.63 s |
+| agreement | slow | 1.06 s | 1.77 s | 1.29 s | 1.73 s |
+| overload | fast | 0.79 s | 1.42 s | 0.99 s | 0.82 s |
+| start-up | fast | 0.68 s | 0.94 s | 0.82 s | 0.71 s |
+| start-up | slow | 0.95 s | 1.32 s | 1.22 s | 0.99 s |
 
 The int2 and comparator configurations add about 3 minutes of wall-clock
 time. Whole-modulator cycles did not grow. The machine's speed moves from
 one run to the next, so CPU minutes of runs on different days compare
-revisions only roughly: this run's dc cycles at fast speed cost 11 % more
-than those of 73310fd, in line with the 9.5 to 16.7 % that the drawn
-leaves add in the paired runs above. On the slower 2 GHz machine of earlier
-runs, where revision 5dcb983 took 88.1 minutes and 676 CPU minutes, the
-estimate with the three drawn leaves is 93 minutes or more (not a run
-there), at the edge of the 100 minutes that the architecture allows, and
-the CPU time is well over the 200 CPU minutes that a 2-core machine can
-give CI in its 120 minutes, so `ci_cost` stays in `signoff/pending`
-(design notes 13.5).
+revisions only roughly: the dc cycles of 099bbcc cost 14 % less than those
+of 7cf656e, with the same devices. The agreement bench integrates with
+Gear's rule since revision 36df0f6, because it reads the bits against y2,
+and its cycles cost 1.68 times the dc bench's at fast speed (1.01 times in
+the run of 7cf656e); with the block characterisation that it now runs
+(about one CPU minute a corner, as the model bench) it adds about 24 CPU
+minutes by these figures, 9 % of this run (an estimate, not a paired run). On the slower 2 GHz machine of earlier runs,
+where revision 5dcb983 took 88.1 minutes and 676 CPU minutes, the estimate
+with the three drawn leaves is 93 minutes or more (not a run there), at
+the edge of the 100 minutes that the architecture allows, and the CPU time
+is well over the 200 CPU minutes that a 2-core machine can give CI in its
+120 minutes, so `ci_cost` stays in `signoff/pending` (design notes 13.5).
 
 ## 6. Drawn blocks
 
@@ -353,7 +371,7 @@ layout).
 | Block | Matching | Own rows, worst | Merged netlist |
 |---|---|---|---|
 | INT1 | OTA1 and a common-centroid array of 2.75 um MIM units with dummies; every unit's stubs cross the same tracks, and grounded shields keep the bottom-plate tracks from the summing-node tracks | settle_fast 33.3 ns, settle_slow 101.3 ns (ss, 85 C) | 102 MOSFETs, 15 MIM groups |
-| INT2 | OTA2 with its pairs interdigitated, switches at the array end of their rows, Ci2, Cs2 and Cd2 as 4, 4 and 1 units of 7.76 um in common centroid with a ring of dummies on vss | int2_settle_fast 39.5 ns, int2_settle_slow 109.7 ns (ss, 85 C) | 94 MOSFETs, 13 MIM groups |
+| INT2 | OTA2 with its pairs interdigitated, switches at the array end of their rows, Ci2, Cs2 and Cd2 as 4, 4 and 1 units of 7.76 um in common centroid with a ring of dummies on vss; the DAC gating trunks 12 um from the outputs, so that y2 holds still while the comparator decides (design notes 4.4) | int2_settle_fast 39.5 ns, int2_settle_slow 110.1 ns (ss, 85 C) | 94 MOSFETs, 13 MIM groups |
 | Comparator | input pair and both cross-coupled pairs cross-quadded over mirrored rows with dummies, the regenerating nodes on mirrored trunks, latch and buffers above | comparator_offset, \|mean\| + 3 sigma over 12 samples: 15.5 mV (ss) | 38 MOSFETs |
 
 ![INT1](doc/int1_layout.png)
