@@ -19,18 +19,24 @@ WINDOW = 256
 DECK = os.path.join(ROOT, "benches", "agreement.sp")
 
 
-def cycle_samples(waves, window=WINDOW):
-    """Input, bit, y1 and y2 of every cycle, as the loop equations number them.
-
-    Cycle n starts at the rising clock edge, period/4 + n period. Its bit is
-    read 0.28 of a cycle later, once the comparator has decided on y2[n], and
-    x, y1 and y2 at 0.48, just before phi1 falls and the input is sampled.
-    """
+def cycle_starts(waves, window=WINDOW):
+    """Time, period, lead-in and the start of every cycle, at the rising
+    clock edge, period/4 + n period."""
     time = measure.column(waves, "time")
     period = measure.parameter(waves, "ptper")
     lead = int(round(measure.parameter(waves, "plead")))
+    return time, period, lead, period / 4 + np.arange(lead + window) * period
+
+
+def cycle_samples(waves, window=WINDOW):
+    """Input, bit, y1 and y2 of every cycle, as the loop equations number them.
+
+    A cycle's bit is read 0.28 of a cycle after its start, once the comparator
+    has decided on y2[n], and x, y1 and y2 at 0.48, just before phi1 falls and
+    the input is sampled.
+    """
+    time, period, lead, start = cycle_starts(waves, window)
     vdd = measure.parameter(waves, "pvdd")
-    start = period / 4 + np.arange(lead + window) * period
     bits = measure.sample(time, measure.column(waves, "dout"), start + 0.28 * period) > vdd / 2
     state = start + 0.48 * period
     x = measure.sample(time, measure.column(waves, "vinp") - measure.column(waves, "vinn"), state)
@@ -42,10 +48,7 @@ def cycle_samples(waves, window=WINDOW):
 def decided_y2(waves, window=WINDOW):
     """y2 of every cycle as CLK starts to rise, just before phi2 falls and the
     comparator evaluates it."""
-    time = measure.column(waves, "time")
-    period = measure.parameter(waves, "ptper")
-    lead = int(round(measure.parameter(waves, "plead")))
-    start = period / 4 + np.arange(lead + window) * period
+    time, _, _, start = cycle_starts(waves, window)
     return measure.sample(time, measure.differential(waves, "xdut.y2"), start)
 
 
