@@ -273,12 +273,15 @@ margin.
 
 With the drawn INT2 in the loop, the comparator kept the previous bit
 against the sign of y2 in 1 to 8 cycles of each 256-cycle run (whole
-modulator, Gear's rule, 1 ns maximum step at fast speed and 4 ns at slow
-speed, +-0.3 FS), at |y2| up to 6.0 mV at ff, fast, 4.4 mV at ss, fast and
+modulator with the extracted INT1, INT2 and comparator and the other
+blocks schematic, Gear's rule, 1 ns maximum step at fast speed and 4 ns at
+slow speed, +-0.3 FS, outside CI), at |y2| up to 6.0 mV at ff, fast, 4.4 mV at ss, fast and
 6.3 mV at tt, slow, and never against both y2 and the previous bit. The
 agreement bench read 1 to 4 such bits a run on its sine, a hysteresis in
 the loop of 5.1 to 14.6 mV against the comparator's own 0.22 mV, and the
-model with it 57.97 dB at ff, slow (row sndr_in_loop).
+model with it 57.97 dB at ff, slow (row sndr_in_loop; signoff sim of the
+agreement bench at every corner and speed, model fed by the same
+extracted blocks).
 
 Cause: y2 moved toward the previous bit while the comparator decided. Read
 against the fall of phi2, y2 moved toward the previous bit by up to
