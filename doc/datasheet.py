@@ -50,6 +50,12 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 EXTRACTED_CELL = re.compile(r"^\*\s+(\w+), extracted\b")
 RUN_FIRST = "run the sign-off first (.ci/run or make test)"
+STARTUP_DECK = os.path.join(ROOT, "benches", "startup.sp")
+DECK_PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", re.IGNORECASE)
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)$",
+                          re.IGNORECASE)
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
+               "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Plot size: 640 x 400 pixels
 PLOT_SIZE = (6.4, 4.0)
@@ -100,6 +106,22 @@ def number(text, where):
     if not math.isfinite(value):
         raise DatasheetError(f"{where}: '{text}' is not finite")
     return value
+
+
+def deck_parameter(path, name):
+    """A bench deck's .param NAME given as a plain SPICE number, in SI units."""
+    require_file(path, hint="the bench deck is part of the project")
+    with open(path) as handle:
+        for count, line in enumerate(handle, 1):
+            found = DECK_PARAMETER.match(line.strip())
+            if found is None or found.group(1).lower() != name.lower():
+                continue
+            value = SPICE_NUMBER.match(found.group(2))
+            if value is None:
+                raise DatasheetError(f"{path}:{count}: .param {name} = '{found.group(2)}' "
+                                     f"is not a plain SPICE number")
+            return float(value.group(1)) * SPICE_SCALE[value.group(2).lower()]
+    raise DatasheetError(f"{path}: no .param {name}")
 
 
 def read_values(path):
@@ -927,7 +949,11 @@ class Writer:
         self.add(paragraph(
             f"The table below gives every row of the specification. The extracted settling rows "
             f"come from the int1 configuration's run, every other row from the jasrez "
-            f"configuration's run ({display(sheet.build)})."))
+            f"configuration's run ({display(sheet.build)}). The startup row counts cycles "
+            f"after the start-up bench's supply ramp of "
+            f"{fmt(deck_parameter(STARTUP_DECK, 'tramp') * 1e6)} us, in which the references, "
+            f"VCM, inputs, clock and bias rise with the supply; its figures are for that "
+            f"ramp, and no other ramp is judged."))
         rows = []
         for row in limits:
             rows.append(sheet.row_line("jasrez", row))

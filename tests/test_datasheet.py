@@ -65,6 +65,31 @@ def test_good_values_read():
 
 
 # -----------------------------------------------------------------------------
+# Bench deck parameters
+# -----------------------------------------------------------------------------
+
+DECK = os.path.join(CASES, "datasheet_deck.sp")
+
+
+def test_deck_parameter_known_answers():
+    assert datasheet.deck_parameter(DECK, "tramp") == pytest.approx(5e-6, rel=1e-12)
+    assert datasheet.deck_parameter(DECK, "tbig") == pytest.approx(2e6, rel=1e-12)
+    assert datasheet.deck_parameter(DECK, "tneg") == pytest.approx(-3.3e-5, rel=1e-12)
+
+
+def test_deck_parameter_expression_fails():
+    with pytest.raises(datasheet.DatasheetError, match="datasheet_deck.sp:7.*not a plain"):
+        datasheet.deck_parameter(DECK, "tper")
+
+
+def test_deck_parameter_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no .param tstop"):
+        datasheet.deck_parameter(DECK, "tstop")
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.deck_parameter(str(tmp_path / "startup.sp"), "tramp")
+
+
+# -----------------------------------------------------------------------------
 # Min, typ and max
 # -----------------------------------------------------------------------------
 

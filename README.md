@@ -84,7 +84,7 @@ row positive.
 | int1_swing | 0.6 V | 0.319 V | tt slow, vin -0.3 | three drawn | 47 % | met |
 | int2_swing | 0.6 V | 0.392 V | ss fast, vin +0.3 | three drawn | 35 % | met |
 | overload_recovery | 20 cycles | 13 cycles | tt fast, vin -1.2 | three drawn | 35 % | met |
-| startup | 50 cycles | 3 cycles | ss slow | three drawn | 94 % | met |
+| startup | 50 cycles | 3 cycles after a 5 us supply ramp (the start-up bench's ramp) | ss slow | three drawn | 94 % | met |
 | settle_fast | 40 ns | 33.3 ns | ss fast, -40 C | extracted INT1 alone | 17 % | met |
 | settle_slow | 160 ns | 101.3 ns | ss slow, 85 C | extracted INT1 alone | 37 % | met |
 | ota1_pm_dm | 60 deg | 65.2 deg | ss fast, -40 C, holding (phi1) | schematic | 8.6 % | met |
