@@ -161,7 +161,10 @@ gates nothing.
 
 The table below gives every row of the specification. The extracted settling
 rows come from the int1 configuration's run, every other row from the jasrez
-configuration's run (build/signoff).
+configuration's run (build/signoff). The startup row counts cycles after the
+start-up bench's supply ramp of 5 us, in which the references, VCM, inputs,
+clock and bias rise with the supply; its figures are for that ramp, and no
+other ramp is judged.
 
 +-------------------+--------------------------------+-------------+----------+--------+--------+------------+-----------------+-------------------------------+
 | Row               | Description                    | Limit       | Min      | Typ    | Max    | Unit       | Netlist         | Status                        |
@@ -1042,15 +1045,17 @@ stands.
 +-------------------+----------------------------------------------------+--------------------------------+
 | Item              | Reason                                             | In these runs                  |
 +===================+====================================================+================================+
-| ci_cost           | .ci/run on a clean clone of revision 099bbcc took  | a project item, not a sign-off |
-|                   | 38.5 min and 278.6 CPU min (user plus system) on   | row                            |
+| ci_cost           | .ci/run on a clean clone of revision f122468 took  | a project item, not a sign-off |
+|                   | 38.5 min and 281.5 CPU min (user plus system) on   | row                            |
 |                   | an 8-core AMD EPYC machine, over the 200 CPU min   |                                |
 |                   | that a 2-core machine gives CI in 120 min, the     |                                |
 |                   | agreement bench's Gear integration and block       |                                |
 |                   | characterisation about 24 CPU min of it; revision  |                                |
-|                   | 7cf656e took 41.5 min and 290.5 CPU min there,     |                                |
-|                   | 18f7c44 took 54.1 min and 337.8 CPU min there on a |                                |
-|                   | slower afternoon, and 73310fd, before INT2 and the |                                |
+|                   | 099bbcc, with the same circuits and benches, took  |                                |
+|                   | 38.5 min and 278.6 CPU min there, 7cf656e took     |                                |
+|                   | 41.5 min and 290.5 CPU min there, 18f7c44 took     |                                |
+|                   | 54.1 min and 337.8 CPU min there on a slower       |                                |
+|                   | afternoon, and 73310fd, before INT2 and the        |                                |
 |                   | comparator were drawn, 32.9 min and 232.3 CPU min. |                                |
 |                   | The three drawn leaves cost 9.5 to 16.7 % more a   |                                |
 |                   | whole-modulator cycle than the first INT1 drawing  |                                |
@@ -1071,7 +1076,7 @@ stands.
 +-------------------+----------------------------------------------------+--------------------------------+
 | sndr_stretch      | stretch row, printed and gating nothing: the model | a project item, not a sign-off |
 |                   | reads 58.38 dB at tt against 64 dB (CI run of      | row                            |
-|                   | 099bbcc, model with the extracted INT1, INT2 and   |                                |
+|                   | f122468, model with the extracted INT1, INT2 and   |                                |
 |                   | comparator); the ideal second-order one-bit loop   |                                |
 |                   | at an oversampling ratio of 32 reads 58.5 dB, so   |                                |
 |                   | the row needs a higher order or more levels        |                                |

@@ -319,15 +319,17 @@ MIM units, INT2 as 185 fingers and 50 units and the comparator as 72
 fingers (22 of them dummies); merged (`layout/merge_fingers.py`), they
 have 102, 94 and 38 MOSFETs.
 
-The last whole CI (`.ci/run` from a clean clone of revision 099bbcc with
+The last whole CI (`.ci/run` from a clean clone of revision f122468 with
 an empty HOME, on the eight-core AMD EPYC machine) took 38.5 minutes of
-wall-clock time and 278.6 CPU minutes (user plus system, as `.ci/run`
+wall-clock time and 281.5 CPU minutes (user plus system, as `.ci/run`
 prints at its end), exit 0, with SIGNOFF PASS for all four
-configurations. The same machine ran the CI of revision 7cf656e in 41.5
-minutes and 290.5 CPU minutes, that of revision 18f7c44, with the same
-blocks drawn, in 54.1 minutes and 337.8 CPU minutes on an afternoon when
-it ran about 38 % slower, and that of revision 73310fd, before INT2 and
-the comparator were drawn, in 32.9 minutes and 232.3 CPU minutes. The
+configurations. The same machine ran the CI of revision 099bbcc, with the
+same circuits and benches, in 38.5 minutes and 278.6 CPU minutes, that of
+revision 7cf656e in 41.5 minutes and 290.5 CPU minutes, that of revision
+18f7c44, with the same blocks drawn, in 54.1 minutes and 337.8 CPU minutes
+on an afternoon when it ran about 38 % slower, and that of revision
+73310fd, before INT2 and the comparator were drawn, in 32.9 minutes and
+232.3 CPU minutes. The
 seconds a cycle of each whole-modulator bench in CI (`tools/run_cost.py`
 on the run's folders, eight runs at a time) were:
 
