@@ -54,8 +54,7 @@ STARTUP_DECK = os.path.join(ROOT, "benches", "startup.sp")
 DECK_PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", re.IGNORECASE)
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)$",
                           re.IGNORECASE)
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
-               "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE_SCALE = {**netlist.SUFFIXES, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Plot size: 640 x 400 pixels
 PLOT_SIZE = (6.4, 4.0)
